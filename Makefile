@@ -1,0 +1,63 @@
+# Celdra build and test
+
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+export PDK = ihp-sg13g2
+
+BUILD = build/opamp1
+NETLIST = designs/opamp1/opamp1.spice
+CONFIG = signoff/opamp1.toml
+TOOL = bin/celdra celdra/netlist.tcl $(wildcard celdra/*.tcl)
+
+# Kit check
+goals := $(or $(MAKECMDGOALS),all)
+ifneq ($(filter-out clean,$(goals)),)
+  ifeq ($(strip $(PDK_ROOT)),)
+    $(error PDK_ROOT is not set. Export PDK_ROOT as the folder that holds ihp-sg13g2)
+  endif
+  ifeq ($(wildcard $(MAGICRC)),)
+    $(error No Magic setup for ihp-sg13g2 under PDK_ROOT ($(MAGICRC)))
+  endif
+endif
+
+.DELETE_ON_ERROR:
+.PHONY: all netlist layout unit signoff figures test clean
+
+all: netlist layout figures
+
+# Netlist check
+netlist: $(BUILD)/devices.txt
+
+$(BUILD)/devices.txt: $(NETLIST) $(TOOL)
+	mkdir -p $(BUILD)
+	bin/celdra devices $(NETLIST) opamp1 > $@
+
+# Layout
+layout: $(BUILD)/opamp1.gds
+
+$(BUILD)/opamp1.gds: layout/opamp1.tcl layout/extblock.py $(NETLIST) celdra/netlist.tcl
+	mkdir -p $(BUILD)
+# Remove the old Magic output first, so that a Magic run that writes nothing cannot pass on a stale file.
+	rm -f $(BUILD)/opamp1_magic.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/opamp1.tcl </dev/null
+	$(PYTHON_EXE) layout/extblock.py $(BUILD)/opamp1_magic.gds $@
+
+# Unit tests
+unit:
+	tclsh tests/all.tcl
+
+# Sign-off
+signoff: layout netlist
+	signoff run $(CONFIG)
+
+# Schematic figures at tt
+figures: netlist
+	signoff sim $(CONFIG) op --schematic --corner tt
+	signoff sim $(CONFIG) ac --schematic --corner tt
+
+# Every test, sign-off last
+test: unit netlist layout
+	$(MAKE) --no-print-directory signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,111 @@
+opamp1 design review findings
+=============================
+
+The table below follows the findings R1 to R14 of *Design review of the opamp1 plan*. Each row gives the case in which the plan failed, the fix made, and the test or run of this project that covers the fix now.
+
+``signoff`` runs the ac bench at tt, ss_hot and ff_cold on the extracted netlist and judges the rows dc_gain, gbw and phase_margin from it. ``celdra compare``, which holds the tool's predictions to ngspice, comes with part 2 of the sizing engine.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - At tt the Miller capacitor returned only to X while the input pair drove Y. Y escaped the Miller loop, so the unity-gain frequency came out near twice the target and the phase margin fell under 55 degrees.
+     - Cc is split. Each output has Cc/2 with its own Rz to X and Cc/2 with its own Rz to Y.
+     - Rows gbw and phase_margin in signoff. The ``celdra compare`` part is not built yet.
+   * - R2
+     - high
+     - At ss_hot the plan's own derating gave 18.5 MHz and the kit's figures 19.0 MHz, against the 20 MHz row.
+     - The speed budget is set at ss_hot for 22 MHz there, with a 4.4 uA tail, Cc near 210 fF and Rz near 40 kOhm.
+     - Row gbw in signoff. The ``celdra compare`` part is not built yet.
+   * - R3
+     - high
+     - At tt the sinks drained into Y at a low VDS, where the kit's NMOS has a gds/ID near 0.22 per volt even at L = 10 um. The two stages gave 59 to 66 dB.
+     - The summing stage is a folded cascode, so X and Y are both cascoded nodes.
+     - Row dc_gain in signoff. The ``celdra compare`` part is not built yet.
+   * - R4
+     - high
+     - With the op bench open, nearly every mismatch sample at tt railed. The supply_current_mismatch row then passed without seeing the Iq spread.
+     - The op bench closes a differential DC loop and holds the input common mode at 0.30 V.
+     - The test that every sample's differential output stays within 50 mV of zero is not built yet, and comes with the offset bench.
+   * - R5
+     - medium
+     - The op bench read Iq from a device name. signoff renumbers the devices of the extracted netlist, so ngspice stopped and the run was void.
+     - No deck that signoff runs probes a device.
+     - The signoff run in CI.
+   * - R6
+     - medium
+     - On a clean build Magic's resistors failed DRC, because its generator defaults to bar 1 (CntB.h1) and it writes rppd without EXTBlock (111/0).
+     - Rz is drawn on rppd with bar 0, and a KLayout step adds EXTBlock over each resistor body in the written GDS.
+     - signoff drc and lvs.
+   * - R7
+     - medium
+     - At mean plus 3 sigma at tt the budget left out the NMOS reference branch and the Mcmr replica and had no share for the Iq spread, which gave about 21 uA against 20 uA.
+     - Every branch is budgeted (15.65 uA at tt) and the Iq spread has 2.5 uA at 3 sigma, which sets the class-AB loop devices at about four times the area of the ratio alone.
+     - Rows supply_current and supply_current_mismatch in signoff. The tool's Iq-spread prediction comes with part 1 of the sizing engine.
+   * - R8
+     - medium
+     - At ss, -40 C and 1.08 V the sink of the PMOS stack kept only 9 to 78 mV of VDS with Mabp in the shared n-well, so Iq no longer followed the reference.
+     - Mabp and the lower PMOS of the stack are drawn in n-wells of their own.
+     - Not covered yet. The tool's headroom check comes with part 1 of the sizing engine, and the crossing runs are not built yet.
+   * - R9
+     - medium
+     - Drawing only Moutp at the NMOS stack's ratio moved the supply to 12.9 uA, which passes the row, so the fault check would fail a correct design.
+     - The patch draws both output devices of both halves twice as wide, so Iq doubles and the supply reaches about 23.6 uA.
+     - Not covered yet. The class_ab_missized fault is not written, and its prediction comes with part 1 of the sizing engine.
+   * - R10
+     - medium
+     - With Iab at 0.5 uA one output edge slews at only 2 to 5 V/us, and a 0.15 V step takes 30 to 75 ns of the 156 ns phase.
+     - The slew budget takes the smaller of tail/Cc and 2 Iab/Cc, and the settling budget includes it.
+     - Not covered yet. The settle bench and the slew prediction come with part 2 of the sizing engine.
+   * - R11
+     - medium
+     - With ss transistors, bcs passives and 85 C, Rz on rhigh fell to about 23 kOhm and settling to 0.1 % took 172 ns against 156 ns.
+     - Rz is drawn on rppd.
+     - Not covered yet. The crossing runs are not built.
+   * - R12
+     - low
+     - Seven time constants at a 10 MHz crossover take 111 ns, not the 80 ns of the plan.
+     - The budget starts from a 17.6 MHz crossover at the 20 MHz row (63 ns linear) and adds the slewing time.
+     - Not covered yet. The settle bench and the settling prediction come with part 2 of the sizing engine.
+   * - R13
+     - low
+     - At ff_cold the rule p3 > 3 GBW with the one-node formula failed (87 MHz against 97 MHz) where the full expression passes.
+     - The tool predicts the response by nodal analysis and judges the phase margin, not a pole rule.
+     - Row phase_margin in signoff. The ``celdra compare`` part is not built yet.
+   * - R14
+     - low
+     - With small sinks their flicker noise dominated, about 24 uV against the 20 uV stretch row.
+     - The sinks are drawn with a large area, and the tool predicts the noise of each device.
+     - Not covered yet. The noise bench and the noise prediction are not built.
+
+Second review
+-------------
+
+A second review of the first cut found two cases in the switched-capacitor CMFB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 32 32 28
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - NMOS-only switches cannot pass a high output level at slow, cold, 1.08 V, so the clocked output common mode drifts with the signal.
+     - Transmission gates with clock inverters inside the cell switch the output and vcm plates. NMOS switches remain only at the low-voltage vb and vf plates.
+     - Not covered yet. The clocked simulation over the full swing at 1.08 V has not been run.
+   * - 2
+     - No sign-off figure sees the clocked output common mode, because the DC benches servo vf.
+     - Planned. The settle bench will measure the clocked output common mode and its ringing without the servo, and will print no settle_ns when either leaves a band around vcm.
+     - Not covered yet. The settle bench is not built.

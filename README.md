@@ -1,0 +1,90 @@
+# Celdra
+
+Celdra sizes, draws and verifies the analog blocks of a low-power single-bit third-order CIFB delta-sigma modulator for a digital hearing aid. The modulator samples at 3.2 MHz with an oversampling ratio of 160 for a signal band of 100 Hz to 10 kHz. Every block is built on IHP SG13G2 from the kit's 1.2 V devices (sg13_lv_nmos and sg13_lv_pmos), MIM capacitors (cap_cmim) and rppd resistors. Celdra itself is a Tcl command, `bin/celdra`, with its package in `celdra/`.
+
+The first block is `opamp1`, the op-amp of the first integrator. It is a fully differential two-stage Miller op-amp with a folded-cascode summing stage, a class-AB output stage and a switched-capacitor common-mode feedback (CMFB) clocked by phi1 and phi2. Its rows of the specification must hold at 1 pF per output, at every corner, on the extracted netlist.
+
+| block | function | release |
+|---|---|---|
+| opamp1 | first-integrator op-amp | first |
+| opamp2, opamp3 | second and third integrator op-amps | next |
+| comparator | dynamic comparator with an SR latch | next |
+| modulator | switched-capacitor modulator with its non-overlapping clock generator | next |
+
+## Building
+
+Run `make` in the root of the repository. It checks the hand-written netlist of opamp1, draws its layout into build/opamp1/opamp1.gds and prints the figures that the op and ac benches give on the schematic at the typical corner.
+
+`make test` is the test command of the project. It runs the unit tests, checks the netlist, builds the layout and then runs the sign-off, which takes minutes. Make stops at the first step that fails and returns its error.
+
+| target | what it does |
+|---|---|
+| `all` (the default) | `netlist`, `layout` and `figures` |
+| `netlist` | lists the devices of designs/opamp1/opamp1.spice with `bin/celdra devices` and fails on a netlist it cannot read |
+| `layout` | runs the Magic layout script, then adds EXTBlock over the resistor bodies with a KLayout step |
+| `figures` | runs `signoff sim` for the op and ac benches on the schematic at tt |
+| `unit` | runs the tcltest suites in tests |
+| `signoff` | runs `signoff run signoff/opamp1.toml` on the built layout |
+| `test` | `unit`, `netlist`, `layout` and then `signoff` |
+| `clean` | removes build |
+
+Everything that the build writes goes under build, which is never committed. signoff also leaves spec/table.md and spec/values.csv in the root.
+
+CI runs `bash .ci/run`. The script installs make, tcl, tcllib, rsync and patch from Debian, checks that every other tool is on PATH, runs `make test` and prints signoff/pending at the end under the heading "Open items (signoff/pending)".
+
+## Tools
+
+Every tool below must be on PATH. Only the Debian packages named above are installed by .ci/run.
+
+| tool | use |
+|---|---|
+| ngspice 45 with the IHP kit's OSDI models | the benches |
+| Magic | layout drawing and extraction |
+| Netgen | LVS |
+| KLayout with its Python module | DRC and the EXTBlock step |
+| xschem | schematics and testbench netlists |
+| openvaf | Verilog-A compilation |
+| tclsh with tcllib | the Celdra tool and its tests |
+| GNU make | the build |
+| `signoff` | the sign-off command that the project needs, installed on the machine and not part of this repository |
+
+## Environment
+
+| variable | value |
+|---|---|
+| `PDK_ROOT` | the folder that holds the ihp-sg13g2 kit, which must be set before you run make |
+| `PDK` | `ihp-sg13g2`, exported by the Makefile and by .ci/run |
+| `PYTHON_EXE` | a Python that imports the klayout module (default `python3`) |
+
+xschem needs a `~/.xschem` folder, which .ci/run makes. When you run ngspice by hand, copy the kit's `.spiceinit` from `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice` into the run folder and run one ngspice thread a run.
+
+## Sign-off
+
+The last line that `signoff run` prints is its verdict. Only `SIGNOFF PASS` means that opamp1 is signed off.
+
+| verdict | meaning | exit status |
+|---|---|---|
+| `SIGNOFF PASS` | every check passed or had nothing to judge | 0 |
+| `SIGNOFF OPEN` | every item that failed is listed in signoff/pending | 0 |
+| `SIGNOFF FAIL` | an item failed that signoff/pending does not list | 1 |
+| `SIGNOFF ERROR` | the configuration could not be read | 2 |
+
+An OPEN run is not signed off, so CI prints signoff/pending after every run. The report of the last run is build/signoff/opamp1/report.json. The document "opamp1 design review findings" lists every finding of the design review with the test or run that covers it.
+
+## Repository
+
+| folder | contents |
+|---|---|
+| bin | the `celdra` command |
+| celdra | the Tcl package of the tool |
+| designs/opamp1 | the SPICE netlist of opamp1 |
+| benches | the ngspice benches that signoff runs |
+| layout | the Magic layout script and the KLayout EXTBlock step |
+| lef | LEF views |
+| models | Verilog-A models |
+| signoff | the sign-off configuration, the locked specification and the list of open items |
+| tests | the tcltest suites |
+| tests/cases | test inputs written for this project |
+| tests/fixtures | test inputs taken from elsewhere |
+| tests/faults | patches for the planted faults |
+| doc | design notes and the design review table |
