@@ -5,7 +5,7 @@
 
 * bias reference and PMOS mirrors
 XMref ibias ibias vdd vdd sg13_lv_pmos w=4u l=4u ng=2 m=1
-XMtail tail ibias vdd vdd sg13_lv_pmos w=14u l=4u ng=7 m=2
+XMtail tail ibias vdd vdd sg13_lv_pmos w=26u l=4u ng=13 m=1
 XMsrc1 g1 ibias vdd vdd sg13_lv_pmos w=8u l=4u ng=4 m=1
 XMsrc2 g2 ibias vdd vdd sg13_lv_pmos w=8u l=4u ng=4 m=1
 XMpn nref ibias vdd vdd sg13_lv_pmos w=2u l=4u ng=1 m=1
