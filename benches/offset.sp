@@ -1,0 +1,38 @@
+* opamp1 offset bench: input-referred offset with a high-gain differential DC loop
+* The offset is the differential input that nulls the differential output. The servo holds the
+* output common mode at vcm through a large inductor on xdut.vf, because the switched-capacitor
+* CMFB has no DC path with the clocks held (phi2 high).
+
+xdut vdd vss inp inn outp outn vcm ibias phi1 phi2 opamp1
+
+* supplies, reference and clocks
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+vvcm vcm 0 {vdd/2}
+iref ibias 0 0.5u
+vphi1 phi1 0 0
+vphi2 phi2 0 {vdd}
+
+* loads
+cloadp outp 0 1p
+cloadn outn 0 1p
+
+* differential DC loop of gain 1000, input common mode at 0.30 V
+efb fb 0 outp outn 1
+rfb fb fbl 1g
+cfb fbl 0 1
+einp inp 0 value={0.30 - 500*v(fbl)}
+einn inn 0 value={0.30 + 500*v(fbl)}
+
+* common-mode servo on the CMFB node
+eservo srv 0 value={0.5 + 0.5*tanh(200*(0.5*(v(outp)+v(outn)) - v(vcm)))}
+lservo srv xdut.vf 1e6
+
+.control
+op
+let offset_mv = (v(inp)-v(inn))*1e3
+let out_diff_mv = (v(outp)-v(outn))*1e3
+echo "offset_mv = $&offset_mv"
+echo "out_diff_mv = $&out_diff_mv"
+.endc
+.end
