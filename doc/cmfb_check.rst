@@ -1,0 +1,50 @@
+Clocked CMFB check
+==================
+
+The clocked CMFB check runs opamp1 in ngspice for 40 cycles of non-overlapping 3.2 MHz clocks, while ideal bench sources force the differential output, and averages the output common mode over the last two cycles. A run passes when this common mode stays within 50 mV of vdd/2 and the differential output comes within 20 mV of the forced value. With the PMOS halves of the four output and vcm switches removed in a test copy, the check fails at ss_cold (ss, -40 C, 1.08 V) with a 0.7 V differential output, and a vb lowered by 100 mV in another copy raises the figure at tt by 100.7 mV, which confirms its sign and scale. You run it as part of ``tclsh tests/all.tcl``, and the figures below come from that run on 2026-12-23.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Corner
+     - Forced output (V)
+     - Common-mode error (mV)
+     - Reached output (V)
+     - Result
+   * - opamp1
+     - ss_cold
+     - +0.7
+     - 2.21
+     - 0.700
+     - pass
+   * - opamp1
+     - ss_cold
+     - -0.7
+     - 2.21
+     - -0.700
+     - pass
+   * - opamp1
+     - tt
+     - 0
+     - -0.87
+     - 0.000
+     - pass
+   * - opamp1
+     - ss_hot
+     - +0.7
+     - -7.06
+     - 0.700
+     - pass
+   * - NMOS-only switches
+     - ss_cold
+     - +0.7
+     - 200.48
+     - 0.679
+     - fails, as expected
+   * - vb 100 mV low
+     - tt
+     - 0
+     - 99.81
+     - 0.000
+     - moves by 100.68, as expected
