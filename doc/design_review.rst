@@ -36,7 +36,7 @@ First review
      - high
      - With the op bench open, nearly every mismatch sample at tt railed. The supply_current_mismatch row then passed without seeing the Iq spread.
      - The op bench closes a differential DC loop and holds the input common mode at 0.30 V.
-     - The test that every sample's differential output stays within 50 mV of zero is not built yet, and comes with the offset bench.
+     - Row op_balance of the project's configuration, which holds the differential output of each of the 50 mismatch samples of the op bench within 50 mV of zero on the extracted netlist.
    * - R5
      - medium
      - The op bench read Iq from a device name. signoff renumbers the devices of the extracted netlist, so ngspice stopped and the run was void.
@@ -66,7 +66,7 @@ First review
      - medium
      - With Iab at 0.5 uA one output edge slews at only 2 to 5 V/us, and a 0.15 V step takes 30 to 75 ns of the 156 ns phase.
      - The slew budget takes the smaller of tail/Cc and 2 Iab/Cc, and the settling budget includes it.
-     - Not covered yet. The settle bench and the slew prediction come with part 2 of the sizing engine.
+     - Row settling in signoff, measured by the settle bench at three corners. The slew prediction comes with part 2 of the sizing engine.
    * - R11
      - medium
      - With ss transistors, bcs passives and 85 C, Rz on rhigh fell to about 23 kOhm and settling to 0.1 % took 172 ns against 156 ns.
@@ -76,7 +76,7 @@ First review
      - low
      - Seven time constants at a 10 MHz crossover take 111 ns, not the 80 ns of the plan.
      - The budget starts from a 17.6 MHz crossover at the 20 MHz row (63 ns linear) and adds the slewing time.
-     - Not covered yet. The settle bench and the settling prediction come with part 2 of the sizing engine.
+     - Row settling in signoff. The settling prediction and its hand calculation come with part 2 of the sizing engine.
    * - R13
      - low
      - At ff_cold the rule p3 > 3 GBW with the one-node formula failed (87 MHz against 97 MHz) where the full expression passes.
@@ -86,12 +86,12 @@ First review
      - low
      - With small sinks their flicker noise dominated, about 24 uV against the 20 uV stretch row.
      - The sinks are drawn with a large area, and the tool predicts the noise of each device.
-     - Not covered yet. The noise bench and the noise prediction are not built.
+     - Stretch row input_noise in signoff, measured by the noise bench. The noise prediction comes with part 2 of the sizing engine.
 
 Second review
 -------------
 
-A second review of the first cut found two cases in the switched-capacitor CMFB.
+A second review of the plan found two cases in the switched-capacitor CMFB.
 
 .. list-table::
    :header-rows: 1
@@ -104,8 +104,8 @@ A second review of the first cut found two cases in the switched-capacitor CMFB.
    * - 1
      - NMOS-only switches cannot pass a high output level at slow, cold, 1.08 V, so the clocked output common mode drifts with the signal.
      - Transmission gates with clock inverters inside the cell switch the output and vcm plates. NMOS switches remain only at the low-voltage vb and vf plates.
-     - Not covered yet. The clocked simulation over the full swing at 1.08 V has not been run.
+     - Rows cm_clocked and cm_clocked_swing of the project's configuration, from the cmclk bench at a 0.7 V differential output at three corners, and the clocked CMFB check of the test suite at ss, -40 C, 1.08 V with a planted fault that removes the PMOS halves.
    * - 2
      - No sign-off figure sees the clocked output common mode, because the DC benches servo vf.
-     - Planned. The settle bench will measure the clocked output common mode and its ringing without the servo, and will print no settle_ns when either leaves a band around vcm.
-     - Not covered yet. The settle bench is not built.
+     - The settle bench and the cmclk bench run the CMFB from its clocks without the servo. The settle bench prints no settle_ns when the common mode before the step lies more than 50 mV from vcm or rings by 100 mV or more during it.
+     - Row cm_clocked and row settling in signoff, and the clocked CMFB check of the test suite with a planted fault that lowers vb by 100 mV.
