@@ -17,12 +17,12 @@ vphi2 phi2 0 {vdd}
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-* differential DC loop of gain 1000, input common mode at 0.30 V
+* differential DC loop of gain 1000, limited to 100 mV so that it cannot run away, input common mode at 0.30 V
 efb fb 0 outp outn 1
 rfb fb fbl 1g
 cfb fbl 0 1
-einp inp 0 value={0.30 - 500*v(fbl)}
-einn inn 0 value={0.30 + 500*v(fbl)}
+einp inp 0 value={0.30 - 0.05*tanh(10000*v(fbl))}
+einn inn 0 value={0.30 + 0.05*tanh(10000*v(fbl))}
 
 * common-mode servo on the CMFB node
 eservo srv 0 value={0.5 + 0.5*tanh(200*(0.5*(v(outp)+v(outn)) - v(vcm)))}
