@@ -1,5 +1,5 @@
 * opamp1: fully differential class-AB Miller op-amp with switched-capacitor CMFB
-* first cut, sized by hand from the budgets; the hand calculation is in doc/opamp1.rst
+* first cut, sized from the budgets without the sizing tool; its hand calculation is in doc/opamp1.rst
 
 .subckt opamp1 vdd vss inp inn outp outn vcm ibias phi1 phi2
 

@@ -56,7 +56,7 @@ Every tool below must be on PATH. Only the Debian packages named above are insta
 | `PDK` | `ihp-sg13g2`, exported by the Makefile and by .ci/run |
 | `PYTHON_EXE` | a Python that imports the klayout module (default `python3`) |
 
-xschem needs a `~/.xschem` folder, which .ci/run makes. When you run ngspice by hand, copy the kit's `.spiceinit` from `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice` into the run folder and run one ngspice thread a run.
+xschem needs a `~/.xschem` folder, which .ci/run makes. When you run ngspice outside signoff, copy the kit's `.spiceinit` from `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice` into the run folder and run one ngspice thread a run.
 
 ## Sign-off
 
