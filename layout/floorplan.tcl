@@ -119,8 +119,16 @@ proc ::floorplan::rows {devices plan} {
         set middle {}
         set outward {}
         set first 1
+        set flip 0
         foreach item $row {
             set kind [lindex $item 0]
+            if {$kind eq "flip"} {
+                if {[llength $item] != 1 || $flip} {
+                    error "floorplan: row has a bad or second flip: $row"
+                }
+                set flip 1
+                continue
+            }
             switch -- $kind {
                 array {
                     if {!$first} {
@@ -137,7 +145,7 @@ proc ::floorplan::rows {devices plan} {
             }
             set first 0
         }
-        lappend rows [dict create middle $middle outward $outward]
+        lappend rows [dict create middle $middle outward $outward flip $flip]
     }
 
     # Check every unit once
@@ -176,12 +184,7 @@ proc ::floorplan::Array {devices units item placedVar} {
         error "floorplan: array '$item' is not {array PAIRS CENTRE ?k/n?}"
     }
     lassign $item - pairs centre part
-    if {$part eq ""} {
-        set part 1/1
-    }
-    if {![regexp {^([0-9]+)/([0-9]+)$} $part -> index parts] || $index < 1 || $index > $parts} {
-        error "floorplan: array part '$part' is not of the form k/n"
-    }
+    lassign [Part array $part] index parts
     set middle {}
     set outward {}
     set block 0
@@ -211,8 +214,7 @@ proc ::floorplan::Array {devices units item placedVar} {
         if {[dict get $devices $a params] ne [dict get $devices $b params]} {
             error "floorplan: array pair $a and $b differ in size"
         }
-        set total [llength $ua]
-        set n [expr {$total / $parts + ($index <= $total % $parts ? 1 : 0)}]
+        set n [Share [llength $ua] $index $parts]
         # Keep each A and B of an even count in one sub-row
         for {set i 0} {$i < $n} {incr i} {
             if {$n % 2 == 0} {
@@ -240,16 +242,33 @@ proc ::floorplan::Array {devices units item placedVar} {
     return [list $middle $outward]
 }
 
+# Part k of n, from 1
+proc ::floorplan::Part {kind part} {
+    if {$part eq ""} {
+        set part 1/1
+    }
+    if {![regexp {^([0-9]+)/([0-9]+)$} $part -> index parts] || $index < 1 || $index > $parts} {
+        error "floorplan: $kind part '$part' is not of the form k/n"
+    }
+    return [list $index $parts]
+}
+
+# Units in part k of n, with the remainder in the first parts
+proc ::floorplan::Share {total index parts} {
+    return [expr {$total / $parts + ($index <= $total % $parts ? 1 : 0)}]
+}
+
 proc ::floorplan::Pair {devices units item placedVar} {
     upvar 1 $placedVar placed
-    if {[llength $item] != 3} {
-        error "floorplan: pair '$item' does not name two devices"
+    if {[llength $item] < 3 || [llength $item] > 4} {
+        error "floorplan: pair '$item' is not {pair A B ?k/n?}"
     }
-    lassign $item - a b
+    lassign $item - a b part
+    lassign [Part pair $part] index parts
     Known $devices $a
     Known $devices $b
-    set na [llength [dict get $units $a]]
-    set nb [llength [dict get $units $b]]
+    set na [Share [llength [dict get $units $a]] $index $parts]
+    set nb [Share [llength [dict get $units $b]] $index $parts]
     if {$a eq $b} {
         set leftCount [expr {($na + 1) / 2}]
         set rightCount [expr {$na / 2}]
@@ -379,7 +398,7 @@ proc ::floorplan::nest {devices inner outer} {
     if {$first ne "" && [dict get $first array] > 0 && ![dict get $first dummy]} {
         set right [linsert $right 0 [Dummy $devices [dict get $first device] 1 [dict get $first array]]]
     }
-    return [dict create \
+    return [dict replace $outer \
         left [concat [dict get $inner left] $left] \
         middle [dict get $inner middle] \
         right [concat [dict get $inner right] $right]]
@@ -398,7 +417,7 @@ proc ::floorplan::Outer {row} {
     return 1
 }
 
-# Merge neighbouring transistor sub-rows while they fit the width
+# Merge neighbouring transistor sub-rows of one orientation while they fit the width
 proc ::floorplan::pack {devices rows widthCommand limit} {
     set result {}
     set current ""
@@ -407,7 +426,7 @@ proc ::floorplan::pack {devices rows widthCommand limit} {
         if {$current ne ""} {
             lassign $current currentClass currentRow
             set merged ""
-            if {$class eq "mos" && $currentClass eq "mos"} {
+            if {$class eq "mos" && $currentClass eq "mos" && [Flipped $row] == [Flipped $currentRow]} {
                 foreach {inner outer} [list $currentRow $row $row $currentRow] {
                     if {[Outer $outer]} {
                         set candidate [nest $devices $inner $outer]
@@ -430,6 +449,10 @@ proc ::floorplan::pack {devices rows widthCommand limit} {
         lappend result $current
     }
     return $result
+}
+
+proc ::floorplan::Flipped {row} {
+    return [expr {[dict exists $row flip] && [dict get $row flip]}]
 }
 
 proc ::floorplan::Close {devices leftVar rightVar leftName rightName} {
@@ -464,8 +487,9 @@ proc ::floorplan::Widths {slots widthCommand gap} {
 }
 
 # Track assignment
+# A track of a quiet net keeps the tracks beside it free over its span.
 
-proc ::floorplan::tracks {intervals gap} {
+proc ::floorplan::tracks {intervals gap {quiet {}}} {
     foreach interval $intervals {
         if {[llength $interval] != 3} {
             error "tracks: interval '$interval' is not {key x1 x2}"
@@ -475,29 +499,44 @@ proc ::floorplan::tracks {intervals gap} {
             error "tracks: interval $key has the bad span '$x1 $x2'"
         }
     }
-    set ends {}
+    set levels {}
     set result [dict create]
     foreach interval [lsort -real -index 1 [lsort -index 0 $intervals]] {
         lassign $interval key x1 x2
         if {[dict exists $result $key]} {
             error "tracks: interval $key is given twice"
         }
-        set chosen -1
-        for {set t 0} {$t < [llength $ends]} {incr t} {
-            if {[lindex $ends $t] + $gap <= $x1} {
-                set chosen $t
+
+        # First track that fits, where a new track may leave one free
+        for {set t 0} {1} {incr t} {
+            if {$t >= [llength $levels]} {
+                lappend levels {}
+            }
+            set last [lindex $levels $t end]
+            if {($last eq "" || [lindex $last 2] + $gap <= $x1) && [Clear $levels $t $key $x1 $x2 $gap $quiet]} {
                 break
             }
         }
-        if {$chosen < 0} {
-            set chosen [llength $ends]
-            lappend ends $x2
-        } else {
-            lset ends $chosen $x2
-        }
-        dict set result $key $chosen
+        lset levels $t [concat [lindex $levels $t] [list $interval]]
+        dict set result $key $t
     }
     return $result
+}
+
+# Whether a span on a track keeps clear of quiet spans on the tracks beside it
+proc ::floorplan::Clear {levels index key x1 x2 gap quiet} {
+    foreach neighbour [list [expr {$index - 1}] [expr {$index + 1}]] {
+        if {$neighbour < 0 || $neighbour >= [llength $levels]} {
+            continue
+        }
+        foreach other [lindex $levels $neighbour] {
+            lassign $other name otherX1 otherX2
+            if {($key in $quiet || $name in $quiet) && $otherX1 < $x2 + $gap && $x1 < $otherX2 + $gap} {
+                return 0
+            }
+        }
+    }
+    return 1
 }
 
 # Channels between rows
@@ -533,7 +572,7 @@ proc ::floorplan::Constraints {nets clearance} {
 }
 
 # Tracks of one channel, counted from the top: {mode count records}
-proc ::floorplan::channel {nets gap clearance {mode any}} {
+proc ::floorplan::channel {nets gap clearance {mode any} {quiet {}}} {
     if {$mode ni {any split}} {
         error "channel: mode '$mode' is neither any nor split"
     }
@@ -556,6 +595,7 @@ proc ::floorplan::channel {nets gap clearance {mode any}} {
     # Constrained left edge from the top
     set remaining [lsort [dict keys $spans]]
     set records {}
+    set levels {}
     set index 0
     set merged [expr {$mode eq "any"}]
     while {$merged && [llength $remaining] > 0} {
@@ -578,10 +618,12 @@ proc ::floorplan::channel {nets gap clearance {mode any}} {
         }
         set end ""
         set taken {}
+        lappend levels {}
         foreach entry [lsort -real -index 1 $free] {
             lassign $entry name x1 x2
-            if {$end eq "" || $end + $gap <= $x1} {
+            if {($end eq "" || $end + $gap <= $x1) && [Clear $levels $index $name $x1 $x2 $gap $quiet]} {
                 lappend records [list $name both $index $x1 $x2]
+                lset levels $index [concat [lindex $levels $index] [list $entry]]
                 lappend taken $name
                 set end $x2
             }
@@ -596,6 +638,7 @@ proc ::floorplan::channel {nets gap clearance {mode any}} {
     # Split: nets of the row above on top, those of the row below under them
     set records {}
     set count 0
+    set above {}
     foreach side {top bottom} position {3 4} {
         set intervals {}
         foreach net $nets {
@@ -603,15 +646,28 @@ proc ::floorplan::channel {nets gap clearance {mode any}} {
                 lappend intervals [lrange $net 0 2]
             }
         }
-        set assigned [tracks $intervals $gap]
-        set most -1
+        set assigned [tracks $intervals $gap $quiet]
+        set most [tcl::mathfunc::max -1 {*}[dict values $assigned]]
+        set first [lmap interval $intervals {expr {[dict get $assigned [lindex $interval 0]] == 0 ? $interval : [continue]}}]
+        set last [lmap interval $intervals {expr {[dict get $assigned [lindex $interval 0]] == $most ? $interval : [continue]}}]
+
+        # Leave a free track where quiet spans of the two parts would meet
+        if {[llength $above] > 0} {
+            foreach interval $first {
+                lassign $interval name x1 x2
+                if {![Clear [list $above {}] 1 $name $x1 $x2 $gap $quiet]} {
+                    incr count
+                    break
+                }
+            }
+        }
         foreach interval $intervals {
             lassign $interval name x1 x2
             set t [dict get $assigned $name]
             lappend records [list $name $side [expr {$count + $t}] $x1 $x2]
-            set most [expr {max($most, $t)}]
         }
         incr count [expr {$most + 1}]
+        set above $last
     }
     return [list split $count $records]
 }
@@ -639,9 +695,101 @@ proc ::floorplan::merges {nets clearance} {
     return 1
 }
 
-# Trunk columns
+# Resistor orientations
+# Each resistor has two options, each a list of {net x} pins. Resistors are
+# turned one at a time, and chains of them as a whole, while that shortens
+# the summed spans of their nets, whose other pins are fixed. Resistors
+# judged together against one state would turn back and forth.
 
-proc ::floorplan::columns {trunks pitch {blocked {}}} {
+proc ::floorplan::orient {fixed options} {
+    foreach choice $options {
+        if {[llength $choice] != 2} {
+            error "orient: resistor '$choice' does not have two options"
+        }
+        foreach option $choice {
+            foreach pin $option {
+                if {[llength $pin] != 2 || ![string is double -strict [lindex $pin 1]]} {
+                    error "orient: pin '$pin' is not {net x}"
+                }
+            }
+        }
+    }
+    dict for {net xs} $fixed {
+        foreach x $xs {
+            if {![string is double -strict $x]} {
+                error "orient: fixed pin of $net at '$x' is no number"
+            }
+        }
+    }
+
+    # Chains of resistors joined by their nets
+    set label {}
+    set owner [dict create]
+    for {set i 0} {$i < [llength $options]} {incr i} {
+        lappend label $i
+        foreach pin [lindex $options $i 0] {
+            set net [lindex $pin 0]
+            if {[dict exists $owner $net]} {
+                set from [lindex $label $i]
+                set to [lindex $label [dict get $owner $net]]
+                set label [lmap value $label {expr {$value == $from ? $to : $value}}]
+            } else {
+                dict set owner $net $i
+            }
+        }
+    }
+    set moves [lmap chain [lsort -unique -integer $label] {lsearch -all -exact $label $chain}]
+    for {set i 0} {$i < [llength $options]} {incr i} {
+        lappend moves $i
+    }
+
+    # Keep each turn that shortens the nets
+    set chosen [lrepeat [llength $options] 0]
+    set best [Spans $fixed $options $chosen]
+    for {set pass 0} {$pass < 20} {incr pass} {
+        set improved 0
+        foreach move $moves {
+            set trial $chosen
+            foreach i $move {
+                lset trial $i [expr {1 - [lindex $trial $i]}]
+            }
+            set cost [Spans $fixed $options $trial]
+            if {$cost < $best} {
+                set chosen $trial
+                set best $cost
+                set improved 1
+            }
+        }
+        if {!$improved} {
+            break
+        }
+    }
+    return $chosen
+}
+
+# Summed spans of the nets of the resistors
+proc ::floorplan::Spans {fixed options chosen} {
+    set xs [dict create]
+    foreach choice $options index $chosen {
+        foreach pin [lindex $choice $index] {
+            lassign $pin net x
+            dict lappend xs $net $x
+        }
+    }
+    set total 0
+    dict for {net list} $xs {
+        if {[dict exists $fixed $net]} {
+            lappend list {*}[dict get $fixed $net]
+        }
+        set total [expr {$total + [tcl::mathfunc::max {*}$list] - [tcl::mathfunc::min {*}$list]}]
+    }
+    return $total
+}
+
+# Trunk columns
+# Quiet trunks take their columns first and keep the columns beside them free.
+
+proc ::floorplan::columns {trunks pitch {blocked {}} {quiet {}}} {
     foreach trunk $trunks {
         if {[llength $trunk] != 4} {
             error "columns: trunk '$trunk' is not {key x lo hi}"
@@ -658,16 +806,20 @@ proc ::floorplan::columns {trunks pitch {blocked {}}} {
     }
     set taken [dict create]
     set result [dict create]
-    foreach trunk [lsort -decreasing -command ::floorplan::Span [lsort -index 0 $trunks]] {
+    set order [lsort -decreasing -command ::floorplan::Span [lsort -index 0 $trunks]]
+    set order [concat [lmap trunk $order {expr {[lindex $trunk 0] in $quiet ? $trunk : [continue]}}] \
+        [lmap trunk $order {expr {[lindex $trunk 0] in $quiet ? [continue] : $trunk}}]]
+    foreach trunk $order {
         lassign $trunk key desired lo hi
         if {[dict exists $result $key]} {
             error "columns: trunk $key is given twice"
         }
+        set spaced [expr {$key in $quiet}]
         set home [expr {round(double($desired) / $pitch)}]
         for {set step 0} {$step < 100000} {incr step} {
             set found ""
             foreach column [lsort -unique -integer [list [expr {$home - $step}] [expr {$home + $step}]]] {
-                if {[Free $taken $blocked $column $pitch $lo $hi]} {
+                if {[Free $taken $blocked $column $pitch $lo $hi $spaced]} {
                     set found $column
                     break
                 }
@@ -676,17 +828,20 @@ proc ::floorplan::columns {trunks pitch {blocked {}}} {
                 break
             }
         }
-        dict lappend taken $found [list $lo $hi]
+        dict lappend taken $found [list $lo $hi $spaced]
         dict set result $key [expr {$found * $pitch}]
     }
     return $result
 }
 
-proc ::floorplan::Free {taken blocked column pitch lo hi} {
-    if {[dict exists $taken $column]} {
-        foreach span [dict get $taken $column] {
-            lassign $span otherLo otherHi
-            if {$lo <= $otherHi && $otherLo <= $hi} {
+proc ::floorplan::Free {taken blocked column pitch lo hi spaced} {
+    foreach neighbour [list [expr {$column - 1}] $column [expr {$column + 1}]] {
+        if {![dict exists $taken $neighbour]} {
+            continue
+        }
+        foreach span [dict get $taken $neighbour] {
+            lassign $span otherLo otherHi otherSpaced
+            if {$lo <= $otherHi && $otherLo <= $hi && ($neighbour == $column || $spaced || $otherSpaced)} {
                 return 0
             }
         }

@@ -10,26 +10,39 @@ namespace eval ::opamp1 {
     variable netlist designs/opamp1/opamp1.spice
     variable build build/opamp1
 
-    # Rows from bottom to top, items from the axis outward
+    # Rows from bottom to top, items from the axis outward, {flip} for a row drawn upside down
     variable plan {
         {{pair XMs1an XMs3an} {pair XMs2an XMs4an} {pair XMs1bn XMs3bn} {pair XMs2bn XMs4bn}
-            {pair XMi1n XMi2n} {pair XMcm XMcmr}}
-        {{array {{XMoutn1 XMoutn2}} {XMstkn2}} {pair XMbcn1 XMbcn2}}
-        {{array {{XMsink1 XMsink2}} {XMrefn XMnstkp XMnbcp}}}
-        {{array {{XMabn1 XMabn2}} {XMstkn1}} {pair XMcn1 XMcn2}}
-        {{pair XMs1ap XMs3ap} {pair XMs2ap XMs4ap} {pair XMi1p XMi2p} {pair XMcmd XMtailcm}}
-        {{array {{XMin1 XMin2}} {}}}
-        {{array {{XMabp1 XMabp2}} {XMstkp2}}}
+            {pair XMi1n XMi2n} {pair XMcm XMcmr} {pair XMbcn1 XMbcn2}
+            {pair XMs1ap XMs3ap} {pair XMs2ap XMs4ap} {pair XMi1p XMi2p}}
         {{array {{XMsrc1 XMsrc2}} {XMref XMtail}} {pair XMpn XMpstkn} {pair XMpbcn XMpcmr}
-            {pair XMbcp1 XMbcp2}}
-        {{array {{XMoutp1 XMoutp2}} {XMstkp1}} {pair XMcp1 XMcp2}}
-        {{pair XRzx1a XRzx2a} {pair XRzx1b XRzx2b} {pair XRzx1c XRzx2c} {pair XRzx1d XRzx2d}
-            {pair XRzy1a XRzy2a} {pair XRzy1b XRzy2b} {pair XRzy1c XRzy2c} {pair XRzy1d XRzy2d}}
+            {pair XMcmd XMtailcm} {pair XMbcp1 XMbcp2}}
+        {{flip} {array {} {XMrefn XMnstkp XMnbcp}} {pair XMsink1 XMsink2 1/2}}
+        {{array {{XMin1 XMin2}} {}} {pair XMcn1 XMcn2} {pair XMsink1 XMsink2 2/2}}
+        {{flip} {array {{XMabn1 XMabn2}} {XMstkn1}}}
+        {{array {{XMabp1 XMabp2}} {XMstkp2}} {pair XMcp1 XMcp2}}
+        {{flip} {array {{XMoutp1 XMoutp2}} {XMstkp1}}}
+        {{array {{XMoutn1 XMoutn2}} {XMstkn2}}}
+        {{pair XRzy1d XRzy2d}}
+        {{pair XRzx1d XRzx2d}}
+        {{pair XRzy1c XRzy2c}}
+        {{pair XRzx1c XRzx2c}}
+        {{pair XRzy1b XRzy2b}}
+        {{pair XRzx1b XRzx2b}}
+        {{pair XRzy1a XRzy2a}}
+        {{flip} {pair XRzx1a XRzx2a}}
         {{pair XCcx1 XCcx2} {pair XCcy1 XCcy2} {pair XCfix1 XCfix2} {pair XCsw1 XCsw2}}
     }
 
     # Width at which a row folds into sub-rows, in nm
     variable rowWidth 100000
+
+    # Nets whose tracks and trunks keep a free track or column on each side
+    variable quiet {
+        f1 f2 x1 x2 y1 y2 cx1 cx2 cy1 cy2
+        rx1a rx1b rx1c rx2a rx2b rx2c ry1a ry1b ry1c ry2a ry2b ry2c
+        outp outn tail
+    }
 
     # Rules and pitches, in nm
     variable rule [dict create \
@@ -219,7 +232,8 @@ proc ::opamp1::MosCell {size fingers} {
     set kind [expr {$model eq "sg13_lv_pmos" ? "pmos" : "nmos"}]
     set geometry [Generate $model $params ${kind}_w${finger}_l${l}_f$fingers]
 
-    # Source and drain contacts alternate from the left
+    # Source and drain contacts alternate from a source on the left, so a
+    # unit of an even number of fingers keeps its drains inside
     set layers [dict get $geometry layers]
     set diffusion [expr {$kind eq "pmos" ? "pdiffc" : "ndiffc"}]
     set contacts [Contacts $layers $diffusion]
@@ -235,7 +249,7 @@ proc ::opamp1::MosCell {size fingers} {
     set i 0
     foreach contact $contacts {
         lassign $contact x y cx1 cy1 cx2 cy2
-        lappend pins [list [expr {$i % 2 ? "s" : "d"}] $x $y down]
+        lappend pins [list [expr {$i % 2 ? "d" : "s"}] $x $y down]
         incr i
 
         # Lengthen Metal1 of small contacts downward to the least area
@@ -368,7 +382,7 @@ proc ::opamp1::MapRect {matrix rect} {
 
 # Slots
 
-proc ::opamp1::SlotGeometry {devices slot exit} {
+proc ::opamp1::SlotGeometry {devices slot exit {flip 0}} {
     set name [dict get $slot device]
     set device [dict get $devices $name]
     set size [::floorplan::size $name $device]
@@ -376,7 +390,11 @@ proc ::opamp1::SlotGeometry {devices slot exit} {
         mos {
             set fingers [dict get $slot fingers]
             set geometry [MosCell $size $fingers]
-            set orient [expr {[dict get $slot flip] ? "h" : "0"}]
+            if {$flip} {
+                set orient [expr {[dict get $slot flip] ? "180" : "v"}]
+            } else {
+                set orient [expr {[dict get $slot flip] ? "h" : "0"}]
+            }
             lassign [dict get $device nets] d g s b
             if {[dict get $slot dummy]} {
                 set net [dict get $slot net]
@@ -445,13 +463,14 @@ proc ::opamp1::Rows {devices} {
     set entries {}
     set index 0
     foreach row $planned {
-        set exit [expr {$index == 0 && [llength $planned] > 1 ? "up" : "down"}]
+        set flip [dict get $row flip]
+        set exit [expr {$flip || ($index == 0 && [llength $planned] > 1) ? "up" : "down"}]
         foreach sub [::floorplan::fold $devices $row [list ::opamp1::SlotWidth $devices $exit] $rowWidth [Rule unitGap]] {
             set kinds [lsort -unique [lmap slot [::floorplan::sequence $sub] {
                 dict get [::floorplan::size [dict get $slot device] [dict get $devices [dict get $slot device]]] kind
             }]]
             set class [expr {[llength $kinds] == 1 ? [lindex $kinds 0] : "mixed"}]
-            lappend entries [list $class [dict set sub exit $exit]]
+            lappend entries [list $class [dict replace $sub exit $exit flip $flip]]
         }
         incr index
     }
@@ -459,9 +478,11 @@ proc ::opamp1::Rows {devices} {
     set rows {}
     foreach entry $packed {
         set sub [lindex $entry 1]
-        set exit [expr {[dict exists $sub exit] ? [dict get $sub exit] : "down"}]
-        lappend rows [list $exit [lmap slot [::floorplan::sequence $sub] {SlotGeometry $devices $slot $exit}]]
-        Say "row [expr {[llength $rows] - 1}]: [join [lmap slot [::floorplan::sequence $sub] {expr {[dict get $slot dummy] ? "-" : [string range [dict get $slot device] 1 end]}}] { }]"
+        set exit [dict get $sub exit]
+        set flip [dict get $sub flip]
+        lappend rows [list $exit [lmap slot [::floorplan::sequence $sub] {SlotGeometry $devices $slot $exit $flip}] $flip]
+        set names [lmap slot [::floorplan::sequence $sub] {expr {[dict get $slot dummy] ? "-" : [string range [dict get $slot device] 1 end]}}]
+        Say "row [expr {[llength $rows] - 1}][expr {$flip ? " (flipped)" : ""}]: [join $names { }]"
     }
     Say "[llength $rows] rows from [llength $planned] planned rows"
     return $rows
@@ -474,7 +495,10 @@ proc ::opamp1::PackWidth {devices sub} {
 
 # Place slots along x and group them by well
 proc ::opamp1::PlaceRow {row} {
-    lassign $row exit slots
+    lassign $row exit slots flip
+    if {$flip eq ""} {
+        set flip 0
+    }
     set strip [Rule stripExtension]
 
     # Groups of neighbouring slots in one well
@@ -540,65 +564,56 @@ proc ::opamp1::PlaceRow {row} {
     if {$hasMos} {
         set height [expr {$height + [Rule stripGap] + [Rule stripHeight]}]
     }
-    return [dict create exit $exit slots $result wells $wells height $height mos $hasMos width $x \
+
+    # Align the slots of a flipped row at its top, above the tap strip
+    set result [lmap placed $result {
+        lassign [SlotCore $placed] cx1 cy1 cx2 cy2
+        dict set placed lift [expr {$flip ? $height - ($cy2 - $cy1) : 0}]
+    }]
+    return [dict create exit $exit flip $flip slots $result wells $wells height $height mos $hasMos width $x \
         hasWell [expr {[llength [lsearch -all -glob -index 2 $wells n:*]] > 0}]]
 }
 
-# Resistor orientation toward the other pins of their nets
+# Resistor orientation that shortens the nets of their ends
 proc ::opamp1::OrientResistors {rowsVar} {
     upvar 1 $rowsVar rows
-    for {set pass 0} {$pass < 3} {incr pass} {
-        set where [dict create]
-        set r 0
-        foreach row $rows {
-            set s 0
-            foreach placed [dict get $row slots] {
+
+    # Pins of other slots, and both orientations of each resistor
+    set fixed [dict create]
+    set places {}
+    set options {}
+    set r 0
+    foreach row $rows {
+        set s 0
+        foreach placed [dict get $row slots] {
+            if {[dict get $placed kind] eq "res"} {
+                lappend places [list $r $s]
+                lappend options [lmap orient {90 270} {
+                    set trial [dict replace $placed orient $orient]
+                    lmap pin [dict get $trial geometry pins] {
+                        lassign $pin terminal x y
+                        list [dict get $trial nets $terminal] [lindex [Local $trial $x $y] 0]
+                    }
+                }]
+            } else {
                 foreach pin [dict get $placed geometry pins] {
                     lassign $pin terminal x y
-                    lassign [Local $placed $x $y] px
-                    dict lappend where [dict get $placed nets $terminal] [list $r $s $px]
+                    dict lappend fixed [dict get $placed nets $terminal] [lindex [Local $placed $x $y] 0]
                 }
-                incr s
             }
-            incr r
+            incr s
         }
-        for {set r 0} {$r < [llength $rows]} {incr r} {
-            set row [lindex $rows $r]
-            set slots [dict get $row slots]
-            for {set s 0} {$s < [llength $slots]} {incr s} {
-                set placed [lindex $slots $s]
-                if {[dict get $placed kind] ne "res"} {
-                    continue
-                }
-                set best ""
-                foreach orient {90 270} {
-                    set trial [dict replace $placed orient $orient]
-                    set cost 0
-                    foreach pin [dict get $trial geometry pins] {
-                        lassign $pin terminal x y
-                        lassign [Local $trial $x $y] px
-                        set others {}
-                        foreach entry [dict get $where [dict get $trial nets $terminal]] {
-                            lassign $entry otherRow otherSlot otherX
-                            if {$otherRow != $r || $otherSlot != $s} {
-                                lappend others $otherX
-                            }
-                        }
-                        if {[llength $others] > 0} {
-                            set mean [expr {[tcl::mathop::+ {*}$others] / double([llength $others])}]
-                            set cost [expr {$cost + abs($px - $mean)}]
-                        }
-                    }
-                    if {$best eq "" || $cost < $bestCost} {
-                        set best $orient
-                        set bestCost $cost
-                    }
-                }
-                lset slots $s [dict replace $placed orient $best]
-            }
-            dict set row slots $slots
-            lset rows $r $row
-        }
+        incr r
+    }
+
+    # Apply the chosen orientations
+    foreach place $places index [::floorplan::orient $fixed $options] {
+        lassign $place r s
+        set row [lindex $rows $r]
+        set slots [dict get $row slots]
+        lset slots $s [dict replace [lindex $slots $s] orient [lindex {90 270} $index]]
+        dict set row slots $slots
+        lset rows $r $row
     }
 }
 
@@ -607,7 +622,7 @@ proc ::opamp1::Local {placed x y} {
     set matrix [Matrix [dict get $placed orient]]
     lassign [Apply $matrix $x $y] a b
     lassign [SlotCore $placed] cx1 cy1
-    return [list [expr {$a - $cx1 + [dict get $placed left]}] [expr {$b - $cy1}]]
+    return [list [expr {$a - $cx1 + [dict get $placed left]}] [expr {$b - $cy1 + [dict get $placed lift]}]]
 }
 
 # Draw everything
@@ -616,6 +631,7 @@ proc ::opamp1::Build {} {
     variable cell
     variable netlist
     variable build
+    variable quiet
 
     Say "reading $netlist"
     set devices [::celdra::netlist::read $netlist $cell]
@@ -653,6 +669,8 @@ proc ::opamp1::Build {} {
                 lassign $pin terminal x y side
                 if {$side eq "exit"} {
                     set side [dict get $row exit]
+                } elseif {[dict get $row flip]} {
+                    set side [expr {$side eq "up" ? "down" : "up"}]
                 }
                 lassign [Local $placed $x $y] px py
                 set channel [expr {$side eq "up" ? $r + 1 : $r}]
@@ -662,15 +680,23 @@ proc ::opamp1::Build {} {
         }
 
         # Tap strip pins at the ends of each transistor group
+        if {[dict get $row flip]} {
+            set y [expr {[Rule stripHeight] / 2}]
+            set channel $r
+            set from top
+        } else {
+            set y [expr {[dict get $row height] - [Rule stripHeight] / 2}]
+            set channel [expr {$r + 1}]
+            set from bottom
+        }
         foreach well [dict get $row wells] {
             lassign $well start end key mos
             if {!$mos} {
                 continue
             }
             set net [expr {$key eq "p" ? $substrate : [string range $key 2 end]}]
-            set y [expr {[dict get $row height] - [Rule stripHeight] / 2}]
             foreach x [list [expr {$start + [Rule tapInset]}] [expr {$end - [Rule tapInset]}]] {
-                lappend pins [dict create net $net row $r x $x y $y channel [expr {$r + 1}] from bottom tap 1]
+                lappend pins [dict create net $net row $r x $x y $y channel $channel from $from tap 1]
             }
         }
         incr r
@@ -715,20 +741,25 @@ proc ::opamp1::Build {} {
         }
     }
 
-    # Split a channel where one track per net is impossible or takes more
-    # tracks. A net with pins on both sides of a split channel needs a trunk.
+    # Split a channel where one track per net is impossible, or where it
+    # takes more tracks and no quiet net would need two. A net with pins on
+    # both sides of a split channel needs a trunk.
     set split {}
     dict for {channel list} $sides {
         set entries {}
+        set doubled 0
         dict for {net pair} $list {
             set xs [concat [dict get $pair top] [dict get $pair bottom]]
             set x1 [expr {[tcl::mathfunc::min {*}$xs] - [Rule trackEnd]}]
             set x2 [expr {max([tcl::mathfunc::max {*}$xs] + [Rule trackEnd], $x1 + [Rule trackLength])}]
             lappend entries [list $net $x1 $x2 [dict get $pair top] [dict get $pair bottom]]
+            if {$net in $quiet && [llength [dict get $pair top]] > 0 && [llength [dict get $pair bottom]] > 0} {
+                set doubled 1
+            }
         }
-        lassign [::floorplan::channel $entries [Rule trackGap] $clearance any] mode count
-        lassign [::floorplan::channel $entries [Rule trackGap] $clearance split] - splitCount
-        if {$mode eq "split" || $splitCount < $count} {
+        lassign [::floorplan::channel $entries [Rule trackGap] $clearance any $quiet] mode count
+        lassign [::floorplan::channel $entries [Rule trackGap] $clearance split $quiet] - splitCount
+        if {$mode eq "split" || ($splitCount < $count && !$doubled)} {
             lappend split $channel
         }
     }
@@ -762,7 +793,7 @@ proc ::opamp1::Build {} {
         }
         incr r
     }
-    set columns [::floorplan::columns $trunks [Rule trunkPitch] $blocked]
+    set columns [::floorplan::columns $trunks [Rule trunkPitch] $blocked $quiet]
     Say "[llength $trunks] trunks for [dict size $nets] nets, [llength $split] split channels"
 
     # Tracks in each channel, counted from the top
@@ -785,7 +816,7 @@ proc ::opamp1::Build {} {
             }
         }
         set wanted [expr {$channel in $split ? "split" : "any"}]
-        lassign [::floorplan::channel $entries [Rule trackGap] $clearance $wanted] mode count records
+        lassign [::floorplan::channel $entries [Rule trackGap] $clearance $wanted $quiet] mode count records
         if {$wanted eq "any" && $mode eq "split"} {
             error "channel $channel needs a split that its trunks do not serve"
         }
@@ -840,6 +871,7 @@ proc ::opamp1::Build {} {
     set half [expr {[Rule stub] / 2}]
     set v [expr {[Rule via] / 2}]
     set e [Rule viaExtension]
+    set wiring [dict create]
 
     # Join stubs of one net that meet a track from both sides too closely
     set ends [dict create]
@@ -880,6 +912,7 @@ proc ::opamp1::Build {} {
             set y2 [expr {$ty < $py ? $py + $e : $py - $e}]
         }
         Paint metal2 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+        dict incr wiring "$net metal2" [expr {abs($y2 - $y1)}]
         if {![dict exists $shared "$channel $net $x"]} {
             Paint via2 [expr {$x - $v}] [expr {$ty - $v}] [expr {$x + $v}] [expr {$ty + $v}]
         }
@@ -892,6 +925,7 @@ proc ::opamp1::Build {} {
             lassign $record net side index x1 x2
             set ty [dict get $trackY "$channel $net $side"]
             Paint metal3 $x1 [expr {$ty - $h}] $x2 [expr {$ty + $h}]
+            dict incr wiring "$net metal3" [expr {$x2 - $x1}]
         }
     }
 
@@ -902,9 +936,18 @@ proc ::opamp1::Build {} {
         set y1 [expr {[tcl::mathfunc::min {*}$ys] - $e}]
         set y2 [expr {[tcl::mathfunc::max {*}$ys] + $e}]
         Paint metal4 [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+        dict incr wiring "$net metal4" [expr {$y2 - $y1}]
         foreach ty $ys {
             Paint via3 [expr {$x - $v}] [expr {$ty - $v}] [expr {$x + $v}] [expr {$ty + $v}]
         }
+    }
+
+    # Report the wire lengths of the quiet nets
+    foreach net $quiet {
+        set lengths [lmap layer {metal2 metal3 metal4} {
+            expr {[dict exists $wiring "$net $layer"] ? [dict get $wiring "$net $layer"] / 1000.0 : 0}
+        }]
+        Say [format "wiring of %s: %.1f um of Metal2, %.1f um of Metal3, %.1f um of Metal4" $net {*}$lengths]
     }
 
     # Port labels on the first track of each port net
@@ -963,7 +1006,7 @@ proc ::opamp1::DrawRow {row base substrate} {
         set matrix [Matrix $orient]
         lassign [SlotCore $placed] cx1 cy1 cx2 cy2
         set dx [expr {[dict get $placed left] - $cx1}]
-        set dy [expr {$base - $cy1}]
+        set dy [expr {$base + [dict get $placed lift] - $cy1}]
         dict set placed dx $dx
         dict set placed dy $dy
 
@@ -990,9 +1033,14 @@ proc ::opamp1::DrawRow {row base substrate} {
         }
     }
 
-    # Wells and tap strips of the transistor groups
-    set stripTop [expr {$base + [dict get $row height]}]
-    set stripBottom [expr {$stripTop - [Rule stripHeight]}]
+    # Wells and tap strips of the transistor groups, at the bottom of a flipped row
+    set rowTop [expr {$base + [dict get $row height]}]
+    if {[dict get $row flip]} {
+        set stripBottom $base
+    } else {
+        set stripBottom [expr {$rowTop - [Rule stripHeight]}]
+    }
+    set stripTop [expr {$stripBottom + [Rule stripHeight]}]
     foreach well [dict get $row wells] {
         lassign $well start end key mos
         if {!$mos} {
@@ -1010,7 +1058,7 @@ proc ::opamp1::DrawRow {row base substrate} {
         Paint metal1 [expr {$start + 20}] [expr {$stripBottom + 70}] [expr {$end - 20}] [expr {$stripTop - 70}]
         if {$key ne "p"} {
             set s [Rule wellSurround]
-            Paint nwell [expr {$start - $s}] [expr {$base - $s}] [expr {$end + $s}] [expr {$stripTop + $s}]
+            Paint nwell [expr {$start - $s}] [expr {$base - $s}] [expr {$end + $s}] [expr {$rowTop + $s}]
         }
     }
 }

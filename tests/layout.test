@@ -135,6 +135,36 @@ test layout-rows-garbled-size {a garbled size in the netlist fails while plannin
     failure {::floorplan::rows $devices {{{array {{A1 A2}} {C}}}}}
 } -result {C: w is 'abc', which is not a number}
 
+set three [dict create A1 [pmos {d1 g1 s w} 2e-6 1e-6 1 3] A2 [pmos {d2 g2 s w} 2e-6 1e-6 1 3]]
+
+test layout-rows-pair-parts {a pair in two parts places the remainder in the first} -body {
+    set rows [::floorplan::rows $three {{{pair A1 A2 1/2}} {{pair A1 A2 2/2}}}]
+    lmap row $rows {names [lindex [::floorplan::fold $three $row width 100000 300] 0]}
+} -result {{A1 A1 A2 A2} {A1 A2}}
+
+test layout-rows-part-limit {a part one past the count of parts fails, and so does part 0} -body {
+    list [failure {::floorplan::rows $three {{{pair A1 A2 3/2}}}}] \
+        [failure {::floorplan::rows $three {{{pair A1 A2 0/2}}}}]
+} -result {{floorplan: pair part '3/2' is not of the form k/n} {floorplan: pair part '0/2' is not of the form k/n}}
+
+test layout-rows-part-garbled {a garbled part or an extra word in a pair fails} -body {
+    list [failure {::floorplan::rows $three {{{pair A1 A2 half}}}}] \
+        [failure {::floorplan::rows $three {{{pair A1 A2 1/2 more}}}}]
+} -result {{floorplan: pair part 'half' is not of the form k/n} {floorplan: pair 'pair A1 A2 1/2 more' is not {pair A B ?k/n?}}}
+
+test layout-rows-part-missing {a pair given only its first part leaves units unplaced} -body {
+    failure {::floorplan::rows $three {{{pair A1 A2 1/2}}}}
+} -result {floorplan: device A1 has 3 units but 2 are placed}
+
+test layout-rows-flip {a row marked flip is flipped, and the mark is no item of the array rule} -body {
+    lmap row [::floorplan::rows $pair {{{flip} {array {{A1 A2}} {}}} {{pair C C}}}] {dict get $row flip}
+} -result {1 0}
+
+test layout-rows-flip-garbled {a second flip or a flip with a word fails} -body {
+    list [failure {::floorplan::rows $pair {{{flip} {flip} {array {{A1 A2}} {C}}}}}] \
+        [failure {::floorplan::rows $pair {{{flip up} {array {{A1 A2}} {C}}}}}]
+} -result {{floorplan: row has a bad or second flip: {flip} {flip} {array {{A1 A2}} {C}}} {floorplan: row has a bad or second flip: {flip up} {array {{A1 A2}} {C}}}}
+
 puts "layout floorplan: folding and packing"
 
 test layout-fold-rings {a wide array folds into rings that keep A and B together} -body {
@@ -186,6 +216,16 @@ test layout-pack-class {a capacitor sub-row is never merged with transistors} -b
     llength [::floorplan::pack {} [list [list mos $one] [list cap $two]] count 10000]
 } -result 2
 
+test layout-pack-flip {sub-rows of opposite orientation stay apart, in both orders} -body {
+    list [llength [::floorplan::pack {} [list [list mos [dict replace $one flip 1]] [list mos $two]] count 3000]] \
+        [llength [::floorplan::pack {} [list [list mos $one] [list mos [dict replace $two flip 1]]] count 3000]]
+} -result {2 2}
+
+test layout-pack-flip-kept {two flipped sub-rows merge into a flipped one} -body {
+    set packed [::floorplan::pack {} [list [list mos [dict replace $one flip 1]] [list mos [dict replace $two flip 1]]] count 3000]
+    list [llength $packed] [dict get [lindex $packed 0 1] flip] [names [lindex $packed 0 1]]
+} -result {1 1 {P C Q}}
+
 puts "layout floorplan: tracks and trunks"
 
 test layout-tracks-overlap {overlapping spans get their own tracks, in both orders} -body {
@@ -195,6 +235,16 @@ test layout-tracks-overlap {overlapping spans get their own tracks, in both orde
 test layout-tracks-gap {spans exactly the gap apart share a track, one unit closer do not} -body {
     list [::floorplan::tracks {{a 0 10} {b 13 20}} 3] [::floorplan::tracks {{a 0 10} {b 12 20}} 3]
 } -result {{a 0 b 0} {a 0 b 1}}
+
+test layout-tracks-quiet {a quiet span keeps the track beside it free, in both orders} -body {
+    list [::floorplan::tracks {{a 0 10} {b 5 20}} 3 {a}] [::floorplan::tracks {{b 5 20} {a 0 10}} 3 {a}] \
+        [::floorplan::tracks {{a 0 10} {b 5 20}} 3 {b}]
+} -result {{a 0 b 2} {a 0 b 2} {a 0 b 2}}
+
+test layout-tracks-quiet-gap {a span exactly the gap beside a quiet one may take the next track, one unit closer may not} -body {
+    list [::floorplan::tracks {{a 0 10} {e 13 20} {f 13 40}} 3 {a}] \
+        [::floorplan::tracks {{a 0 10} {e 13 20} {f 12 40}} 3 {a}]
+} -result {{a 0 e 0 f 1} {a 0 f 2 e 0}}
 
 test layout-tracks-garbled {a span that ends before it starts fails} -body {
     failure {::floorplan::tracks {{a 10 0}} 3}
@@ -215,6 +265,18 @@ test layout-columns-apart {trunks in separate bands share a column} -body {
 test layout-columns-blocked {a trunk that crosses a blocked row moves aside, one that ends there does not} -body {
     list [::floorplan::columns {{a 0 0 5}} 600 {{2.5 -100 100}}] [::floorplan::columns {{a 0 0 2}} 600 {{2.5 -100 100}}]
 } -result {{a -600} {a 0}}
+
+test layout-columns-quiet {a quiet trunk keeps the columns beside it free, in both orders} -body {
+    list [::floorplan::columns {{a 0 0 3} {b 0 2 9}} 600 {} {a}] [::floorplan::columns {{b 0 2 9} {a 0 0 3}} 600 {} {a}]
+} -result {{a 0 b -1200} {a 0 b -1200}}
+
+test layout-columns-quiet-ends {a trunk beside a quiet one must miss its channels, sharing the end one is too close} -body {
+    list [::floorplan::columns {{a 0 0 3} {b 600 4 5}} 600 {} {a}] [::floorplan::columns {{a 0 0 3} {b 600 3 5}} 600 {} {a}]
+} -result {{a 0 b 600} {a 0 b 1200}}
+
+test layout-columns-quiet-first {a short quiet trunk takes its column before a longer one, in both orders} -body {
+    list [::floorplan::columns {{a 0 0 2} {b 0 0 9}} 600 {} {a}] [::floorplan::columns {{b 0 0 9} {a 0 0 2}} 600 {} {a}]
+} -result {{a 0 b -1200} {a 0 b -1200}}
 
 test layout-columns-garbled {a trunk with a garbled position fails} -body {
     failure {::floorplan::columns {{a x 0 2}} 600}
@@ -248,6 +310,21 @@ test layout-channel-merges {the cycle check agrees with the channel} -body {
         [::floorplan::merges {{a 0 0 {0} {}} {b 0 0 {} {300}}} 410]
 } -result {0 1}
 
+test layout-channel-quiet {a quiet net and an overlapping one leave a free track between them, in both orders} -body {
+    list [::floorplan::channel {{a 0 2000 {0} {}} {b 0 2000 {} {300}}} 300 410 any {a}] \
+        [::floorplan::channel {{b 0 2000 {} {300}} {a 0 2000 {0} {}}} 300 410 any {a}] \
+        [::floorplan::channel {{a 0 2000 {0} {}} {b 0 2000 {} {300}}} 300 410 any {b}]
+} -result {{merged 3 {{a both 0 0 2000} {b both 2 0 2000}}} {merged 3 {{a both 0 0 2000} {b both 2 0 2000}}} {merged 3 {{a both 0 0 2000} {b both 2 0 2000}}}}
+
+test layout-channel-quiet-apart {a quiet net shares its track with a net exactly the gap away} -body {
+    ::floorplan::channel {{a 0 2000 {} {0}} {b 2300 4000 {410} {}}} 300 410 any {a}
+} -result {merged 1 {{a both 0 0 2000} {b both 0 2300 4000}}}
+
+test layout-channel-quiet-split {a split channel frees a track where a quiet span meets the lower part, not where it misses it} -body {
+    list [::floorplan::channel {{a 0 2000 {0} {}} {b 0 2000 {} {300}}} 300 410 split {a}] \
+        [::floorplan::channel {{a 0 2000 {0} {}} {b 2300 4000 {} {2600}}} 300 410 split {a}]
+} -result {{split 3 {{a top 0 0 2000} {b bottom 2 0 2000}}} {split 2 {{a top 0 0 2000} {b bottom 1 2300 4000}}}}
+
 test layout-channel-garbled {a net with a garbled span fails} -body {
     failure {::floorplan::channel {{a 0 x {} {}}} 300 410}
 } -result {channel: net a has the bad span '0 x'}
@@ -255,5 +332,30 @@ test layout-channel-garbled {a net with a garbled span fails} -body {
 test layout-channel-mode {an unknown mode fails} -body {
     failure {::floorplan::channel {} 300 410 merged}
 } -result {channel: mode 'merged' is neither any nor split}
+
+puts "layout floorplan: resistor orientations"
+
+test layout-orient-single {one resistor turns to meet its neighbour} -body {
+    ::floorplan::orient {a 0 b 0} {{{{a 0} {n 10}} {{a 10} {n 0}}} {{{n 0} {b 10}} {{n 10} {b 0}}}}
+} -result {0 1}
+
+test layout-orient-chain {a chain turns as a whole where single turns do not help, in both orders} -body {
+    list [::floorplan::orient {a 0 b 0} {{{{a 10} {n 0}} {{a 0} {n 10}}} {{{n 0} {b 10}} {{n 10} {b 0}}}}] \
+        [::floorplan::orient {a 0 b 0} {{{{n 0} {b 10}} {{n 10} {b 0}}} {{{a 10} {n 0}} {{a 0} {n 10}}}}]
+} -result {{1 1} {1 1}}
+
+test layout-orient-least {the shorter option is taken whichever comes first} -body {
+    list [::floorplan::orient {a 0} {{{{a 10}} {{a 2}}}}] [::floorplan::orient {a 0} {{{{a 2}} {{a 10}}}}]
+} -result {1 0}
+
+test layout-orient-tie {options of equal span keep the first} -body {
+    ::floorplan::orient {} {{{{a 0} {b 10}} {{a 10} {b 0}}}}
+} -result 0
+
+test layout-orient-garbled {a garbled pin, a missing option or a garbled fixed pin fails} -body {
+    list [failure {::floorplan::orient {} {{{{a x}} {{a 0}}}}}] \
+        [failure {::floorplan::orient {} {{{{a 0}}}}}] \
+        [failure {::floorplan::orient {a y} {{{{a 0}} {{a 1}}}}}]
+} -result {{orient: pin 'a x' is not {net x}} {orient: resistor '{{a 0}}' does not have two options} {orient: fixed pin of a at 'y' is no number}}
 
 cleanupTests
