@@ -15,36 +15,36 @@ The clocked CMFB check runs opamp1 in ngspice for 40 cycles of non-overlapping 3
    * - opamp1
      - ss_cold
      - +0.7
-     - 2.21
+     - 1.26
      - 0.700
      - pass
    * - opamp1
      - ss_cold
      - -0.7
-     - 2.21
+     - 1.26
      - -0.700
      - pass
    * - opamp1
      - tt
      - 0
-     - -0.87
+     - -2.38
      - 0.000
      - pass
    * - opamp1
      - ss_hot
      - +0.7
-     - -7.06
+     - -9.37
      - 0.700
      - pass
    * - NMOS-only switches
      - ss_cold
      - +0.7
-     - 200.48
-     - 0.679
+     - 200.21
+     - 0.680
      - fails, as expected
    * - vb 100 mV low
      - tt
      - 0
-     - 99.81
+     - 98.30
      - 0.000
      - moves by 100.68, as expected

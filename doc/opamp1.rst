@@ -45,22 +45,22 @@ Ports
 Circuit
 -------
 
-Every current comes from ibias through two mirror families built from unit fingers, because the kit's narrow-width effect spoils a mirror whose devices have different finger widths (a 1 um reference against a 5.5 um sink gave 14.7 times the current instead of 11 times). The PMOS family uses fingers of 2 um by 4 um at 0.25 uA each. XMref has two, the fixed tail XMtail has thirteen (3.25 uA), each summing source XMsrc has four (1.0 uA), and the feeds of the NMOS reference, the NMOS stack, the NMOS cascode bias and the CMFB replica have one each. The NMOS family uses fingers of 1 um by 4 um. XMrefn has one and each sink XMsink has thirteen (3.25 uA).
+Every current comes from ibias through two mirror families built from unit fingers, because the kit's narrow-width effect spoils a mirror whose devices have different finger widths (in an early run a 1 um reference against a 5.5 um sink gave 14.7 times the current instead of 11 times). The PMOS family uses fingers of 2 um by 4 um at 0.25 uA each. XMref has two, the fixed tail XMtail has thirteen (3.25 uA), each summing source XMsrc has five (1.25 uA), and the feeds of the NMOS reference, the NMOS stack, the NMOS cascode bias and the CMFB replica have one each. The NMOS family uses fingers of 1 um by 4 um. XMrefn has one and each sink XMsink has fourteen (3.5 uA).
 
-The CMFB control XMcm drives the diode XMcmd, which XMtailcm mirrors four times into the tail. The loop sets the tail so that the sinks balance the sources, tail = 2 (Isink - Isrc), which needs 1.0 uA from XMtailcm at the typical corner. XMcm then carries the 0.25 uA of the replica XMcmr, so Vf sits at Vb and the clocked common mode sits at vcm.
+The CMFB control XMcm drives the diode XMcmd, which XMtailcm mirrors four times into the tail. The loop sets the tail so that the sinks balance the sources, tail = 2 (Isink - Isrc) = 4.5 uA, which needs 1.25 uA from XMtailcm. XMcm then carries about the 0.25 uA of the replica XMcmr, so Vf sits near Vb and the clocked common mode near vcm.
 
 The cascode gates come from two-transistor stacks. The upper device of each stack is matched in current density to its cascode, and the lower device is wide, so the sink's VDS (node F) equals the Vgs of XMbcn2 and the source's VSD equals the Vsg of XMbcp2. XMbcp1 is drawn at a quarter of the cascode's current density, which lifts node G by about 40 mV.
 
-The class-AB loops follow Vgs(XMstkn1) + Vgs(XMstkn2) = Vgs(XMabn) + Vgs(XMoutn) and the PMOS twin. The summing current is 1.0 uA a side, twice the plan's 0.5 uA, because at 0.5 uA the cascodes' gm put a pole at node F near the unity-gain frequency. The stack ratios were then set for a quiescent current Iq near 4 uA a side.
+The class-AB loops follow Vgs(XMstkn1) + Vgs(XMstkn2) = Vgs(XMabn) + Vgs(XMoutn) and the PMOS twin. The summing current is 1.25 uA a side, two and a half times the plan's 0.5 uA, because the gm of the cascodes sets the pole of node F, which the extracted wiring loads. The stack ratios were then set for a quiescent current Iq near 4.2 uA a side.
 
 The CMFB switches at the outputs and at vcm are transmission gates, clocked by two inverters in the cell. A switch made of an NMOS alone cannot pass a high output at slow, cold, 1.08 V (see Second review in the design review table), while the vb and vf plates sit near 0.25 V, where an NMOS switch conducts.
 
-Each Miller branch is one cap_cmim of 11.6 um by 11.6 um in series with four straight rppd segments of 0.5 um by 45 um. Every segment is a straight resistor, because the kit's LVS adds at least one width to a bent resistor that no PCell drew.
+Each Miller branch is one cap_cmim of 15.6 um by 15.6 um in series with four straight rppd segments of 0.5 um by 44 um. Every segment is a straight resistor, because the kit's LVS adds at least one width to a bent resistor that no PCell drew.
 
 Hand calculation
 ----------------
 
-The hand calculation uses the kit's capacitor density (1.5 fF/um2 plus 40 aF/um of edge), the rppd sheet (260 Ohm per square, 35 Ohm um per head) and device figures from single-device ngspice operating points at tt (gm and gds of each device at its own bias).
+The hand calculation uses the kit's capacitor density (1.5 fF/um2 plus 40 aF/um of edge), the rppd sheet (260 Ohm per square, 35 Ohm um per head) and the gm and gds of each device at its own bias, from an ngspice operating point of the schematic at tt.
 
 .. list-table::
    :header-rows: 1
@@ -69,81 +69,114 @@ The hand calculation uses the kit's capacitor density (1.5 fF/um2 plus 40 aF/um 
      - Hand calculation
      - Value at tt
    * - Cc, one output (two branches)
-     - 2 (11.6 um)2 1.5 fF/um2 plus edges
-     - 407 fF
+     - 2 (15.6 um)2 1.5 fF/um2 plus edges
+     - 735 fF
    * - Rz, one branch
-     - 4 (260 Ohm 45 um / 0.506 um + 140 Ohm)
-     - 93 kOhm
+     - 4 (260 Ohm 44 um / 0.506 um + 140 Ohm)
+     - 91 kOhm
    * - gm1
-     - input device at 2.2 uA, gm/ID 22 per volt
-     - 47.9 uS
+     - input device at 2.15 uA, gm/ID 22 per volt
+     - 47.7 uS
    * - gm1 / (2 pi Cc)
      - Miller estimate of the unity-gain frequency
-     - 18.7 MHz
+     - 10.3 MHz
    * - gm2
-     - gm(XMoutp) + gm(XMoutn) at Iq = 3.8 uA
-     - 135 uS
+     - gm(XMoutp) + gm(XMoutn) at Iq = 4.2 uA
+     - 144 uS
    * - p2
      - gm2 / (2 pi (1 pF + Cfix + Csw))
-     - 18.7 MHz
+     - 20.0 MHz
    * - Miller zero
      - 1 / (2 pi Rz Cc/2)
-     - 8.4 MHz
+     - 4.8 MHz
    * - first-stage gain
      - gm1 times (gm/gds of XMcn times rds of XMsink and XMin) in parallel with (gm/gds of XMcp times rds of XMsrc)
-     - 368 (51.3 dB)
+     - 351 (50.9 dB)
    * - second-stage gain
      - gm2 / (gds(XMoutp) + gds(XMoutn))
-     - 48.8 (33.8 dB)
+     - 48.4 (33.7 dB)
    * - DC gain
      - product of the two stages
-     - 85.1 dB
+     - 84.6 dB
    * - supply current
-     - 0.5 (reference) + 7 x 0.25 (bias feeds, stack sinks and CMFB control) + 4.25 (tail) + 2.0 (summing) + 2 x 4.0 (output)
-     - 16.5 uA
+     - 0.5 (reference) + 7 x 0.25 (bias feeds, stack sinks and CMFB control) + 4.5 (tail) + 2.5 (summing) + 2 x 4.0 (output at the planned Iq)
+     - 17.25 uA
+   * - slew rate, one output
+     - the smaller of 2 Iab / Cc and tail / Cc
+     - 3.4 V/us
+   * - settling, slewing plus seven time constants
+     - 0.15 V at 3.4 V/us, then 7 / (2 pi 0.88 x 29 MHz)
+     - 44 ns + 44 ns = 88 ns
 
-The Miller zero lies below p2 and below the Miller estimate of the unity-gain frequency. Above the zero each Miller branch acts as Rz more than as Cc, so the measured unity-gain frequency lies above gm1 / (2 pi Cc) and follows gm2 as much as gm1. This regime makes the unity-gain frequency depend on temperature twice, through gm1 and gm2 (both in weak or moderate inversion at a fixed bias current), which is why the first cut misses the gbw row at ss_hot and the phase margin row at ff_cold.
+The Miller zero lies below p2 and below the Miller estimate of the unity-gain frequency. Above the zero each Miller branch acts as Rz more than as Cc, so the measured unity-gain frequency lies well above gm1 / (2 pi Cc) and follows gm2 as much as gm1. This regime makes the unity-gain frequency depend on temperature twice, through gm1 and gm2 (both in weak or moderate inversion at a fixed bias current), so it spans 20 to 35 MHz over the corners, and it leaves a slow pole-zero doublet near the zero. The doublet's time constant (33 ns) is why the settling time comes out near 250 ns instead of the 88 ns of the estimate above, which counts only slewing and the main pole.
 
-Schematic figures
------------------
+Figures
+-------
 
-The figures below were printed by ``signoff sim signoff/opamp1.toml BENCH --schematic`` for the benches op, ac and cmclk on the netlist of this first cut, run on 2026-12-23.
+The schematic figures were printed by ``signoff sim signoff/opamp1.toml BENCH --schematic`` and the extracted figures by ``signoff run signoff/opamp1.toml``, both on this netlist and layout, run on 2026-12-23. The extracted netlist has the wiring capacitance of the layout (parasitics "c").
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Row limit
-     - tt
-     - ss_hot
-     - ff_cold
+     - Hand (tt)
+     - Schematic tt / ss_hot / ff_cold
+     - Extracted tt / ss_hot / ff_cold
    * - ac.gain_db
      - at least 70
-     - 90.1
-     - 86.8
-     - 94.2
+     - 84.6
+     - 91.6 / 88.1 / 95.3
+     - 91.6 / 88.1 / 95.3
    * - ac.gbw_mhz
      - at least 20
-     - 26.1
-     - 19.2
-     - 35.9
+     - 10.3 (Miller estimate)
+     - 29.1 / 21.6 / 39.2
+     - 26.3 / 20.1 / 35.3
    * - ac.pm_deg
      - at least 55
-     - 62.6
-     - 70.3
-     - 52.3
+     -
+     - 69.2 / 79.7 / 57.1
+     - 67.4 / 77.8 / 55.4
    * - op.supply_ua at 1.2 V
      - at most 20
-     - 16.3
-     - 16.5
-     - 15.6
+     - 17.25
+     - 17.5 / 17.9 / 16.6
+     - 17.5 / 17.9 / 16.6
+   * - op.supply_ua, mean plus 3 sigma, 50 samples at tt
+     - at most 20
+     -
+     - 19.7
+     - 19.5
+   * - offset.offset_mv, 3 sigma, 50 samples at tt
+     - within 6 of zero
+     -
+     - -2.9 to 2.9
+     - -3.5 to 3.2
+   * - settle.settle_ns
+     - at most 156
+     - 88
+     - 241 / 268 / 199
+     - 248 / 272 / 203
+   * - noise.noise_uvrms (stretch)
+     - at most 20
+     -
+     - 20.7 / 23.7 / 17.2
+     - 20.7 / 23.7 / 17.2
    * - cmclk.cm_error_mv
      - within 50 of zero
-     - -3.9
-     - -7.1
-     - 1.8
+     -
+     - -5.4 / -9.3 / 0.9
+     - -12.9 / -13.2 / -10.9
+   * - opamp1.area_um2 (stretch)
+     - none
+     -
+     -
+     - 14572
 
-The 50 mismatch samples at tt gave a supply current of 18.4 uA at mean plus three sigma (sigma 0.68 uA), and every sample's differential output stayed within 2.6 mV of zero. The hand calculation of the DC gain lies 5 dB under the simulated 90.1 dB and the supply current 0.2 uA over the simulated 16.3 uA.
+The hand calculation of the DC gain lies 7 dB under the simulated 91.6 dB, and that of the supply current 0.3 uA under the simulated 17.5 uA. The unity-gain frequency is not predicted by the one-pole estimate, for the reason given above. Every differential output of the 50 mismatch samples of the op bench stayed within 2.9 mV of zero. The settling row is missed at every corner and stays on the pending list.
+
+In the first layout the folded nodes f1 and f2 carried 97 fF and 69 fF of wiring, and the extracted phase margin fell to 35 degrees at ff_cold. The layout now keeps each half's input device, cascode and sink in adjacent rows and gives the sensitive nets quiet tracks, which brought f1 and f2 to 18 fF and x1 to y2 to 10 to 12 fF (see the layout guide).
 
 Headroom
 --------
@@ -158,16 +191,20 @@ Every device is saturated at the three corners of the specification, but the mar
      - ss_hot
      - ff_cold
    * - XMcn1, XMcn2 (NMOS cascode)
-     - 21 mV
-     - 23 mV
-     - 16 mV
-   * - XMcp1, XMcp2 (PMOS cascode)
-     - 30 mV
      - 33 mV
-     - 28 mV
+     - 40 mV
+     - 24 mV
+   * - XMcp1, XMcp2 (PMOS cascode)
+     - 41 mV
+     - 47 mV
+     - 36 mV
    * - XMsink1, XMsink2
      - more than 50 mV
-     - 32 mV
+     - 25 mV
+     - more than 50 mV
+   * - XMbcn2 (cascode bias stack)
+     - more than 50 mV
+     - 45 mV
      - more than 50 mV
 
-At the crossing ff, 85 C, 1.08 V the first cut loses its operating point: node F falls to 0.12 V, the sinks leave saturation and the output stage turns off. The crossing runs are on the pending list, and the sizing engine's headroom check is meant to refuse such a sizing.
+A single operating-point run of each crossing on the schematic shows where the first cut breaks. At ff, 85 C, 1.08 V node F falls to 0.09 V, so the sinks sit 61 mV inside triode and the sources 13 mV, while the output common mode still holds. At ss, -40 C, 1.08 V every device stays saturated, with 11 mV of margin on the NMOS cascodes. The crossing runs are on the pending list, and the sizing engine's headroom check is meant to refuse such a sizing.

@@ -6,8 +6,8 @@
 * bias reference and PMOS mirrors
 XMref ibias ibias vdd vdd sg13_lv_pmos w=4u l=4u ng=2 m=1
 XMtail tail ibias vdd vdd sg13_lv_pmos w=26u l=4u ng=13 m=1
-XMsrc1 g1 ibias vdd vdd sg13_lv_pmos w=8u l=4u ng=4 m=1
-XMsrc2 g2 ibias vdd vdd sg13_lv_pmos w=8u l=4u ng=4 m=1
+XMsrc1 g1 ibias vdd vdd sg13_lv_pmos w=10u l=4u ng=5 m=1
+XMsrc2 g2 ibias vdd vdd sg13_lv_pmos w=10u l=4u ng=5 m=1
 XMpn nref ibias vdd vdd sg13_lv_pmos w=2u l=4u ng=1 m=1
 XMpstkn vabn ibias vdd vdd sg13_lv_pmos w=2u l=4u ng=1 m=1
 XMpbcn vcn ibias vdd vdd sg13_lv_pmos w=2u l=4u ng=1 m=1
@@ -15,8 +15,8 @@ XMpcmr vb ibias vdd vdd sg13_lv_pmos w=2u l=4u ng=1 m=1
 
 * NMOS reference branch and mirrors
 XMrefn nref nref vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
-XMsink1 f1 nref vss vss sg13_lv_nmos w=13u l=4u ng=13 m=1
-XMsink2 f2 nref vss vss sg13_lv_nmos w=13u l=4u ng=13 m=1
+XMsink1 f1 nref vss vss sg13_lv_nmos w=14u l=4u ng=14 m=1
+XMsink2 f2 nref vss vss sg13_lv_nmos w=14u l=4u ng=14 m=1
 XMnstkp vabp nref vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
 XMnbcp vcp nref vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
 
@@ -28,7 +28,7 @@ XMbcp2 nbcp nbcp vdd vdd sg13_lv_pmos w=12u l=1u ng=1 m=1
 
 * class-AB diode stacks
 XMstkn1 vabn vabn nstkn vss sg13_lv_nmos w=2u l=2u ng=1 m=1
-XMstkn2 nstkn nstkn vss vss sg13_lv_nmos w=0.52u l=10u ng=1 m=1
+XMstkn2 nstkn nstkn vss vss sg13_lv_nmos w=0.45u l=10u ng=1 m=1
 XMstkp1 nstkp nstkp vdd vdd sg13_lv_pmos w=0.94u l=2u ng=1 m=1
 XMstkp2 vabp vabp nstkp nstkp sg13_lv_pmos w=1u l=1u ng=1 m=1
 
@@ -56,26 +56,26 @@ XMoutn1 outp y1 vss vss sg13_lv_nmos w=2.2u l=1u ng=1 m=1
 XMoutn2 outn y2 vss vss sg13_lv_nmos w=2.2u l=1u ng=1 m=1
 
 * split Miller compensation with nulling resistors
-XCcx1 cx1 outp cap_cmim w=13.6e-6 l=13.6e-6 m=1
-XCcy1 cy1 outp cap_cmim w=13.6e-6 l=13.6e-6 m=1
-XCcx2 cx2 outn cap_cmim w=13.6e-6 l=13.6e-6 m=1
-XCcy2 cy2 outn cap_cmim w=13.6e-6 l=13.6e-6 m=1
-XRzx1a cx1 rx1a vss rppd w=0.5e-6 l=43e-6 b=0 m=1
-XRzx1b rx1a rx1b vss rppd w=0.5e-6 l=43e-6 b=0 m=1
-XRzx1c rx1b rx1c vss rppd w=0.5e-6 l=43e-6 b=0 m=1
-XRzx1d rx1c x1 vss rppd w=0.5e-6 l=43e-6 b=0 m=1
-XRzy1a cy1 ry1a vss rppd w=0.5e-6 l=43e-6 b=0 m=1
-XRzy1b ry1a ry1b vss rppd w=0.5e-6 l=43e-6 b=0 m=1
-XRzy1c ry1b ry1c vss rppd w=0.5e-6 l=43e-6 b=0 m=1
-XRzy1d ry1c y1 vss rppd w=0.5e-6 l=43e-6 b=0 m=1
-XRzx2a cx2 rx2a vss rppd w=0.5e-6 l=43e-6 b=0 m=1
-XRzx2b rx2a rx2b vss rppd w=0.5e-6 l=43e-6 b=0 m=1
-XRzx2c rx2b rx2c vss rppd w=0.5e-6 l=43e-6 b=0 m=1
-XRzx2d rx2c x2 vss rppd w=0.5e-6 l=43e-6 b=0 m=1
-XRzy2a cy2 ry2a vss rppd w=0.5e-6 l=43e-6 b=0 m=1
-XRzy2b ry2a ry2b vss rppd w=0.5e-6 l=43e-6 b=0 m=1
-XRzy2c ry2b ry2c vss rppd w=0.5e-6 l=43e-6 b=0 m=1
-XRzy2d ry2c y2 vss rppd w=0.5e-6 l=43e-6 b=0 m=1
+XCcx1 cx1 outp cap_cmim w=15.6e-6 l=15.6e-6 m=1
+XCcy1 cy1 outp cap_cmim w=15.6e-6 l=15.6e-6 m=1
+XCcx2 cx2 outn cap_cmim w=15.6e-6 l=15.6e-6 m=1
+XCcy2 cy2 outn cap_cmim w=15.6e-6 l=15.6e-6 m=1
+XRzx1a cx1 rx1a vss rppd w=0.5e-6 l=44e-6 b=0 m=1
+XRzx1b rx1a rx1b vss rppd w=0.5e-6 l=44e-6 b=0 m=1
+XRzx1c rx1b rx1c vss rppd w=0.5e-6 l=44e-6 b=0 m=1
+XRzx1d rx1c x1 vss rppd w=0.5e-6 l=44e-6 b=0 m=1
+XRzy1a cy1 ry1a vss rppd w=0.5e-6 l=44e-6 b=0 m=1
+XRzy1b ry1a ry1b vss rppd w=0.5e-6 l=44e-6 b=0 m=1
+XRzy1c ry1b ry1c vss rppd w=0.5e-6 l=44e-6 b=0 m=1
+XRzy1d ry1c y1 vss rppd w=0.5e-6 l=44e-6 b=0 m=1
+XRzx2a cx2 rx2a vss rppd w=0.5e-6 l=44e-6 b=0 m=1
+XRzx2b rx2a rx2b vss rppd w=0.5e-6 l=44e-6 b=0 m=1
+XRzx2c rx2b rx2c vss rppd w=0.5e-6 l=44e-6 b=0 m=1
+XRzx2d rx2c x2 vss rppd w=0.5e-6 l=44e-6 b=0 m=1
+XRzy2a cy2 ry2a vss rppd w=0.5e-6 l=44e-6 b=0 m=1
+XRzy2b ry2a ry2b vss rppd w=0.5e-6 l=44e-6 b=0 m=1
+XRzy2c ry2b ry2c vss rppd w=0.5e-6 l=44e-6 b=0 m=1
+XRzy2d ry2c y2 vss rppd w=0.5e-6 l=44e-6 b=0 m=1
 
 * CMFB control, mirror and replica
 XMcm pcm vf vss vss sg13_lv_nmos w=1u l=2u ng=1 m=1
