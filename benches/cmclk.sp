@@ -1,6 +1,6 @@
 * opamp1 cmclk bench: clocked output common mode at a large differential output
 * The CMFB runs from its own clocks with no servo, so the common mode settles to the
-* switched-capacitor steady state. Ideal bench sources force a 0.7 V differential output.
+* switched-capacitor steady state. Ideal bench sources force the differential output to vdiff.
 
 xdut vdd vss inp inn outp outn vcm ibias phi1 phi2 opamp1
 
@@ -16,9 +16,10 @@ cloadn outn 0 1p
 vphi1 phi1 0 pulse(0 {vdd} 10n 1n 1n 134.25n 312.5n)
 vphi2 phi2 0 pulse(0 {vdd} 166.25n 1n 1n 134.25n 312.5n)
 
-* differential output forced to 0.7 V, input common mode at 0.30 V
-einp inp 0 value={0.30 + 0.5*(0.7 - (v(outp)-v(outn)))}
-einn inn 0 value={0.30 - 0.5*(0.7 - (v(outp)-v(outn)))}
+* differential output forced to vdiff, input common mode at 0.30 V
+.param vdiff=0.7
+einp inp 0 value={0.30 + 0.5*(vdiff - (v(outp)-v(outn)))}
+einn inn 0 value={0.30 - 0.5*(vdiff - (v(outp)-v(outn)))}
 
 .control
 tran 1n 12.5u

@@ -19,19 +19,8 @@ namespace eval ::celdra::cmfb {
         ff_hot  {process ff temp 85  vdd 1.08 res bcs cap bcs}
     }
 
-    # Clock and run length
-    # 40 cycles of 3.2 MHz settle the CMFB from its start-up state, and the
-    # figures are averaged over the last two cycles.
-    variable period_ns 312.5
-    variable gap_ns 10
-    variable edge_ns 1
-    variable cycles 40
-    variable averaged_cycles 2
-
-    # Bench drive
-    variable input_cm_v 0.30
-    variable load_pf 1
-    variable bias_ua 0.5
+    # Bench whose circuit the check runs
+    variable bench [file join [file dirname [file dirname [file normalize [info script]]]] benches cmclk.sp]
 
     # Longest ngspice run in seconds
     variable timeout_s 300
@@ -44,14 +33,7 @@ namespace eval ::celdra::cmfb {
 
 proc ::celdra::cmfb::deck {corner vdiff netlist} {
     variable corners
-    variable period_ns
-    variable gap_ns
-    variable edge_ns
-    variable cycles
-    variable averaged_cycles
-    variable input_cm_v
-    variable load_pf
-    variable bias_ua
+    variable bench
 
     # Check the arguments
     if {![dict exists $corners $corner]} {
@@ -63,19 +45,29 @@ proc ::celdra::cmfb::deck {corner vdiff netlist} {
     if {![file isfile $netlist] || ![file readable $netlist]} {
         Fail "$netlist: cannot read the netlist file"
     }
+    if {![file isfile $bench] || ![file readable $bench]} {
+        Fail "$bench: cannot read the cmclk bench"
+    }
     set models [Models]
     set netlist [file normalize $netlist]
     set setting [dict get $corners $corner]
-    set vdd [dict get $setting vdd]
 
-    # Clock timing
-    set half [expr {$period_ns / 2.0}]
-    set width [expr {$half - $gap_ns - 2 * $edge_ns}]
-    set phi1_delay $gap_ns
-    set phi2_delay [expr {$gap_ns + $half}]
-    set stop [expr {$cycles * $period_ns}]
-    set start [expr {($cycles - $averaged_cycles) * $period_ns}]
+    # Read the bench without its title line
+    set channel [open $bench r]
+    set body [lrange [split [read $channel] \n] 1 end]
+    close $channel
+    set found [lsearch -all -regexp $body {^\.param vdiff=}]
+    if {[llength $found] != 1} {
+        Fail "$bench: expected one line '.param vdiff=...', found [llength $found]"
+    }
+    set body [lreplace $body $found $found ".param vdiff=$vdiff"]
+    set control [lsearch -exact $body .control]
+    if {$control < 0} {
+        Fail "$bench: no .control line"
+    }
+    set body [linsert $body [expr {$control + 1}] "set num_threads=1"]
 
+    # Put the kit corner in front of the bench
     set lines {}
     lappend lines "* opamp1 clocked CMFB check at $corner, vdiff $vdiff V"
     lappend lines ""
@@ -84,49 +76,9 @@ proc ::celdra::cmfb::deck {corner vdiff netlist} {
     lappend lines ".lib [file join $models cornerRES.lib] res_[dict get $setting res]"
     lappend lines ".lib [file join $models cornerCAP.lib] cap_[dict get $setting cap]"
     lappend lines ".temp [dict get $setting temp]"
-    lappend lines ".param vdd=$vdd vdiff=$vdiff"
+    lappend lines ".param vdd=[dict get $setting vdd]"
     lappend lines ".include $netlist"
-    lappend lines ""
-    lappend lines "xdut vdd vss inp inn outp outn vcm ibias phi1 phi2 opamp1"
-    lappend lines ""
-    lappend lines "* supplies and bias"
-    lappend lines "vsupply vdd 0 {vdd}"
-    lappend lines "vground vss 0 0"
-    lappend lines "vcommon vcm 0 {vdd/2}"
-    lappend lines "ireference ibias 0 ${bias_ua}u"
-    lappend lines ""
-    lappend lines "* non-overlapping clocks"
-    lappend lines "vphi1 phi1 0 pulse(0 {vdd} ${phi1_delay}n ${edge_ns}n ${edge_ns}n ${width}n ${period_ns}n)"
-    lappend lines "vphi2 phi2 0 pulse(0 {vdd} ${phi2_delay}n ${edge_ns}n ${edge_ns}n ${width}n ${period_ns}n)"
-    lappend lines ""
-    lappend lines "* loads"
-    lappend lines "cloadp outp 0 ${load_pf}p"
-    lappend lines "cloadn outn 0 ${load_pf}p"
-    lappend lines ""
-    lappend lines "* unity differential feedback that forces vdiff"
-    lappend lines "einp inp 0 value={$input_cm_v + 0.5*(vdiff - (v(outp)-v(outn)))}"
-    lappend lines "einn inn 0 value={$input_cm_v - 0.5*(vdiff - (v(outp)-v(outn)))}"
-    lappend lines ""
-    lappend lines ".control"
-    lappend lines "set num_threads=1"
-    lappend lines "tran 1n ${stop}n"
-    lappend lines ""
-    lappend lines "* average the last cycles"
-    lappend lines "let output_cm = (v(outp)+v(outn))/2"
-    lappend lines "let output_diff = v(outp)-v(outn)"
-    lappend lines "meas tran cm_average avg output_cm from=${start}n to=${stop}n"
-    lappend lines "meas tran vcm_average avg v(vcm) from=${start}n to=${stop}n"
-    lappend lines "meas tran diff_average avg output_diff from=${start}n to=${stop}n"
-    lappend lines ""
-    lappend lines "* print the figures"
-    lappend lines "let cm_error_mv = (cm_average - vcm_average)*1000"
-    lappend lines "let vdiff_v = diff_average"
-    lappend lines "print cm_error_mv"
-    lappend lines "print vdiff_v"
-    lappend lines ".endc"
-    lappend lines ""
-    lappend lines ".end"
-    return "[join $lines \n]\n"
+    return "[join [concat $lines $body] \n]\n"
 }
 
 proc ::celdra::cmfb::run {corner vdiff netlist dir} {

@@ -175,7 +175,7 @@ foreach {corner expected} {
             lappend found $section
         }
         regexp -line {^\.temp (\S+)$} $text -> temperature
-        regexp -line {^\.param vdd=(\S+) } $text -> supply
+        regexp -line {^\.param vdd=(\S+)$} $text -> supply
         concat $found $temperature $supply
     } -result $expected -cleanup {
         unset -nocomplain section temperature supply
@@ -199,6 +199,28 @@ test cmfb-deck-missing-netlist {a missing netlist fails and names it} -body {
     set absent [file join $cases cmfb_absent.spice]
     expr {[failure {::celdra::cmfb::deck tt 0 $absent}] eq "$absent: cannot read the netlist file"}
 } -result 1
+
+test cmfb-deck-bench-circuit {the deck runs the cmclk bench with the requested vdiff} -body {
+    set text [::celdra::cmfb::deck tt -0.7 $opamp1]
+    list [regexp -line -all {^\.param vdiff=-0\.7$} $text] [regexp -line -all {^\.param vdiff=} $text] \
+        [regexp -line {^vphi2 phi2 0 pulse} $text] [regexp -line {^set num_threads=1$} $text]
+} -result {1 1 1 1}
+
+test cmfb-deck-missing-bench {a missing cmclk bench fails and names it} -body {
+    set saved $::celdra::cmfb::bench
+    set ::celdra::cmfb::bench [file join $cases cmclk_absent.sp]
+    set message [failure {::celdra::cmfb::deck tt 0 $opamp1}]
+    set ::celdra::cmfb::bench $saved
+    expr {$message eq "[file join $cases cmclk_absent.sp]: cannot read the cmclk bench"}
+} -result 1
+
+test cmfb-deck-bench-without-vdiff {a bench without its vdiff parameter fails} -body {
+    set saved $::celdra::cmfb::bench
+    set ::celdra::cmfb::bench [file join $cases cmclk_no_vdiff.sp]
+    set message [failure {::celdra::cmfb::deck tt 0 $opamp1}]
+    set ::celdra::cmfb::bench $saved
+    set message
+} -match glob -result {*cmclk_no_vdiff.sp: expected one line '.param vdiff=...', found 0}
 
 test cmfb-deck-no-kit {a missing PDK_ROOT fails} -body {
     set saved $::env(PDK_ROOT)

@@ -1,0 +1,34 @@
+* cmclk bench copy without its vdiff parameter, for the CMFB check tests
+* The CMFB runs from its own clocks with no servo, so the common mode settles to the
+* switched-capacitor steady state. Ideal bench sources force the differential output to vdiff.
+
+xdut vdd vss inp inn outp outn vcm ibias phi1 phi2 opamp1
+
+* supplies, reference and loads
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+vvcm vcm 0 {vdd/2}
+iref ibias 0 0.5u
+cloadp outp 0 1p
+cloadn outn 0 1p
+
+* non-overlapping clocks, 3.2 MHz
+vphi1 phi1 0 pulse(0 {vdd} 10n 1n 1n 134.25n 312.5n)
+vphi2 phi2 0 pulse(0 {vdd} 166.25n 1n 1n 134.25n 312.5n)
+
+* differential output forced to vdiff, input common mode at 0.30 V
+einp inp 0 value={0.30 + 0.5*(vdiff - (v(outp)-v(outn)))}
+einn inn 0 value={0.30 - 0.5*(vdiff - (v(outp)-v(outn)))}
+
+.control
+tran 1n 12.5u
+let cm = (v(outp)+v(outn))/2
+let vdo = v(outp)-v(outn)
+meas tran cm_avg avg cm from=11.875u to=12.5u
+meas tran vd_avg avg vdo from=11.875u to=12.5u
+let cm_error_mv = (cm_avg - v(vcm)[0])*1000
+let vdiff_v = vd_avg
+echo "cm_error_mv = $&cm_error_mv"
+echo "vdiff_v = $&vdiff_v"
+.endc
+.end
