@@ -8,6 +8,8 @@ BUILD = build/opamp1
 NETLIST = designs/opamp1/opamp1.spice
 CONFIG = signoff/opamp1.toml
 TOOL = bin/celdra celdra/netlist.tcl $(wildcard celdra/*.tcl)
+TABLES = build/tables
+JOBS ?= $(shell nproc)
 
 # Kit check
 goals := $(or $(MAKECMDGOALS),all)
@@ -21,7 +23,7 @@ ifneq ($(filter-out clean,$(goals)),)
 endif
 
 .DELETE_ON_ERROR:
-.PHONY: all netlist layout unit signoff figures test clean
+.PHONY: all netlist layout tables mismatch plots unit signoff figures test clean
 
 all: netlist layout figures
 
@@ -42,8 +44,25 @@ $(BUILD)/opamp1.gds: layout/opamp1.tcl layout/extblock.py $(NETLIST) celdra/netl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/opamp1.tcl </dev/null
 	$(PYTHON_EXE) layout/extblock.py $(BUILD)/opamp1_magic.gds $@
 
-# Unit tests
-unit:
+# gm/ID tables at every transistor corner
+tables: $(TABLES)/sweep.stamp
+
+$(TABLES)/sweep.stamp: $(TOOL) signoff/opamp1.limits.toml
+	bin/celdra sweep -jobs $(JOBS)
+	touch $@
+
+# Pelgrom coefficients
+mismatch: $(TABLES)/pelgrom.txt
+
+$(TABLES)/pelgrom.txt: $(TOOL)
+	bin/celdra mismatch -jobs $(JOBS)
+
+# gm/ID plots
+plots: tables
+	bin/celdra plot
+
+# Unit tests, some of which read the tables
+unit: tables mismatch
 	tclsh tests/all.tcl
 
 # Sign-off
@@ -56,7 +75,7 @@ figures: netlist
 	signoff sim $(CONFIG) ac --schematic --corner tt
 
 # Every test, sign-off last
-test: unit netlist layout
+test: unit plots netlist layout
 	$(MAKE) --no-print-directory signoff
 
 clean:

@@ -1,6 +1,7 @@
 # Celdra package index
 
 package ifneeded celdra 0.1 [list apply {{dir} {
-    source [file join $dir netlist.tcl]
-    source [file join $dir cmfb.tcl]
+    foreach name {netlist spice cmfb corners tables sweep mismatch plot} {
+        source [file join $dir $name.tcl]
+    }
 }} $dir]

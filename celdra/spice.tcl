@@ -1,0 +1,224 @@
+# Celdra kit paths and ngspice runs
+
+package provide celdra 0.1
+
+namespace eval ::celdra::spice {
+
+    # Kit of every run unless a caller names another
+    variable kit ihp-sg13g2
+
+    # Longest ngspice run in seconds
+    variable timeout_s 600
+}
+
+# Options of a command: defaults overridden by -name value pairs
+proc ::celdra::options {defaults arguments} {
+    if {[llength $arguments] % 2} {
+        return -code error -errorcode {CELDRA OPTIONS} "options come in pairs: $arguments"
+    }
+    foreach {option value} $arguments {
+        if {![dict exists $defaults $option]} {
+            return -code error -errorcode {CELDRA OPTIONS} \
+                "unknown option $option (known: [join [dict keys $defaults] {, }])"
+        }
+        dict set defaults $option $value
+    }
+    return $defaults
+}
+
+# Kit paths
+
+proc ::celdra::spice::root {{kit ""}} {
+    if {$kit eq ""} {
+        set kit $::celdra::spice::kit
+    }
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        Fail "PDK_ROOT is not set, so the $kit models cannot be found"
+    }
+    return [file join $::env(PDK_ROOT) $kit]
+}
+
+proc ::celdra::spice::models {{kit ""}} {
+    return [file join [root $kit] libs.tech ngspice models]
+}
+
+# The kit's ngspice setup is always taken from ihp-sg13g2, because it names
+# the models through $PDK, so a run under another kit name fails in ngspice
+# itself and leaves its log.
+proc ::celdra::spice::spiceinit {} {
+    set file [file join [root ihp-sg13g2] libs.tech ngspice .spiceinit]
+    if {![file isfile $file]} {
+        Fail "$file: the kit's ngspice setup is missing"
+    }
+    return $file
+}
+
+proc ::celdra::spice::version {} {
+    set ngspice [auto_execok ngspice]
+    if {$ngspice eq ""} {
+        Fail "ngspice is not on PATH"
+    }
+    catch {exec {*}$ngspice -v} output
+    if {![regexp {ngspice-(\d+)} $output -> number]} {
+        Fail "cannot read the ngspice version from 'ngspice -v': [string range $output 0 200]"
+    }
+    return ngspice-$number
+}
+
+# Run folders
+
+# Write a deck and the kit's .spiceinit into a new run folder. Extra lines
+# go at the end of .spiceinit, before the deck is read (a seed, say).
+proc ::celdra::spice::prepare {dir deck {extra {}}} {
+    set init [spiceinit]
+    file delete -force $dir
+    file mkdir $dir
+    set channel [open $init r]
+    set text [read $channel]
+    close $channel
+    foreach line $extra {
+        append text "$line\n"
+    }
+    set channel [open [file join $dir .spiceinit] w]
+    puts -nonewline $channel $text
+    close $channel
+    set channel [open [file join $dir run.sp] w]
+    puts -nonewline $channel $deck
+    close $channel
+    return [file normalize $dir]
+}
+
+# Run ngspice in each folder, at most jobs at a time, each with one thread.
+# Returns a dict folder -> {status ok|failed message TEXT log FILE}.
+proc ::celdra::spice::runAll {dirs jobs {kit ""} {progress ""}} {
+    variable timeout_s
+    variable Pool
+    if {$kit eq ""} {
+        set kit $::celdra::spice::kit
+    }
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        Fail "job count $jobs is not a whole number of at least 1"
+    }
+    set ngspice [auto_execok ngspice]
+    if {$ngspice eq ""} {
+        Fail "ngspice is not on PATH"
+    }
+    set timer [auto_execok timeout]
+    if {$timer eq ""} {
+        Fail "timeout is not on PATH, so ngspice runs cannot be limited"
+    }
+
+    array unset Pool
+    set Pool(waiting) $dirs
+    set Pool(running) 0
+    set Pool(results) [dict create]
+    set Pool(command) [list {*}$timer $timeout_s env PDK=$kit OMP_NUM_THREADS=1 {*}$ngspice -b run.sp]
+    set Pool(progress) $progress
+    while {[llength $Pool(waiting)] > 0 || $Pool(running) > 0} {
+        while {$Pool(running) < $jobs && [llength $Pool(waiting)] > 0} {
+            set dir [lindex $Pool(waiting) 0]
+            set Pool(waiting) [lrange $Pool(waiting) 1 end]
+            Start $dir
+        }
+        vwait ::celdra::spice::Pool(running)
+    }
+    return $Pool(results)
+}
+
+# Check a finished run's log for ngspice errors
+proc ::celdra::spice::check {log} {
+    if {![file isfile $log]} {
+        return "no log was written"
+    }
+    set channel [open $log r]
+    set number 0
+    while {[gets $channel line] >= 0} {
+        incr number
+        if {[regexp -nocase {\merror\M|\mcould not\M|\mfatal\M|\mno such\M} $line]} {
+            close $channel
+            return "line $number: [string trim $line]"
+        }
+    }
+    close $channel
+    return ""
+}
+
+# Helpers
+
+proc ::celdra::spice::Start {dir} {
+    variable Pool
+    set log [file join $dir run.log]
+    set here [pwd]
+    cd $dir
+    set code [catch {open |[concat $Pool(command) [list 2>@1]] r} pipe]
+    cd $here
+    if {$code} {
+        Finish $dir "" failed "ngspice did not start: $pipe"
+        return
+    }
+    set Pool(log,$pipe) [open $log w]
+    incr Pool(running)
+    Report "started $dir"
+    fconfigure $pipe -blocking 0 -translation binary
+    fileevent $pipe readable [list ::celdra::spice::Read $pipe $dir]
+}
+
+proc ::celdra::spice::Read {pipe dir} {
+    variable Pool
+    set data [read $pipe]
+    puts -nonewline $Pool(log,$pipe) $data
+    if {![eof $pipe]} {
+        return
+    }
+    close $Pool(log,$pipe)
+    unset Pool(log,$pipe)
+    fconfigure $pipe -blocking 1
+    set status ok
+    set message ""
+    if {[catch {close $pipe} message options]} {
+        lassign [dict get $options -errorcode] kind - code
+        set status failed
+        if {$kind eq "CHILDSTATUS" && $code == 124} {
+            set message "ngspice ran longer than $::celdra::spice::timeout_s s"
+        } elseif {$kind eq "CHILDSTATUS"} {
+            set message "ngspice exited with status $code"
+        } else {
+            set message "ngspice failed ($message)"
+        }
+    }
+    if {$status eq "ok"} {
+        set problem [check [file join $dir run.log]]
+        if {$problem ne ""} {
+            set status failed
+            set message "ngspice reports an error at $problem"
+        }
+    }
+    incr Pool(running) -1
+    Finish $dir $pipe $status $message
+}
+
+proc ::celdra::spice::Finish {dir pipe status message} {
+    variable Pool
+    set log [file join $dir run.log]
+    dict set Pool(results) $dir [dict create status $status message $message log $log]
+    if {$status eq "ok"} {
+        Report "finished $dir"
+    } else {
+        Report "failed $dir: $message (log $log)"
+    }
+    if {$pipe eq ""} {
+        # Wake the pool, which waits on the running count
+        set Pool(running) $Pool(running)
+    }
+}
+
+proc ::celdra::spice::Report {line} {
+    variable Pool
+    if {$Pool(progress) ne ""} {
+        {*}$Pool(progress) $line
+    }
+}
+
+proc ::celdra::spice::Fail {message} {
+    return -code error -level 2 -errorcode {CELDRA SPICE} $message
+}

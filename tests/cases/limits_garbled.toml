@@ -1,0 +1,3 @@
+# Limits file whose corner table is cut off
+[[corner]
+name = "tt"
