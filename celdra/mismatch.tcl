@@ -25,6 +25,7 @@ namespace eval ::celdra::mismatch {
 # the kit's mismatch section gives each instance its own draw
 proc ::celdra::mismatch::deck {device {kit ""}} {
     variable samples
+    variable seed
     variable sides
     variable vds
     variable vgs
@@ -38,6 +39,7 @@ proc ::celdra::mismatch::deck {device {kit ""}} {
 
     set lines {}
     lappend lines "* celdra mismatch of $device"
+    lappend lines ".option seed=$seed"
     lappend lines ".lib [file join $models cornerMOSlv.lib] mos_tt_mismatch"
     lappend lines ".temp 27"
     lappend lines "vg g 0 [expr {$sign * $low}]"
@@ -216,10 +218,10 @@ proc ::celdra::mismatch::run {args} {
     dict with options {}
     set version [::celdra::spice::version]
 
-    # One run folder for each device type, each with the fixed seed
+    # One run folder for each device type
     set runs [dict create]
     foreach device $devices {
-        set dir [::celdra::spice::prepare [file join ${-work} $device] [deck $device ${-kit}] [list "set rndseed=$seed"]]
+        set dir [::celdra::spice::prepare [file join ${-work} $device] [deck $device ${-kit}]]
         dict set runs $dir $device
     }
     set results [::celdra::spice::runAll [dict keys $runs] ${-jobs} ${-kit} ::celdra::mismatch::Progress]

@@ -67,21 +67,12 @@ proc ::celdra::spice::version {} {
 
 # Run folders
 
-# Write a deck and the kit's .spiceinit into a new run folder. Extra lines
-# go at the end of .spiceinit, before the deck is read (a seed, say).
-proc ::celdra::spice::prepare {dir deck {extra {}}} {
+# Write a deck and the kit's .spiceinit into a new run folder
+proc ::celdra::spice::prepare {dir deck} {
     set init [spiceinit]
     file delete -force $dir
     file mkdir $dir
-    set channel [open $init r]
-    set text [read $channel]
-    close $channel
-    foreach line $extra {
-        append text "$line\n"
-    }
-    set channel [open [file join $dir .spiceinit] w]
-    puts -nonewline $channel $text
-    close $channel
+    file copy $init [file join $dir .spiceinit]
     set channel [open [file join $dir run.sp] w]
     puts -nonewline $channel $deck
     close $channel

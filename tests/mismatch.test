@@ -157,13 +157,22 @@ test mismatch-deck {the deck holds every sample of both areas at the mismatch co
         [lsearch -inline $lines "dc vg *"] [lsearch -inline $lines "vd *"]
 } -result {1 1000 1000 {dc vg -0.25 -0.9 -0.65} {vd d 0 -0.05}}
 
-test mismatch-seed {the run folder's ngspice setup ends with the fixed seed} -body {
-    set dir [::celdra::spice::prepare [file join $work seed] "* deck\n.end\n" [list "set rndseed=$::celdra::mismatch::seed"]]
-    set channel [open [file join $dir .spiceinit] r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    lindex $lines end
-} -result "set rndseed=$::celdra::mismatch::seed"
+test mismatch-seed {the deck fixes the seed of its draws} -body {
+    lsearch -inline [split [::celdra::mismatch::deck sg13_lv_nmos] \n] ".option seed=*"
+} -result ".option seed=$::celdra::mismatch::seed"
+
+test mismatch-repeat {two runs give the same coefficients} -body {
+    puts "  two Monte Carlo runs ..."
+    set texts {}
+    foreach run {first second} {
+        set out [file join $work $run pelgrom.txt]
+        ::celdra::mismatch::run -out $out -work [file join $work $run runs] -jobs 2
+        set channel [open $out r]
+        lappend texts [lsearch -all -inline [split [read $channel] \n] coefficient*]
+        close $channel
+    }
+    expr {[lindex $texts 0] eq [lindex $texts 1] && [llength [lindex $texts 0]] == 2}
+} -result 1
 
 foreach {name pattern} {
     not_number     {*pelgrom_not_number.txt:3: abc is not a number}
