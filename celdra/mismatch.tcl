@@ -77,25 +77,9 @@ proc ::celdra::mismatch::readSamples {file} {
     if {![file isfile $file]} {
         Fail "$file: ngspice wrote no samples"
     }
-    set channel [open $file r]
-    set lines [split [string trim [::read $channel]] \n]
-    close $channel
-    if {[llength $lines] != 3} {
-        Fail "$file: [expr {[llength $lines] - 1}] bias points, expected 2"
-    }
-    set names [regexp -all -inline {\S+} [lindex $lines 0]]
-    set rows {}
-    foreach line [lrange $lines 1 end] number {2 3} {
-        set values [regexp -all -inline {\S+} $line]
-        if {[llength $values] != [llength $names]} {
-            Fail "$file:$number: [llength $values] values under [llength $names] names"
-        }
-        foreach value $values {
-            if {![::celdra::tables::Finite $value]} {
-                Fail "$file:$number: $value is not a number"
-            }
-        }
-        lappend rows $values
+    lassign [::celdra::spice::readData $file] names rows
+    if {[llength $rows] != 2} {
+        Fail "$file: [llength $rows] bias points, expected 2"
     }
     foreach row $rows want $vgs number {2 3} {
         if {abs(abs([lindex $row 0]) - $want) > 1e-6} {

@@ -134,6 +134,34 @@ proc ::celdra::spice::check {log} {
     return ""
 }
 
+# Read a file that wrdata wrote with wr_vecnames and wr_singlescale.
+# Returns {names rows}; every row must hold a number under every name.
+proc ::celdra::spice::readData {file} {
+    if {![file isfile $file]} {
+        Fail "$file: ngspice wrote no data"
+    }
+    set channel [open $file r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set rows {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != [llength $names]} {
+            Fail "$file:$number: [llength $values] values under [llength $names] names"
+        }
+        foreach value $values {
+            if {![::celdra::tables::Finite $value]} {
+                Fail "$file:$number: $value is not a number"
+            }
+        }
+        lappend rows $values
+    }
+    return [list $names $rows]
+}
+
 # Helpers
 
 proc ::celdra::spice::Start {dir} {

@@ -127,10 +127,7 @@ proc ::celdra::sweep::assemble {dir device} {
             if {![file isfile $file]} {
                 Fail "$file: ngspice wrote no data for VSB $vsb, VDS $vds"
             }
-            set channel [open $file r]
-            set lines [split [string trim [read $channel]] \n]
-            close $channel
-            set names [regexp -all -inline {\S+} [lindex $lines 0]]
+            lassign [::celdra::spice::readData $file] names rows
             set positions [dict create]
             set column 0
             foreach name $names {
@@ -146,22 +143,12 @@ proc ::celdra::sweep::assemble {dir device} {
                     }
                 }
             }
-            set rows [lrange $lines 1 end]
             if {[llength $rows] != [llength $vgs]} {
                 Fail "$file: [llength $rows] rows, the VGS grid has [llength $vgs]"
             }
             set number 1
-            foreach row $rows want $vgs {
+            foreach values $rows want $vgs {
                 incr number
-                set values [regexp -all -inline {\S+} $row]
-                if {[llength $values] != [llength $names]} {
-                    Fail "$file:$number: [llength $values] values under [llength $names] names"
-                }
-                foreach value $values {
-                    if {![::celdra::tables::Finite $value]} {
-                        Fail "$file:$number: $value is not a number"
-                    }
-                }
                 if {abs(abs([lindex $values 0]) - $want) > 1e-6} {
                     Fail "$file:$number: VGS [lindex $values 0] where the grid has $want"
                 }

@@ -15,7 +15,7 @@ The first block is `opamp1`, the op-amp of the first integrator. It is a fully d
 
 Run `make` in the root of the repository. It checks the hand-written netlist of opamp1, draws its layout into build/opamp1/opamp1.gds and prints the figures that the op and ac benches give on the schematic at the typical corner.
 
-`make test` is the test command of the project. It runs the unit tests, checks the netlist, builds the layout and then runs the sign-off, which takes minutes. Make stops at the first step that fails and returns its error.
+`make test` is the test command of the project. It builds the gm/ID tables and the mismatch coefficients, runs the unit tests, draws the gm/ID plots, checks the netlist, builds the layout and then runs the sign-off, which takes minutes. Make stops at the first step that fails and returns its error.
 
 | target | what it does |
 |---|---|
@@ -23,14 +23,19 @@ Run `make` in the root of the repository. It checks the hand-written netlist of 
 | `netlist` | lists the devices of designs/opamp1/opamp1.spice with `bin/celdra devices` and fails on a netlist it cannot read |
 | `layout` | runs the Magic layout script, then adds EXTBlock over the resistor bodies with a KLayout step |
 | `figures` | runs `signoff sim` for the op and ac benches on the schematic at tt |
-| `unit` | runs the tcltest suites in tests |
+| `tables` | sweeps both devices at every transistor corner with `bin/celdra sweep` into build/tables |
+| `mismatch` | fits the Pelgrom coefficients with `bin/celdra mismatch` into build/tables/pelgrom.txt |
+| `plots` | draws gm/ID against ID/W at every corner with `bin/celdra plot` into build/plots |
+| `unit` | runs the tcltest suites in tests, after `tables` and `mismatch`, which some of them read |
 | `signoff` | runs `signoff run signoff/opamp1.toml` on the built layout |
-| `test` | `unit`, `netlist`, `layout` and then `signoff` |
+| `test` | `unit`, `plots`, `netlist`, `layout` and then `signoff` |
+
+`JOBS` sets how many ngspice runs `tables` and `mismatch` start at a time (default: the number of cores), each with one thread. The tables, their grid, the lookup and the mismatch coefficients are described in "gm/ID tables and mismatch coefficients" (doc/gm_id_tables.rst).
 | `clean` | removes build |
 
 Everything that the build writes goes under build, which is never committed. signoff also leaves spec/table.md and spec/values.csv in the root.
 
-CI runs `bash .ci/run`. The script installs make, tcl, tcllib, rsync and patch from Debian, checks that every other tool is on PATH, runs `make test` and prints signoff/pending at the end under the heading "Open items (signoff/pending)".
+CI runs `bash .ci/run`. The script installs make, tcl, tcllib, rsync, patch and gnuplot-nox from Debian, checks that every other tool is on PATH, runs `make test` and prints signoff/pending at the end under the heading "Open items (signoff/pending)".
 
 ## Tools
 
@@ -45,8 +50,11 @@ Every tool below must be on PATH. Only the Debian packages named above are insta
 | xschem | schematics and testbench netlists |
 | openvaf | Verilog-A compilation |
 | tclsh with tcllib | the Celdra tool and its tests |
+| python3, 3.11 or newer | reading the TOML limits file (its tomllib module) |
+| gnuplot | the gm/ID plots (Debian's gnuplot-nox) |
 | GNU make | the build |
 | `signoff` | the sign-off command that the project needs, installed on the machine and not part of this repository |
+| coreutils `nproc` and `timeout` | the default job count and the time limit of each ngspice run |
 
 ## Environment
 
@@ -75,7 +83,7 @@ An OPEN run is not signed off, so CI prints signoff/pending after every run. The
 
 | folder | contents |
 |---|---|
-| bin | the `celdra` command |
+| bin | the `celdra` command (`bin/celdra help` lists its commands) |
 | celdra | the Tcl package of the tool |
 | designs/opamp1 | the SPICE netlist of opamp1 |
 | benches | the ngspice benches that signoff runs |
@@ -87,4 +95,4 @@ An OPEN run is not signed off, so CI prints signoff/pending after every run. The
 | tests/cases | test inputs written for this project |
 | tests/fixtures | test inputs taken from elsewhere |
 | tests/faults | patches for the planted faults |
-| doc | design notes and the design review table |
+| doc | design notes, the design review table and the guide to the gm/ID tables |
