@@ -175,6 +175,25 @@ test tables-write-read {a written table reads back with its grid and header} -bo
         [dict get $table grid vgs] [lindex [dict get $table nodes "0 0 0"] 1 0]
 } -result {0 c ngspice-45 {0.2 0.4} 2}
 
+test tables-cases-current {the committed synthetic tables equal what their generator writes now} -body {
+    set fresh [file join $work cases]
+    exec [info nameofexecutable] [file join $cases make_tables.tcl] $fresh
+    set differing {}
+    foreach path [lsort [glob -directory $tables *.txt]] {
+        set name [file tail $path]
+        set channel [open $path r]
+        set committed [read $channel]
+        close $channel
+        set channel [open [file join $fresh $name] r]
+        set written [read $channel]
+        close $channel
+        if {$committed ne $written} {
+            lappend differing $name
+        }
+    }
+    list [llength [glob -directory $fresh *.txt]] $differing
+} -result {6 {}}
+
 puts "tables: corners"
 
 set limits [file join $root signoff opamp1.limits.toml]

@@ -6,7 +6,11 @@ set root [file dirname [file dirname $here]]
 lappend auto_path $root
 package require celdra 0.1
 
+# Write into the folder given, or beside this script
 set folder [file join $here tables]
+if {[llength $argv] == 1} {
+    set folder [file normalize [lindex $argv 0]]
+}
 set generator "tests/cases/make_tables.tcl, a synthetic table for the lookup tests"
 set grid {
     l   {1e-06 4e-06}
