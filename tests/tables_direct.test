@@ -407,7 +407,7 @@ proc evaluate {device corner setting figures} {
     dict set rows vth [list $table $measured [expr {1000 * ($table - $measured)}] mV [expr {1000 * $vthLimit}] \
         [compareVolts vth $table $measured $vthLimit]]
 
-    # Saturation voltage by hand, n from the weak-inversion gm/ID
+    # Estimate the saturation voltage as 2 / (n gm/ID) + 2 kT/q, n from the weak-inversion gm/ID
     set phit [dict get $figures phit]
     set n [expr {1.0 / ($phit * [peakGmId $device $corner])}]
     set hand [expr {2.0 / ($n * [dict get $figures gm_id]) + 2 * $phit}]
