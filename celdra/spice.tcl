@@ -111,7 +111,9 @@ proc ::celdra::spice::runAll {dirs jobs {kit ""} {progress ""}} {
             set Pool(waiting) [lrange $Pool(waiting) 1 end]
             Start $dir
         }
-        vwait ::celdra::spice::Pool(running)
+        if {$Pool(running) > 0} {
+            vwait ::celdra::spice::Pool(running)
+        }
     }
     return $Pool(results)
 }
@@ -172,7 +174,7 @@ proc ::celdra::spice::Start {dir} {
     set code [catch {open |[concat $Pool(command) [list 2>@1]] r} pipe]
     cd $here
     if {$code} {
-        Finish $dir "" failed "ngspice did not start: $pipe"
+        Finish $dir failed "ngspice did not start: $pipe"
         return
     }
     set Pool(log,$pipe) [open $log w]
@@ -213,10 +215,10 @@ proc ::celdra::spice::Read {pipe dir} {
         }
     }
     incr Pool(running) -1
-    Finish $dir $pipe $status $message
+    Finish $dir $status $message
 }
 
-proc ::celdra::spice::Finish {dir pipe status message} {
+proc ::celdra::spice::Finish {dir status message} {
     variable Pool
     set log [file join $dir run.log]
     dict set Pool(results) $dir [dict create status $status message $message log $log]
@@ -224,10 +226,6 @@ proc ::celdra::spice::Finish {dir pipe status message} {
         Report "finished $dir"
     } else {
         Report "failed $dir: $message (log $log)"
-    }
-    if {$pipe eq ""} {
-        # Wake the pool, which waits on the running count
-        set Pool(running) $Pool(running)
     }
 }
 

@@ -164,6 +164,43 @@ foreach {mode pattern} {
     } -result {1 1 1 sg13_lv_nmos_tt.txt}
 }
 
+test sweep-timeout {a run past its time limit fails and says so} -body {
+    puts "  a run that hangs, with a limit of 1 s ..."
+    set savedPath $::env(PATH)
+    set savedLimit $::celdra::spice::timeout_s
+    set ::env(PATH) $fake:$savedPath
+    set ::env(CELDRA_FAKE_NGSPICE) hang
+    array unset ::auto_execs ngspice
+    set ::celdra::spice::timeout_s 1
+    set dir [::celdra::spice::prepare [file join $work hang] "* hang\n.end\n"]
+    set code [catch {::celdra::spice::runAll [list $dir] 1} results]
+    set ::env(PATH) $savedPath
+    unset ::env(CELDRA_FAKE_NGSPICE)
+    array unset ::auto_execs ngspice
+    set ::celdra::spice::timeout_s $savedLimit
+    list $code [dict get $results $dir status] [dict get $results $dir message]
+} -result {0 failed {ngspice ran longer than 1 s}}
+
+test sweep-parallel {runs of a pool all finish, more of them than jobs} -body {
+    set savedPath $::env(PATH)
+    set ::env(PATH) $fake:$savedPath
+    set ::env(CELDRA_FAKE_NGSPICE) error
+    array unset ::auto_execs ngspice
+    set dirs {}
+    foreach name {a b c d e} {
+        lappend dirs [::celdra::spice::prepare [file join $work pool $name] "* pool\n.end\n"]
+    }
+    set code [catch {::celdra::spice::runAll $dirs 2} results]
+    set ::env(PATH) $savedPath
+    unset ::env(CELDRA_FAKE_NGSPICE)
+    array unset ::auto_execs ngspice
+    set statuses {}
+    foreach dir $dirs {
+        lappend statuses [dict get $results $dir status]
+    }
+    list $code $statuses
+} -result {0 {failed failed failed failed failed}}
+
 puts "sweep: options"
 
 test sweep-jobs {a job count under 1 fails} -body {
