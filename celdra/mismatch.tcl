@@ -87,7 +87,8 @@ proc ::celdra::mismatch::readSamples {file} {
         }
     }
 
-    set result [dict create]
+    # Map each sample's ids and gm to their columns
+    set found [dict create]
     set column 0
     foreach name $names {
         if {[regexp {^@n\.xa(\d+)s(\d+)\.n\w+\[(ids|gm)\]$} $name -> area sample variable]} {
@@ -95,22 +96,25 @@ proc ::celdra::mismatch::readSamples {file} {
         }
         incr column
     }
+
+    # Gather both biases of every sample, area by area
+    lassign $rows low high
+    set result [dict create]
     for {set area 1} {$area <= [llength $sides]} {incr area} {
-        set data [dict create ids {{} {}} gm {{} {}}]
+        set lists [dict create ids,0 {} ids,1 {} gm,0 {} gm,1 {}]
         for {set i 1} {$i <= $samples} {incr i} {
             foreach variable {ids gm} {
-                if {![info exists found] || ![dict exists $found $area $i $variable]} {
+                if {![dict exists $found $area $i $variable]} {
                     Fail "$file: no column for $variable of sample $i of area $area"
                 }
                 set position [dict get $found $area $i $variable]
-                foreach bias {0 1} {
-                    set list [lindex [dict get $data $variable] $bias]
-                    lappend list [lindex $rows $bias $position]
-                    dict set data $variable [lreplace [dict get $data $variable] $bias $bias $list]
-                }
+                dict lappend lists $variable,0 [lindex $low $position]
+                dict lappend lists $variable,1 [lindex $high $position]
             }
         }
-        dict set result $area $data
+        dict set result $area [dict create \
+            ids [list [dict get $lists ids,0] [dict get $lists ids,1]] \
+            gm [list [dict get $lists gm,0] [dict get $lists gm,1]]]
     }
     return $result
 }
@@ -159,7 +163,7 @@ proc ::celdra::mismatch::coefficients {areas} {
     set sums {0.0 0.0 0.0 0.0}
     foreach entry $areas {
         lassign $entry area dvt dbeta
-        if {![::celdra::tables::Finite $area] || $area <= 0} {
+        if {![::celdra::finite $area] || $area <= 0} {
             Fail "area $area is not a positive number"
         }
         set root [expr {sqrt($area)}]
@@ -197,7 +201,7 @@ proc ::celdra::mismatch::run {args} {
         -out [file join $root build tables pelgrom.txt] \
         -work [file join $root build mismatch] \
         -kit ihp-sg13g2 \
-        -jobs [::celdra::sweep::Cores]]
+        -jobs [::celdra::spice::cores]]
     set options [::celdra::options $options $args]
     dict with options {}
     set version [::celdra::spice::version]
@@ -295,7 +299,7 @@ proc ::celdra::mismatch::read {file} {
             Fail "$file:$number: [llength $words] fields, a [lindex $words 0] row has $expected"
         }
         foreach value [lrange $words 2 end] {
-            if {![::celdra::tables::Finite $value]} {
+            if {![::celdra::finite $value]} {
                 Fail "$file:$number: $value is not a number"
             }
         }

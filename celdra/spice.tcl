@@ -26,6 +26,22 @@ proc ::celdra::options {defaults arguments} {
     return $defaults
 }
 
+# A number that is neither NaN nor infinite
+proc ::celdra::finite {value} {
+    if {![string is double -strict $value]} {
+        return 0
+    }
+    return [expr {$value == $value && abs($value) < 1e300}]
+}
+
+# Cores of this machine, the default job count
+proc ::celdra::spice::cores {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        Fail "cannot count the cores with nproc ($count)"
+    }
+    return $count
+}
+
 # Kit paths
 
 proc ::celdra::spice::root {{kit ""}} {
@@ -155,7 +171,7 @@ proc ::celdra::spice::readData {file} {
             Fail "$file:$number: [llength $values] values under [llength $names] names"
         }
         foreach value $values {
-            if {![::celdra::tables::Finite $value]} {
+            if {![::celdra::finite $value]} {
                 Fail "$file:$number: $value is not a number"
             }
         }

@@ -217,7 +217,7 @@ proc ::celdra::sweep::run {args} {
     variable fingers
 
     set options [dict create \
-        -jobs [Cores] \
+        -jobs [::celdra::spice::cores] \
         -corners {} \
         -devices $devices \
         -out [file join $root build tables] \
@@ -291,13 +291,6 @@ proc ::celdra::sweep::run {args} {
 }
 
 # Helpers
-
-proc ::celdra::sweep::Cores {} {
-    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
-        Fail "cannot count the cores with nproc ($count)"
-    }
-    return $count
-}
 
 proc ::celdra::sweep::Progress {line} {
     puts stderr "celdra sweep: $line"

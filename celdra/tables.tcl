@@ -142,7 +142,7 @@ proc ::celdra::tables::read {path} {
                 }
                 set values [lrange $words 3 end]
                 foreach value $values {
-                    if {![Finite $value]} {
+                    if {![::celdra::finite $value]} {
                         Fail "$path:$number: grid value $value of $name is not a number"
                     }
                 }
@@ -201,7 +201,7 @@ proc ::celdra::tables::read {path} {
             Fail "$path:$number: [llength $values] values, the columns need $width"
         }
         foreach value $values name [dict keys $columns] {
-            if {![Finite $value]} {
+            if {![::celdra::finite $value]} {
                 Fail "$path:$number: $name is $value, which is not a number"
             }
         }
@@ -258,7 +258,7 @@ proc ::celdra::tables::load {device corner {folder ""}} {
 proc ::celdra::tables::lookup {device corner l vds vsb given value column {folder ""}} {
     variable columns
     foreach {name number} [list L $l VDS $vds VSB $vsb $given $value] {
-        if {![Finite $number]} {
+        if {![::celdra::finite $number]} {
             Fail "$name $number is not a number"
         }
     }
@@ -401,13 +401,6 @@ proc ::celdra::tables::Node {rows vgsGrid given value column at} {
         return [expr {exp((1.0 - $t) * log($y0) + $t * log($y1))}]
     }
     return [expr {(1.0 - $t) * $y0 + $t * $y1}]
-}
-
-proc ::celdra::tables::Finite {value} {
-    if {![string is double -strict $value]} {
-        return 0
-    }
-    return [expr {$value == $value && abs($value) < 1e300}]
 }
 
 proc ::celdra::tables::Fail {message} {

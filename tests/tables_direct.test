@@ -74,7 +74,7 @@ proc failure {script} {
 # Returns ok, or a line that names both figures and the limit.
 proc compare {column table measured limit {source ngspice}} {
     foreach {name value} [list table $table measured $measured] {
-        if {![::celdra::tables::Finite $value]} {
+        if {![::celdra::finite $value]} {
             return "$column: the $name value $value is not a number"
         }
     }
@@ -91,7 +91,7 @@ proc compare {column table measured limit {source ngspice}} {
 
 # Compare two voltages against an absolute limit
 proc compareVolts {column table measured limit} {
-    if {![::celdra::tables::Finite $table] || ![::celdra::tables::Finite $measured]} {
+    if {![::celdra::finite $table] || ![::celdra::finite $measured]} {
         return "$column: table $table or measured $measured is not a number"
     }
     set error [expr {$table - $measured}]
@@ -248,7 +248,7 @@ proc readData {file} {
             error "$file: [llength $values] values under [llength $names] names"
         }
         foreach value $values {
-            if {![::celdra::tables::Finite $value]} {
+            if {![::celdra::finite $value]} {
                 error "$file: $value is not a number"
             }
         }
