@@ -2,11 +2,13 @@
 
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
+export PYTHON_EXE
 export PDK = ihp-sg13g2
 
 BUILD = build/opamp1
 NETLIST = designs/opamp1/opamp1.spice
 CONFIG = signoff/opamp1.toml
+CROSSINGS = signoff/opamp1_crossings.toml
 TOOL = bin/celdra celdra/netlist.tcl $(wildcard celdra/*.tcl)
 TABLES = build/tables
 JOBS ?= $(shell nproc)
@@ -23,7 +25,7 @@ ifneq ($(filter-out clean,$(goals)),)
 endif
 
 .DELETE_ON_ERROR:
-.PHONY: all netlist layout tables mismatch plots unit signoff figures test clean
+.PHONY: all netlist layout antenna tables mismatch plots unit signoff crossings figures test clean
 
 all: netlist layout figures
 
@@ -43,6 +45,10 @@ $(BUILD)/opamp1.gds: layout/opamp1.tcl layout/extblock.py $(NETLIST) celdra/netl
 	rm -f $(BUILD)/opamp1_magic.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/opamp1.tcl </dev/null
 	$(PYTHON_EXE) layout/extblock.py $(BUILD)/opamp1_magic.gds $@
+
+# Antenna check with the kit's deck, which signoff does not run
+antenna: $(BUILD)/opamp1.gds
+	$(PYTHON_EXE) layout/antenna.py $(BUILD)/opamp1.gds opamp1 $(BUILD)/antenna
 
 # gm/ID tables at every transistor corner
 tables: $(TABLES)/sweep.stamp
@@ -74,8 +80,15 @@ figures: netlist
 	signoff sim $(CONFIG) op --schematic --corner tt
 	signoff sim $(CONFIG) ac --schematic --corner tt
 
+# Every bench at the crossings, outside CI
+# signoff exits 1 when a row is missed, which the report then lists, so only a report that
+# cannot be written fails this target.
+crossings: layout netlist
+	signoff run $(CROSSINGS) || test $$? -eq 1
+	bin/celdra crossings build/signoff/opamp1_crossings $(CROSSINGS) reports/opamp1_crossings.md
+
 # Every test, sign-off last
-test: unit plots netlist layout
+test: unit plots netlist layout antenna
 	$(MAKE) --no-print-directory signoff
 
 clean:

@@ -31,9 +31,11 @@ lservo srv xdut.vf 1e6
 op
 let supply_ua = -i(vsup)*1e6
 let out_cm_v = 0.5*(v(outp)+v(outn))
+let out_cm_error_mv = (out_cm_v - v(vcm))*1e3
 let out_diff_mv = (v(outp)-v(outn))*1e3
 echo "supply_ua = $&supply_ua"
 echo "out_cm_v = $&out_cm_v"
+echo "out_cm_error_mv = $&out_cm_error_mv"
 echo "out_diff_mv = $&out_diff_mv"
 .endc
 .end

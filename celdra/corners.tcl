@@ -37,18 +37,7 @@ proc ::celdra::corners::specified {limits} {
     variable processes
     variable passives
 
-    if {![file isfile $limits] || ![file readable $limits]} {
-        Fail "$limits: cannot read the limits file"
-    }
-    set python [auto_execok python3]
-    if {$python eq ""} {
-        Fail "python3 is not on PATH, so $limits cannot be read"
-    }
-    set script {import json, sys, tomllib; print(json.dumps(tomllib.load(open(sys.argv[1], "rb"))))}
-    if {[catch {exec {*}$python -c $script $limits 2>@1} text]} {
-        Fail "$limits: not a TOML file ([lindex [split [string trim $text] \n] end])"
-    }
-    set document [::json::json2dict $text]
+    set document [document $limits]
     if {![dict exists $document corner] || [llength [dict get $document corner]] == 0} {
         Fail "$limits: no \[\[corner\]\] table"
     }
@@ -91,6 +80,22 @@ proc ::celdra::corners::specified {limits} {
         dict set corners $name $setting
     }
     return $corners
+}
+
+# A TOML file as a dict, read through Python's tomllib
+proc ::celdra::corners::document {file} {
+    if {![file isfile $file] || ![file readable $file]} {
+        Fail "$file: cannot read the file"
+    }
+    set python [auto_execok python3]
+    if {$python eq ""} {
+        Fail "python3 is not on PATH, so $file cannot be read"
+    }
+    set script {import json, sys, tomllib; print(json.dumps(tomllib.load(open(sys.argv[1], "rb"))))}
+    if {[catch {exec {*}$python -c $script $file 2>@1} text]} {
+        Fail "$file: not a TOML file ([lindex [split [string trim $text] \n] end])"
+    }
+    return [::json::json2dict $text]
 }
 
 # Corners that differ in the transistors, one for each process and temperature

@@ -239,7 +239,7 @@ foreach {name file pattern} {
     none      limits_no_corner.toml        {*limits_no_corner.toml: no \[\[corner\]\] table}
     twice     limits_twice.toml            {*limits_twice.toml: corner tt is given twice}
     process   limits_unknown_process.toml  {*limits_unknown_process.toml: corner odd has unknown process xx}
-    missing   limits_absent.toml           {*limits_absent.toml: cannot read the limits file}
+    missing   limits_absent.toml           {*limits_absent.toml: cannot read the file}
 } {
     test corners-bad-$name "a bad limits file fails ($name)" -body {
         failure [list ::celdra::corners::specified [file join $cases $file]]
