@@ -14,30 +14,50 @@ namespace eval ::celdra::crossings {
 }
 
 # Rows and corners of a configuration and every file it includes
-# Returns a dict with keys corner and spec, each a list of dicts.
-proc ::celdra::crossings::configuration {file {root .}} {
+# Returns a dict with keys corner, spec and bench, each a list of dicts, the included files' first.
+proc ::celdra::crossings::configuration {file {root .} {seen {}}} {
+    if {$file in $seen} {
+        Fail "$file is included twice"
+    }
+    lappend seen $file
+    set document [::celdra::corners::document [file join $root $file]]
     set merged [dict create corner {} spec {} bench {}]
-    set queue [list $file]
-    set seen {}
-    while {[llength $queue]} {
-        set queue [lassign $queue current]
-        if {$current in $seen} {
-            Fail "$current is included twice"
-        }
-        lappend seen $current
-        set document [::celdra::corners::document [file join $root $current]]
-        foreach key {corner spec bench} {
-            if {[dict exists $document $key]} {
-                dict lappend merged $key {*}[dict get $document $key]
-            }
-        }
-        if {[dict exists $document include]} {
-            foreach name [dict get $document include] {
-                lappend queue $name
+    if {[dict exists $document include]} {
+        foreach name [dict get $document include] {
+            set included [configuration $name $root $seen]
+            foreach key {corner spec bench} {
+                dict lappend merged $key {*}[dict get $included $key]
             }
         }
     }
+    foreach key {corner spec bench} {
+        if {[dict exists $document $key]} {
+            dict lappend merged $key {*}[dict get $document $key]
+        }
+    }
     return $merged
+}
+
+# The row that a repeated row stands for
+# crossings_NAME repeats row NAME, and crossings_NAME_CORNER repeats it at its one corner CORNER.
+proc ::celdra::crossings::baseName {row names} {
+    variable prefix
+    set name [dict get $row name]
+    if {![string match $prefix* $name]} {
+        return $name
+    }
+    set rest [string range $name [string length $prefix] end]
+    if {$rest in $names} {
+        return $rest
+    }
+    if {[dict exists $row corners] && [llength [dict get $row corners]] == 1} {
+        set corner [lindex [dict get $row corners] 0]
+        set base [string range $rest 0 end-[string length _$corner]]
+        if {[string match *_$corner $rest] && $base in $names} {
+            return $base
+        }
+    }
+    Fail "row $name repeats no row of the configuration"
 }
 
 # Values of signoff's spec/values.csv
@@ -136,7 +156,6 @@ proc ::celdra::crossings::rowCorners {row corners} {
 # Judge every row at every corner
 # Returns a list of dicts: row (base name), about, unit, limit, stretch, corner, status, value, count.
 proc ::celdra::crossings::judge {config values checks} {
-    variable prefix
 
     set corners {}
     foreach corner [dict get $config corner] {
@@ -146,10 +165,14 @@ proc ::celdra::crossings::judge {config values checks} {
     foreach bench [dict get $config bench] {
         lappend benches [dict get $bench name]
     }
+    set names {}
+    foreach row [dict get $config spec] {
+        lappend names [dict get $row name]
+    }
     set results {}
     foreach row [dict get $config spec] {
         set name [dict get $row name]
-        set base [expr {[string match $prefix* $name] ? [string range $name [string length $prefix] end] : $name}]
+        set base [baseName $row $names]
         set stretch [expr {[dict exists $row stretch] && [dict get $row stretch]}]
 
         # Skip a cell's area and a stretch row that has no bench yet
@@ -161,10 +184,10 @@ proc ::celdra::crossings::judge {config values checks} {
             }
             Fail "row $name reads $figure, but the configuration has no bench $bench"
         }
-        if {![dict exists $checks $name]} {
+        # Stretch rows gate nothing, so signoff's spec check has no item for them
+        if {![dict exists $checks $name] && !$stretch} {
             Fail "signoff's report has no item for row $name"
         }
-        set check [dict get $checks $name]
         set failed 0
         foreach corner [rowCorners $row $corners] {
             if {$corner ni $corners} {
@@ -197,10 +220,10 @@ proc ::celdra::crossings::judge {config values checks} {
         }
 
         # Hold each row's verdict to signoff's own
-        set status [dict get $check status]
         if {$stretch} {
             continue
         }
+        set status [dict get $checks $name status]
         if {$failed && $status eq "pass"} {
             Fail "row $name misses a limit here, but signoff passed it"
         }
@@ -280,7 +303,11 @@ proc ::celdra::crossings::write {results checks config command commit out crossi
         if {$row ni $order} {
             lappend order $row
         }
-        dict set table $row [dict get $result corner] $result
+        # Let a repeated row's figure stand for its base row's at the same corner
+        set corner [dict get $result corner]
+        if {![dict exists $table $row $corner] || [dict get $result name] ne $row} {
+            dict set table $row $corner $result
+        }
         dict set table $row about [dict get $result about]
         dict set table $row limit [dict get $result limit]
         dict set table $row unit [dict get $result unit]
@@ -336,6 +363,7 @@ proc ::celdra::crossings::write {results checks config command commit out crossi
     }
     lappend lines "" "signoff's verdict on this run was [dict get $checks verdict]. The configuration is not the project's sign-off, so its verdict gates nothing."
 
+    file mkdir [file dirname $out]
     set channel [open $out.tmp w]
     puts $channel [join $lines \n]
     close $channel
@@ -365,6 +393,11 @@ proc ::celdra::crossings::report {signoffDir config out {root .}} {
         lappend corners [dict get $corner name]
     }
     set checks [checks [file join $signoffDir report.json]]
+    foreach name {drc lvs pex} {
+        if {![dict exists $checks checks $name] || [dict get $checks checks $name] ne "pass"} {
+            Fail "the run's $name check did not pass, so its figures are not of the drawn layout"
+        }
+    }
     set values [values [file join $signoffDir spec values.csv] $corners]
     set results [judge $document $values [dict get $checks items]]
     set commit [commit [dict get $checks inputs] $root]

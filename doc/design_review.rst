@@ -1,7 +1,7 @@
 opamp1 design review findings
 =============================
 
-The table below follows the findings R1 to R14 of *Design review of the opamp1 plan*. Each row gives the case in which the plan failed, the fix made, and the test or run of this project that covers the fix now.
+The tables below follow the findings R1 to R23 of *Design review of the opamp1 plan*, in its three parts: the review of the plan, the review of the first cut and the review of the revised plan. Each row gives the case in which the plan failed, the fix made, and the test or run of this project that covers the fix now.
 
 ``signoff`` runs the ac bench at tt, ss_hot and ff_cold on the extracted netlist and judges the rows dc_gain, gbw and phase_margin from it. ``celdra compare``, which holds the tool's predictions to ngspice, comes with part 2 of the sizing engine.
 
@@ -56,7 +56,7 @@ First review
      - medium
      - At ss, -40 C and 1.08 V the sink of the PMOS stack kept only 9 to 78 mV of VDS with Mabp in the shared n-well, so Iq no longer followed the reference.
      - Mabp and the lower PMOS of the stack are drawn in n-wells of their own.
-     - Not covered yet. The tool's headroom check comes with part 1 of the sizing engine, and the crossing runs are not built yet.
+     - The crossing run (``make crossings``) runs every bench at ss, -40 C, 1.08 V (ss_cold_low), and its misses stand in signoff/pending. The tool's headroom check comes with part 1 of the sizing engine.
    * - R9
      - medium
      - Drawing only Moutp at the NMOS stack's ratio moved the supply to 12.9 uA, which passes the row, so the fault check would fail a correct design.
@@ -71,7 +71,7 @@ First review
      - medium
      - With ss transistors, bcs passives and 85 C, Rz on rhigh fell to about 23 kOhm and settling to 0.1 % took 172 ns against 156 ns.
      - Rz is drawn on rppd.
-     - Not covered yet. The crossing runs are not built.
+     - The crossing run at ss, 85 C, 1.08 V with bcs passives (ss_passives_bcs), whose settling and gbw misses stand in signoff/pending.
    * - R12
      - low
      - Seven time constants at a 10 MHz crossover take 111 ns, not the 80 ns of the plan.

@@ -186,8 +186,15 @@ test crossings-write "the report lists each miss at a crossing and no stretch ro
     set out [file join $work case.md]
     set misses [::celdra::crossings::write [caseResults] $checks $config "make crossings" abc123 $out $crossings]
     set rows [::celdra::crossings::pendingRows [file join $work case.tsv]]
-    list [llength $misses] [lsort [dict keys $rows]] [dict get $rows celdra:crossings:opamp1:ss_cold_low:offset]
-} -result {3 {celdra:crossings:opamp1:ff_hot_low:gain celdra:crossings:opamp1:ff_hot_low:supply celdra:crossings:opamp1:ss_cold_low:offset} {6.4 mV {at least -6, at most 6}}}
+    list [llength $misses] [lsort [dict keys $rows]] [dict get $rows celdra:crossings:opamp1:ss_cold_low:offset] \
+        [dict get $rows celdra:crossings:opamp1:ss_cold_low:settle]
+} -result {7 {celdra:crossings:opamp1:ff_hot_low:gain celdra:crossings:opamp1:ff_hot_low:settle celdra:crossings:opamp1:ff_hot_low:supply celdra:crossings:opamp1:ff_passives_wcs:settle celdra:crossings:opamp1:ss_cold_low:offset celdra:crossings:opamp1:ss_cold_low:settle celdra:crossings:opamp1:ss_passives_bcs:settle} {6.4 mV {at least -6, at most 6}} {256.9 ns {at most 156}}}
+
+test crossings-write-override "a repeated row's figure stands for its base row at its corner" -body {
+    set text [::fileutil::cat [file join $work case.md]]
+    regexp {\| settling \|[^\n]*} $text line
+    set line
+} -result {| settling | at most 156 | ns | 120.5 | not printed | 256.9 (missed) | not printed | not printed | not printed |}
 
 test crossings-write-commit "the report names its command and commit in its first lines" -body {
     set text [::fileutil::cat [file join $work case.md]]
@@ -260,13 +267,15 @@ test crossings-config-corners "the configuration's crossings are the tool's" -bo
     set found
 } -result $crossings
 
-test crossings-config-repeats "each repeated sampled row equals its base row but for its corners" -body {
+test crossings-config-repeats "each repeated row equals its base row but for its corners" -body {
     set rows [dict create]
+    set names {}
     foreach row [dict get $project spec] {
         dict set rows [dict get $row name] $row
+        lappend names [dict get $row name]
     }
     set differences {}
-    set repeated 0
+    set repeated {}
     dict for {name row} $rows {
         if {![string match crossings_* $name]} {
             if {[dict exists $row samples] && ![dict exists $rows crossings_$name]} {
@@ -274,9 +283,10 @@ test crossings-config-repeats "each repeated sampled row equals its base row but
             }
             continue
         }
-        incr repeated
-        set base [dict get $rows [string range $name 10 end]]
-        if {[lsort [dict get $row corners]] ne [lsort $crossings]} {
+        set baseName [::celdra::crossings::baseName $row $names]
+        lappend repeated $baseName
+        set base [dict get $rows $baseName]
+        if {[dict exists $base samples] && [lsort [dict get $row corners]] ne [lsort $crossings]} {
             lappend differences "$name corners"
         }
         foreach key [lsort -unique [concat [dict keys $row] [dict keys $base]]] {
@@ -288,8 +298,18 @@ test crossings-config-repeats "each repeated sampled row equals its base row but
             }
         }
     }
-    list $repeated $differences
-} -result {6 {}}
+    list [lsort $repeated] $differences
+} -result {{offset op_balance op_cm_mismatch settling settling settling settling settling settling settling startup_cm_mismatch startup_diff_mismatch supply_current_mismatch} {}}
+
+test crossings-base-name "a repeated row is read as its base row, and one that repeats nothing fails" -body {
+    set names {settling settling_time offset}
+    list [::celdra::crossings::baseName {name crossings_offset} $names] \
+        [::celdra::crossings::baseName {name crossings_settling_tt corners {tt}} $names] \
+        [::celdra::crossings::baseName {name crossings_settling_time} $names] \
+        [::celdra::crossings::baseName {name offset} $names] \
+        [failure {::celdra::crossings::baseName {name crossings_settling_tt corners {tt ss_hot}} $names}] \
+        [failure {::celdra::crossings::baseName {name crossings_gain} $names}]
+} -result {offset settling settling_time offset {row crossings_settling_tt repeats no row of the configuration} {row crossings_gain repeats no row of the configuration}}
 
 test crossings-pending-equal "the pending list holds exactly the misses of the committed crossing run" -body {
     set misses [::celdra::crossings::pendingRows [file join $root reports opamp1_crossings.tsv]]

@@ -50,3 +50,23 @@ statistic = "3sigma"
 corners = ["ss_cold_low", "ff_hot_low", "ss_passives_bcs", "ff_passives_wcs"]
 reason = "the typical corner is sampled by the row offset"
 about = "offset"
+
+[[spec]]
+name = "crossings_settle_tt"
+cell = "opamp1"
+figure = "ac.settle_ns"
+max = 156
+unit = "ns"
+corners = ["tt"]
+reason = "one row for each corner"
+about = "settling"
+
+[[spec]]
+name = "crossings_settle_ss_cold_low"
+cell = "opamp1"
+figure = "ac.settle_ns"
+max = 156
+unit = "ns"
+corners = ["ss_cold_low"]
+reason = "one row for each corner"
+about = "settling"

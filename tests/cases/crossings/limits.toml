@@ -66,3 +66,11 @@ figure = "opamp1.area_um2"
 unit = "um2"
 stretch = true
 about = "area"
+
+[[spec]]
+name = "settle"
+cell = "opamp1"
+figure = "ac.settle_ns"
+max = 156
+unit = "ns"
+about = "settling"

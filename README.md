@@ -15,23 +15,29 @@ The first block is `opamp1`, the op-amp of the first integrator. It is a fully d
 
 Run `make` in the root of the repository. It checks the hand-written netlist of opamp1, draws its layout into build/opamp1/opamp1.gds and prints the figures that the op and ac benches give on the schematic at the typical corner.
 
-`make test` is the test command of the project. It builds the gm/ID tables and the mismatch coefficients, runs the unit tests, draws the gm/ID plots, checks the netlist, builds the layout and then runs the sign-off, which takes minutes. Make stops at the first step that fails and returns its error.
+`make test` is the test command of the project. It builds the gm/ID tables and the mismatch coefficients, runs the unit tests, draws the gm/ID plots, checks the netlist, builds the layout, runs the kit's antenna deck on it and then runs the sign-off, which takes minutes. Make stops at the first step that fails and returns its error.
 
 | target | what it does |
 |---|---|
 | `all` (the default) | `netlist`, `layout` and `figures` |
 | `netlist` | lists the devices of designs/opamp1/opamp1.spice with `bin/celdra devices` and fails on a netlist it cannot read |
 | `layout` | runs the Magic layout script, then adds EXTBlock over the resistor bodies with a KLayout step |
+| `antenna` | runs the kit's KLayout antenna deck on build/opamp1/opamp1.gds with `layout/antenna.py`, and fails on any violation or on a run that gives no complete report |
 | `figures` | runs `signoff sim` for the op and ac benches on the schematic at tt |
 | `tables` | sweeps both devices at every transistor corner with `bin/celdra sweep` into build/tables |
 | `mismatch` | fits the Pelgrom coefficients with `bin/celdra mismatch` into build/tables/pelgrom.txt |
 | `plots` | draws gm/ID against ID/W at every corner with `bin/celdra plot` into build/plots |
 | `unit` | runs the tcltest suites in tests, after `tables` and `mismatch`, which some of them read |
 | `signoff` | runs `signoff run signoff/opamp1.toml` on the built layout |
-| `test` | `unit`, `plots`, `netlist`, `layout` and then `signoff` |
+| `crossings` | runs every bench at the three corners and at the four crossings of the specification's ranges with `signoff run signoff/opamp1_crossings.toml`, then writes reports/opamp1_crossings.md and reports/opamp1_crossings.tsv with `bin/celdra crossings` (outside CI, about half an hour on eight cores) |
+| `test` | `unit`, `plots`, `netlist`, `layout`, `antenna` and then `signoff` |
 
 `JOBS` sets how many ngspice runs `tables` and `mismatch` start at a time (default: the number of cores), each with one thread. The tables, their grid, the lookup and the mismatch coefficients are described in "gm/ID tables and mismatch coefficients" (doc/gm_id_tables.rst).
 | `clean` | removes build |
+
+## Crossings
+
+The specification's ranges (1.08 V to 1.32 V, -40 C to 85 C, passives with or against the transistors) allow four crossings that the three corners of the specification do not cover. signoff/opamp1_crossings.toml includes signoff/opamp1.toml, adds the crossings as corners and repeats each sampled row there. `make crossings` runs it through signoff on the extracted netlist. signoff exits 1 because rows are missed, which the target accepts, but the report step fails when signoff's report.json or spec/values.csv cannot be read, when a row's verdict there disagrees with the values, or when a committed input of the run differs from the commit. Commit the benches and configuration before you run it, because the report names the commit. Every miss at a crossing stands in signoff/pending as celdra:crossings:opamp1:CROSSING:ROW with its figure, and a unit test holds that list to reports/opamp1_crossings.tsv.
 
 Everything that the build writes goes under build, which is never committed. signoff also leaves spec/table.md and spec/values.csv in the root.
 
@@ -94,5 +100,6 @@ An OPEN run is not signed off, so CI prints signoff/pending after every run. The
 | tests | the tcltest suites |
 | tests/cases | test inputs written for this project |
 | tests/fixtures | test inputs taken from elsewhere |
-| tests/faults | patches for the planted faults |
+| tests/faults | patches for the planted faults and for the planted start-up fault of the design review |
+| reports | the report of the last crossing run |
 | doc | design notes, the design review table and the guide to the gm/ID tables |
