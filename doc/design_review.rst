@@ -109,3 +109,76 @@ A second review of the plan found two cases in the switched-capacitor CMFB.
      - No sign-off figure sees the clocked output common mode, because the DC benches servo vf.
      - The settle bench and the cmclk bench run the CMFB from its clocks without the servo. The settle bench prints no settle_ns when the common mode before the step lies more than 50 mV from vcm or rings by 100 mV or more during it.
      - Row cm_clocked and row settling in signoff, and the clocked CMFB check of the test suite with a planted fault that lowers vb by 100 mV.
+
+Review of the first cut
+-----------------------
+
+The first cut was run with the project's benches on its extracted netlist at the four crossings of the specification's ranges. The crossing run of this project, ``make crossings``, now repeats that run through signoff with signoff/opamp1_crossings.toml and writes reports/opamp1_crossings.md, and each miss at a crossing stands in signoff/pending as celdra:crossings:opamp1:CROSSING:ROW. The crossing table of "opamp1 first cut" gives the figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R15
+     - high
+     - Above the Miller zero at 4.8 MHz each branch acts as Rz, so the unity-gain frequency follows gm2 and Rz. It falls to 14.3 MHz with ss transistors and bcs passives, and the phase margin falls to 39.4 degrees at ff, -40 C with wcs passives.
+     - The crossover is set by gm1/Cc, and the zero lies near the output pole at 1 pF.
+     - The crossing run measures gbw and phase_margin at every crossing, and both misses are listed. The sizing that moves the zero and the nodal prediction with ``celdra compare`` come with parts 1 and 2 of the sizing engine.
+   * - R16
+     - high
+     - Settling takes 203 to 272 ns at every corner against 156 ns, because of slewing and the doublet near the 4.8 MHz zero.
+     - The same as R15, with the slew from the smaller of tail/Cc and 2 Iab/Cc.
+     - Row settling at the three corners in CI (listed miss opamp1:spec:settling) and at each crossing in the crossing run, one row a corner, so that a corner without a figure leaves the others' figures.
+   * - R17
+     - high
+     - At ff, 85 C, 1.08 V node F falls to about 0.09 V. The sinks sit in triode, the unity-gain frequency falls to 8.9 MHz, the clocked common mode sits 65 mV under vcm and the settle bench prints no settling time.
+     - The cascode bias follows the sinks' VDSsat with margin, and the tool refuses a sizing that breaks the headroom table.
+     - The crossing run at ff_hot_low, where gbw, cm_clocked, startup_cm, startup_cm_mismatch, supply_current_mismatch and settling are listed misses. The headroom check comes with part 1 of the sizing engine.
+   * - R18
+     - high
+     - In a mismatch sample of the op bench at ss, -40 C, 1.08 V ngspice converged with both outputs near 0 V, and op_balance passed because it reads only the difference.
+     - The op bench prints the output common mode against vcm, and a row holds it in every sample. A start-up bench shows that the outputs reach vcm from an uncharged cell.
+     - Rows op_cm (three corners) and op_cm_mismatch (50 samples at tt) in CI, and the same row at every crossing in the crossing run. A scratch run of the first cut at ss_cold_low, 1.08 V, 50 samples on the extracted netlist gave -513 mV in sample 40 (11.3 uA of supply), which fails the row's 10 mV limit. The start-up rows are given under R23.
+   * - R19
+     - medium
+     - signoff does not run the kit's antenna rules, so a gate on a long wire could pass sign-off.
+     - The project runs the kit's antenna deck on each layout, and CI fails on any violation.
+     - ``make antenna`` in ``make test`` runs the kit's KLayout deck through layout/antenna.py, which fails on any violation and on a run that leaves no complete report. tests/antenna.test draws a gate on a 200 um wire, which the check fails, and a gate on a 2 um wire, which it passes, and holds that a missing GDS, a missing or garbled report and an unset PDK_ROOT fail.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R20
+     - high
+     - With Rz in each split branch the two branches of one output act as Cc in series with Rz/2, so the zero lands near 55 MHz instead of near the output pole, and the unity-gain frequency falls to about 16 MHz at ss_hot.
+     - The zero is computed as 1/(2 pi Cc (Rz/2 - 1/gm2)) and lies within about 20 % of the output pole at 1 pF.
+     - Not covered yet. The test of the tool's zero against a nodal solution and ``celdra compare`` against ngspice come with part 2 of the sizing engine.
+   * - R21
+     - high
+     - At the integrating-phase load the output pole falls below beta times GBW, so linear settling at ss_hot takes about 104 ns instead of 63 ns.
+     - Settling is budgeted from the closed-loop poles at the integrating-phase load.
+     - The settle bench, which runs at that load, through the settling rows at every corner and crossing. The tool's loop-gain and settling prediction comes with part 2 of the sizing engine.
+   * - R22
+     - medium
+     - With the input pair fully steered one output slews at Iab/Cc and the other at tail/(2 Cc), so the output common mode jumps by 54 to 82 mV on each step.
+     - The tool predicts each edge of each half and the common-mode recovery, and the settling budget includes both.
+     - The settle bench's common-mode band (no settle_ns when the common mode rings by 100 mV or more) at every corner and crossing. The slew prediction comes with part 2 of the sizing engine.
+   * - R23
+     - medium
+     - A start-up bench with ibias on from t = 0 and every node at 0 V tries only the easiest start.
+     - The start-up bench ramps vdd with the clocks running and ibias delayed behind it, starts from an uncharged cell and from vf held high and low, and runs on the mismatch samples.
+     - benches/startup.sp with rows startup_cm and startup_diff (three corners) and startup_cm_mismatch and startup_diff_mismatch (50 samples at tt) in CI, and the sampled rows at every crossing in the crossing run. The planted patch tests/faults/startup_cmfb_latch.patch, which latches the CMFB mirror while the outputs sit low, failed startup_cm at all three corners in a scratch run on its extracted netlist (see "opamp1 first cut").

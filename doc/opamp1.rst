@@ -207,4 +207,102 @@ Every device is saturated at the three corners of the specification, but the mar
      - 45 mV
      - more than 50 mV
 
-A single operating-point run of each crossing on the schematic shows where the first cut breaks. At ff, 85 C, 1.08 V node F falls to 0.09 V, so the sinks sit 61 mV inside triode and the sources 13 mV, while the output common mode still holds. At ss, -40 C, 1.08 V every device stays saturated, with 11 mV of margin on the NMOS cascodes. The crossing runs are on the pending list, and the sizing engine's headroom check is meant to refuse such a sizing.
+A single operating-point run of each crossing on the schematic shows where the first cut breaks. At ff, 85 C, 1.08 V node F falls to 0.09 V, so the sinks sit 61 mV inside triode and the sources 13 mV. At ss, -40 C, 1.08 V every device stays saturated, with 11 mV of margin on the NMOS cascodes. The sizing engine's headroom check is meant to refuse such a sizing.
+
+Crossings
+---------
+
+The specification's ranges allow four crossings beyond its three corners. ``make crossings`` runs every bench on the extracted netlist at all seven, with the sampled rows repeated at the crossings, and writes reports/opamp1_crossings.md. The table below is taken from that report, made by ``make crossings`` at commit f26db74 (its spec check took 705 s on eight cores). A sampled row gives its worst sample, or its mean plus or minus three sigma, over 50 samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Row limit
+     - ss_cold_low
+     - ff_hot_low
+     - ss_passives_bcs
+     - ff_passives_wcs
+   * - ac.gain_db
+     - at least 70
+     - 95.2
+     - 72.3
+     - 88.1
+     - 95.3
+   * - ac.gbw_mhz
+     - at least 20
+     - 32.8
+     - 8.9 (missed)
+     - 14.3 (missed)
+     - 40.7
+   * - ac.pm_deg
+     - at least 55
+     - 50.1 (missed)
+     - 99.6
+     - 87.8
+     - 39.4 (missed)
+   * - settle.settle_ns
+     - at most 156
+     - 256.9 (missed)
+     - not printed (missed)
+     - 209.7 (missed)
+     - 263.8 (missed)
+   * - op.supply_ua at 1.2 V
+     - at most 20
+     - 15.1
+     - 19.0
+     - 17.9
+     - 16.6
+   * - op.supply_ua at 1.2 V, mean plus 3 sigma
+     - at most 20
+     - 18.5
+     - 20.8 (missed)
+     - 19.6
+     - 18.9
+   * - offset.offset_mv, 3 sigma
+     - within 6 of zero
+     - -3.5
+     - -4.5
+     - -3.5
+     - -3.5
+   * - op.out_cm_error_mv, every sample
+     - within 10 of zero
+     - -513 (missed)
+     - -7.6
+     - -3.1
+     - -3.1
+   * - cmclk.cm_error_mv
+     - within 50 of zero
+     - 2.0
+     - -65.4 (missed)
+     - -13.5
+     - -10.8
+   * - startup.cm_error_mv
+     - within 50 of zero
+     - -1.1
+     - -64.8 (missed)
+     - -13.4
+     - -9.6
+   * - startup.cm_error_mv, every sample
+     - within 50 of zero
+     - 30.6
+     - -450 (missed)
+     - -35.6
+     - -28.6
+   * - noise.noise_uvrms (stretch)
+     - at most 20
+     - 18.4
+     - 24.1
+     - 23.7
+     - 17.2
+
+Every miss at a crossing is listed in signoff/pending with its figure. At the three corners of the specification the run gave the same figures as the CI run at commit 54e7426. The misses follow the design review. At ff_hot_low the sinks leave saturation, so the unity-gain frequency, the clocked and start-up common mode and the supply spread all fail, and the settle bench prints no settling time because the common mode before the step lies outside its band. With the passives against the transistors the crossover moves with Rz (R15 of the design review). At ss_cold_low one mismatch sample of the op bench converges with both outputs near 0 V (R18).
+
+Start-up
+--------
+
+The start-up bench (benches/startup.sp) ramps vdd from 0 V in 1 us with the clocks running, and the reference current follows the ramp 0.5 us later. It starts three times, from every node at 0 V and with vf held at vdd or at 0 V until the ramp ends, and reads the output common mode and the differential output over the 21st clock cycle after the reference has settled. Resistors of 10 MOhm close a differential gain of -1, so the differential output shows whether one half has latched. At the three corners of the specification the cell comes up within 13.3 mV of vcm from every start, and the 50 mismatch samples at tt lie between -32.8 and 19.8 mV (the crossing run above, rows startup_cm and startup_cm_mismatch).
+
+The planted patch tests/faults/startup_cmfb_latch.patch adds a PMOS that pulls the CMFB mirror node pcm down while outp sits low. In a scratch copy with the patch, its layout passed signoff's DRC, LVS and extraction, and ``signoff sim signoff/opamp1.toml startup`` on the extracted netlist gave -599.9, -539.9 and -659.9 mV at tt, ss_hot and ff_cold from all three starts, which fails startup_cm. The op bench landed in the same state (op_cm -600, -540 and -660 mV) while the supply row still passed at 9.8 to 13.0 uA.
+
+The op bench holds the common mode through a servo whose gain sets its error, between -1.7 and -5.3 mV over the seven corners at 1.08 V and 1.32 V. A probe with ten times that gain made ngspice converge to the low state at the nominal ss_cold_low corner at 1.08 V and in at least one of the 50 mismatch samples at tt. The first cut therefore has a second DC state with the outputs near 0 V at the typical corner too, which the start-up bench has not reached from any of its starts. The bench keeps the gain with which the first cut was reviewed, and the next sizing must remove the second state.

@@ -29,7 +29,7 @@ Run `make` in the root of the repository. It checks the hand-written netlist of 
 | `plots` | draws gm/ID against ID/W at every corner with `bin/celdra plot` into build/plots |
 | `unit` | runs the tcltest suites in tests, after `tables` and `mismatch`, which some of them read |
 | `signoff` | runs `signoff run signoff/opamp1.toml` on the built layout |
-| `crossings` | runs every bench at the three corners and at the four crossings of the specification's ranges with `signoff run signoff/opamp1_crossings.toml`, then writes reports/opamp1_crossings.md and reports/opamp1_crossings.tsv with `bin/celdra crossings` (outside CI, about half an hour on eight cores) |
+| `crossings` | runs every bench at the three corners and at the four crossings of the specification's ranges with `signoff run signoff/opamp1_crossings.toml`, then writes reports/opamp1_crossings.md and reports/opamp1_crossings.tsv with `bin/celdra crossings` (outside CI, about 12 minutes on eight cores) |
 | `test` | `unit`, `plots`, `netlist`, `layout`, `antenna` and then `signoff` |
 
 `JOBS` sets how many ngspice runs `tables` and `mismatch` start at a time (default: the number of cores), each with one thread. The tables, their grid, the lookup and the mismatch coefficients are described in "gm/ID tables and mismatch coefficients" (doc/gm_id_tables.rst).

@@ -63,3 +63,5 @@ The ports vdd, vss, inp, inn, outp, outn, vcm, ibias, phi1 and phi2 are labelled
 ## Checks
 
 The script stops with an error when a device of the floorplan is missing from the netlist, when a device of the netlist is not placed, when a size is off the 5 nm grid or is a finger under 300 nm that is no multiple of 10 nm, when a generator changes or refuses a size, and when two stubs of different nets would come closer than the Metal2 spacing. The tests in tests/layout.test cover the floorplan helpers in layout/floorplan.tcl without Magic. These include the parts of pairs, flipped rows in planning and packing, the free tracks and columns beside quiet nets and the turning of resistors.
+
+signoff runs the kit's KLayout DRC without its antenna rules, so `make antenna` runs the kit's antenna deck on build/opamp1/opamp1.gds through layout/antenna.py (`$PYTHON_EXE layout/antenna.py GDS TOPCELL RUNDIR`). The script runs the kit's run_drc.py with `--antenna_only`, reads the report with KLayout's report database and prints each violated rule with its count and up to three locations. It passes only when the report holds all 31 antenna rules of the deck and no violation. A missing GDS or PDK_ROOT, a runner that fails or runs longer than 300 s, and a missing or unreadable report all fail. tests/antenna.test draws two small layouts with tests/cases/antenna_wire.py into build/tests/antenna: one gate on a 200 um Metal1 wire, which fails Ant.b, and one on a 2 um wire, which passes.
