@@ -157,18 +157,9 @@ proc ::celdra::crossings::rowCorners {row corners} {
 # Returns a list of dicts: row (base name), about, unit, limit, stretch, corner, status, value, count.
 proc ::celdra::crossings::judge {config values checks} {
 
-    set corners {}
-    foreach corner [dict get $config corner] {
-        lappend corners [dict get $corner name]
-    }
-    set benches {}
-    foreach bench [dict get $config bench] {
-        lappend benches [dict get $bench name]
-    }
-    set names {}
-    foreach row [dict get $config spec] {
-        lappend names [dict get $row name]
-    }
+    set corners [Names $config corner]
+    set benches [Names $config bench]
+    set names [Names $config spec]
     set results {}
     foreach row [dict get $config spec] {
         set name [dict get $row name]
@@ -285,10 +276,7 @@ proc ::celdra::crossings::commit {inputs root} {
 
 # Write the Markdown report and its table of misses
 proc ::celdra::crossings::write {results checks config command commit out crossings} {
-    set corners {}
-    foreach corner [dict get $config corner] {
-        lappend corners [dict get $corner name]
-    }
+    set corners [Names $config corner]
     foreach crossing $crossings {
         if {$crossing ni $corners} {
             Fail "the run has no crossing $crossing"
@@ -388,10 +376,7 @@ proc ::celdra::crossings::report {signoffDir config out {root .}} {
     variable ::celdra::corners::crossings
 
     set document [configuration $config $root]
-    set corners {}
-    foreach corner [dict get $document corner] {
-        lappend corners [dict get $corner name]
-    }
+    set corners [Names $document corner]
     set checks [checks [file join $signoffDir report.json]]
     foreach name {drc lvs pex} {
         if {![dict exists $checks checks $name] || [dict get $checks checks $name] ne "pass"} {
@@ -426,6 +411,15 @@ proc ::celdra::crossings::pendingRows {tsv} {
     }
     close $channel
     return $rows
+}
+
+# Names of the corners, benches or rows of a configuration
+proc ::celdra::crossings::Names {config key} {
+    set names {}
+    foreach entry [dict get $config $key] {
+        lappend names [dict get $entry name]
+    }
+    return $names
 }
 
 proc ::celdra::crossings::Format {value} {
