@@ -156,7 +156,6 @@ proc ::celdra::crossings::rowCorners {row corners} {
 # Judge every row at every corner
 # Returns a list of dicts: row (base name), about, unit, limit, stretch, corner, status, value, count.
 proc ::celdra::crossings::judge {config values checks} {
-
     set corners [Names $config corner]
     set benches [Names $config bench]
     set names [Names $config spec]
@@ -179,13 +178,19 @@ proc ::celdra::crossings::judge {config values checks} {
         if {![dict exists $checks $name] && !$stretch} {
             Fail "signoff's report has no item for row $name"
         }
+        foreach entry $values {
+            lassign $entry valueRow valueCorner where
+            if {$valueRow eq $name && $valueCorner eq ""} {
+                Fail "row $name has a value at \"$where\", which names no corner of the configuration"
+            }
+        }
+        set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
         set failed 0
         foreach corner [rowCorners $row $corners] {
             if {$corner ni $corners} {
                 Fail "row $name names corner $corner, which the configuration does not have"
             }
             set found {}
-            set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
             foreach entry $values {
                 lassign $entry valueRow valueCorner where value valueUnit
                 if {$valueRow eq $name && $valueCorner eq $corner} {

@@ -140,6 +140,13 @@ test crossings-judge-no-item "a row that signoff's report lacks fails" -body {
 
 puts "crossings: bad inputs"
 
+test crossings-judge-unknown-corner "a value at a corner that the configuration lacks fails" -body {
+    set path [scratch unknown.csv "row,where,value,unit,netlist\ngain,ff_hot_high,91.5,dB,layout\n"]
+    set config [::celdra::crossings::configuration config.toml $cases]
+    set values [::celdra::crossings::values $path $corners]
+    failure {::celdra::crossings::judge $config $values [dict get [::celdra::crossings::checks [file join $cases run report.json]] items]}
+} -result {row gain has a value at "ff_hot_high", which names no corner of the configuration}
+
 test crossings-values-missing "a missing values file fails" -body {
     failure {::celdra::crossings::values [file join $work absent.csv] $corners}
 } -match glob -result "cannot read *absent.csv"
