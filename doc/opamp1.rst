@@ -301,7 +301,7 @@ Every miss at a crossing is listed in signoff/pending with its figure. At the th
 Start-up
 --------
 
-The start-up bench (benches/startup.sp) ramps vdd from 0 V in 1 us with the clocks running, and the reference current follows the ramp 0.5 us later. It starts three times, from every node at 0 V and with vf held at vdd or at 0 V until the ramp ends, and reads the output common mode and the differential output over the 21st clock cycle after the reference has settled. Resistors of 10 MOhm close a differential gain of -1, so the differential output shows whether one half has latched. At the three corners of the specification the cell comes up within 13.3 mV of vcm from every start, and the 50 mismatch samples at tt lie between -32.8 and 19.8 mV (the crossing run above, rows startup_cm and startup_cm_mismatch).
+The start-up bench (benches/startup.sp) ramps vdd from 0 V in 1 us with the clocks running, and the reference current follows the ramp 0.5 us later. It starts three times, from every node at 0 V and with vf held at vdd or at 0 V until the ramp ends, and reads the output common mode and the differential output over the 21st clock cycle after the reference has settled. Resistors of 10 MOhm close a differential gain of -1, so the differential output shows whether one half has latched. At the three corners of the specification the cell comes up within 13.3 mV of vcm from every start, and the 50 mismatch samples at tt lie between -32.8 and 19.8 mV (rows startup_cm and startup_cm_mismatch in the crossing run above and in the CI run at commit 2f9b143, which gave the same figures).
 
 The planted patch tests/faults/startup_cmfb_latch.patch adds a PMOS that pulls the CMFB mirror node pcm down while outp sits low. In a scratch copy with the patch, its layout passed signoff's DRC, LVS and extraction, and ``signoff sim signoff/opamp1.toml startup`` on the extracted netlist gave -599.9, -539.9 and -659.9 mV at tt, ss_hot and ff_cold from all three starts, which fails startup_cm. The op bench landed in the same state (op_cm -600, -540 and -660 mV) while the supply row still passed at 9.8 to 13.0 uA.
 
