@@ -65,7 +65,7 @@ First review
    * - R10
      - medium
      - With Iab at 0.5 uA one output edge slews at only 2 to 5 V/us, and a 0.15 V step takes 30 to 75 ns of the 156 ns phase.
-     - The slew budget takes the smaller of tail/Cc and 2 Iab/Cc, and the settling budget includes it.
+     - The slew budget takes the smaller of tail/Cc and 2 Iab/Cc, and the settling budget includes it. R22 of the revised plan replaced this formula, because the two halves slew at different rates (Iab/Cc and tail/(2 Cc)), and R22 stands.
      - Row settling in signoff, measured by the settle bench at three corners. The slew prediction comes with part 2 of the sizing engine.
    * - R11
      - medium
@@ -132,7 +132,7 @@ The first cut was run with the project's benches on its extracted netlist at the
    * - R16
      - high
      - Settling takes 203 to 272 ns at every corner against 156 ns, because of slewing and the doublet near the 4.8 MHz zero.
-     - The same as R15, with the slew from the smaller of tail/Cc and 2 Iab/Cc.
+     - The same as R15, with the slew of each half as R22 gives it.
      - Row settling at the three corners in CI (listed miss opamp1:spec:settling) and at each crossing in the crossing run, one row a corner, so that a corner without a figure leaves the others' figures.
    * - R17
      - high
