@@ -11,6 +11,7 @@ CONFIG = signoff/opamp1.toml
 CROSSINGS = signoff/opamp1_crossings.toml
 TOOL = bin/celdra celdra/netlist.tcl $(wildcard celdra/*.tcl)
 TABLES = build/tables
+SIZED = build/size
 JOBS ?= $(shell nproc)
 
 # Kit check
@@ -25,9 +26,19 @@ ifneq ($(filter-out clean,$(goals)),)
 endif
 
 .DELETE_ON_ERROR:
-.PHONY: all netlist layout antenna tables mismatch plots unit signoff crossings figures test clean
+.PHONY: all size adopt-size netlist layout antenna tables mismatch plots unit signoff crossings figures test clean
 
-all: netlist layout figures
+all: size netlist layout figures
+
+# Sizing from the design intent into build/size; signoff holds the committed netlist to it
+size: $(SIZED)/opamp1.spice
+
+$(SIZED)/opamp1.spice: designs/opamp1/intent.tcl signoff/opamp1.limits.toml signoff/pending $(TOOL) $(TABLES)/sweep.stamp $(TABLES)/pelgrom.txt
+	bin/celdra size opamp1 -out $(SIZED)
+
+# Copy a new sizing over the committed netlist and predictions
+adopt-size: size
+	cp $(SIZED)/opamp1.spice $(SIZED)/predicted.tsv designs/opamp1/
 
 # Netlist check
 netlist: $(BUILD)/devices.txt
@@ -72,7 +83,7 @@ unit: tables mismatch
 	tclsh tests/all.tcl
 
 # Sign-off
-signoff: layout netlist
+signoff: size layout netlist
 	signoff run $(CONFIG)
 
 # Schematic figures at tt
@@ -83,12 +94,12 @@ figures: netlist
 # Every bench at the crossings, outside CI
 # signoff exits 1 when a row is missed, which the report then lists, so only a report that
 # cannot be written fails this target.
-crossings: layout netlist
+crossings: size layout netlist
 	signoff run $(CROSSINGS) || test $$? -eq 1
 	bin/celdra crossings build/signoff/opamp1_crossings $(CROSSINGS) reports/opamp1_crossings.md
 
 # Every test, sign-off last
-test: unit plots netlist layout antenna
+test: unit plots size netlist layout antenna
 	$(MAKE) --no-print-directory signoff
 
 clean:

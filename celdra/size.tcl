@@ -442,7 +442,8 @@ proc ::celdra::size::Sized {intent state typical} {
                     if {![dict exists $widths $group]} {
                         set reference [expr {[dict exists $references $group] ? [dict get $references $group] : $name}]
                         lassign [Bias $state $reference] vds vsb
-                        dict set widths $group [Width $group $model [dict get $spec l] $vds $vsb [dict get $spec gmid] [dict get $currents $current]]
+                        dict set widths $group [Width $group $model [dict get $spec l] $vds $vsb [dict get $spec gmid] \
+                            [dict get $currents $current] [expr {[dict get $spec fingers] * [dict get $spec m]}]]
                     }
                     set total [dict get $widths $group]
                     set ng [dict get $spec fingers]
@@ -503,14 +504,20 @@ proc ::celdra::size::Bias {state name} {
 }
 
 # Width that carries a current at a gm/ID
-proc ::celdra::size::Width {group model l vds vsb gmid current} {
+# The current density depends on the finger width, so the width is found by iteration.
+proc ::celdra::size::Width {group model l vds vsb gmid current {fingers 1}} {
     variable table
     variable folder
     CheckLength $group $l
-    if {[catch {::celdra::tables::lookup $model $table $l [Clamp $vds 0.05 1.32] [Clamp $vsb 0 0.6] gm_id $gmid id_w $folder} density]} {
-        Fail "group $group: $density"
+    set finger 2e-6
+    for {set i 0} {$i < 6} {incr i} {
+        if {[catch {::celdra::tables::lookup $model $table $l [Clamp $vds 0.05 1.32] [Clamp $vsb 0 0.6] gm_id $gmid id_w $folder $finger} density]} {
+            Fail "group $group: $density"
+        }
+        set total [expr {$current / $density}]
+        set finger [expr {max($total / $fingers, 0.15e-6)}]
     }
-    return [expr {$current / $density}]
+    return $total
 }
 
 # Width of the stack device that closes a translinear loop at the intended Iq
@@ -559,10 +566,16 @@ proc ::celdra::size::LoopWidth {intent currents state name spec sized} {
     if {$vgs <= 0.05 || $vgs > 1.3} {
         Fail "$name: the translinear loop asks for a VGS of [format %.3f $vgs] V, which no device can give"
     }
-    if {[catch {::celdra::tables::lookup $model $table $l [Clamp $vgs 0.05 1.32] 0.0 vgs $vgs id_w $folder} density]} {
-        Fail "$name: $density"
+    set finger 2e-6
+    set count [dict get $spec fingers]
+    for {set i 0} {$i < 6} {incr i} {
+        if {[catch {::celdra::tables::lookup $model $table $l [Clamp $vgs 0.05 1.32] 0.0 vgs $vgs id_w $folder $finger} density]} {
+            Fail "$name: $density"
+        }
+        set w [expr {$stack / $density}]
+        set finger [expr {max($w / $count, 0.15e-6)}]
     }
-    return [expr {$stack / $density}]
+    return $w
 }
 
 proc ::celdra::size::CheckLength {group l} {
@@ -650,7 +663,7 @@ proc ::celdra::size::Id {name vgs vds vsb} {
         set vds 0.05
     }
     set density [::celdra::tables::lookup [dict get $device model] $table [dict get $device l] \
-        [Clamp $vds 0.05 1.32] [Clamp $vsb 0 0.6] vgs [Clamp $vgs 0 1.325] id_w $folder]
+        [Clamp $vds 0.05 1.32] [Clamp $vsb 0 0.6] vgs [Clamp $vgs 0 1.325] id_w $folder [Finger $device]]
     return [expr {$density * [dict get $device w] * [dict get $device m] * $scale * $factor}]
 }
 
@@ -676,9 +689,10 @@ proc ::celdra::size::Vgs {name current vds vsb} {
     set l [dict get $device l]
     set vds [Clamp $vds 0.05 1.32]
     set vsb [Clamp $vsb 0 0.6]
-    if {[catch {::celdra::tables::lookup $model $table $l $vds $vsb id_w $density vgs $folder} vgs]} {
+    set finger [Finger $device]
+    if {[catch {::celdra::tables::lookup $model $table $l $vds $vsb id_w $density vgs $folder $finger} vgs]} {
         # Clamp a current outside the table to its end
-        set low [::celdra::tables::lookup $model $table $l $vds $vsb vgs 0.0 id_w $folder]
+        set low [::celdra::tables::lookup $model $table $l $vds $vsb vgs 0.0 id_w $folder $finger]
         set vgs [expr {$density <= $low ? 0.0 : 1.325}]
     }
     return [expr {$vgs + $shift}]
@@ -695,6 +709,12 @@ proc ::celdra::size::Diode {name current vsb} {
 
 proc ::celdra::size::Clamp {value low high} {
     return [expr {min(max($value, $low), $high)}]
+}
+
+# Finger width of a device
+proc ::celdra::size::Finger {device} {
+    set fingers [expr {[dict exists $device ng] ? [dict get $device ng] : 1}]
+    return [expr {[dict get $device w] / $fingers}]
 }
 
 # Solving the DC state
@@ -986,7 +1006,7 @@ proc ::celdra::size::Operating {nodes} {
         set vds [expr {$sign * ($d - $s)}]
         set vsb [expr {$sign * ($s - $b)}]
         set vdsat [::celdra::tables::lookup $model $table [dict get $device l] [Clamp $vds 0.05 1.32] \
-            [Clamp $vsb 0 0.6] vgs [Clamp $vgs 0 1.325] vdsat $folder]
+            [Clamp $vsb 0 0.6] vgs [Clamp $vgs 0 1.325] vdsat $folder [Finger $device]]
         dict set op $name [dict create vgs $vgs vds $vds vsb $vsb vdsat $vdsat]
     }
     return $op
@@ -1048,6 +1068,64 @@ proc ::celdra::size::leastHeadroom {state} {
     return $least
 }
 
+# The CMFB range: the tail current that the CMFB must add against what it
+# gives with vf within the band around vb. Returns a reason, or "" when it holds.
+proc ::celdra::size::cmfbRange {figures} {
+    variable cmBand_v
+    set needed [dict get $figures tailcm]
+    set low [dict get $figures cmfb_low]
+    set high [dict get $figures cmfb_high]
+    if {$needed >= $low && $needed <= $high} {
+        return ""
+    }
+    return [format "the CMFB must add %.3f uA to the tail, but gives %.3f to %.3f uA with vf within %.0f mV of vb" \
+        [expr {$needed * 1e6}] [expr {$low * 1e6}] [expr {$high * 1e6}] [expr {$cmBand_v * 1e3}]]
+}
+
+# The least of {name value} pairs, the first of equal ones
+proc ::celdra::size::worst {pairs} {
+    set least ""
+    foreach {name value} $pairs {
+        if {$least eq "" || $value < [lindex $least 1]} {
+            set least [list $name $value]
+        }
+    }
+    if {$least eq ""} {
+        Fail "no values to pick the least of"
+    }
+    return $least
+}
+
+# Read a netlist of opamp1 into sized devices
+proc ::celdra::size::readNetlist {file} {
+    variable topology
+    set devices [::celdra::netlist::read $file opamp1]
+    set sized [dict create]
+    foreach {section entries} $topology {
+        foreach {name model nets group current} $entries {
+            if {![dict exists $devices $name]} {
+                Fail "$file: opamp1 has no $name"
+            }
+            set device [dict get $devices $name]
+            if {[dict get $device model] ne $model || [dict get $device nets] ne $nets} {
+                Fail "$file: $name is [dict get $device model] on [dict get $device nets], not $model on $nets"
+            }
+            set params [dict get $device params]
+            set entry [dict create model $model nets $nets group $group w [dict get $params w] l [dict get $params l] m 1]
+            foreach key {ng m} {
+                if {[dict exists $params $key]} {
+                    dict set entry $key [dict get $params $key]
+                }
+            }
+            dict set sized $name $entry
+        }
+    }
+    if {[dict size $devices] != [dict size $sized]} {
+        Fail "$file: opamp1 has [dict size $devices] devices, the topology [dict size $sized]"
+    }
+    return $sized
+}
+
 # Mismatch
 
 # Input-referred offset sigma in V from the pair, the sinks and the sources
@@ -1075,7 +1153,7 @@ proc ::celdra::size::Gm {sized name op current} {
     variable folder
     set device [dict get $sized $name]
     set gmid [::celdra::tables::lookup [dict get $device model] $table [dict get $device l] \
-        [Clamp [dict get $op vds] 0.05 1.32] [Clamp [dict get $op vsb] 0 0.6] vgs [Clamp [dict get $op vgs] 0 1.325] gm_id $folder]
+        [Clamp [dict get $op vds] 0.05 1.32] [Clamp [dict get $op vsb] 0 0.6] vgs [Clamp [dict get $op vgs] 0 1.325] gm_id $folder [Finger $device]]
     return [expr {$gmid * $current}]
 }
 
@@ -1112,7 +1190,7 @@ proc ::celdra::size::spread {sized corners corner vdd state pelgrom} {
         set sigmaBeta [expr {[dict get $coefficients abeta] * 1e-2 / sqrt($area)}]
         set op [dict get $state op $name]
         set gmid [::celdra::tables::lookup [dict get $device model] $table [dict get $device l] \
-            [Clamp [dict get $op vds] 0.05 1.32] [Clamp [dict get $op vsb] 0 0.6] vgs [Clamp [dict get $op vgs] 0 1.325] gm_id $::celdra::size::folder]
+            [Clamp [dict get $op vds] 0.05 1.32] [Clamp [dict get $op vsb] 0 0.6] vgs [Clamp [dict get $op vgs] 0 1.325] gm_id $::celdra::size::folder [Finger $device]]
         set sigma [expr {sqrt($sigmaVt ** 2 + ($sigmaBeta / $gmid) ** 2) / $deltaVt}]
 
         # Perturb one device and solve again
@@ -1260,12 +1338,9 @@ proc ::celdra::size::run {args} {
             lappend short [list $corner {*}$item]
         }
         set problems [dict get $state problems]
-        set figures [dict get $state figures]
-        set needed [dict get $figures tailcm]
-        if {$needed < [dict get $figures cmfb_low] || $needed > [dict get $figures cmfb_high]} {
-            lappend problems [format "the CMFB must add %.3f uA to the tail, but gives %.3f to %.3f uA with vf within %.0f mV of vb" \
-                [expr {$needed * 1e6}] [expr {[dict get $figures cmfb_low] * 1e6}] \
-                [expr {[dict get $figures cmfb_high] * 1e6}] [expr {$::celdra::size::cmBand_v * 1e3}]]
+        set range [cmfbRange [dict get $state figures]]
+        if {$range ne ""} {
+            lappend problems $range
         }
         if {[llength $problems]} {
             lappend cmfb $corner [join $problems "; "]
@@ -1276,6 +1351,13 @@ proc ::celdra::size::run {args} {
     if {$progress} {
         puts -nonewline $table
     }
+    set pairs {}
+    dict for {corner result} $results {
+        lassign [leastHeadroom [dict get $result state]] device margin
+        lappend pairs "$device at $corner" $margin
+    }
+    lassign [worst $pairs] where margin
+    Say $progress [format "least VDS over VDSsat: %.1f mV, %s" $margin $where]
     Judge $short $cmfb [Listed [dict get $options -pending]] $progress
 
     # Write both files, each through a temporary file
@@ -1303,13 +1385,13 @@ proc ::celdra::size::Judge {short cmfb listed progress} {
     foreach item $short {
         lassign $item corner device row margin
         set twin [regsub {^(XM(?:src|sink|cn|cp|abn|abp|outp|outn|in))2$} $device {\11}]
-        set key celdra:headroom:opamp1:$corner:$twin[expr {$row eq "output swing" ? ":swing" : ""}]
+        set key celdra:sizing:opamp1:headroom:$corner:$twin[expr {$row eq "output swing" ? ":swing" : ""}]
         if {![dict exists $found $key] || [lindex [dict get $found $key] 0] < $margin} {
             dict set found $key [list $margin [format "%s at %s: %.1f mV short (%s)" $device $corner $margin $row]]
         }
     }
     dict for {corner reason} $cmfb {
-        dict set found celdra:cmfb:opamp1:$corner [list 0 "$corner: $reason"]
+        dict set found celdra:sizing:opamp1:cmfb:$corner [list 0 "$corner: $reason"]
     }
 
     set unlisted {}
@@ -1350,10 +1432,10 @@ proc ::celdra::size::Listed {file} {
     set number 0
     foreach line $lines {
         incr number
-        if {![regexp {^celdra:(headroom|cmfb):} $line]} {
+        if {![regexp {^celdra:sizing:opamp1:(headroom|cmfb):} $line]} {
             continue
         }
-        if {![regexp {^(celdra:headroom:opamp1:[a-z_]+:XM[A-Za-z0-9]+(?::swing)?|celdra:cmfb:opamp1:[a-z_]+)\s+(\S.*)$} $line -> key reason]} {
+        if {![regexp {^(celdra:sizing:opamp1:headroom:[a-z_]+:XM[A-Za-z0-9]+(?::swing)?|celdra:sizing:opamp1:cmfb:[a-z_]+)\s+(\S.*)$} $line -> key reason]} {
             Fail "$file:$number: garbled row: $line"
         }
         dict set listed $key $reason

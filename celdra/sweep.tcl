@@ -16,8 +16,9 @@ namespace eval ::celdra::sweep {
     variable vgsStep 0.025
     variable vgsCount 54
 
-    # Drawn width of every swept device, one finger
+    # Drawn finger widths of the swept devices, one finger each
     variable width 2e-06
+    variable widths {5e-07 1e-06 2e-06 4e-06 8e-06}
     variable fingers 1
 
     variable devices {sg13_lv_nmos sg13_lv_pmos}
@@ -46,9 +47,11 @@ proc ::celdra::sweep::gridValues {} {
 
 # Deck
 
-proc ::celdra::sweep::deck {device corner setting {kit ""}} {
-    variable width
+proc ::celdra::sweep::deck {device corner setting {kit ""} {width ""}} {
     variable fingers
+    if {$width eq ""} {
+        set width $::celdra::sweep::width
+    }
     variable opvars
     variable vgsStep
 
@@ -109,9 +112,11 @@ proc ::celdra::sweep::deck {device corner setting {kit ""}} {
 }
 
 # Table from a finished run folder
-proc ::celdra::sweep::assemble {dir device} {
-    variable width
+proc ::celdra::sweep::assemble {dir device {width ""}} {
     variable opvars
+    if {$width eq ""} {
+        set width $::celdra::sweep::width
+    }
 
     set grid [gridValues]
     set vgs [dict get $grid vgs]
@@ -213,7 +218,7 @@ proc ::celdra::sweep::Row {point l vgs vds vsb width where} {
 proc ::celdra::sweep::run {args} {
     variable root
     variable devices
-    variable width
+    variable widths
     variable fingers
 
     set options [dict create \
@@ -223,6 +228,7 @@ proc ::celdra::sweep::run {args} {
         -out [file join $root build tables] \
         -work [file join $root build sweep] \
         -kit ihp-sg13g2 \
+        -widths $widths \
         -limits [file join $root signoff opamp1.limits.toml]]
     set options [::celdra::options $options $args]
     dict with options {}
@@ -246,14 +252,23 @@ proc ::celdra::sweep::run {args} {
     }
     set version [::celdra::spice::version]
 
+    foreach width ${-widths} {
+        if {![::celdra::finite $width] || $width < 0.15e-6} {
+            Fail "finger width $width is not a number of at least 0.15 um"
+        }
+    }
+
     # Write every run folder
     set runs [dict create]
     foreach device ${-devices} {
         foreach name $names {
-            set setting [dict get $corners $name]
-            set text [deck $device $name $setting ${-kit}]
-            set dir [::celdra::spice::prepare [file join ${-work} ${device}_$name] $text]
-            dict set runs $dir [list $device $name]
+            foreach width ${-widths} {
+                set setting [dict get $corners $name]
+                set text [deck $device $name $setting ${-kit} $width]
+                set folder [file rootname [file tail [::celdra::tables::path $device $name ${-work} $width]]]
+                set dir [::celdra::spice::prepare [file join ${-work} $folder] $text]
+                dict set runs $dir [list $device $name $width]
+            }
         }
     }
 
@@ -263,14 +278,14 @@ proc ::celdra::sweep::run {args} {
     set written {}
     set failures {}
     dict for {dir run} $runs {
-        lassign $run device name
+        lassign $run device name width
         set result [dict get $results $dir]
         if {[dict get $result status] ne "ok"} {
-            lappend failures "$device at $name: [dict get $result message] (log [dict get $result log])"
+            lappend failures "$device at $name, finger width $width: [dict get $result message] (log [dict get $result log])"
             continue
         }
-        if {[catch {assemble $dir $device} rows]} {
-            lappend failures "$device at $name: $rows (log [dict get $result log])"
+        if {[catch {assemble $dir $device $width} rows]} {
+            lappend failures "$device at $name, finger width $width: $rows (log [dict get $result log])"
             continue
         }
         set setting [dict get $corners $name]
@@ -279,7 +294,7 @@ proc ::celdra::sweep::run {args} {
             device $device corner $name \
             process [dict get $setting process] temp [dict get $setting temp] vdd [dict get $setting vdd] \
             ngspice $version kit ${-kit} width $width fingers $fingers]
-        set path [::celdra::tables::path $device $name ${-out}]
+        set path [::celdra::tables::path $device $name ${-out} $width]
         ::celdra::tables::write $path $header [gridValues] $rows
         Progress "wrote $path"
         lappend written $path

@@ -37,15 +37,23 @@ namespace eval ::celdra::tables {
 
     # Loaded tables, by file name
     variable cache [dict create]
+
+    # Finger widths of the tables, and the one whose file carries no width in its name
+    variable widths {5e-07 1e-06 2e-06 4e-06 8e-06}
+    variable reference 2e-06
 }
 
 # File names
 
-proc ::celdra::tables::path {device corner {folder ""}} {
+proc ::celdra::tables::path {device corner {folder ""} {width ""}} {
+    variable reference
     if {$folder eq ""} {
         set folder $::celdra::tables::folder
     }
-    return [::file join $folder ${device}_$corner.txt]
+    if {$width eq "" || abs($width - $reference) < 1e-12} {
+        return [::file join $folder ${device}_$corner.txt]
+    }
+    return [::file join $folder ${device}_${corner}_w[expr {round($width * 1e9)}].txt]
 }
 
 # Writing
@@ -231,9 +239,9 @@ proc ::celdra::tables::read {path} {
 }
 
 # Load a table once
-proc ::celdra::tables::load {device corner {folder ""}} {
+proc ::celdra::tables::load {device corner {folder ""} {width ""}} {
     variable cache
-    set path [path $device $corner $folder]
+    set path [path $device $corner $folder $width]
     if {![::file isfile $path]} {
         Fail "no table for $device at corner $corner ($path)"
     }
@@ -242,6 +250,9 @@ proc ::celdra::tables::load {device corner {folder ""}} {
         set table [read $path]
         if {[dict get $table header device] ne $device || [dict get $table header corner] ne $corner} {
             Fail "$path: holds [dict get $table header device] at [dict get $table header corner], not $device at $corner"
+        }
+        if {$width ne "" && abs([dict get $table header width] - $width) > 1e-12} {
+            Fail "$path: holds a finger width of [dict get $table header width] m, not $width m"
         }
         dict set table mtime [::file mtime $path]
         dict set cache $key $table
@@ -255,7 +266,36 @@ proc ::celdra::tables::load {device corner {folder ""}} {
 # id_w) has the given value. L is interpolated in log L, VDS and VSB
 # linearly. Along VGS, id_w and the noise densities are interpolated as
 # logarithms. A request outside the grid is an error.
-proc ::celdra::tables::lookup {device corner l vds vsb given value column {folder ""}} {
+proc ::celdra::tables::lookup {device corner l vds vsb given value column {folder ""} {width ""}} {
+    variable widths
+    variable logColumns
+    if {$width eq ""} {
+        return [Single $device $corner $l $vds $vsb $given $value $column $folder ""]
+    }
+    if {![::celdra::finite $width] || $width <= 0} {
+        Fail "finger width $width is not a positive number"
+    }
+
+    # Take the nearest table's values outside the swept widths
+    set width [expr {min(max($width, [lindex $widths 0]), [lindex $widths end])}]
+    set result ""
+    foreach {index weight} [Bracket $widths $width W log] {
+        set part [Single $device $corner $l $vds $vsb $given $value $column $folder [lindex $widths $index]]
+        if {$result eq ""} {
+            set result [list $part $weight]
+        } else {
+            lassign $result first share
+            if {$column in $logColumns && $first > 0 && $part > 0} {
+                return [expr {exp($share * log($first) + $weight * log($part))}]
+            }
+            return [expr {$share * $first + $weight * $part}]
+        }
+    }
+    return [lindex $result 0]
+}
+
+# Interpolate in the table of one finger width
+proc ::celdra::tables::Single {device corner l vds vsb given value column folder width} {
     variable columns
     foreach {name number} [list L $l VDS $vds VSB $vsb $given $value] {
         if {![::celdra::finite $number]} {
@@ -268,7 +308,7 @@ proc ::celdra::tables::lookup {device corner l vds vsb given value column {folde
     if {$column ni [dict keys $columns] || $column in {l vds vsb}} {
         Fail "unknown column $column"
     }
-    set table [load $device $corner $folder]
+    set table [load $device $corner $folder $width]
     set grid [dict get $table grid]
 
     set result 0.0

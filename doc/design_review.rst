@@ -51,17 +51,17 @@ First review
      - medium
      - At mean plus 3 sigma at tt the budget left out the NMOS reference branch and the Mcmr replica and had no share for the Iq spread, which gave about 21 uA against 20 uA.
      - Every branch is budgeted (15.65 uA at tt) and the Iq spread has 2.5 uA at 3 sigma, which sets the class-AB loop devices at about four times the area of the ratio alone.
-     - Rows supply_current and supply_current_mismatch in signoff. The tool's Iq-spread prediction comes with part 1 of the sizing engine.
+     - Rows supply_current and supply_current_mismatch in signoff. ``celdra size`` predicts the Iq and supply spread at every corner (19.63 uA at mean plus 3 sigma at tt, against 19.51 uA over the first cut's 200 samples). Its comparison with the Monte Carlo samples of the sized netlist comes with part 2.
    * - R8
      - medium
      - At ss, -40 C and 1.08 V the sink of the PMOS stack kept only 9 to 78 mV of VDS with Mabp in the shared n-well, so Iq no longer followed the reference.
      - Mabp and the lower PMOS of the stack are drawn in n-wells of their own.
-     - The crossing run (``make crossings``) runs every bench at ss, -40 C, 1.08 V (ss_cold_low), and its misses stand in signoff/pending. The tool's headroom check comes with part 1 of the sizing engine.
+     - The crossing run (``make crossings``) runs every bench at ss, -40 C, 1.08 V (ss_cold_low), and its misses stand in signoff/pending. ``celdra size`` checks the headroom of every device at every corner and crossing, with tests just past each limit. At ss_cold_low it finds the sink of the PMOS stack (XMnstkp) 39.8 mV short of VDSsat + 50 mV, which stands in signoff/pending with the other shortfalls of the first cut.
    * - R9
      - medium
      - Drawing only Moutp at the NMOS stack's ratio moved the supply to 12.9 uA, which passes the row, so the fault check would fail a correct design.
      - The patch draws both output devices of both halves twice as wide, so Iq doubles and the supply reaches about 23.6 uA.
-     - Not covered yet. The class_ab_missized fault is not written, and its prediction comes with part 1 of the sizing engine.
+     - ``celdra size`` predicts the supply current at 1.2 V of the faulty design at every corner (24.6 to 30.2 uA, 26.3 uA at tt) in designs/opamp1/predicted.tsv. The [[fault]] entry is not written yet.
    * - R10
      - medium
      - With Iab at 0.5 uA one output edge slews at only 2 to 5 V/us, and a 0.15 V step takes 30 to 75 ns of the 156 ns phase.

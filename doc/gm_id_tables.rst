@@ -98,7 +98,7 @@ The corners are read from the ``[[corner]]`` tables of the specification, and th
 Grid
 ----
 
-Every device is drawn 2 um wide with one finger, with its source at 0 V. A PMOS is driven with negative gate and drain voltages and a positive bulk, and every voltage, current and conductance in its table is a magnitude. One ngspice run holds all fifteen lengths in parallel and sweeps VGS for each pair of VSB and VDS.
+Every device is drawn with one finger, with its source at 0 V, and each corner and device is swept at five finger widths (0.5, 1, 2, 4 and 8 um), one ngspice run a width. The current density of the kit's devices depends on the finger width, by up to a factor of two between 0.44 um and 6 um at ss and -40 C, so a width-blind table misjudges narrow stack devices and wide output devices. A PMOS is driven with negative gate and drain voltages and a positive bulk, and every voltage, current and conductance in its table is a magnitude. One ngspice run holds all fifteen lengths in parallel and sweeps VGS for each pair of VSB and VDS.
 
 .. list-table::
    :header-rows: 1
@@ -123,7 +123,7 @@ Every device is drawn 2 um wide with one finger, with its source at 0 V. A PMOS 
 Table files
 -----------
 
-A table is plain text. Its first line names the generator, and the header lines that follow give the device, the corner with its process, temperature and supply, the ngspice version, the kit, the drawn width, the four grid lists, the columns and their units. Each following line is one grid point, with VGS running fastest, then VDS, VSB and L.
+The 2 um table of a device and corner is named DEVICE_CORNER.txt, and the others DEVICE_CORNER_wNNN.txt with the finger width in nm. A table is plain text. Its first line names the generator, and the header lines that follow give the device, the corner with its process, temperature and supply, the ngspice version, the kit, the drawn width, the four grid lists, the columns and their units. Each following line is one grid point, with VGS running fastest, then VDS, VSB and L.
 
 .. list-table::
    :header-rows: 1
@@ -165,7 +165,7 @@ Note that PSP's cgg, cgd and cdd are intrinsic, so the overlap capacitances and 
 Lookup
 ------
 
-``::celdra::tables::lookup DEVICE CORNER L VDS VSB GIVEN VALUE COLUMN`` returns a column where the given column (vgs, gm_id or id_w) has the given value. The command line does the same and also accepts the crossing corners:
+``::celdra::tables::lookup DEVICE CORNER L VDS VSB GIVEN VALUE COLUMN ?FOLDER? ?WIDTH?`` returns a column where the given column (vgs, gm_id or id_w) has the given value. Without a finger width it reads the 2 um table. With one, it interpolates between the two tables around it in log W (as a logarithm for id_w and the noise densities), and a width outside 0.5 to 8 um takes the nearest table. The command line does the same and also accepts the crossing corners:
 
 .. code-block:: sh
 

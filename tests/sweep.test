@@ -141,7 +141,7 @@ test sweep-nokit {a run under a kit that does not exist fails, names its log and
     set out [file join $work nokit tables]
     set old [oldTable $out]
     set before [contents $old]
-    lassign [run {} sweep -kit nokit -corners tt -devices sg13_lv_nmos -jobs 1 \
+    lassign [run {} sweep -kit nokit -corners tt -devices sg13_lv_nmos -jobs 1 -widths 2e-06 \
         -out $out -work [file join $work nokit runs]] status output
     list $status \
         [string match "*1 of 1 runs failed*ngspice exited with status*(log */nokit/runs/sg13_lv_nmos_tt/run.log)*" $output] \
@@ -208,6 +208,20 @@ test sweep-jobs {a job count under 1 fails} -body {
         -out [file join $work jobs tables] -work [file join $work jobs runs]] status output
     list $status [string match "*job count 0 is not a whole number of at least 1*" $output]
 } -result {1 1}
+
+test sweep-deck-width {a deck at another finger width draws every device at that width} -body {
+    set text [::celdra::sweep::deck sg13_lv_nmos tt {process tt temp 27 vdd 1.2} ihp-sg13g2 5e-07]
+    list [regexp -all {w=5e-07 } $text] [regexp -all {w=2e-06 } $text]
+} -result [list [llength [dict get $grid l]] 0]
+
+test sweep-width-narrow {a finger width under the kit's 0.15 um fails before any run} -body {
+    lindex [run {} sweep -corners tt -devices sg13_lv_nmos -widths 1e-07 -out [file join $work narrow] \
+        -work [file join $work narrow runs]] 1
+} -match glob -result {*finger width 1e-07 is not a number of at least 0.15 um*}
+
+test sweep-width-path {a table at another width carries the width in nm in its name} -body {
+    list [file tail [::celdra::tables::path sg13_lv_nmos tt /x 5e-07]] [file tail [::celdra::tables::path sg13_lv_nmos tt /x 2e-06]]
+} -result {sg13_lv_nmos_tt_w500.txt sg13_lv_nmos_tt.txt}
 
 test sweep-unknown-corner {an unknown corner fails before any run} -body {
     failure {::celdra::sweep::run -corners nocorner -out [file join $work none]}

@@ -246,4 +246,55 @@ foreach {name file pattern} {
     } -match glob -result $pattern
 }
 
+puts "tables: finger widths"
+
+# Tables at 1, 2, 4 and 8 um whose id_w and gm_id equal the width in um
+set widthFolder [file join $work widths]
+foreach width {1e-06 2e-06 4e-06 8e-06} {
+    set scale [expr {$width * 1e6}]
+    set rows {}
+    foreach l {1e-06 4e-06} {
+        foreach vsb {0 0.4} {
+            foreach vds {0.2 0.6} {
+                foreach vgs {0.2 0.4} {
+                    lappend rows [list $l $vgs $vds $vsb [expr {$scale * (1 + $vgs)}] [expr {$scale * (2 - $vgs)}] \
+                        0.1 0.1 1e-9 1e-10 1e-10 0.3 0.1 1e-24 1e-18]
+                }
+            }
+        }
+    }
+    set header [dict create generator "tests/tables.test, width tables" device sg13_lv_nmos corner tt \
+        process tt temp 27 vdd 1.2 ngspice ngspice-45 kit ihp-sg13g2 width $width fingers 1]
+    ::celdra::tables::write [::celdra::tables::path sg13_lv_nmos tt $widthFolder $width] $header \
+        {l {1e-06 4e-06} vsb {0 0.4} vds {0.2 0.6} vgs {0.2 0.4}} $rows
+}
+
+proc widthAt {width column} {
+    ::celdra::tables::lookup sg13_lv_nmos tt 1e-06 0.2 0 vgs 0.2 $column $::widthFolder $width
+}
+
+test tables-width-node {a width on the grid reads its own table} -body {
+    widthAt 4e-06 gm_id
+} -match near -result 7.2
+
+test tables-width-log {id_w between two widths is interpolated as a logarithm in log W} -body {
+    widthAt [expr {sqrt(2) * 1e-6}] id_w
+} -match near -result [expr {sqrt(1.2 * 2.4)}]
+
+test tables-width-linear {gm_id between two widths is interpolated linearly in log W} -body {
+    widthAt [expr {sqrt(2) * 1e-6}] gm_id
+} -match near -result 2.7
+
+test tables-width-wide {a width above the widest table takes the widest} -body {
+    widthAt 2e-05 gm_id
+} -match near -result 14.4
+
+test tables-width-missing {a width whose table is missing fails} -body {
+    failure {widthAt 6e-07 gm_id}
+} -match glob -result {no table for sg13_lv_nmos at corner tt*_w500.txt)}
+
+test tables-width-garbled {a width that is not a number fails} -body {
+    failure {widthAt wide gm_id}
+} -result {finger width wide is not a positive number}
+
 cleanupTests

@@ -1,0 +1,410 @@
+# Sizing tests
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases size]
+set work [file join $root build tests size]
+lappend auto_path $root
+package require celdra 0.1
+
+file delete -force $work
+file mkdir $work
+
+# Return the error message of a script, or a note that it passed
+proc failure {script} {
+    if {[catch {uplevel 1 $script} message]} {
+        return $message
+    }
+    return "no error"
+}
+
+# Match numbers to a part in a thousand
+proc nearly {expected actual} {
+    if {![string is double -strict $actual]} {
+        return 0
+    }
+    expr {abs($expected - $actual) <= 1e-3 * max(abs($expected), 1e-30)}
+}
+customMatch close nearly
+
+# Whether a folder holds no file
+proc empty {folder} {
+    expr {![file exists $folder] || [llength [glob -nocomplain -directory $folder *]] == 0}
+}
+
+# Exponential tables and the committed netlist
+puts "size: writing exponential tables"
+set tables [file join $work tables]
+exec [info nameofexecutable] [file join $root tests cases make_exponential_tables.tcl] $tables
+set slope 0.07
+set i0 1e-3
+set netlist [file join $root designs opamp1 opamp1.spice]
+set sized [::celdra::size::readNetlist $netlist]
+set synthetic {tt {process tt temp 27 vdd 1.32 res typ cap typ}}
+
+proc width {name} {
+    expr {[dict get $::sized $name w] * [dict get $::sized $name m]}
+}
+
+# Solve on the exponential tables at 1.32 V
+proc exponential {{perturbation {}}} {
+    set saved $::celdra::size::folder
+    set ::celdra::size::folder $::tables
+    set ::celdra::size::Intent [dict create currents [dict create ibias 0.5e-6] input_cm 0.3]
+    set code [catch {::celdra::size::solve $::sized $::synthetic tt 1.32 $perturbation} result]
+    set ::celdra::size::folder $saved
+    if {$code} {
+        error $result
+    }
+    return $result
+}
+
+# Hand calculation on the exponential law
+set reference 0.5e-6
+set pn [expr {$reference * [width XMpn] / [width XMref]}]
+set stackn [expr {$reference * [width XMpstkn] / [width XMref]}]
+set stackp [expr {$pn * [width XMnstkp] / [width XMrefn]}]
+set src [expr {$reference * [width XMsrc1] / [width XMref]}]
+set sink [expr {$pn * [width XMsink1] / [width XMrefn]}]
+set kn [expr {$stackn ** 2 * [width XMoutn1] * [width XMabn1] / ([width XMstkn1] * [width XMstkn2])}]
+set kp [expr {$stackp ** 2 * [width XMoutp1] * [width XMabp1] / ([width XMstkp1] * [width XMstkp2])}]
+set iq [expr {($kn + $kp) / $src}]
+set tail [expr {2.0 * ($sink - $src)}]
+set tailcm [expr {$tail - $reference * [width XMtail] / [width XMref]}]
+set cmd [expr {$tailcm * [width XMcmd] / [width XMtailcm]}]
+set bcp [expr {$pn * [width XMnbcp] / [width XMrefn]}]
+set supply [expr {$reference + 3.0 * $pn * [width XMpstkn] / [width XMpn] + $pn + $tail + $cmd + $stackp + $bcp + 2.0 * ($src + $iq)}]
+set state [exponential]
+
+puts "size: DC figures against the exponential law"
+
+test size-mirror-sink {the sink mirrors the NMOS reference by its width ratio} -body {
+    dict get $state figures sink
+} -match close -result $sink
+
+test size-mirror-ratio {14 sink fingers carry 14 units of 0.25 uA} -body {
+    expr {[dict get $state figures sink] / 0.25e-6}
+} -match close -result 14.0
+
+test size-node-nref {the NMOS reference node sits at s ln(I / (W I0))} -body {
+    dict get $state nodes nref
+} -match close -result [expr {$slope * log($pn / ([width XMrefn] * $i0))}]
+
+test size-node-vcn {vcn is the sum of both cascode-bias diodes} -body {
+    dict get $state nodes vcn
+} -match close -result [expr {$slope * log($pn ** 2 / ([width XMbcn1] * [width XMbcn2] * $i0 ** 2))}]
+
+test size-iq-loop {Iq from both translinear loops is (Kn + Kp) / Isrc} -body {
+    dict get $state figures iq
+} -match close -result $iq
+
+test size-supply {the supply current adds every branch from vdd} -body {
+    dict get $state figures supply
+} -match close -result $supply
+
+test size-tail {the CMFB part of the tail balances the sinks against the sources} -body {
+    dict get $state figures tailcm
+} -match close -result $tailcm
+
+test size-cm-error {the clocked common-mode error is vf - vb} -body {
+    dict get $state figures cm_error
+} -match close -result [expr {$slope * log(($cmd / [width XMcm]) / ($pn * [width XMpcmr] / [width XMpn] / [width XMcmr]))}]
+
+puts "size: mismatch sensitivities against the exponential law"
+
+# A threshold 1 mV higher in Moutn scales Kn by exp(-1 mV / s)
+test size-sensitivity-outn {Iq moves with the threshold of Moutn} -body {
+    dict get [exponential {XMoutn1 {vt 0.001 beta 0.0}}] figures iq
+} -match close -result [expr {($kn * exp(-0.001 / $slope) + $kp) / $src}]
+
+test size-sensitivity-outp {Iq moves with the threshold of Moutp, not of Moutn's loop} -body {
+    dict get [exponential {XMoutp1 {vt 0.001 beta 0.0}}] figures iq
+} -match close -result [expr {($kn + $kp * exp(-0.001 / $slope)) / $src}]
+
+test size-sensitivity-beta {a 1 % larger current factor of Mstkn2 lowers Kn by 1 %} -body {
+    dict get [exponential {XMstkn2 {vt 0.0 beta 0.01}}] figures iq
+} -match close -result [expr {($kn / 1.01 + $kp) / $src}]
+
+test size-sensitivity-half {a mismatch in half 1 leaves half 2 alone} -body {
+    dict get [exponential {XMoutn1 {vt 0.001 beta 0.0}}] figures iq2
+} -match close -result $iq
+
+# Offset sigma by hand: every device has gm/ID = 1/s here
+set pelgrom {
+    sg13_lv_nmos {avt 4.0 abeta 0.7 avt_pair 5.0 abeta_pair 1.0}
+    sg13_lv_pmos {avt 2.0 abeta 0.5 avt_pair 3.0 abeta_pair 0.8}
+}
+set input [expr {$sink - $src}]
+set variance 0.0
+foreach {name current} [list XMin1 $input XMsink1 $sink XMsrc1 $src] {
+    set area [expr {[width $name] * [dict get $sized $name l] * 1e12}]
+    set coefficients [dict get $pelgrom [dict get $sized $name model]]
+    set sigmaVt [expr {[dict get $coefficients avt_pair] * 1e-3 / sqrt($area)}]
+    set sigmaBeta [expr {[dict get $coefficients abeta_pair] * 1e-2 / sqrt($area)}]
+    set variance [expr {$variance + ($current / $input) ** 2 * ($sigmaVt ** 2 + ($slope * $sigmaBeta) ** 2)}]
+}
+
+test size-offset-sigma {offset sigma from the pair, the sinks and the sources} -body {
+    set saved $::celdra::size::folder
+    set ::celdra::size::folder $tables
+    set ::celdra::size::table tt
+    set sigma [::celdra::size::offsetSigma $sized $state $pelgrom]
+    set ::celdra::size::folder $saved
+    set sigma
+} -match close -result [expr {sqrt($variance)}]
+
+puts "size: headroom checks just inside and just past each limit"
+
+# A state of hand-made operating points
+proc checked {ops} {
+    set ::celdra::size::sizes $::sized
+    ::celdra::size::headroom [dict create op $ops]
+}
+
+test size-headroom-inside {0.1 mV above VDSsat + 50 mV passes} -body {
+    checked {XMsink1 {vgs 0.3 vds 0.2 vsb 0 vdsat 0.1499}}
+} -result {}
+
+test size-headroom-past {0.1 mV under VDSsat + 50 mV fails and names the row} -body {
+    set short [checked {XMsink1 {vgs 0.3 vds 0.2 vsb 0 vdsat 0.1501}}]
+    list [lindex $short 0 0] [lindex $short 0 1] [format %.1f [lindex $short 0 2]]
+} -result {XMsink1 {F, the sink's VDS} 0.1}
+
+test size-headroom-cascode {the NMOS cascode names its row} -body {
+    lindex [checked {XMcn1 {vgs 0.3 vds 0.15 vsb 0.2 vdsat 0.11}}] 0 1
+} -result {Y - F, the NMOS cascode's VDS}
+
+test size-headroom-diode {a diode-connected device is left out} -body {
+    checked {XMrefn {vgs 0.2 vds 0.2 vsb 0 vdsat 0.19}}
+} -result {}
+
+test size-headroom-switch {a CMFB switch is left out} -body {
+    checked {XMs1an {vgs 0.6 vds 0.0 vsb 0 vdsat 0.1}}
+} -result {}
+
+test size-swing-inside {VDSsat of Moutn 0.1 mV under 0.15 V passes} -body {
+    checked {XMoutn1 {vgs 0.3 vds 0.6 vsb 0 vdsat 0.1499}}
+} -result {}
+
+test size-swing-past {VDSsat of Moutp 0.1 mV over 0.15 V fails the swing row} -body {
+    set short [checked {XMoutp1 {vgs 0.4 vds 0.6 vsb 0 vdsat 0.1501}}]
+    list [lindex $short 0 1] [format %.1f [lindex $short 0 2]]
+} -result {{output swing} 0.1}
+
+test size-cmfb-inside {a needed CMFB current just inside its range passes} -body {
+    ::celdra::size::cmfbRange {tailcm 1.0e-6 cmfb_low 0.999e-6 cmfb_high 3e-6}
+} -result {}
+
+test size-cmfb-low {a needed CMFB current just under its range fails} -body {
+    ::celdra::size::cmfbRange {tailcm 0.998e-6 cmfb_low 0.999e-6 cmfb_high 3e-6}
+} -match glob -result {the CMFB must add 0.998 uA to the tail, but gives 0.999 to 3.000 uA*}
+
+test size-cmfb-high {a needed CMFB current just over its range fails} -body {
+    ::celdra::size::cmfbRange {tailcm 3.001e-6 cmfb_low 0.5e-6 cmfb_high 3e-6}
+} -match glob -result {the CMFB must add 3.001 uA*}
+
+puts "size: worst-case picks in both orders"
+
+test size-least-device-first {the least headroom of two devices, the lesser first} -body {
+    ::celdra::size::leastHeadroom {op {XMsink1 {vds 0.18 vdsat 0.15} XMcn1 {vds 0.20 vdsat 0.16}}}
+} -match glob -result {XMsink1 30.0*}
+
+test size-least-device-second {the least headroom of two devices, the lesser second} -body {
+    ::celdra::size::leastHeadroom {op {XMcn1 {vds 0.20 vdsat 0.16} XMsink1 {vds 0.18 vdsat 0.15}}}
+} -match glob -result {XMsink1 30.0*}
+
+test size-worst-corner-first {the least of two corners, the lesser first} -body {
+    ::celdra::size::worst {ss_hot 12.5 tt 40.0}
+} -result {ss_hot 12.5}
+
+test size-worst-corner-second {the least of two corners, the lesser second} -body {
+    ::celdra::size::worst {tt 40.0 ff_hot_low -3.0}
+} -result {ff_hot_low -3.0}
+
+test size-worst-empty {no values to pick from fails} -body {
+    failure {::celdra::size::worst {}}
+} -result {no values to pick the least of}
+
+# The mirrored halves share a row, which takes the larger shortfall
+proc judged {short listed} {
+    failure {::celdra::size::Judge $short {} $listed 0}
+}
+
+test size-halves-first {the larger shortfall of two halves is reported, it first} -body {
+    judged {{tt XMsink2 {F, the sink's VDS} 20.0} {tt XMsink1 {F, the sink's VDS} 10.0}} {}
+} -match glob -result {*XMsink2 at tt: 20.0 mV short*}
+
+test size-halves-second {the larger shortfall of two halves is reported, it second} -body {
+    judged {{tt XMsink1 {F, the sink's VDS} 10.0} {tt XMsink2 {F, the sink's VDS} 20.0}} {}
+} -match glob -result {*XMsink2 at tt: 20.0 mV short*}
+
+puts "size: listed misses"
+
+test size-listed-miss {a listed shortfall passes} -body {
+    judged {{tt XMsink1 {F, the sink's VDS} 10.0}} {celdra:sizing:opamp1:headroom:tt:XMsink1 reason}
+} -result {no error}
+
+test size-listed-stale {a listed row that holds fails so that it is removed} -body {
+    judged {} {celdra:sizing:opamp1:headroom:tt:XMsink1 reason}
+} -match glob -result {*remove them from the pending list:*celdra:sizing:opamp1:headroom:tt:XMsink1*}
+
+test size-listed-other-corner {a listed row at another corner does not excuse a miss} -body {
+    judged {{tt XMsink1 {F, the sink's VDS} 10.0} {ss_hot XMsink1 {F, the sink's VDS} 10.0}} \
+        {celdra:sizing:opamp1:headroom:tt:XMsink1 reason}
+} -match glob -result {sizing refused:*XMsink1 at ss_hot*}
+
+test size-listed-garbled {a headroom row without a reason fails} -body {
+    set file [file join $work pending_garbled]
+    set channel [open $file w]
+    puts $channel "celdra:sizing:opamp1:headroom:tt:XMsink1"
+    close $channel
+    failure {::celdra::size::Listed $file}
+} -match glob -result {*pending_garbled:1: garbled row*}
+
+test size-listed-missing {a missing pending list fails} -body {
+    failure {::celdra::size::Listed [file join $work no_pending]}
+} -match glob -result {*cannot read the pending list}
+
+puts "size: bad intents write nothing"
+
+# Run the tool on one intent and report its error and whether it wrote
+proc sizeWith {name text} {
+    set intent [file join $::work $name.tcl]
+    if {$text ne ""} {
+        set channel [open $intent w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+    set out [file join $::work out_$name]
+    set message [failure {::celdra::size::run -intent $intent -out $out -progress 0}]
+    list $message [empty $out]
+}
+
+# The committed intent with one line replaced
+proc edited {pattern replacement} {
+    set channel [open [file join $::root designs opamp1 intent.tcl] r]
+    set text [read $channel]
+    close $channel
+    set count [regsub -line $pattern $text $replacement text]
+    if {$count != 1} {
+        error "pattern $pattern matched $count lines"
+    }
+    return $text
+}
+
+test size-intent-missing {a missing intent file fails and writes nothing} -body {
+    sizeWith missing ""
+} -match glob -result {{*missing.tcl: cannot read the design intent} 1}
+
+test size-intent-garbled {an intent that is not Tcl fails and writes nothing} -body {
+    sizeWith garbled [edited {^group outn .*$} "group outn -gmid \{14.56 -l 1u"]
+} -match glob -result {{*garbled.tcl*} 1}
+
+test size-intent-not-number {a gm/ID that is not a number fails and writes nothing} -body {
+    sizeWith letters [edited {^group outn .*$} "group outn -gmid fourteen -l 1u"]
+} -match glob -result {{*letters.tcl:*group outn -gmid: 'fourteen' is not a number} 1}
+
+test size-intent-unknown-group {an unknown device group fails and writes nothing} -body {
+    sizeWith unknown [edited {^group outn .*$} "group outx -gmid 14.56 -l 1u"]
+} -match glob -result {{*unknown.tcl:*unknown device group outx (known: *} 1}
+
+test size-intent-missing-group {an intent without a group fails and writes nothing} -body {
+    sizeWith nogroup [edited {^group outn .*$} ""]
+} -match glob -result {{*nogroup.tcl: the intent gives no outn} 1}
+
+test size-intent-gmid-high {a gm/ID above the tables fails and writes nothing} -body {
+    sizeWith gmid_high [edited {^group outn .*$} "group outn -gmid 40 -l 1u"]
+} -match glob -result {{group outn: gm/ID 40* is above the table's largest*} 1}
+
+test size-intent-gmid-low {a gm/ID below the tables fails and writes nothing} -body {
+    sizeWith gmid_low [edited {^group outn .*$} "group outn -gmid 0.5 -l 1u"]
+} -match glob -result {{group outn: gm/ID 0.5 is below the table's least*} 1}
+
+test size-intent-length {an L outside the tables fails and writes nothing} -body {
+    sizeWith length [edited {^group outn .*$} "group outn -gmid 14.56 -l 20u"]
+} -match glob -result {{group outn: L 20 um lies outside the tables' 0.13 to 10 um} 1}
+
+test size-intent-units {a mirror current that is no whole number of units fails} -body {
+    sizeWith units [edited {^current sink .*$} "current sink 3.6u"]
+} -match glob -result {{XMsink1 carries 3.6 uA, which is no whole number of 0.25 uA units} 1}
+
+puts "size: committed predictions against ngspice .op at every corner"
+
+# Read the committed predictions: figure -> {corner value}
+proc predictions {file} {
+    set channel [open $file r]
+    gets $channel
+    set names [lrange [split [gets $channel] \t] 2 end]
+    set result [dict create]
+    while {[gets $channel line] >= 0} {
+        set fields [split $line \t]
+        foreach corner $names value [lrange $fields 2 end] {
+            dict set result [lindex $fields 0] $corner $value
+        }
+    }
+    close $channel
+    return $result
+}
+set predicted [predictions [file join $root designs opamp1 predicted.tsv]]
+set corners [::celdra::corners::read [file join $root signoff opamp1.limits.toml]]
+
+# Run each corner at its own supply, and each transistor corner again at 1.2 V
+set settings [dict create]
+dict for {corner setting} $corners {
+    dict set settings $corner $setting
+    if {[dict get $setting vdd] != 1.2 && $corner in [::celdra::corners::transistor $corners]} {
+        dict set settings ${corner}_1v2 [dict replace $setting vdd 1.2]
+    }
+}
+set simulated [::celdra::opcheck::run $netlist $settings [file join $work opcheck] 2]
+
+# Compare one figure within a relative tolerance
+proc relative {figure corner simulated tolerance} {
+    set value [dict get $::predicted $figure $corner]
+    set error [expr {($value - $simulated) / $simulated}]
+    if {abs($error) <= $tolerance} {
+        return ok
+    }
+    format "%s %.4g predicted, %.4g simulated, %+.1f %%" $figure $value $simulated [expr {100 * $error}]
+}
+
+dict for {corner setting} $corners {
+    set result [dict get $simulated $corner]
+    set table [::celdra::corners::tableCorner $corners $corner]
+
+    test size-ngspice-iq-$corner "Iq within 10 % of ngspice at $corner" -body {
+        relative iq_ua $corner [expr {1e6 * abs([dict get $result devices XMoutp1 ids])}] 0.10
+    } -result ok
+
+    test size-ngspice-supply-$corner "supply current at the corner's supply within 10 % at $corner" -body {
+        relative supply_vdd_ua $corner [dict get $result supply_ua] 0.10
+    } -result ok
+
+    set name [expr {[dict exists $simulated ${table}_1v2] ? "${table}_1v2" : $table}]
+    test size-ngspice-supply-1v2-$corner "supply current at 1.2 V within 10 % at $corner" -body {
+        relative supply_ua $corner [dict get $simulated $name supply_ua] 0.10
+    } -result ok
+
+    test size-ngspice-nodes-$corner "every node voltage within 30 mV at $corner" -body {
+        set worst {}
+        dict for {figure values} $predicted {
+            if {![string match v_* $figure]} {
+                continue
+            }
+            set node [string range $figure 2 end]
+            set difference [expr {1e3 * ([dict get $values $corner] - [dict get $result nodes $node])}]
+            if {$worst eq "" || abs($difference) > abs([lindex $worst 1])} {
+                set worst [list $node $difference]
+            }
+        }
+        if {abs([lindex $worst 1]) <= 30} {
+            set worst ok
+        } else {
+            format "%s %+.1f mV" {*}$worst
+        }
+    } -result ok
+}
+
+cleanupTests

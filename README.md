@@ -13,13 +13,15 @@ The first block is `opamp1`, the op-amp of the first integrator. It is a fully d
 
 ## Building
 
-Run `make` in the root of the repository. It checks the hand-written netlist of opamp1, draws its layout into build/opamp1/opamp1.gds and prints the figures that the op and ac benches give on the schematic at the typical corner.
+Run `make` in the root of the repository. It sizes opamp1 from its design intent into build/size, checks the committed netlist, draws its layout into build/opamp1/opamp1.gds and prints the figures that the op and ac benches give on the schematic at the typical corner.
 
-`make test` is the test command of the project. It builds the gm/ID tables and the mismatch coefficients, runs the unit tests, draws the gm/ID plots, checks the netlist, builds the layout, runs the kit's antenna deck on it and then runs the sign-off, which takes minutes. Make stops at the first step that fails and returns its error.
+`make test` is the test command of the project. It builds the gm/ID tables and the mismatch coefficients, runs the unit tests, draws the gm/ID plots, sizes opamp1, checks the netlist, builds the layout, runs the kit's antenna deck on it and then runs the sign-off, which takes minutes. Make stops at the first step that fails and returns its error.
 
 | target | what it does |
 |---|---|
-| `all` (the default) | `netlist`, `layout` and `figures` |
+| `all` (the default) | `size`, `netlist`, `layout` and `figures` |
+| `size` | sizes opamp1 from designs/opamp1/intent.tcl with `bin/celdra size opamp1` and writes its netlist and DC predictions into build/size; signoff holds the committed designs/opamp1/opamp1.spice and predicted.tsv to them |
+| `adopt-size` | copies build/size/opamp1.spice and predicted.tsv into designs/opamp1, to be committed after a change of the intent, the tables or the tool |
 | `netlist` | lists the devices of designs/opamp1/opamp1.spice with `bin/celdra devices` and fails on a netlist it cannot read |
 | `layout` | runs the Magic layout script, then adds EXTBlock over the resistor bodies with a KLayout step |
 | `antenna` | runs the kit's KLayout antenna deck on build/opamp1/opamp1.gds with `layout/antenna.py`, and fails on any violation or on a run that gives no complete report |
@@ -30,9 +32,11 @@ Run `make` in the root of the repository. It checks the hand-written netlist of 
 | `unit` | runs the tcltest suites in tests, after `tables` and `mismatch`, which some of them read |
 | `signoff` | runs `signoff run signoff/opamp1.toml` on the built layout |
 | `crossings` | runs every bench at the three corners and at the four crossings of the specification's ranges with `signoff run signoff/opamp1_crossings.toml`, then writes reports/opamp1_crossings.md and reports/opamp1_crossings.tsv with `bin/celdra crossings` (outside CI, about 12 minutes on eight cores) |
-| `test` | `unit`, `plots`, `netlist`, `layout`, `antenna` and then `signoff` |
+| `test` | `unit`, `plots`, `size`, `netlist`, `layout`, `antenna` and then `signoff` |
 
 `JOBS` sets how many ngspice runs `tables` and `mismatch` start at a time (default: the number of cores), each with one thread. The tables, their grid, the lookup and the mismatch coefficients are described in "gm/ID tables and mismatch coefficients" (doc/gm_id_tables.rst).
+
+`celdra size` sizes every device from its gm/ID, L and current, solves the DC state at the three corners and the four crossings, predicts Iq from both translinear loops, the supply current, the CMFB range, the offset and Iq spread and the supply current of the two planted faults, and refuses a sizing that breaks the headroom table unless the shortfall is listed in signoff/pending as celdra:sizing:opamp1:headroom:CORNER:DEVICE or celdra:sizing:opamp1:cmfb:CORNER. The guide "Sizing opamp1 with celdra size" (doc/sizing.rst) describes the intent file, the checks and the accuracy against ngspice.
 | `clean` | removes build |
 
 ## Crossings
@@ -91,7 +95,7 @@ An OPEN run is not signed off, so CI prints signoff/pending after every run. The
 |---|---|
 | bin | the `celdra` command (`bin/celdra help` lists its commands) |
 | celdra | the Tcl package of the tool |
-| designs/opamp1 | the SPICE netlist of opamp1 |
+| designs/opamp1 | the design intent of opamp1 and the netlist and DC predictions that `celdra size` writes from it |
 | benches | the ngspice benches that signoff runs |
 | layout | the Magic layout script and the KLayout EXTBlock step |
 | lef | LEF views |
