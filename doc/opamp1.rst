@@ -1,7 +1,7 @@
 opamp1 first cut
 ================
 
-opamp1 is the op-amp of the first integrator. It is a fully differential two-stage Miller op-amp with a PMOS input pair, a folded-cascode summing stage, a floating class-AB control and a push-pull output, and its output common mode is held by a switched-capacitor CMFB. This first cut was sized from the budgets and single-device runs. Its netlist, designs/opamp1/opamp1.spice, is now written by ``celdra size`` from designs/opamp1/intent.tcl, which holds the first cut's sizes as gm/ID and L. It equals the hand-written first cut except for Mstkp1, which is one 5 nm grid step narrower (0.935 um). The netlist gives every W, L, finger count and unit count, so the sizes are not repeated here. The guide "Sizing opamp1 with celdra size" describes the tool and its predictions.
+opamp1 is the op-amp of the first integrator. It is a fully differential two-stage Miller op-amp with a PMOS input pair, a folded-cascode summing stage, a floating class-AB control and a push-pull output, and its output common mode is held by a switched-capacitor CMFB. This first cut was sized from the budgets and single-device runs. Its netlist, designs/opamp1/opamp1.spice, is now written by ``celdra size`` from designs/opamp1/intent.tcl, which holds the first cut's sizes as gm/ID and L. It equals the first cut's netlist except for Mstkp1, which is one 5 nm grid step narrower (0.935 um). The netlist gives every W, L, finger count and unit count, so the sizes are not repeated here. The guide "Sizing opamp1 with celdra size" describes the tool and its predictions.
 
 Ports
 -----

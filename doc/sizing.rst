@@ -57,7 +57,7 @@ The tool refuses a sizing in which a device that must stay saturated keeps less 
 
 A shortfall that is listed in signoff/pending as ``celdra:sizing:opamp1:headroom:CORNER:DEVICE`` (``:swing`` for the swing row) or ``celdra:sizing:opamp1:cmfb:CORNER`` is printed as a listed miss instead. A listed row that no longer falls short also stops the tool, so that its row is removed. The mirrored devices of half 2 share the row of half 1.
 
-The current intent is the first cut of opamp1 expressed as gm/ID and L, and its netlist equals the hand-written first cut within one grid step in XMstkp1. It keeps the first cut's shortfalls, which are listed: the NMOS and PMOS cascodes at every corner, the sinks at ss and 85 C, the output swing of Moutn at 85 C, and at fast, hot, 1.08 V the sinks (110 mV short), Msrc and the CMFB range.
+The current intent is the first cut of opamp1 expressed as gm/ID and L, and its netlist equals the first cut, which was written directly in SPICE, except for one grid step in XMstkp1. It keeps the first cut's shortfalls, which are listed: the NMOS and PMOS cascodes at every corner, the sinks at ss and 85 C, the output swing of Moutn at 85 C, and at fast, hot, 1.08 V the sinks (110 mV short), Msrc and the CMFB range.
 
 Predictions
 -----------

@@ -61,7 +61,7 @@ proc exponential {{perturbation {}}} {
     return $result
 }
 
-# Hand calculation on the exponential law
+# Closed-form figures of the exponential law
 set reference 0.5e-6
 set pn [expr {$reference * [width XMpn] / [width XMref]}]
 set stackn [expr {$reference * [width XMpstkn] / [width XMref]}]
@@ -131,7 +131,7 @@ test size-sensitivity-half {a mismatch in half 1 leaves half 2 alone} -body {
     dict get [exponential {XMoutn1 {vt 0.001 beta 0.0}}] figures iq2
 } -match close -result $iq
 
-# Offset sigma by hand: every device has gm/ID = 1/s here
+# Offset sigma in closed form, with gm/ID = 1/s for every device
 set pelgrom {
     sg13_lv_nmos {avt 4.0 abeta 0.7 avt_pair 5.0 abeta_pair 1.0}
     sg13_lv_pmos {avt 2.0 abeta 0.5 avt_pair 3.0 abeta_pair 0.8}
@@ -157,7 +157,7 @@ test size-offset-sigma {offset sigma from the pair, the sinks and the sources} -
 
 puts "size: headroom checks just inside and just past each limit"
 
-# A state of hand-made operating points
+# A state of operating points written out here
 proc checked {ops} {
     set ::celdra::size::sizes $::sized
     ::celdra::size::headroom [dict create op $ops]

@@ -11,7 +11,7 @@ current iq     4.23u
 split 0.685
 input_cm 0.30
 
-# The gm/ID values below are the first cut's hand-drawn sizes read back at the tool's
+# The gm/ID values below are the first cut's sizes read back at the tool's
 # operating points, so that the sized netlist keeps the first cut's signed-off figures.
 
 # Mirrors, drawn in unit fingers
