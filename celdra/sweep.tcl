@@ -16,9 +16,9 @@ namespace eval ::celdra::sweep {
     variable vgsStep 0.025
     variable vgsCount 54
 
-    # Drawn finger widths of the swept devices, one finger each
-    variable width 2e-06
-    variable widths {5e-07 1e-06 2e-06 4e-06 8e-06}
+    # Drawn finger widths of the swept devices, one finger each, as the lookup expects them
+    variable width $::celdra::tables::reference
+    variable widths $::celdra::tables::widths
     variable fingers 1
 
     variable devices {sg13_lv_nmos sg13_lv_pmos}
