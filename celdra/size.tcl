@@ -611,13 +611,7 @@ proc ::celdra::size::CapSide {value} {
     return [expr {round($side / $grid) * $grid}]
 }
 
-proc ::celdra::size::CapValue {side} {
-    variable capArea
-    variable capPerimeter
-    return [expr {$capArea * $side * $side + 4.0 * $capPerimeter * $side}]
-}
-
-# Length of each rppd segment of a resistor, and its value
+# Length of each rppd segment of a resistor
 proc ::celdra::size::ResLength {value w} {
     variable sheet
     variable resWidthBias
@@ -630,14 +624,6 @@ proc ::celdra::size::ResLength {value w} {
     }
     set l [expr {$body * ($w + $resWidthBias) / $sheet}]
     return [expr {round($l / $grid) * $grid}]
-}
-
-proc ::celdra::size::ResValue {l w} {
-    variable sheet
-    variable resWidthBias
-    variable resContact
-    variable resSegments
-    return [expr {$resSegments * ($sheet * $l / ($w + $resWidthBias) + 2.0 * $resContact / $w)}]
 }
 
 # Device model from the tables

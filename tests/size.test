@@ -155,6 +155,22 @@ test size-offset-sigma {offset sigma from the pair, the sinks and the sources} -
     set sigma
 } -match close -result [expr {sqrt($variance)}]
 
+puts "size: passive sizes against the kit's models"
+
+# The kit's cmim has 1.5 fF/um2 and 40 aF/um of edge: 15.6 um square is 367.5 fF
+test size-cap-side {a 367.5 fF MIM capacitor is 15.6 um square} -body {
+    format %.3f [expr {1e6 * [::celdra::size::CapSide 367.5e-15]}]
+} -result 15.600
+
+# ngspice gave 22.4838 kOhm for one rppd of 0.5 um by 44 um at the typical corner
+test size-res-length {four rppd segments of 0.5 um for 89.94 kOhm are 44 um long} -body {
+    format %.3f [expr {1e6 * [::celdra::size::ResLength 89.94e3 0.5e-6]}]
+} -result 44.000
+
+test size-res-small {a resistor below its contact resistance fails} -body {
+    failure {::celdra::size::ResLength 400 0.5e-6}
+} -match glob -result {resistor of 0.4 kOhm is too small for 4 segments*}
+
 puts "size: headroom checks just inside and just past each limit"
 
 # A state of operating points written out here
