@@ -26,7 +26,7 @@ ifneq ($(filter-out clean,$(goals)),)
 endif
 
 .DELETE_ON_ERROR:
-.PHONY: all size adopt-size netlist layout antenna tables mismatch plots unit signoff crossings figures test clean
+.PHONY: all size adopt-size netlist compare layout antenna tables mismatch plots unit signoff crossings figures test clean
 
 all: size netlist layout figures
 
@@ -46,6 +46,10 @@ netlist: $(BUILD)/devices.txt
 $(BUILD)/devices.txt: $(NETLIST) $(TOOL)
 	mkdir -p $(BUILD)
 	bin/celdra devices $(NETLIST) opamp1 > $@
+
+# Predictions against ngspice at every corner
+compare: netlist
+	bin/celdra compare opamp1 -jobs $(JOBS)
 
 # Layout
 layout: $(BUILD)/opamp1.gds
@@ -99,7 +103,7 @@ crossings: size layout netlist
 	bin/celdra crossings build/signoff/opamp1_crossings $(CROSSINGS) reports/opamp1_crossings.md
 
 # Every test, sign-off last
-test: unit plots size netlist layout antenna
+test: unit plots size netlist compare layout antenna
 	$(MAKE) --no-print-directory signoff
 
 clean:

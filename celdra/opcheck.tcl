@@ -66,13 +66,8 @@ proc ::celdra::opcheck::deck {netlist setting} {
     set body [lreplace $body $start $end {*}$control]
 
     # Put the kit corner in front of the bench
-    set models [::celdra::spice::models]
-    dict with setting {}
-    set lines [list "* opamp1 operating point at $name" ""]
-    lappend lines ".lib [file join $models cornerMOSlv.lib] mos_$process"
-    lappend lines ".lib [file join $models cornerRES.lib] res_$res"
-    lappend lines ".lib [file join $models cornerCAP.lib] cap_$cap"
-    lappend lines ".temp $temp" ".param vdd=$vdd" ".include [file normalize $netlist]"
+    set lines [list "* opamp1 operating point at [dict get $setting name]" ""]
+    lappend lines {*}[::celdra::spice::cornerHeader $setting $netlist]
     return "[join [concat $lines $body] \n]\n"
 }
 

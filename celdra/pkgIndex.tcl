@@ -1,7 +1,7 @@
 # Celdra package index
 
 package ifneeded celdra 0.1 [list apply {{dir} {
-    foreach name {netlist spice opcheck cmfb corners tables sweep mismatch plot crossings size} {
+    foreach name {netlist spice linear opcheck compare cmfb corners tables sweep mismatch plot crossings size response} {
         source [file join $dir $name.tcl]
     }
 }} $dir]

@@ -193,6 +193,9 @@ namespace eval ::celdra::size {
     variable deltaVt 1e-3
     variable deltaBeta 0.01
 
+    # Starting Cc and Rz of the compensation rules
+    variable placeholders {cc 500e-15 rz 50e3}
+
     # State of one solve
     variable sizes
     variable table
@@ -221,11 +224,12 @@ proc ::celdra::size::intent {file} {
     foreach command {group current split input_cm capacitor resistor} {
         interp alias $interp $command {} ::celdra::size::Record $command
     }
-    set code [catch {interp eval $interp $text} message options]
+    # Evaluate through eval, because only then does the error trace give the line
+    set code [catch {interp eval $interp [list eval $text]} message options]
     interp delete $interp
     if {$code} {
         set line ""
-        regexp {\(line (\d+)\)} [dict get $options -errorinfo] -> line
+        regexp {body line (\d+)\)} [dict get $options -errorinfo] -> line
         Fail "$file[expr {$line ne "" ? ":$line" : ""}]: $message"
     }
 
@@ -326,22 +330,52 @@ proc ::celdra::size::Record {command args} {
         capacitor - resistor {
             set kind [expr {$command eq "capacitor" ? "cap" : "res"}]
             if {[llength $args] < 2} {
-                error "usage: $command NAME VALUE ?-w WIDTH?"
+                error "usage: $command NAME VALUE ?-w WIDTH?, or a rule for cc and rz"
             }
-            lassign $args name value
+            set name [lindex $args 0]
             if {![dict exists $groups $name] || [dict get $groups $name kind] ne $kind} {
                 set known [lmap {key entry} $groups {expr {[dict get $entry kind] eq $kind ? $key : [continue]}}]
                 error "unknown $command $name (known: [join $known {, }])"
             }
-            set entry [dict create value [Value $value "$command $name"]]
-            foreach {option setting} [lrange $args 2 end] {
-                if {$kind ne "res" || $option ne "-w"} {
+
+            # Take a value, or a rule that the compensation step sizes
+            set rules [dict get {cc {-gbw -corner} rz {-zero}} [expr {$name in {cc rz} ? $name : "cc"}]]
+            set options [lrange $args 1 end]
+            set entry [dict create]
+            if {![string match -* [lindex $options 0]]} {
+                dict set entry value [Value [lindex $options 0] "$command $name"]
+                set options [lrange $options 1 end]
+            } elseif {$name ni {cc rz}} {
+                error "$command $name takes a value, not a rule"
+            }
+            if {[llength $options] % 2} {
+                error "$command $name: options come in pairs"
+            }
+            foreach {option setting} $options {
+                if {$kind eq "res" && $option eq "-w"} {
+                    dict set entry w [Value $setting "$command $name -w"]
+                } elseif {$name in {cc rz} && $option in $rules} {
+                    if {$option eq "-corner"} {
+                        dict set entry corner $setting
+                    } else {
+                        dict set entry [string range $option 1 end] [Value $setting "$command $name $option"]
+                    }
+                } else {
                     error "$command $name takes no option $option"
                 }
-                dict set entry w [Value $setting "$command $name -w"]
             }
             if {$kind eq "res" && ![dict exists $entry w]} {
                 error "resistor $name has no -w"
+            }
+            set ruled [expr {[dict exists $entry gbw] || [dict exists $entry zero]}]
+            if {$ruled && [dict exists $entry value]} {
+                error "$command $name has both a value and a rule"
+            }
+            if {!$ruled && ![dict exists $entry value]} {
+                error "$command $name has no value"
+            }
+            if {[dict exists $entry gbw] != [dict exists $entry corner]} {
+                error "capacitor cc needs -gbw and -corner together"
             }
             dict set Recorded values $name $entry
         }
@@ -472,18 +506,17 @@ proc ::celdra::size::Sized {intent state typical} {
                     dict set entry m 1
                 }
                 cap {
-                    # Cc is split into the branches to X and to Y
-                    set value [dict get $intent values $group value]
+                    # Cc is split into the branches to X and to Y; a rule takes its value later
+                    set value [Placeholder $intent $group]
                     set side [CapSide [expr {$group eq "cc" ? $value / 2.0 : $value}]]
                     dict set entry w $side
                     dict set entry l $side
                     dict set entry m 1
                 }
                 res {
-                    set value [dict get $intent values $group]
-                    set w [dict get $value w]
+                    set w [dict get $intent values $group w]
                     dict set entry w $w
-                    dict set entry l [ResLength [dict get $value value] $w]
+                    dict set entry l [ResLength [Placeholder $intent $group] $w]
                     dict set entry b 0
                     dict set entry m 1
                 }
@@ -492,6 +525,16 @@ proc ::celdra::size::Sized {intent state typical} {
         }
     }
     return $sized
+}
+
+# Value of a capacitor or resistor, or a start for one that a rule sizes
+proc ::celdra::size::Placeholder {intent group} {
+    variable placeholders
+    set entry [dict get $intent values $group]
+    if {[dict exists $entry value]} {
+        return [dict get $entry value]
+    }
+    return [dict get $placeholders $group]
 }
 
 # VDS and VSB of a device in a solved state, or a first guess
@@ -1333,6 +1376,21 @@ proc ::celdra::size::run {args} {
         }
     }
 
+    # Size Cc and Rz where the intent gives rules for them
+    set states [dict map {corner result} $results {dict get $result state}]
+    lassign [compensate $sized $Intent $corners $states $progress] sized
+
+    # Small-signal figures at each corner's own supply, and the phase margin of the shrunk Miller capacitors
+    set shrunk [fault $sized miller_cap_shrunk]
+    dict for {corner result} $results {
+        Say $progress "small-signal figures at $corner"
+        set small [smallSignalFigures $sized $corners $corner [dict get $result state]]
+        set faulty [smallSignalPhase $shrunk $corners $corner [dict get $result state]]
+        dict set small fault_miller_cap_shrunk_pm_deg $faulty
+        dict set results $corner small $small
+    }
+    set missed [predictedSpec [dict get $options -limits] $results]
+
     set table [Predictions $sized $corners $results [dict get $options -intent]]
     if {$progress} {
         puts -nonewline $table
@@ -1344,7 +1402,7 @@ proc ::celdra::size::run {args} {
     }
     lassign [worst $pairs] where margin
     Say $progress [format "least VDS over VDSsat: %.1f mV, %s" $margin $where]
-    Judge $short $cmfb [Listed [dict get $options -pending]] $progress
+    Judge $short $cmfb [Listed [dict get $options -pending]] $progress $missed
 
     # Write both files, each through a temporary file
     set out [dict get $options -out]
@@ -1366,8 +1424,12 @@ proc ::celdra::size::run {args} {
 # Refuse a sizing that breaks the headroom table or the CMFB range, unless the
 # miss is listed in the pending file; a listed row that now holds also fails.
 # short holds {corner device row short_mV}, cmfb a dict corner -> reason.
-proc ::celdra::size::Judge {short cmfb listed progress} {
+proc ::celdra::size::Judge {short cmfb listed progress {missed {}}} {
     set found [dict create]
+    foreach item $missed {
+        lassign $item corner row text
+        dict set found celdra:sizing:opamp1:spec:$corner:$row [list 0 "$row at $corner: $text"]
+    }
     foreach item $short {
         lassign $item corner device row margin
         set twin [regsub {^(XM(?:src|sink|cn|cp|abn|abp|outp|outn|in))2$} $device {\11}]
@@ -1418,10 +1480,10 @@ proc ::celdra::size::Listed {file} {
     set number 0
     foreach line $lines {
         incr number
-        if {![regexp {^celdra:sizing:opamp1:(headroom|cmfb):} $line]} {
+        if {![regexp {^celdra:sizing:opamp1:(headroom|cmfb|spec):} $line]} {
             continue
         }
-        if {![regexp {^(celdra:sizing:opamp1:headroom:[a-z_]+:XM[A-Za-z0-9]+(?::swing)?|celdra:sizing:opamp1:cmfb:[a-z_]+)\s+(\S.*)$} $line -> key reason]} {
+        if {![regexp {^(celdra:sizing:opamp1:headroom:[a-z_]+:XM[A-Za-z0-9]+(?::swing)?|celdra:sizing:opamp1:cmfb:[a-z_]+|celdra:sizing:opamp1:spec:[a-z_]+:[a-z_]+)\s+(\S.*)$} $line -> key reason]} {
             Fail "$file:$number: garbled row: $line"
         }
         dict set listed $key $reason
@@ -1498,7 +1560,7 @@ proc ::celdra::size::Relative {path} {
 proc ::celdra::size::Predictions {sized corners results intentFile} {
     set names [dict keys $corners]
     set lines {}
-    lappend lines "# opamp1 DC predictions, generated by celdra size opamp1 from [Relative $intentFile]; do not edit"
+    lappend lines "# opamp1 predictions, generated by celdra size opamp1 from [Relative $intentFile]; do not edit"
     lappend lines [join [concat figure unit $names] \t]
 
     set rows {
@@ -1545,6 +1607,55 @@ proc ::celdra::size::Predictions {sized corners results intentFile} {
         lappend lines [join [concat $figure $unit $values] \t]
     }
 
+    # Small-signal figures at each corner's own supply
+    set smallRows {
+        dc_gain_db        dB   dc_gain_db 1
+        gain1_db          dB   gain1_db 1
+        gain2_db          dB   gain2_db 1
+        gbw_mhz           MHz  gbw 1e-6
+        pm_deg            deg  pm_deg 1
+        p2_mhz            MHz  p2 1e-6
+        zero_mhz          MHz  zero 1e-6
+        gm2_us            uS   gm2 1e6
+        cc_ff             fF   cc 1e15
+        rz_kohm           kOhm rz 1e-3
+        load_int_pf       pF   load_int 1e12
+        gbw_int_mhz       MHz  gbw_int 1e-6
+        pm_int_deg        deg  pm_int_deg 1
+        cm_dc_gain_db     dB   cm_dc_gain_db 1
+        cm_gbw_mhz        MHz  cm_gbw 1e-6
+        cm_pm_deg         deg  cm_pm_deg 1
+        slew_outp_v_us    V/us slew_outp 1e-6
+        slew_outn_v_us    V/us slew_outn 1e-6
+        slewing_ns        ns   slewing_s 1e9
+        linear_ns         ns   linear_s 1e9
+        settle_ns         ns   settle 1e9
+        cm_jump_mv        mV   cm_jump 1e3
+        noise_uvrms       uV   noise 1e6
+        fault_miller_cap_shrunk_pm_deg deg fault_miller_cap_shrunk_pm_deg 1
+    }
+    foreach {figure unit key scale} $smallRows {
+        set values [lmap corner $names {Number [expr {[dict get $results $corner small $key] * $scale}]}]
+        lappend lines [join [concat $figure $unit $values] \t]
+    }
+
+    # Noise share of each device, both halves together
+    set shares [dict create]
+    foreach corner $names {
+        dict for {name share} [dict get $results $corner small noise_shares] {
+            set key [regsub {^(XM(?:src|sink|cn|cp|abn|abp|outp|outn|in)|XRz[xy])2$} $name {\11}]
+            dict set shares $key $corner [expr {([dict exists $shares $key $corner] ? [dict get $shares $key $corner] : 0.0) + $share}]
+        }
+    }
+    # Leave out devices under 0.01 % at every corner, whose shares are round-off
+    foreach name [lsort -command [list ShareOrder $shares [lindex $names 0]] [dict keys $shares]] {
+        if {[tcl::mathfunc::max {*}[dict values [dict get $shares $name]]] < 1e-4} {
+            continue
+        }
+        set values [lmap corner $names {Number [expr {100.0 * [dict get $shares $name $corner]}]}]
+        lappend lines [join [concat noise_share_pct.$name % $values] \t]
+    }
+
     # Node voltages at each corner's own supply
     foreach node {ibias nref vb vcn nbcn vcp nbcp vabn nstkn vabp nstkp tail f1 g1 x1 y1 pcm vf} {
         set values [lmap corner $names {Number [dict get $results $corner state nodes $node]}]
@@ -1567,6 +1678,13 @@ proc ::celdra::size::Predictions {sized corners results intentFile} {
         lappend lines [join [concat vds_over_vdsat_mv.$name mV $values] \t]
     }
     return "[join $lines \n]\n"
+}
+
+# Larger noise share at a corner first
+proc ::celdra::size::ShareOrder {shares corner a b} {
+    set x [dict get $shares $a $corner]
+    set y [dict get $shares $b $corner]
+    return [expr {$x > $y ? -1 : ($x < $y ? 1 : [string compare $a $b])}]
 }
 
 proc ::celdra::size::leastHeadroomOf {sized state} {

@@ -81,6 +81,26 @@ proc ::celdra::spice::version {} {
     return ngspice-$number
 }
 
+# Corner lines in front of a bench
+proc ::celdra::spice::cornerHeader {setting netlist} {
+    if {[catch {dict size $setting}]} {
+        Fail "setting is not a dictionary: $setting"
+    }
+    foreach key {process temp vdd res cap} {
+        if {![dict exists $setting $key]} {
+            Fail "setting has no $key"
+        }
+    }
+    set models [models]
+    set lines {}
+    lappend lines ".lib [file join $models cornerMOSlv.lib] mos_[dict get $setting process]"
+    lappend lines ".lib [file join $models cornerRES.lib] res_[dict get $setting res]"
+    lappend lines ".lib [file join $models cornerCAP.lib] cap_[dict get $setting cap]"
+    lappend lines ".temp [dict get $setting temp]" ".param vdd=[dict get $setting vdd]"
+    lappend lines ".include [file normalize $netlist]"
+    return $lines
+}
+
 # Run folders
 
 # Write a deck and the kit's .spiceinit into a new run folder

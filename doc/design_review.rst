@@ -3,7 +3,7 @@ opamp1 design review findings
 
 The tables below follow the findings R1 to R23 of *Design review of the opamp1 plan*, in its three parts: the review of the plan, the review of the first cut and the review of the revised plan. Each row gives the case in which the plan failed, the fix made, and the test or run of this project that covers the fix now.
 
-``signoff`` runs the ac bench at tt, ss_hot and ff_cold on the extracted netlist and judges the rows dc_gain, gbw and phase_margin from it. ``celdra compare``, which holds the tool's predictions to ngspice, comes with part 2 of the sizing engine.
+``signoff`` runs the ac bench at tt, ss_hot and ff_cold on the extracted netlist and judges the rows dc_gain, gbw and phase_margin from it. ``celdra size`` predicts those figures with a nodal model of the cell, and ``celdra compare`` holds every prediction to ngspice runs of the project's benches on the schematic netlist at the three corners in every CI run. The figures of the compare run are in reports/opamp1_compare.md, whose first line names the run.
 
 First review
 ------------
@@ -21,17 +21,17 @@ First review
      - high
      - At tt the Miller capacitor returned only to X while the input pair drove Y. Y escaped the Miller loop, so the unity-gain frequency came out near twice the target and the phase margin fell under 55 degrees.
      - Cc is split. Each output has Cc/2 with its own Rz to X and Cc/2 with its own Rz to Y.
-     - Rows gbw and phase_margin in signoff. The ``celdra compare`` part is not built yet.
+     - Rows gbw and phase_margin in signoff. ``celdra size`` predicts the response by nodal analysis of both halves with X and Y as separate nodes and g_AB between them, and ``celdra compare`` holds its unity-gain frequency within 10 % and its phase margin within 5 degrees of ngspice (within 2.5 % and 1.1 degrees in the compare run).
    * - R2
      - high
      - At ss_hot the plan's own derating gave 18.5 MHz and the kit's figures 19.0 MHz, against the 20 MHz row.
      - The speed budget is set at ss_hot for 22 MHz there, with a 4.4 uA tail, Cc near 210 fF and Rz near 40 kOhm.
-     - Row gbw in signoff. The ``celdra compare`` part is not built yet.
+     - Row gbw in signoff, and ``celdra compare`` on gbw_mhz at ss_hot (21.12 MHz predicted, 21.64 MHz simulated on the schematic in the compare run).
    * - R3
      - high
      - At tt the sinks drained into Y at a low VDS, where the kit's NMOS has a gds/ID near 0.22 per volt even at L = 10 um. The two stages gave 59 to 66 dB.
      - The summing stage is a folded cascode, so X and Y are both cascoded nodes.
-     - Row dc_gain in signoff. The ``celdra compare`` part is not built yet.
+     - Row dc_gain in signoff. ``celdra size`` predicts the gain of each stage (gain1_db to Y, gain2_db) from the tables at each device's own VDS at every corner and crossing, and ``celdra compare`` holds both within 2 dB of ngspice (within 1.6 dB in the compare run).
    * - R4
      - high
      - With the op bench open, nearly every mismatch sample at tt railed. The supply_current_mismatch row then passed without seeing the Iq spread.
@@ -51,7 +51,7 @@ First review
      - medium
      - At mean plus 3 sigma at tt the budget left out the NMOS reference branch and the Mcmr replica and had no share for the Iq spread, which gave about 21 uA against 20 uA.
      - Every branch is budgeted (15.65 uA at tt) and the Iq spread has 2.5 uA at 3 sigma, which sets the class-AB loop devices at about four times the area of the ratio alone.
-     - Rows supply_current and supply_current_mismatch in signoff. ``celdra size`` predicts the Iq and supply spread at every corner (19.63 uA at mean plus 3 sigma at tt, against 19.51 uA over the first cut's 200 samples). Its comparison with the Monte Carlo samples of the sized netlist comes with part 2.
+     - Rows supply_current and supply_current_mismatch in signoff. ``celdra size`` predicts the Iq and supply spread at every corner (19.63 uA at mean plus 3 sigma at tt, against 19.51 uA over the first cut's 200 samples). ``celdra compare`` holds the predicted sigma of the supply current and of the offset to 50 mismatch samples of the op and offset benches at tt.
    * - R8
      - medium
      - At ss, -40 C and 1.08 V the sink of the PMOS stack kept only 9 to 78 mV of VDS with Mabp in the shared n-well, so Iq no longer followed the reference.
@@ -66,7 +66,7 @@ First review
      - medium
      - With Iab at 0.5 uA one output edge slews at only 2 to 5 V/us, and a 0.15 V step takes 30 to 75 ns of the 156 ns phase.
      - The slew budget takes the smaller of tail/Cc and 2 Iab/Cc, and the settling budget includes it. R22 of the revised plan replaced this formula, because the two halves slew at different rates (Iab/Cc and tail/(2 Cc)), and R22 stands.
-     - Row settling in signoff, measured by the settle bench at three corners. The slew prediction comes with part 2 of the sizing engine.
+     - Row settling in signoff, measured by the settle bench at three corners. ``celdra size`` predicts the slew of each output as R22 gives it, and ``celdra compare`` holds it within 20 % of a slew deck with a differential input step. outn agrees within 1.7 %. outp misses by 25.5 % at ff_cold, where the CMFB adds tail current during the step (listed in signoff/pending).
    * - R11
      - medium
      - With ss transistors, bcs passives and 85 C, Rz on rhigh fell to about 23 kOhm and settling to 0.1 % took 172 ns against 156 ns.
@@ -76,17 +76,17 @@ First review
      - low
      - Seven time constants at a 10 MHz crossover take 111 ns, not the 80 ns of the plan.
      - The budget starts from a 17.6 MHz crossover at the 20 MHz row (63 ns linear) and adds the slewing time.
-     - Row settling in signoff. The settling prediction and its hand calculation come with part 2 of the sizing engine.
+     - Row settling in signoff. tests/response.test holds the tool's slewing and linear settling to the closed form of a single pole within 1 %, and ``celdra compare`` holds the predicted settling within 20 % of the settle bench (224, 280 and 171 ns predicted against 241, 268 and 199 ns in the compare run).
    * - R13
      - low
      - At ff_cold the rule p3 > 3 GBW with the one-node formula failed (87 MHz against 97 MHz) where the full expression passes.
      - The tool predicts the response by nodal analysis and judges the phase margin, not a pole rule.
-     - Row phase_margin in signoff. The ``celdra compare`` part is not built yet.
+     - Row phase_margin in signoff, and ``celdra compare`` on pm_deg at every corner (58.0 degrees predicted at ff_cold against 57.1 degrees from ngspice in the compare run).
    * - R14
      - low
      - With small sinks their flicker noise dominated, about 24 uV against the 20 uV stretch row.
      - The sinks are drawn with a large area, and the tool predicts the noise of each device.
-     - Stretch row input_noise in signoff, measured by the noise bench. The noise prediction comes with part 2 of the sizing engine.
+     - Stretch row input_noise in signoff, measured by the noise bench. ``celdra size`` predicts the noise with the share of each device (the input pair 76 %, the sinks 17 % and the sources 7 % at tt), and ``celdra compare`` holds it within 2 dB of the noise bench (within 0.17 dB in the compare run). tests/response.test holds the input pair's share to its closed form 2 (sid + sfl/f)/gm^2.
 
 Second review
 -------------
@@ -128,7 +128,7 @@ The first cut was run with the project's benches on its extracted netlist at the
      - high
      - Above the Miller zero at 4.8 MHz each branch acts as Rz, so the unity-gain frequency follows gm2 and Rz. It falls to 14.3 MHz with ss transistors and bcs passives, and the phase margin falls to 39.4 degrees at ff, -40 C with wcs passives.
      - The crossover is set by gm1/Cc, and the zero lies near the output pole at 1 pF.
-     - The crossing run measures gbw and phase_margin at every crossing, and both misses are listed. The sizing that moves the zero and the nodal prediction with ``celdra compare`` come with parts 1 and 2 of the sizing engine.
+     - The crossing run measures gbw and phase_margin at every crossing, and both misses are listed. ``celdra size`` predicts both at every crossing and lists them as predicted misses (celdra:sizing:opamp1:spec rows). At the first cut's bias no pair of Cc and Rz meets gbw at ss_hot and phase_margin at ff_cold together (see "Sizing opamp1 with celdra size"), so the new compensation is the work of the closure.
    * - R16
      - high
      - Settling takes 203 to 272 ns at every corner against 156 ns, because of slewing and the doublet near the 4.8 MHz zero.
@@ -166,17 +166,17 @@ Review of the revised plan
      - high
      - With Rz in each split branch the two branches of one output act as Cc in series with Rz/2, so the zero lands near 55 MHz instead of near the output pole, and the unity-gain frequency falls to about 16 MHz at ss_hot.
      - The zero is computed as 1/(2 pi Cc (Rz/2 - 1/gm2)) and lies within about 20 % of the output pole at 1 pF.
-     - Not covered yet. The test of the tool's zero against a nodal solution and ``celdra compare`` against ngspice come with part 2 of the sizing engine.
+     - tests/response.test shows that the short-circuit output current of the split branches vanishes at the tool's zero and not at the zero computed with Rz in place of Rz/2. ``celdra size`` writes the zero and the output pole at every corner (5.6 MHz and 17.3 MHz at tt for the first cut), and ``resistor rz -zero R`` places the zero by this formula.
    * - R21
      - high
      - At the integrating-phase load the output pole falls below beta times GBW, so linear settling at ss_hot takes about 104 ns instead of 63 ns.
      - Settling is budgeted from the closed-loop poles at the integrating-phase load.
-     - The settle bench, which runs at that load, through the settling rows at every corner and crossing. The tool's loop-gain and settling prediction comes with part 2 of the sizing engine.
+     - The settle bench, which runs at that load, through the settling rows at every corner and crossing. ``celdra size`` predicts the open loop at the integrating-phase load (16.5 MHz and 78 degrees at tt) and the settling from the step response of the first integrator in its nodal model, which ``celdra compare`` holds within 20 % of the settle bench. tests/settle_model.test shows where that model falls short: with Cc cut to 300 fF per output it predicts 59.6 ns at tt against 217.1 ns from the settle bench (listed as celdra:test:settle-model-small-cc).
    * - R22
      - medium
      - With the input pair fully steered one output slews at Iab/Cc and the other at tail/(2 Cc), so the output common mode jumps by 54 to 82 mV on each step.
      - The tool predicts each edge of each half and the common-mode recovery, and the settling budget includes both.
-     - The settle bench's common-mode band (no settle_ns when the common mode rings by 100 mV or more) at every corner and crossing. The slew prediction comes with part 2 of the sizing engine.
+     - The settle bench's common-mode band (no settle_ns when the common mode rings by 100 mV or more) at every corner and crossing. ``celdra size`` predicts the slew of each output and the common-mode move while they slew, and ``celdra compare`` holds the slews to ngspice (see R10). The predicted jump (19 mV at tt) counts only the unequal slew and is shown beside cm_ring_mv of the settle bench (71 mV at tt) without a tolerance, because most of the measured jump comes from the plate edge coupled through CI in the first 10 ns.
    * - R23
      - medium
      - A start-up bench with ibias on from t = 0 and every node at 0 V tries only the easiest start.

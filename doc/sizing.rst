@@ -11,7 +11,7 @@ signoff/opamp1.limits.toml          the corners of the specification; the four c
 build/tables                        the gm/ID tables at five finger widths and the Pelgrom coefficients
 ==================================  ====================================================================
 
-It writes designs/opamp1/opamp1.spice and designs/opamp1/predicted.tsv, or the folder given with ``-out``. Both files name their generator in their first line. Nothing is written when a step fails, and both files are replaced together.
+It sizes every device, predicts the DC state, the small-signal response, slew, settling and noise of that netlist at every corner and crossing, and judges the predictions against the rows of the specification. It writes designs/opamp1/opamp1.spice and designs/opamp1/predicted.tsv, or the folder given with ``-out``. Both files name their generator in their first line. Nothing is written when a step fails, and both files are replaced together.
 
 The design intent
 -----------------
@@ -30,9 +30,11 @@ command                                        meaning
 ``group NAME -w W -l L``                       a switch or a clock inverter of fixed size
 ``capacitor NAME VALUE``                       Cc of one output (both branches), Cfix or Csw
 ``resistor rz VALUE -w W``                     Rz of one branch, drawn as four rppd segments
+``capacitor cc -gbw F -corner NAME``           Cc sized so that the predicted unity-gain frequency at 1 pF is F at that corner
+``resistor rz -zero R -w W``                   Rz sized so that the Miller zero lies at R times the output pole at 1 pF at the typical corner
 =============================================  ===========================================================
 
-An unknown group, a missing group or current, a value that is not a number and a file that is not Tcl each stop the tool with a message that names the file and the line.
+An unknown group, a missing group or current, a value that is not a number, a value given together with a rule and a file that is not Tcl each stop the tool with a message that names the file and the line.
 
 Sizing
 ------
@@ -59,14 +61,59 @@ A shortfall that is listed in signoff/pending as ``celdra:sizing:opamp1:headroom
 
 The current intent is the first cut of opamp1 expressed as gm/ID and L, and its netlist equals the first cut, which was written directly in SPICE, except for one grid step in XMstkp1. It keeps the first cut's shortfalls, which are listed: the NMOS and PMOS cascodes at every corner, the sinks at ss and 85 C, the output swing of Moutn at 85 C, and at fast, hot, 1.08 V the sinks (110 mV short), Msrc and the CMFB range.
 
+Small-signal model
+------------------
+
+The small-signal figures come from a nodal model of the whole cell at each corner's own supply, solved by celdra/linear.tcl. Every transistor whose drain, gate or source carries signal enters with gm, gds and gmb from the tables at its own operating point, and with its gate-source, gate-drain and drain-bulk capacitances (cgg - cgd, cgd and cdd - cgd). The source-bulk junction of a device whose source is not its bulk is taken equal to its drain junction. Bias nets (vcn, vcp, vabn, vabp, nref, ibias and the supplies) are AC grounds. The signal nets are, for each half, F, Y, G, X, both Miller branch nodes and the output, and the shared nets tail, pcm and vf. The four rppd segments of each Miller resistor are lumped into one resistor with their substrate capacitance split over its ends. The MIM and rppd values follow the kit's corner parameters and temperature coefficients. The CMFB capacitors sit as phi2 holds them in the DC benches, with Csw in parallel with Cfix.
+
+The model is driven in the configurations of the benches.
+
+===============================  ===================================================================  ==============================================
+configuration                    circuit                                                              figures
+===============================  ===================================================================  ==============================================
+open loop at 1 pF                ideal differential drive, 1 pF on each output                        dc_gain_db, gain1_db (input to Y), gain2_db, gbw_mhz, pm_deg
+open loop, integrating load      1 pF plus CI in series with CS and the input pair's gate             gbw_int_mhz, pm_int_deg, load_int_pf
+common-mode loop                 the gate of Mcm driven by a 1 V source in series from vf            cm_dc_gain_db, cm_gbw_mhz, cm_pm_deg
+first integrator                 CS = 1 pF, CI = 8 pF cross-coupled, input common mode held           settle_ns, slewing_ns, linear_ns
+noise                            every transistor's drain noise and every resistor's thermal noise   noise_uvrms, noise_share_pct.DEVICE
+===============================  ===================================================================  ==============================================
+
+The DC gain, unity-gain frequency and phase margin are read from the response with 20 points a decade from 1 Hz to 10 GHz. The phase is followed continuously from 1 Hz, and a response that is inverting at 1 Hz, that never crosses 0 dB or that crosses it more than once is refused. The common-mode loop gain is -v(vf)/v(vfg), where vfg is the gate of Mcm, which is how an injection between vf and the gate measures it.
+
+The output pole p2 and the Miller zero are given for reference. Both branches of one output act as Cc in series with Rz/2, because X and Y move together in the signal band, so the zero lies at 1/(2 pi Cc (Rz/2 - 1/gm2)), with gm2 = gm(Moutn) + gm(Moutp). The output pole is gm2 Cc / (2 pi (C1 C2 + Cc (C1 + C2))), with C1 at X and Y together and C2 at the output, 1 pF included.
+
+Slew and settling
+-----------------
+
+In the settle bench the step raises inp, so Min1 turns off. Mcn1 then carries Iab + tail/2 against Iab from Msrc1, and outp rises at tail/(2 Cc). Mcn2 would carry Iab - tail/2, so it cuts off once half the tail exceeds Iab, and outn falls at min(Iab, tail/2)/Cc. The differential output slews at the sum of both rates, and the common mode moves at half their difference while the outputs slew (cm_jump_mv).
+
+The settling time is the slewing time plus linear settling. The linear part is the step response of the first integrator in the nodal model, computed with trapezoidal steps of 0.2 ns after two backward-Euler steps, to 560 ns. Where that response would move faster than the differential slew rate, the output is taken to slew until the slope of the linear response has fallen back to the rate, and the linear response carries on from there. The settling time ends at the last time the response lies outside 0.1 % of the step. For a single pole this gives the usual (V - SR tau)/SR + tau ln(SR tau/(0.001 V)), which tests/response.test holds within 1 %.
+
+Note that the model leaves out what is not linear about the real step. The settle bench's 1 ns plate edge couples the input step into the outputs through CI, so the outputs first jump by about 1 V the wrong way and recover through the output stage, and the common mode rises by about 60 mV in the first 10 ns (cm_ring_mv of the settle bench). The clocked CMFB and the switch charge of the phi2 edge 135 ns after the step are not in the model either. With the first cut the prediction lies within 20 % of the settle bench at tt, ss_hot and ff_cold (reports/opamp1_compare.md). With Cc cut to 300 fF per output the model predicts 59 ns at tt, where the settle bench gives 217 ns, because the differential output drifts by 0.47 mV while the common mode recovers from its jump at the unequal operating points of the two halves.
+
+Noise
+-----
+
+Each transistor adds its drain-current noise, sid + sfl/f from the tables, and each Miller resistor 4kT/R. The transfer of each source to the differential output is referred to the input through the differential gain, both halves counted, and the density is integrated from 100 Hz to 10 kHz. The share of each device (both halves together) is written as noise_share_pct.DEVICE, leaving out devices under 0.01 % at every corner.
+
+Compensation rules
+------------------
+
+With ``capacitor cc -gbw F -corner NAME`` the tool searches Cc from 50 fF to 5 pF for the unity-gain frequency F at 1 pF at that corner. Where ``resistor rz -zero R`` is given too, Rz is placed again for every Cc that the search tries, so that the zero stays at R times the output pole at the typical corner. The largest Cc that reaches the target is taken, because with a very small Cc the zero rule draws so large an Rz that the unity-gain frequency falls again. ``celdra scan opamp1 -cc LIST -rz LIST -corners LIST`` prints the predicted unity-gain frequency, phase margin and settling of the committed netlist for every pair of Cc and Rz, for the study of a new compensation.
+
+Judging the predictions
+-----------------------
+
+Every binding row of the specification (dc_gain, gbw, phase_margin, supply_current, supply_current_mismatch, offset and settling) is judged on the predictions at every corner and crossing. The offset is judged at plus and minus three sigma and the mismatch row of the supply at the mean plus three sigma. A binding row whose figure the tool does not predict, or a limit that is not a number, stops the tool. A predicted miss stops it too, unless it is listed in signoff/pending as ``celdra:sizing:opamp1:spec:CORNER:ROW``, and a listed row that now holds stops it as well. The stretch row input_noise is written but not judged.
+
 Predictions
 -----------
 
-designs/opamp1/predicted.tsv has one row a figure and one column a corner: Iq, both supply currents with their sigma and mean plus three sigma, the Iq and offset sigma, the tail and its CMFB part against the CMFB range, vf - vb, every node voltage, the least headroom with its device and the margin of every checked device. Two rows give the supply current at 1.2 V of the planted faults of the plan, miller_cap_shrunk (every Miller capacitor at a quarter) and class_ab_missized (both output devices twice as wide). The second reaches 24.6 to 30.2 uA over the corners against the 20 uA row.
+designs/opamp1/predicted.tsv has one row a figure and one column a corner: Iq, both supply currents with their sigma and mean plus three sigma, the Iq and offset sigma, the tail and its CMFB part against the CMFB range, vf - vb, every node voltage, the least headroom with its device and the margin of every checked device. It also holds every small-signal figure above at each corner. Two rows give the supply current at 1.2 V of the planted faults of the plan, miller_cap_shrunk (every Miller capacitor at a quarter) and class_ab_missized (both output devices twice as wide). The second reaches 24.6 to 30.2 uA over the corners against the 20 uA row. A third row gives the phase margin at 1 pF of miller_cap_shrunk, 34.0 to 45.2 degrees over the corners against the 55 degree row.
 
 The sizing test (tests/size.test) compares the committed predictions with ngspice .op on the committed netlist at every corner. In its run on the committed intent, Iq lay within 4.0 % and the supply current within 1.9 % of ngspice, and every node within 7 mV, against tolerances of 10 % and 30 mV. The offset at three sigma is predicted at 3.70 mV at tt, where the first cut gave 3.85 mV over 200 mismatch samples (seed 7717), and the supply current at mean plus three sigma at 19.63 uA, where the same samples gave 19.51 uA. The predicted vf - vb at fast, hot, 1.08 V is -62.9 mV, where the crossing run of the first cut measured -65.4 mV in the clocked common mode.
 
 Build
 -----
 
-``make size`` writes build/size/opamp1.spice and build/size/predicted.tsv. signoff's rebuilt check holds the committed files to them in every CI run, so after a change of the intent, the tables or the tool run ``make adopt-size`` to copy them into designs/opamp1 and commit both. The layout script reads the committed netlist. A sizing run takes about a minute, most of it in reading the 50 tables.
+``make size`` writes build/size/opamp1.spice and build/size/predicted.tsv. signoff's rebuilt check holds the committed files to them in every CI run, so after a change of the intent, the tables or the tool run ``make adopt-size`` to copy them into designs/opamp1 and commit both. The layout script reads the committed netlist. A sizing run takes under two minutes, most of it in reading the 50 tables and in the DC solves of the mismatch sensitivities, and about 15 s in the small-signal figures of the seven corners.

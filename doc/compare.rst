@@ -1,0 +1,161 @@
+Comparing the predictions of opamp1 with ngspice
+================================================
+
+``bin/celdra compare opamp1`` runs the project's own benches on the schematic netlist of opamp1 at each corner and compares what ngspice gives with the figures that ``celdra size`` predicts in designs/opamp1/predicted.tsv. At tt it also runs 50 mismatch samples of the offset and op benches and compares the spread of the offset and of the supply current with the predicted sigmas. It writes a Markdown report and fails when a figure misses its tolerance, unless the miss is listed in signoff/pending. ``make compare`` runs it with ``-jobs $(JOBS)``, and ``make test`` runs that target after the netlist check and before the sign-off.
+
+Runs
+----
+
+By default the command runs at the three corners of signoff/opamp1.limits.toml (tt, ss_hot and ff_cold). Every deck starts with the corner's transistor, resistor and capacitor libraries, its temperature, its supply and an ``.include`` of the netlist, and ngspice runs one thread a deck. All decks of all corners and the mismatch samples go through one pool of ngspice runs, with as many runs at a time as ``-jobs`` allows. The settle runs are started first, because each takes about 20 s, against about 3 s for a slew run and under a second for the others. The 100 mismatch samples take about half a second each. A run at the three corners with three jobs takes 50 to 60 s, of which the samples add about 25 s.
+
+======  ========================  =====================================================================  ===============================================
+run     bench                     added to the bench                                                     figures
+======  ========================  =====================================================================  ===============================================
+settle  benches/settle.sp         nothing                                                                settle_ns, cm_jump_mv
+slew    circuit of benches/ac.sp  a differential input step in place of the AC source,                   slew_outp_v_us, slew_outn_v_us
+                                  a transient and two slope measurements
+ac      benches/ac.sp             a ``wrdata`` of v(outp)-v(outn) and v(xdut.y1)-v(xdut.y2)              dc_gain_db, gain1_db, gain2_db, gbw_mhz, pm_deg
+                                  right after the ``ac`` line
+cmloop  circuit of benches/ac.sp  a netlist copy with the gate of XMcm on vfg,                           cm_gbw_mhz, cm_pm_deg
+                                  ``vinj xdut.vfg xdut.vf``, the servo inductor raised to 1e13 H
+                                  and a ``wrdata`` of -v(xdut.vf)/v(xdut.vfg)
+noise   benches/noise.sp          nothing                                                                noise_uvrms
+op      benches/op.sp             the device probes of the operating-point check                         iq_ua, supply_vdd_ua
+offset  benches/offset.sp         the mismatch section and a seed, 50 samples at tt                      offset_sigma_mv
+supply  benches/op.sp             the mismatch section and a seed, 50 samples at tt and 1.2 V            supply_sigma_ua
+======  ========================  =====================================================================  ===============================================
+
+The DC gain, unity-gain frequency and phase margin of a response are read from its ``wrdata`` file. The DC gain is the gain at the first point (1 Hz), the phase is followed from there, and the phase margin is 180 degrees plus the phase where the gain falls through 0 dB. The readout of the ac run must agree with the figures that the bench prints itself within 0.1 dB, 1 % and 1 degree, or the run fails. gain1_db is the gain from the input to the first-stage outputs y1 and y2 at the first point, and gain2_db is the DC gain less gain1_db.
+
+The cmloop deck keeps the sources, loads and servo of the ac bench but drops the AC amplitude of vdiff, so that only vinj drives the circuit. The loop gain of the common mode is -v(xdut.vf)/v(xdut.vfg). The deck raises the servo inductor from the 1e6 H of the ac bench to 1e13 H, and the ac bench itself keeps its 1e6 H. At 1e6 H the inductor resonates with the capacitance of the cell near 280 Hz, and the loop gain has a notch near 2.5 kHz with a phase step of almost 180 degrees between two points, so the phase margin would hang on which way the readout takes that step. At 1e13 H the resonance moves to about 0.09 Hz and the notch to about 0.8 Hz, both below the 1 Hz start of the sweep, and the phase moves by at most 13 degrees between two points at tt. The crossing and the phase margin do not change in their fourth digit. Note that the 1 Hz point still lies on the upper flank of the notch, where the loop gain is 34 to 59 dB against 75 to 80 dB at 100 Hz, so the gain at the first point is not the DC loop gain. The readout of the cmloop run uses only the crossing and its phase.
+
+Iq is the mean of \|ids\| of XMoutp1 and XMoutp2, and supply_vdd_ua is the supply current at the corner's own supply. cm_jump_mv is the cm_ring_mv of the settle bench.
+
+Every run is read strictly. A run fails when ngspice fails or prints an error, when a figure is missing, printed twice or not a number, when a ``wrdata`` file is missing, garbled or holds fewer rows than ngspice reports, and when a response cannot be read. The message names the corner, the bench and the log. A slew run also fails when a measurement fails, which ngspice reports with an error or with a line that ends in "failed!", and when a slope is not positive. A note that one stepping method failed on the way to the operating point does not count, because ngspice then tries the next one. The settle bench prints no settle_ns when its clocked common mode is out of band. That figure is then reported as not printed and counts as a miss.
+
+Mismatch at tt
+--------------
+
+The mismatch figures are simulated at the first corner of signoff/opamp1.limits.toml, which is tt, and only when the run includes it. Each sample is a deck and run folder of its own (build/compare/tt_offset_seed1 and so on). Its deck starts with ``.option seed=N``, where N is the sample number from 1 to 50, and then selects the ``mos_tt_mismatch`` section of cornerMOSlv.lib in place of ``mos_tt``, as ``celdra mismatch`` does. The resistors and capacitors keep their typical sections ``res_typ`` and ``cap_typ``, because the predictions hold transistor mismatch only. The kit draws the mismatch of every device instance from the seed, so one seed gives the same figure in every run and two seeds give two figures. The supply samples run at 1.2 V, the supply of the prediction, which is also the supply of tt.
+
+An offset sample prints offset_mv, and a supply sample prints supply_ua and out_cm_error_mv. The simulated sigma is the sample standard deviation of the 50 values, with n - 1 in the denominator. A sample that fails or does not print its figures fails the whole command with the seed and the log, so no sample is ever left out. Samples that are all equal also fail, because they show that the seed does not reach the kit's draw. out_cm_error_mv must be printed but is not judged here.
+
+The committed netlist gave these figures with seeds 1 to 50.
+
+================  ==========  ===============  ===============  =======  =========
+figure            sampled     predicted sigma  simulated sigma  error    mean
+================  ==========  ===============  ===============  =======  =========
+offset_sigma_mv   offset_mv   1.233 mV         0.9558 mV        -22.5 %  0.014 mV
+supply_sigma_ua   supply_ua   0.6481 uA        0.6982 uA        +7.7 %   17.64 uA
+================  ==========  ===============  ===============  =======  =========
+
+Note that the offset sigma of seeds 1 to 50 lies at the low end of its spread. The same decks with seeds 1 to 200 give 1.147 mV, 7 % below the prediction, and the four groups of 50 seeds give 0.96, 1.17, 1.19 and 1.27 mV.
+
+Slew of each output
+-------------------
+
+The slew run takes the circuit of benches/ac.sp with its sources, loads, frozen differential DC loop and common-mode servo, and replaces the line ``vdiff vd 0 dc 0 ac 1`` with ``vdiff vd 0 dc 0 pwl(0 0 20n 0 21n 0.2)``. The run fails when the bench does not hold exactly one vdiff line. The differential input steps by 0.2 V at 20 ns. inp rises by 0.1 V and turns Min1 off, so outp rises and outn falls. The transient runs in steps of 0.1 ns to 400 ns.
+
+Each slope is the average between two levels in the middle of the swing, written into the deck as numbers from the corner's supply. The slew is 0.2 V over the time between the two crossings, in V/us.
+
+======  =====  ==============  ==============  ============  ===============
+output  edge   first level     second level    tt (1.2 V)    ss_hot (1.08 V)
+======  =====  ==============  ==============  ============  ===============
+outp    rises  vdd/2 + 0.05 V  vdd/2 + 0.25 V  0.65, 0.85 V  0.59, 0.79 V
+outn    falls  vdd/2 - 0.05 V  vdd/2 - 0.25 V  0.55, 0.35 V  0.49, 0.29 V
+======  =====  ==============  ==============  ============  ===============
+
+The predictions are tail/(2 Cc) for outp and min(Iab, tail/2)/Cc for outn, where Cc counts both Miller branches of one output. The committed netlist gave these slopes.
+
+=======  ==================  ==================  ==================  ==================
+corner   outp predicted      outp simulated      outn predicted      outn simulated
+=======  ==================  ==================  ==================  ==================
+tt       2.934 V/us          2.642 V/us (-10 %)  1.681 V/us          1.692 V/us (+1 %)
+ss_hot   2.626 V/us          2.408 V/us (-8 %)   1.526 V/us          1.552 V/us (+2 %)
+ff_cold  3.323 V/us          2.475 V/us (-26 %)  1.868 V/us          1.861 V/us (0 %)
+=======  ==================  ==================  ==================  ==================
+
+Note that the outp window holds more than Miller slewing. Its lower level lies in the jump of the nulling resistors. The slewing current of each Miller branch, tail/4, drops about 0.1 V across Rz, so outp first moves by about 0.1 V at 6 to 12 V/us, as fast as the output stage can charge the load. Near its upper level the common-mode feedback cuts the slewing current. outp rises faster than outn falls, so the output common mode rises, vf follows it through the CMFB capacitors and XMtailcm adds 0.9 to 1.8 uA to the tail. With XMcn2 cut off, the tail current through Min2 has no path but XMsink2, so the tail node rises until Min1 conducts 0.9 to 1.3 uA again. The slope of outp then falls to 1.2 to 1.5 V/us at tt and to 0.6 to 1.3 V/us at ff_cold, where this dip fills the top of the window. Between vdd/2 + 0.10 V and vdd/2 + 0.175 V outp slews at 2.82, 2.35 and 3.31 V/us at tt, ss_hot and ff_cold, within 11 % of the prediction. outn is not affected, because its slewing current comes from XMsrc2 alone.
+
+Tolerances
+----------
+
+Every judged figure is compared at every corner of the run, except offset_sigma_mv and supply_sigma_ua, which are compared at tt alone. The relative error is (simulated - predicted) / predicted, and the error of the noise is 20 log10(simulated / predicted). A figure exactly at its tolerance passes. Each row of predicted.tsv must give the unit below.
+
+================  ====  ================  =================
+row               unit  simulated from    tolerance
+================  ====  ================  =================
+dc_gain_db        dB    ac readout        2 dB
+gain1_db          dB    ac, first stage   2 dB
+gain2_db          dB    ac, second stage  2 dB
+gbw_mhz           MHz   ac readout        10 %
+pm_deg            deg   ac readout        5 degrees
+cm_gbw_mhz        MHz   cmloop readout    10 %
+cm_pm_deg         deg   cmloop readout    5 degrees
+iq_ua             uA    op                10 %
+supply_vdd_ua     uA    op                10 %
+noise_uvrms       uV    noise bench       2 dB
+settle_ns         ns    settle bench      20 %
+cm_jump_mv        mV    settle bench      shown, not judged
+slew_outp_v_us    V/us  slew run          20 %
+slew_outn_v_us    V/us  slew run          20 %
+offset_sigma_mv   mV    offset samples    25 %
+supply_sigma_ua   uA    supply samples    25 %
+================  ====  ================  =================
+
+The standard error of a sigma estimated from n samples is about 1/sqrt(2 (n - 1)) of the sigma, which is 10 % for n = 50. The tolerance of 25 % for the two mismatch figures is therefore about 2.5 standard errors, wide enough for the spread of the estimate and narrow enough to catch a prediction that is off by a third.
+
+The predictions file starts with a comment line, followed by the tab-separated header ``figure unit CORNER ...`` and one row a figure. A missing row or corner, a short row, a row given twice, a value that is not a number and another unit each stop the command before any run starts. Rows that are not compared are not read.
+
+Pending rows
+------------
+
+A miss is excused by a row of signoff/pending (or of the file given with ``-pending``) that is followed by its reason.
+
+=======================================  ================================
+row                                      excuses
+=======================================  ================================
+``celdra:compare:opamp1:FIGURE``         a miss of FIGURE at every corner
+``celdra:compare:opamp1:FIGURE:CORNER``  a miss of FIGURE at CORNER
+=======================================  ================================
+
+For example, ``celdra:compare:opamp1:gbw_mhz:ss_hot`` followed by its reason excuses a miss of the unity-gain frequency at ss_hot. Listed misses are printed as "listed miss" and do not fail the command. A row under which nothing misses fails the command until it is removed. A row without a reason, a row listed twice and a row that names an unknown figure or corner also fail. The bare row ``celdra:compare:opamp1`` and the rows of other commands are ignored.
+
+A row of a corner that the run leaves out is not checked, and neither is a row of a whole figure when the run leaves out one of the three corners. The mismatch figures are judged at tt alone, so a row such as ``celdra:compare:opamp1:offset_sigma_mv:ss_hot`` is never checked, and their whole-figure rows are checked whenever the run includes tt. The report lists the rows that are not checked under "Rows not checked".
+
+Report
+------
+
+The report goes to reports/opamp1_compare.md, or to the file given with ``-out``. It is written through a temporary file, so a failed write leaves the previous report whole. Its first line names the command line, the commit (marked when the work tree has uncommitted changes), the date in UTC and the ngspice version.
+
+A table for each group of figures gives the corner, the predicted and simulated values, the error, the tolerance and the verdict. A second table gives the corner where the error of each judged figure is worst. The section "Mismatch at tt" gives the predicted and simulated sigma of each mismatch figure with the sample count, the mean, the seeds, the error, the tolerance and the verdict. It also says that these figures are not compared at the other corners of the run, or that they are not compared at all when the run leaves out tt.
+
+===========  =================================================
+verdict      meaning
+===========  =================================================
+ok           within the tolerance
+miss         past the tolerance or not printed, and not listed
+listed miss  past the tolerance or not printed, and listed
+shown        not judged
+===========  =================================================
+
+The report is written before the command fails. The command then exits non-zero with a message that names every unlisted miss and every stale row. A bench that cannot be run or read and an input that cannot be read stop the command without a report.
+
+Options
+-------
+
+==============  ============================  ===================================================
+option          default                       meaning
+==============  ============================  ===================================================
+``-netlist``    designs/opamp1/opamp1.spice   the schematic netlist that every deck includes
+``-predicted``  designs/opamp1/predicted.tsv  the predictions
+``-limits``     signoff/opamp1.limits.toml    the corners and crossings
+``-pending``    signoff/pending               the list of open items
+``-out``        reports/opamp1_compare.md     the report
+``-work``       build/compare                 the run folders, one a corner and run (tt_ac, ...)
+``-jobs``       the number of cores           ngspice runs at a time
+``-corners``    tt ss_hot ff_cold             the corners to run, which may include the crossings
+``-samples``    50                            mismatch samples of each bench at tt, at least 2
+==============  ============================  ===================================================
+
+For example, ``bin/celdra compare opamp1 -jobs 3 -corners {tt ff_hot_low}`` runs at tt and at one crossing. The predictions file must then hold a column for the crossing.

@@ -1,0 +1,9 @@
+* ac bench whose servo inductor has no value
+xdut vdd vss inp inn outp outn vcm ibias phi1 phi2 opamp1
+vdiff vd 0 dc 0 ac 1
+eservo srv 0 value={0.5}
+lservo srv xdut.vf
+.control
+ac dec 40 1 10g
+.endc
+.end

@@ -1,0 +1,617 @@
+# Small-signal prediction tests
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases response]
+lappend auto_path $root
+package require celdra 0.1
+
+set pi [expr {acos(-1)}]
+
+# Return the error message of a script, or a note that it passed
+proc failure {script} {
+    if {[catch {uplevel 1 $script} message]} {
+        return $message
+    }
+    return "no error"
+}
+
+# Say ok when a value lies within a relative tolerance, or say how far off it is
+proc agrees {expected actual tolerance} {
+    if {![string is double -strict $actual]} {
+        return "'$actual' is not a number"
+    }
+    set error [expr {($actual - $expected) / $expected}]
+    if {abs($error) <= $tolerance} {
+        return ok
+    }
+    format "%.6g against %.6g (%+.2f %%)" $actual $expected [expr {100.0 * $error}]
+}
+
+# Point the size namespace at a sized cell and a table corner
+proc use {sized corner} {
+    set ::celdra::size::sizes $sized
+    set ::celdra::size::table $corner
+}
+
+# Committed netlist solved at tt
+puts "response: solving the committed netlist at tt"
+set netlist [file join $root designs opamp1 opamp1.spice]
+set ::celdra::size::Intent [::celdra::size::intent [file join $root designs opamp1 intent.tcl]]
+set ::celdra::size::Intent [dict replace $::celdra::size::Intent currents [::celdra::size::Currents $::celdra::size::Intent]]
+set corners [::celdra::corners::read [file join $root signoff opamp1.limits.toml]]
+set setting [dict get $corners tt]
+set sized [::celdra::size::readNetlist $netlist]
+set state [::celdra::size::solve $sized $corners tt [dict get $setting vdd]]
+puts "response: small-signal figures at tt"
+set figures [::celdra::size::smallSignalFigures $sized $corners tt $state]
+use $sized tt
+set cell [::celdra::size::cellCircuit $state $setting]
+
+puts "response: slew and settling of a one-pole step"
+
+# One-pole step response v(t) = height (1 - exp(-t/tau))
+proc onePole {height tau dt stop} {
+    set rows {}
+    set count [expr {int(round($stop / $dt))}]
+    for {set k 0} {$k <= $count} {incr k} {
+        set t [expr {$k * $dt}]
+        lappend rows [list $t [expr {$height * (1.0 - exp(-$t / $tau))}]]
+    }
+    return $rows
+}
+
+set height 0.3
+set tau 10e-9
+set band 1e-3
+set rows [onePole $height $tau 0.05e-9 600e-9]
+set fastest [expr {$height / $tau}]
+
+test response-slew-half {at half the fastest slope, slewing and linear settling follow the closed form} -body {
+    set rate [expr {0.5 * $fastest}]
+    lassign [::celdra::size::slewSettle $rows $rate $band] size slewing linear
+    list [agrees $height $size 1e-6] \
+        [agrees [expr {($height - $rate * $tau) / $rate}] $slewing 0.01] \
+        [agrees [expr {$tau * log($rate * $tau / ($band * $height))}] $linear 0.01]
+} -result {ok ok ok}
+
+test response-slew-below {just below the fastest slope a short slew adds to the linear settling} -body {
+    set rate [expr {0.99 * $fastest}]
+    lassign [::celdra::size::slewSettle $rows $rate $band] size slewing linear
+    set expected [expr {($height - $rate * $tau) / $rate + $tau * log($rate * $tau / ($band * $height))}]
+    list [expr {$slewing > 0.0 && $slewing < 0.5e-9}] [agrees $expected [expr {$slewing + $linear}] 0.01]
+} -result {1 ok}
+
+test response-slew-above {just above the fastest slope there is no slewing} -body {
+    lassign [::celdra::size::slewSettle $rows [expr {1.01 * $fastest}] $band] size slewing linear
+    list $slewing [agrees [expr {$tau * log(1.0 / $band)}] $linear 0.01]
+} -result {0.0 ok}
+
+test response-slew-fast {at twice the fastest slope the settling is tau ln(1/band)} -body {
+    lassign [::celdra::size::slewSettle $rows [expr {2.0 * $fastest}] $band] size slewing linear
+    list $slewing [agrees [expr {$tau * log(1.0 / $band)}] $linear 0.01]
+} -result {0.0 ok}
+
+test response-slew-falling {a falling step settles like a rising one} -body {
+    set falling [lmap row $rows {list [lindex $row 0] [expr {-[lindex $row 1]}]}]
+    set rate [expr {0.5 * $fastest}]
+    lassign [::celdra::size::slewSettle $falling $rate $band] size slewing linear
+    list [agrees $height $size 1e-6] [agrees [expr {($height - $rate * $tau) / $rate}] $slewing 0.01]
+} -result {ok ok}
+
+# A jump from 0 to 1 at a given step of a 100-step response; the step is a power of two in s
+proc jumpAt {index} {
+    set dt [expr {2.0 ** -30}]
+    set rows {}
+    for {set k 0} {$k <= 100} {incr k} {
+        lappend rows [list [expr {$k * $dt}] [expr {$k >= $index ? 1.0 : 0.0}]]
+    }
+    return $rows
+}
+
+test response-slew-quarter-inside {a response last outside its band just before three quarters passes} -body {
+    lassign [::celdra::size::slewSettle [jumpAt 75] 1e12 $band] size slewing linear
+    format %.0f [expr {$linear / 2.0 ** -30}]
+} -result 74
+
+test response-slew-quarter-past {a response last outside its band at three quarters fails} -body {
+    failure {::celdra::size::slewSettle [jumpAt 76] 1e12 $band}
+} -match glob -result {the step response has not settled by * ns, three quarters of its length}
+
+test response-slew-unsettled {a slow response that has not settled fails} -body {
+    failure {::celdra::size::slewSettle [onePole $height 100e-9 0.5e-9 600e-9] 1e7 $band}
+} -match glob -result {the step response has not settled by 450 ns*}
+
+test response-slew-two-points {a response of two points fails} -body {
+    failure {::celdra::size::slewSettle {{0 0} {1e-9 0.3}} 1e7 $band}
+} -result {a step response needs at least three points}
+
+test response-slew-rate-zero {a slew rate of zero fails} -body {
+    failure {::celdra::size::slewSettle $rows 0 $band}
+} -result {slew rate 0 is not a positive number}
+
+test response-slew-rate-word {a slew rate that is a word fails} -body {
+    failure {::celdra::size::slewSettle $rows fast $band}
+} -result {slew rate fast is not a positive number}
+
+test response-slew-ends-zero {a response that ends at 0 V fails} -body {
+    failure {::celdra::size::slewSettle {{0 0} {1e-9 0.1} {2e-9 0.0}} 1e7 $band}
+} -match glob -result {the step response ends at 0 V}
+
+test response-slew-garbled-row {a response with a word for a voltage fails} -body {
+    failure {::celdra::size::slewSettle {{0 0} {1e-9 high} {2e-9 0.3}} 1e7 $band}
+} -match regexp -result {^(?!no error$)}
+
+puts "response: Miller zero against a nodal solution"
+
+# Output node driven by gm from X and Y, which move together, with the split Miller branches to the output
+proc millerCircuit {gmp gmn cc rz} {
+    dict create nodes {x y out cx cy} elements [list \
+        [list V vx x 0 1.0] [list V vy y 0 1.0] [list V vout out 0 0.0] \
+        [list T gmp out 0 x 0 $gmp] [list T gmn out 0 y 0 $gmn] \
+        [list C cload out 0 1e-12] [list G gload out 0 1e-6] \
+        [list C ccx out cx [expr {$cc / 2.0}]] [list G rzx cx x [expr {1.0 / $rz}]] \
+        [list C ccy out cy [expr {$cc / 2.0}]] [list G rzy cy y [expr {1.0 / $rz}]]]
+}
+
+# Current into the shorted output at a real frequency s, over its value at DC
+proc shortCurrent {circuit s} {
+    set stamped [::celdra::linear::stamp $circuit]
+    set zero [lrepeat [dict get $stamped size] [lrepeat [dict get $stamped size] 0.0]]
+    set branch [expr {[llength [dict get $circuit nodes]] + 2}]
+    set result {}
+    foreach sigma [list 0.0 $s] {
+        set A [lmap rowG [dict get $stamped G] rowC [dict get $stamped C] {
+            lmap g $rowG c $rowC {expr {$g + $sigma * $c}}
+        }]
+        lassign [lindex [::celdra::linear::complexSolve $A $zero [list [dict get $stamped b]]] 0] xr xi
+        lappend result [expr {hypot([lindex $xr $branch], [lindex $xi $branch])}]
+    }
+    expr {[lindex $result 1] / [lindex $result 0]}
+}
+
+# A cell of the two output devices and the Miller branches alone
+proc millerCell {gmp gmn cc rz} {
+    dict create params [dict create XMoutp1 [dict create gm $gmp] XMoutn1 [dict create gm $gmn] \
+        XCcx1 [dict create c [expr {$cc / 2.0}]] XCcy1 [dict create c [expr {$cc / 2.0}]] XRzx1 [dict create r $rz]] \
+        elements [list [list C XCcx1 cx1 outp [expr {$cc / 2.0}]] [list C XCcy1 cy1 outp [expr {$cc / 2.0}]]]
+}
+
+set gmp 100e-6
+set gmn 46e-6
+set cc 735e-15
+set rz 90e3
+
+test response-zero-nodal {the output current vanishes at the zero that poles gives} -body {
+    set zero [dict get [::celdra::size::poles [millerCell $gmp $gmn $cc $rz] 1e-12] zero]
+    expr {[shortCurrent [millerCircuit $gmp $gmn $cc $rz] [expr {-2.0 * $pi * $zero}]] < 1e-9}
+} -result 1
+
+test response-zero-whole-rz {the output current does not vanish at the zero taken with Rz for Rz/2} -body {
+    set wrong [expr {1.0 / (2.0 * $pi * $cc * ($rz - 1.0 / ($gmp + $gmn)))}]
+    expr {[shortCurrent [millerCircuit $gmp $gmn $cc $rz] [expr {-2.0 * $pi * $wrong}]] > 0.1}
+} -result 1
+
+test response-zero-right-half {with Rz/2 under 1/gm2 the zero is negative and still a zero} -body {
+    set zero [dict get [::celdra::size::poles [millerCell $gmp $gmn $cc 10e3] 1e-12] zero]
+    list [expr {$zero < 0}] [expr {[shortCurrent [millerCircuit $gmp $gmn $cc 10e3] [expr {-2.0 * $pi * $zero}]] < 1e-9}]
+} -result {1 1}
+
+puts "response: output pole and zero of a cell written out here"
+
+# Which capacitors count: C1 at X and Y, C2 at the output, Cc across X or Y and the output
+set synthetic {
+    params {
+        XMoutp1 {gm 100e-6} XMoutn1 {gm 50e-6}
+        XCcx1 {c 300e-15} XCcy1 {c 400e-15} XRzx1 {r 60e3}
+    }
+    elements {
+        {C XCcx1 cx1 outp 300e-15}
+        {C XCcy1 cy1 outp 400e-15}
+        {C XMoutp1.cgs x1 0 40e-15}
+        {C XMoutn1.cgs 0 y1 20e-15}
+        {C XMoutp1.cgd x1 outp 3e-15}
+        {C XMoutn1.cgd outp y1 2e-15}
+        {C XMoutp1.cdb outp 0 30e-15}
+        {C XCfix1 vf outp 100e-15}
+        {C XMabp1.cdb y1 x1 9e-15}
+        {C XRzx1.from cx1 0 8e-15}
+        {C XRzx1.to x1 0 8e-15}
+        {C stray cx1 outp 5e-15}
+        {C XMoutp2.cdb outn 0 30e-15}
+        {G XMoutp1.gds outp 0 1e-6}
+        {T XMoutp1.gm outp 0 x1 0 100e-6}
+    }
+}
+set found [::celdra::size::poles $synthetic 1e-12]
+set c1 68e-15
+set c2 1.13e-12
+set ccAll 705e-15
+
+test response-poles-c1 {C1 takes the capacitors from X or Y to ground, in either order} -body {
+    agrees $c1 [dict get $found c1] 1e-9
+} -result ok
+
+test response-poles-c2 {C2 takes the load and the capacitors at the output, not those to cx1 or the other output} -body {
+    agrees $c2 [dict get $found c2] 1e-9
+} -result ok
+
+test response-poles-cc {Cc takes both branches and the gate-drain capacitors of the output pair} -body {
+    agrees $ccAll [dict get $found cc] 1e-9
+} -result ok
+
+test response-poles-p2 {the output pole is gm2 Cc / (2 pi (C1 C2 + Cc (C1 + C2)))} -body {
+    agrees [expr {150e-6 * $ccAll / (2.0 * $pi * ($c1 * $c2 + $ccAll * ($c1 + $c2)))}] [dict get $found p2] 1e-9
+} -result ok
+
+test response-poles-zero {the zero is 1/(2 pi Cc (Rz/2 - 1/gm2))} -body {
+    agrees [expr {1.0 / (2.0 * $pi * $ccAll * (30e3 - 1.0 / 150e-6))}] [dict get $found zero] 1e-9
+} -result ok
+
+test response-poles-missing {a cell without the Miller resistor fails} -body {
+    failure {::celdra::size::poles [dict remove $synthetic elements] 1e-12}
+} -match regexp -result {^(?!no error$)}
+
+puts "response: predicted rows against the limits"
+
+set limits [file join $cases limits.toml]
+
+# Results of one corner that pass every row, with the given paths changed
+proc result {args} {
+    set result {
+        small {dc_gain_db 80.0 gbw 30e6 pm_deg 70.0 settle 100e-9 noise 15e-6}
+        state {nodes {vdd 1.2} figures {supply 18e-6}}
+        nominal {figures {supply 17e-6}}
+        supply_sigma 0.5e-6
+        offset_sigma 1e-3
+    }
+    foreach {path value} $args {
+        dict set result {*}$path $value
+    }
+    return $result
+}
+
+# Misses of predictedSpec, or its error message
+proc judged {file args} {
+    catch {::celdra::size::predictedSpec $file [dict create {*}$args]} outcome
+    return $outcome
+}
+
+test response-spec-pass {a corner inside every row misses nothing} -body {
+    judged $limits tt [result]
+} -result {}
+
+test response-gain-inside {70.01 dB of DC gain passes} -body {
+    judged $limits tt [result {small dc_gain_db} 70.01]
+} -result {}
+
+test response-gain-past {69.99 dB of DC gain misses} -body {
+    judged $limits tt [result {small dc_gain_db} 69.99]
+} -result {{tt dc_gain {predicted 69.99 dB against at least 70}}}
+
+test response-gbw-inside {20.01 MHz passes} -body {
+    judged $limits tt [result {small gbw} 20.01e6]
+} -result {}
+
+test response-gbw-past {19.99 MHz misses} -body {
+    judged $limits tt [result {small gbw} 19.99e6]
+} -result {{tt gbw {predicted 19.99 MHz against at least 20}}}
+
+test response-pm-inside {55.01 degrees of phase margin passes} -body {
+    judged $limits tt [result {small pm_deg} 55.01]
+} -result {}
+
+test response-pm-past {54.99 degrees of phase margin misses} -body {
+    judged $limits tt [result {small pm_deg} 54.99]
+} -result {{tt phase_margin {predicted 54.99 deg against at least 55}}}
+
+test response-supply-inside {19.99 uA at 1.2 V passes, whatever the corner's own supply draws} -body {
+    judged $limits tt [result {nominal figures supply} 19.99e-6 {state figures supply} 25e-6 supply_sigma 0.0]
+} -result {}
+
+test response-supply-past {20.01 uA at 1.2 V misses, however little the corner's own supply draws} -body {
+    judged $limits tt [result {nominal figures supply} 20.01e-6 {state figures supply} 15e-6 supply_sigma 0.0]
+} -result {{tt supply_current {predicted 20.01 uA against at most 20}} {tt supply_current_mismatch {predicted 20.01 uA against at most 20}}}
+
+test response-mismatch-inside {a mean plus three sigma of 19.99 uA passes} -body {
+    judged $limits tt [result {nominal figures supply} 17e-6 supply_sigma [expr {2.99e-6 / 3.0}]]
+} -result {}
+
+test response-mismatch-past {a mean plus three sigma of 20.01 uA misses} -body {
+    judged $limits tt [result {nominal figures supply} 17e-6 supply_sigma [expr {3.01e-6 / 3.0}]]
+} -result {{tt supply_current_mismatch {predicted 20.01 uA against at most 20}}}
+
+test response-offset-inside {a three-sigma offset of 5.97 mV passes} -body {
+    judged $limits tt [result offset_sigma 1.99e-3]
+} -result {}
+
+test response-offset-past {a three-sigma offset of 6.03 mV misses at both ends} -body {
+    judged $limits tt [result offset_sigma 2.01e-3]
+} -result {{tt offset {predicted -6.03 mV against at least -6}} {tt offset {predicted 6.03 mV against at most 6}}}
+
+test response-settle-inside {155.9 ns of settling passes} -body {
+    judged $limits tt [result {small settle} 155.9e-9]
+} -result {}
+
+test response-settle-past {156.1 ns of settling misses} -body {
+    judged $limits tt [result {small settle} 156.1e-9]
+} -result {{tt settling {predicted 156.1 ns against at most 156}}}
+
+test response-noise-stretch {the stretch row input_noise is never judged} -body {
+    judged $limits tt [result {small noise} 1e-3]
+} -result {}
+
+test response-noise-absent {a missing noise figure does not matter, since its row is a stretch} -body {
+    set small [dict remove [dict get [result] small] noise]
+    judged $limits tt [result small $small]
+} -result {}
+
+test response-worst-first {of two corners the one that misses is named, it first} -body {
+    judged $limits ss_hot [result {small dc_gain_db} 69.99] tt [result]
+} -result {{ss_hot dc_gain {predicted 69.99 dB against at least 70}}}
+
+test response-worst-second {of two corners the one that misses is named, it second} -body {
+    judged $limits tt [result] ss_hot [result {small dc_gain_db} 69.99]
+} -result {{ss_hot dc_gain {predicted 69.99 dB against at least 70}}}
+
+test response-spec-unpredicted {a binding row whose figure the tool does not predict fails} -body {
+    judged [file join $cases limits_unpredicted.toml] tt [result]
+} -match glob -result {*limits_unpredicted.toml: the tool predicts no figure for the binding row sqnr (loop.sqnr_db)}
+
+test response-spec-statistic {a sampled supply row with a statistic other than 3sigma fails} -body {
+    judged [file join $cases limits_statistic.toml] tt [result]
+} -result {row supply_current_mismatch: the tool predicts the 3sigma statistic only, not 'mean'}
+
+test response-spec-supply-vdd {a supply row at a supply the tool does not predict fails} -body {
+    judged [file join $cases limits_supply_vdd.toml] tt [result]
+} -match glob -result {*supply_current*1.08*}
+
+test response-spec-limit-text {a limit written as text fails rather than passing 1000 ns} -body {
+    judged [file join $cases limits_limit_text.toml] tt [result {small settle} 1000e-9]
+} -match glob -result {*settling*156 ns*}
+
+test response-spec-no-rows {a limits file without rows fails} -body {
+    judged [file join $cases limits_no_spec.toml] tt [result]
+} -match glob -result {*limits_no_spec.toml: no \[\[spec\]\] rows}
+
+test response-spec-missing {a missing limits file fails} -body {
+    judged [file join $cases no_limits.toml] tt [result]
+} -match glob -result {*no_limits.toml: cannot read the file}
+
+puts "response: input-pair noise against its closed form at tt"
+
+# The pair's drain noise refers to the input through its own gm, both devices alike
+set input [::celdra::size::smallSignal XMin1 [dict get $state op XMin1]]
+set pairPower [expr {2.0 * ([dict get $input sid] * 9900.0 + [dict get $input sfl] * log(100.0)) / [dict get $input gm] ** 2}]
+set totalPower [expr {[dict get $figures noise] ** 2}]
+set pairShare [expr {[dict get $figures noise_shares XMin1] + [dict get $figures noise_shares XMin2]}]
+
+test response-noise-pair {the input pair's share is 2 (sid 9900 + sfl ln 100) / gm^2 of the noise power} -body {
+    agrees [expr {$pairPower / $totalPower}] $pairShare 0.03
+} -result ok
+
+test response-noise-pair-half {the share of one device alone misses the comparison by a factor of 2} -body {
+    agrees [expr {0.5 * $pairPower / $totalPower}] $pairShare 0.03
+} -match glob -result {* (+*)}
+
+puts "response: benches of the model at tt"
+
+test response-gain-stages {the open-loop DC gain is gain1_db + gain2_db, each read from the bench} -body {
+    set stamped [::celdra::linear::stamp [::celdra::size::openLoop $cell 1e-12]]
+    lassign [lindex [::celdra::linear::solveAt $stamped 1.0] 0] xr xi
+    lassign [::celdra::linear::difference $stamped $xr $xi outp outn] re im
+    set out [expr {20.0 * log10(hypot($re, $im))}]
+    lassign [::celdra::linear::difference $stamped $xr $xi y1 y2] re im
+    set first [expr {20.0 * log10(hypot($re, $im))}]
+    list [agrees $out [dict get $figures dc_gain_db] 1e-9] \
+        [agrees [expr {$out - $first}] [dict get $figures gain2_db] 1e-9] \
+        [agrees [dict get $figures dc_gain_db] [expr {[dict get $figures gain1_db] + [dict get $figures gain2_db]}] 1e-9]
+} -result {ok ok ok}
+
+test response-cm-sign {the common-mode loop gain is positive at 1 Hz, so the loop feeds back negatively} -body {
+    use $sized tt
+    set stamped [::celdra::linear::stamp [::celdra::size::commonModeLoop $state $setting]]
+    lassign [lindex [::celdra::linear::solveAt $stamped 1.0] 0] xr xi
+    lassign [::celdra::linear::difference $stamped $xr $xi vf] ar ai
+    lassign [::celdra::linear::difference $stamped $xr $xi vfg] br bi
+    set d [expr {$br * $br + $bi * $bi}]
+    set re [expr {-($ar * $br + $ai * $bi) / $d}]
+    set im [expr {-($ai * $br - $ar * $bi) / $d}]
+    list [expr {$re > 0 && abs($im) < 0.01 * $re}] \
+        [agrees [expr {20.0 * log10(hypot($re, $im))}] [dict get $figures cm_dc_gain_db] 1e-6]
+} -result {1 ok}
+
+test response-cm-margin {the common-mode loop has a phase margin read between 0 and 180 degrees} -body {
+    set margin [dict get $figures cm_pm_deg]
+    expr {$margin > 0 && $margin < 180 && [dict get $figures cm_gbw] > 0}
+} -result 1
+
+test response-cm-rename {renaming the gate of XMcm moves exactly that gate to vfg} -body {
+    use $sized tt
+    set opened [::celdra::size::cellCircuit $state $setting {XMcm vfg}]
+    set changed {}
+    foreach before [dict get $cell elements] after [dict get $opened elements] {
+        if {$before ne $after} {
+            lappend changed [lindex $after 1] [expr {[string map {vfg vf} $after] eq $before}]
+        }
+    }
+    set touching [lmap element [dict get $opened elements] {
+        expr {"vfg" in [lrange $element 2 end-1] ? [lindex $element 1] : [continue]}
+    }]
+    set added [lsort [dict get $opened nodes]]
+    list $changed $touching [expr {$added eq [lsort [concat [dict get $cell nodes] vfg]]}]
+} -result {{XMcm.gm 1 XMcm.cgs 1 XMcm.cgd 1} {XMcm.gm XMcm.cgs XMcm.cgd} 1}
+
+test response-load-arithmetic {the integrating load is 1 pF plus 8 pF in series with 1 pF and 120 fF} -body {
+    format %.6f [expr {1e12 * [::celdra::size::integratingLoad {params {XMin1 {cgs 100e-15 cgd 20e-15}}}]}]
+} -result [format %.6f [expr {1.0 + 8.0 * 1.12 / 9.12}]]
+
+test response-load-cell {the integrating load of the cell takes the gate capacitance of XMin1} -body {
+    set gate [expr {[dict get $input cgs] + [dict get $input cgd]}]
+    set other [expr {1e-12 + $gate}]
+    agrees [expr {1e-12 + 8e-12 * $other / (8e-12 + $other)}] [dict get $figures load_int] 1e-9
+} -result ok
+
+# Settling with the tail and source currents changed
+proc slewed {tail src} {
+    set changed [dict replace $::state figures [dict replace [dict get $::state figures] tail $tail src $src]]
+    ::celdra::size::settling $::cell $changed
+}
+set ccCell [expr {[dict get $cell params XCcx1 c] + [dict get $cell params XCcy1 c]}]
+
+test response-slew-source-less {with the source under half the tail, outn falls at Isrc/Cc} -body {
+    set slew [slewed 4e-6 1e-6]
+    list [agrees [expr {2e-6 / $ccCell}] [dict get $slew slew_outp] 1e-9] [agrees [expr {1e-6 / $ccCell}] [dict get $slew slew_outn] 1e-9]
+} -result {ok ok}
+
+test response-slew-tail-less {with half the tail under the source, outn falls at Itail/(2 Cc)} -body {
+    set slew [slewed 4e-6 3e-6]
+    list [agrees [expr {2e-6 / $ccCell}] [dict get $slew slew_outp] 1e-9] [agrees [expr {2e-6 / $ccCell}] [dict get $slew slew_outn] 1e-9]
+} -result {ok ok}
+
+puts "response: MIM and rppd values against the kit's models"
+
+# Kit MIM: area 1.5 fF/um2 at typ scaled by corner, edge 40 aF/um, TC around 27 C; w and l in um, result in fF
+proc kitMim {w l scale temp} {
+    set dt [expr {$temp - 27.0}]
+    expr {($scale * 1.5 * $w * $l + 0.04 * 2.0 * ($w + $l)) * (1.0 + 3.6e-6 * $dt + 2e-9 * $dt * $dt)}
+}
+
+# Kit rppd: sheet by corner over a width biased by 0.012 um, and 35e-6/w ohm at each end; w and l in um
+proc kitRppd {w l sheet temp} {
+    set dt [expr {$temp - 27.0}]
+    expr {$sheet * $l / ($w + 0.012) * (1.0 + 170e-6 * $dt + 0.4e-6 * $dt * $dt) + 2.0 * 35.0 / $w * (1.0 - 950e-6 * $dt)}
+}
+
+proc mim {cap temp} {
+    expr {1e15 * [::celdra::size::mimValue 10e-6 10e-6 [dict create cap $cap temp $temp]]}
+}
+
+proc rppd {res temp} {
+    lindex [::celdra::size::rppdValue 0.5e-6 44e-6 [dict create res $res temp $temp]] 0
+}
+
+foreach {cap scale temp} {typ 1.0 27 wcs 1.1 27 bcs 0.9 27 typ 1.0 -40 typ 1.0 85 wcs 1.1 85 bcs 0.9 -40} {
+    test response-mim-$cap-$temp "a 10 um square MIM at $cap and $temp C" -body {
+        agrees [kitMim 10 10 $scale $temp] [mim $cap $temp] 1e-9
+    } -result ok
+}
+
+foreach {res sheet temp} {typ 260 27 wcs 286 27 bcs 234 27 typ 260 -40 typ 260 85 wcs 286 85 bcs 234 -40} {
+    test response-rppd-$res-$temp "an rppd of 0.5 um by 44 um at $res and $temp C" -body {
+        agrees [kitRppd 0.5 44 $sheet $temp] [rppd $res $temp] 1e-9
+    } -result ok
+}
+
+test response-mim-typical-value {a 10 um square MIM is 151.6 fF at typ and 27 C} -body {
+    format %.3f [mim typ 27]
+} -result 151.600
+
+test response-rppd-typical-value {an rppd of 0.5 um by 44 um is 22483.75 ohm at typ and 27 C} -body {
+    format %.2f [rppd typ 27]
+} -result 22483.75
+
+test response-mim-swapped {the MIM at bcs does not pass for the kit's wcs value} -body {
+    agrees [kitMim 10 10 1.1 27] [mim bcs 27] 1e-3
+} -match glob -result {* (-*)}
+
+test response-mim-double-tc {the MIM at 85 C does not pass for one with twice the kit's temperature terms} -body {
+    set doubled [expr {151.6 * (1.0 + 2.0 * (3.6e-6 * 58 + 2e-9 * 58 * 58))}]
+    agrees $doubled [mim typ 85] 1e-5
+} -match glob -result {* (-*)}
+
+test response-rppd-swapped {the rppd at wcs does not pass for the kit's bcs value} -body {
+    agrees [kitRppd 0.5 44 234 27] [rppd wcs 27] 1e-3
+} -match glob -result {* (+*)}
+
+test response-rppd-double {the rppd does not pass for twice the kit's value} -body {
+    agrees [expr {2.0 * [kitRppd 0.5 44 260 27]}] [rppd typ 27] 1e-3
+} -match glob -result {* (-*)}
+
+test response-mim-unknown-corner {a MIM corner the kit does not have fails} -body {
+    failure {mim slow 27}
+} -match regexp -result {^(?!no error$)}
+
+test response-rppd-missing-temp {an rppd without a temperature fails} -body {
+    failure {::celdra::size::rppdValue 0.5e-6 44e-6 {res typ}}
+} -match regexp -result {^(?!no error$)}
+
+puts "response: compensation rules"
+
+test response-compensate-rules {Cc for 25 MHz at tt and Rz with the zero on the output pole} -body {
+    set intent {values {cc {gbw 25e6 corner tt} rz {zero 1.0 w 0.5e-6}}}
+    if {[catch {::celdra::size::compensate $sized $intent $corners [dict create tt $state] 0} outcome]} {
+        return $outcome
+    }
+    set drawn [lindex $outcome 0]
+    set gbw [::celdra::size::openLoopGbw $drawn $corners tt $state]
+    set found [::celdra::size::poles [::celdra::size::cellCircuit $state $setting] 1e-12]
+    list [agrees 25e6 $gbw 0.01] [agrees [dict get $found p2] [dict get $found zero] 0.02]
+} -result {ok ok}
+
+test response-compensate-high {a target above what any Cc reaches fails plainly} -body {
+    failure {::celdra::size::compensate $sized {values {cc {gbw 1e9 corner tt} rz {value 89.94e3 w 0.5e-6}}} \
+        $corners [dict create tt $state] 0}
+} -match glob -result {capacitor cc: no Cc from 50 fF to 5.0 pF gives 1000.00 MHz at tt (at most * MHz)}
+
+test response-compensate-low {a target below what 5 pF reaches fails plainly} -body {
+    failure {::celdra::size::compensate $sized {values {cc {gbw 1e3 corner tt} rz {value 89.94e3 w 0.5e-6}}} \
+        $corners [dict create tt $state] 0}
+} -match glob -result {capacitor cc: no Cc from 50 fF to 5.0 pF gives 0.00 MHz at tt (* MHz at 5.0 pF)}
+
+test response-compensate-corner {a rule at an unknown corner fails} -body {
+    failure {::celdra::size::compensate $sized {values {cc {gbw 25e6 corner slow} rz {value 89.94e3 w 0.5e-6}}} \
+        $corners [dict create tt $state] 0}
+} -match glob -result {capacitor cc: unknown corner slow (known: tt, *)}
+
+test response-intent-rules {rules for Cc and Rz are read} -body {
+    set values [dict get [::celdra::size::intent [file join $cases intent_rules.tcl]] values]
+    list [dict get $values cc corner] [agrees 22e6 [dict get $values cc gbw] 1e-12] \
+        [agrees 1.0 [dict get $values rz zero] 1e-12] [agrees 0.5e-6 [dict get $values rz w] 1e-12] \
+        [dict exists $values cc value] [dict exists $values rz value]
+} -result {ss_hot ok ok ok 0 0}
+
+test response-intent-value-and-rule {a value together with a rule fails with the file and line} -body {
+    failure {::celdra::size::intent [file join $cases intent_value_and_rule.tcl]}
+} -match glob -result {*intent_value_and_rule.tcl:51: capacitor cc has both a value and a rule}
+
+test response-intent-gbw-alone {-gbw without -corner fails with the file and line} -body {
+    failure {::celdra::size::intent [file join $cases intent_gbw_alone.tcl]}
+} -match glob -result {*intent_gbw_alone.tcl:51: capacitor cc needs -gbw and -corner together}
+
+test response-intent-cfix-rule {a rule on cfix fails with the file and line} -body {
+    failure {::celdra::size::intent [file join $cases intent_cfix_rule.tcl]}
+} -match glob -result {*intent_cfix_rule.tcl:52: capacitor cfix takes a value, not a rule}
+
+test response-intent-unknown-option {an unknown option fails with the file and line} -body {
+    failure {::celdra::size::intent [file join $cases intent_unknown_option.tcl]}
+} -match glob -result {*intent_unknown_option.tcl:54: resistor rz takes no option -segments}
+
+puts "response: compensation scan"
+
+test response-scan-figures {one Cc and one Rz at tt give the figures of smallSignalFigures} -body {
+    set lines [::celdra::size::scan -cc 735f -rz 89.94k -corners tt -progress 0]
+    set drawn [::celdra::size::drawCompensation $sized 735e-15 89.94e3]
+    set f [::celdra::size::smallSignalFigures $drawn $corners tt $state]
+    set row [list 735 89.94]
+    foreach {key scale} {gbw 1e-6 pm_deg 1 gbw_int 1e-6 pm_int_deg 1 settle 1e9} {
+        lappend row [format %.4g [expr {[dict get $f $key] * $scale}]]
+    }
+    list [llength $lines] [lindex $lines 0] [expr {[lindex $lines 1] eq [join $row \t]}]
+} -result [list 2 [join {cc_ff rz_kohm tt.gbw_mhz tt.pm_deg tt.gbw_int_mhz tt.pm_int_deg tt.settle_ns} \t] 1]
+
+test response-scan-empty {an empty -cc list fails} -body {
+    failure {::celdra::size::scan -cc {} -rz 89.94k -corners tt -progress 0}
+} -result {scan needs a list of values for -cc}
+
+test response-scan-word {an Rz that is a word fails} -body {
+    failure {::celdra::size::scan -cc 735f -rz large -corners tt -progress 0}
+} -result {scan -rz: 'large' is not a number}
+
+test response-scan-corner {an unknown corner fails} -body {
+    failure {::celdra::size::scan -cc 735f -rz 89.94k -corners slow -progress 0}
+} -match glob -result {unknown corner slow (known: tt, *)}
+
+cleanupTests

@@ -15,14 +15,15 @@ The first block is `opamp1`, the op-amp of the first integrator. It is a fully d
 
 Run `make` in the root of the repository. It sizes opamp1 from its design intent into build/size, checks the committed netlist, draws its layout into build/opamp1/opamp1.gds and prints the figures that the op and ac benches give on the schematic at the typical corner.
 
-`make test` is the test command of the project. It builds the gm/ID tables and the mismatch coefficients, runs the unit tests, draws the gm/ID plots, sizes opamp1, checks the netlist, builds the layout, runs the kit's antenna deck on it and then runs the sign-off, which takes minutes. Make stops at the first step that fails and returns its error.
+`make test` is the test command of the project. It builds the gm/ID tables and the mismatch coefficients, runs the unit tests, draws the gm/ID plots, sizes opamp1, checks the netlist, compares the predictions with ngspice, builds the layout, runs the kit's antenna deck on it and then runs the sign-off, which takes minutes. Make stops at the first step that fails and returns its error.
 
 | target | what it does |
 |---|---|
 | `all` (the default) | `size`, `netlist`, `layout` and `figures` |
-| `size` | sizes opamp1 from designs/opamp1/intent.tcl with `bin/celdra size opamp1` and writes its netlist and DC predictions into build/size; signoff holds the committed designs/opamp1/opamp1.spice and predicted.tsv to them |
+| `size` | sizes opamp1 from designs/opamp1/intent.tcl with `bin/celdra size opamp1` and writes its netlist and predictions into build/size; signoff holds the committed designs/opamp1/opamp1.spice and predicted.tsv to them |
 | `adopt-size` | copies build/size/opamp1.spice and predicted.tsv into designs/opamp1, to be committed after a change of the intent, the tables or the tool |
 | `netlist` | lists the devices of designs/opamp1/opamp1.spice with `bin/celdra devices` and fails on a netlist it cannot read |
+| `compare` | runs the ac, noise, settle and op benches and a common-mode loop deck on designs/opamp1/opamp1.spice at the three corners with `bin/celdra compare opamp1`, writes reports/opamp1_compare.md and fails on a figure that misses the tolerance of its prediction in designs/opamp1/predicted.tsv |
 | `layout` | runs the Magic layout script, then adds EXTBlock over the resistor bodies with a KLayout step |
 | `antenna` | runs the kit's KLayout antenna deck on build/opamp1/opamp1.gds with `layout/antenna.py`, and fails on any violation or on a run that gives no complete report |
 | `figures` | runs `signoff sim` for the op and ac benches on the schematic at tt |
@@ -32,12 +33,14 @@ Run `make` in the root of the repository. It sizes opamp1 from its design intent
 | `unit` | runs the tcltest suites in tests, after `tables` and `mismatch`, which some of them read |
 | `signoff` | runs `signoff run signoff/opamp1.toml` on the built layout |
 | `crossings` | runs every bench at the three corners and at the four crossings of the specification's ranges with `signoff run signoff/opamp1_crossings.toml`, then writes reports/opamp1_crossings.md and reports/opamp1_crossings.tsv with `bin/celdra crossings` (outside CI, about 12 minutes on eight cores) |
-| `test` | `unit`, `plots`, `size`, `netlist`, `layout`, `antenna` and then `signoff` |
-
-`JOBS` sets how many ngspice runs `tables` and `mismatch` start at a time (default: the number of cores), each with one thread. The tables, their grid, the lookup and the mismatch coefficients are described in "gm/ID tables and mismatch coefficients" (doc/gm_id_tables.rst).
-
-`celdra size` sizes every device from its gm/ID, L and current, solves the DC state at the three corners and the four crossings, predicts Iq from both translinear loops, the supply current, the CMFB range, the offset and Iq spread and the supply current of the two planted faults, and refuses a sizing that breaks the headroom table unless the shortfall is listed in signoff/pending as celdra:sizing:opamp1:headroom:CORNER:DEVICE or celdra:sizing:opamp1:cmfb:CORNER. The guide "Sizing opamp1 with celdra size" (doc/sizing.rst) describes the intent file, the checks and the accuracy against ngspice.
+| `test` | `unit`, `plots`, `size`, `netlist`, `compare`, `layout`, `antenna` and then `signoff` |
 | `clean` | removes build |
+
+`JOBS` sets how many ngspice runs `tables`, `mismatch` and `compare` start at a time (default: the number of cores), each with one thread. The tables, their grid, the lookup and the mismatch coefficients are described in "gm/ID tables and mismatch coefficients" (doc/gm_id_tables.rst).
+
+`celdra size` sizes every device from its gm/ID, L and current, solves the DC state at the three corners and the four crossings, predicts Iq from both translinear loops, the supply current, the CMFB range, the offset and Iq spread and the supply current of the two planted faults, and refuses a sizing that breaks the headroom table unless the shortfall is listed in signoff/pending as celdra:sizing:opamp1:headroom:CORNER:DEVICE or celdra:sizing:opamp1:cmfb:CORNER. A nodal model of the cell then gives the open-loop response at 1 pF and at the integrating-phase load, the gain of each stage, the common-mode loop, the slew of each output, the settling in the first integrator and the input-referred noise with the share of each device. Cc and Rz can be given as values or sized by rules of the intent. Every binding row of the specification is judged on the predictions, and a predicted miss stops the tool unless it is listed as celdra:sizing:opamp1:spec:CORNER:ROW. `celdra scan opamp1` predicts the unity-gain frequency, phase margin and settling for every pair of a list of Cc and a list of Rz. The guide "Sizing opamp1 with celdra size" (doc/sizing.rst) describes the intent file, the checks and the accuracy against ngspice.
+
+`celdra compare` checks those predictions and the AC, noise and settling figures against ngspice at each corner. It runs every bench at every corner in one pool of ngspice runs, reads the DC gain, both stage gains, the unity-gain frequency and the phase margin of the differential and common-mode loops from the responses, and judges each figure against its row of predicted.tsv. A miss is excused by a row celdra:compare:opamp1:FIGURE or celdra:compare:opamp1:FIGURE:CORNER in signoff/pending, and a row under which nothing misses fails. The report is written before the command fails. The guide "Comparing the predictions of opamp1 with ngspice" gives the benches, the tolerances and the report.
 
 ## Crossings
 
@@ -95,7 +98,7 @@ An OPEN run is not signed off, so CI prints signoff/pending after every run. The
 |---|---|
 | bin | the `celdra` command (`bin/celdra help` lists its commands) |
 | celdra | the Tcl package of the tool |
-| designs/opamp1 | the design intent of opamp1 and the netlist and DC predictions that `celdra size` writes from it |
+| designs/opamp1 | the design intent of opamp1 and the netlist and predictions that `celdra size` writes from it |
 | benches | the ngspice benches that signoff runs |
 | layout | the Magic layout script and the KLayout EXTBlock step |
 | lef | LEF views |
@@ -105,5 +108,5 @@ An OPEN run is not signed off, so CI prints signoff/pending after every run. The
 | tests/cases | test inputs written for this project |
 | tests/fixtures | test inputs taken from elsewhere |
 | tests/faults | patches for the planted faults and for the planted start-up fault of the design review |
-| reports | the report of the last crossing run |
-| doc | design notes, the design review table and the guide to the gm/ID tables |
+| reports | the reports of the last crossing run and of the last `celdra compare` run |
+| doc | design notes, the design review table and the guides to the gm/ID tables, the sizing and the comparison with ngspice |
