@@ -101,6 +101,24 @@ Compensation rules
 
 With ``capacitor cc -gbw F -corner NAME`` the tool searches Cc from 50 fF to 5 pF for the unity-gain frequency F at 1 pF at that corner. Where ``resistor rz -zero R`` is given too, Rz is placed again for every Cc that the search tries, so that the zero stays at R times the output pole at the typical corner. The largest Cc that reaches the target is taken, because with a very small Cc the zero rule draws so large an Rz that the unity-gain frequency falls again. ``celdra scan opamp1 -cc LIST -rz LIST -corners LIST`` prints the predicted unity-gain frequency, phase margin and settling of the committed netlist for every pair of Cc and Rz, for the study of a new compensation.
 
+Compensation at the first cut's bias
+------------------------------------
+
+The first cut's Cc of 735 fF and Rz of 89.94 kOhm put the zero at 5.6 MHz, far below the crossover, and its predicted settling misses the 156 ns row at every corner. A scan of the committed netlist (``bin/celdra scan opamp1 -cc "300f 350f 420f 500f 735f" -rz "45k 60k 75k 90k 110k"`` at commit 16fcd57, 3 min 25 s) shows that no pair of Cc and Rz meets the rows together at this bias. The table gives the pairs nearest to it. Figures are gbw in MHz, phase margin in degrees and settling in ns, all at 1 pF but the settling.
+
+=====  =====  ========================  ========================  ========================
+Cc     Rz     tt                        ss_hot                    ff_cold
+=====  =====  ========================  ========================  ========================
+fF     kOhm   gbw / pm / settle         gbw / pm / settle         gbw / pm / settle
+300    90     28.1 / 54.7 / 59          21.5 / 60.3 / 91          37.4 / 47.1 / 71
+350    90     28.1 / 58.2 / 73          21.3 / 64.5 / 87          37.6 / 49.9 / 58
+420    75     22.8 / 72.1 / 106         16.7 / 77.3 / 143         31.8 / 64.0 / 49
+500    90     28.2 / 64.6 / 145         21.1 / 72.6 / 182         38.1 / 54.7 / 109
+735    90     28.6 / 69.1 / 224         21.1 / 78.6 / 280         38.8 / 58.0 / 171
+=====  =====  ========================  ========================  ========================
+
+A zero near the output pole gives the phase margin at ff_cold only with a Cc large enough to pull the unity-gain frequency at ss_hot under 20 MHz, and a smaller Cc with the same Rz moves the zero above the crossover and loses the margin at ff_cold. Note that the settling of the small-Cc pairs is optimistic (see Slew and settling), so the table does not show that any pair meets the settling row either. Meeting every row needs a change of the bias or of the compensation itself, which the intent's rules can then size.
+
 Judging the predictions
 -----------------------
 
