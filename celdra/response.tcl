@@ -560,8 +560,8 @@ proc ::celdra::size::drawCompensation {sized cc rz} {
     return $sized
 }
 
-# Unity-gain frequency at 1 pF of a sized cell at a solved corner
-proc ::celdra::size::openLoopGbw {sized corners corner state} {
+# Readout of the open loop at 1 pF of a sized cell at a solved corner
+proc ::celdra::size::openLoopReadout {sized corners corner state} {
     variable sizes
     variable table
     variable loadCap
@@ -573,7 +573,7 @@ proc ::celdra::size::openLoopGbw {sized corners corner state} {
     set cell [cellCircuit $state [dict get $corners $corner]]
     set response [::celdra::linear::ac [openLoop $cell $loadCap] \
         [::celdra::linear::decades $lowest $highest $perDecade] outp outn]
-    return [dict get [Read $response "open loop at 1 pF, $corner"] ugf_hz]
+    return [Read $response "open loop at 1 pF, $corner"]
 }
 
 # Size Cc and Rz by the rules of the intent. Rz puts the Miller zero at the
@@ -649,7 +649,7 @@ proc ::celdra::size::CompensatedGbw {sized intent corners states corner cc rz rz
     if {$rzRule} {
         set rz [ZeroRule $sized $intent $corners $states $cc]
     }
-    return [openLoopGbw [drawCompensation $sized $cc $rz] $corners $corner [dict get $states $corner]]
+    return [dict get [openLoopReadout [drawCompensation $sized $cc $rz] $corners $corner [dict get $states $corner]] ugf_hz]
 }
 
 # Rz of one branch that puts the zero at the intent's multiple of the output
@@ -665,22 +665,6 @@ proc ::celdra::size::ZeroRule {sized intent corners states cc} {
     set found [poles $cell $loadCap]
     set zero [expr {[dict get $intent values rz zero] * [dict get $found p2]}]
     return [expr {2.0 * (1.0 / (2.0 * acos(-1) * [dict get $found cc] * $zero) + 1.0 / [dict get $found gm2])}]
-}
-
-# Phase margin at 1 pF of a sized cell at a solved corner
-proc ::celdra::size::smallSignalPhase {sized corners corner state} {
-    variable sizes
-    variable table
-    variable loadCap
-    variable perDecade
-    variable lowest
-    variable highest
-    set sizes $sized
-    set table [::celdra::corners::tableCorner $corners $corner]
-    set cell [cellCircuit $state [dict get $corners $corner]]
-    set response [::celdra::linear::ac [openLoop $cell $loadCap] \
-        [::celdra::linear::decades $lowest $highest $perDecade] outp outn]
-    return [dict get [Read $response "open loop at 1 pF, $corner"] pm_deg]
 }
 
 # Predicted figures against the binding rows of the specification

@@ -1385,7 +1385,7 @@ proc ::celdra::size::run {args} {
     dict for {corner result} $results {
         Say $progress "small-signal figures at $corner"
         set small [smallSignalFigures $sized $corners $corner [dict get $result state]]
-        set faulty [smallSignalPhase $shrunk $corners $corner [dict get $result state]]
+        set faulty [dict get [openLoopReadout $shrunk $corners $corner [dict get $result state]] pm_deg]
         dict set small fault_miller_cap_shrunk_pm_deg $faulty
         dict set results $corner small $small
     }

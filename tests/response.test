@@ -5,8 +5,12 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases response]
+set work [file join $root build tests response]
 lappend auto_path $root
 package require celdra 0.1
+
+file delete -force $work
+file mkdir $work
 
 set pi [expr {acos(-1)}]
 
@@ -546,7 +550,7 @@ test response-compensate-rules {Cc for 25 MHz at tt and Rz with the zero on the 
         return $outcome
     }
     set drawn [lindex $outcome 0]
-    set gbw [::celdra::size::openLoopGbw $drawn $corners tt $state]
+    set gbw [dict get [::celdra::size::openLoopReadout $drawn $corners tt $state] ugf_hz]
     set found [::celdra::size::poles [::celdra::size::cellCircuit $state $setting] 1e-12]
     list [agrees 25e6 $gbw 0.01] [agrees [dict get $found p2] [dict get $found zero] 0.02]
 } -result {ok ok}
@@ -566,28 +570,51 @@ test response-compensate-corner {a rule at an unknown corner fails} -body {
         $corners [dict create tt $state] 0}
 } -match glob -result {capacitor cc: unknown corner slow (known: tt, *)}
 
+# Write the committed intent with whole lines replaced, into the work folder.
+# Returns {file line}, the line of the first replacement.
+proc variantIntent {name args} {
+    set channel [open [file join $::root designs opamp1 intent.tcl] r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set first ""
+    foreach {pattern replacement} $args {
+        set found [lsearch -all -regexp $lines $pattern]
+        if {[llength $found] != 1} {
+            error "the committed intent has [llength $found] lines that match '$pattern'"
+        }
+        lset lines [lindex $found 0] $replacement
+        if {$first eq ""} {
+            set first [expr {[lindex $found 0] + 1}]
+        }
+    }
+    set file [file join $::work $name.tcl]
+    set channel [open $file w]
+    puts -nonewline $channel [join $lines \n]
+    close $channel
+    return [list $file $first]
+}
+
 test response-intent-rules {rules for Cc and Rz are read} -body {
-    set values [dict get [::celdra::size::intent [file join $cases intent_rules.tcl]] values]
+    lassign [variantIntent rules {^capacitor cc } {capacitor cc -gbw 22meg -corner ss_hot} \
+        {^resistor +rz } {resistor rz -zero 1.0 -w 0.5u}] file
+    set values [dict get [::celdra::size::intent $file] values]
     list [dict get $values cc corner] [agrees 22e6 [dict get $values cc gbw] 1e-12] \
         [agrees 1.0 [dict get $values rz zero] 1e-12] [agrees 0.5e-6 [dict get $values rz w] 1e-12] \
         [dict exists $values cc value] [dict exists $values rz value]
 } -result {ss_hot ok ok ok 0 0}
 
-test response-intent-value-and-rule {a value together with a rule fails with the file and line} -body {
-    failure {::celdra::size::intent [file join $cases intent_value_and_rule.tcl]}
-} -match glob -result {*intent_value_and_rule.tcl:51: capacitor cc has both a value and a rule}
-
-test response-intent-gbw-alone {-gbw without -corner fails with the file and line} -body {
-    failure {::celdra::size::intent [file join $cases intent_gbw_alone.tcl]}
-} -match glob -result {*intent_gbw_alone.tcl:51: capacitor cc needs -gbw and -corner together}
-
-test response-intent-cfix-rule {a rule on cfix fails with the file and line} -body {
-    failure {::celdra::size::intent [file join $cases intent_cfix_rule.tcl]}
-} -match glob -result {*intent_cfix_rule.tcl:52: capacitor cfix takes a value, not a rule}
-
-test response-intent-unknown-option {an unknown option fails with the file and line} -body {
-    failure {::celdra::size::intent [file join $cases intent_unknown_option.tcl]}
-} -match glob -result {*intent_unknown_option.tcl:54: resistor rz takes no option -segments}
+# Each faulty line, the message it gives and the file and line the message must name
+foreach {name pattern replacement message} {
+    value_and_rule {^capacitor cc } {capacitor cc 735f -gbw 22meg -corner tt} "capacitor cc has both a value and a rule"
+    gbw_alone {^capacitor cc } {capacitor cc -gbw 22meg} "capacitor cc needs -gbw and -corner together"
+    cfix_rule {^capacitor cfix } {capacitor cfix -gbw 22meg -corner tt} "capacitor cfix takes a value, not a rule"
+    unknown_option {^resistor +rz } {resistor rz 89.94k -w 0.5u -segments 4} "resistor rz takes no option -segments"
+} {
+    test response-intent-[string map {_ -} $name] "the intent line '$replacement' fails with the file and line" -body {
+        lassign [variantIntent $name $pattern $replacement] file line
+        expr {[failure {::celdra::size::intent $file}] eq "$file:$line: $message" ? "ok" : [failure {::celdra::size::intent $file}]}
+    } -result ok
+}
 
 puts "response: compensation scan"
 
