@@ -121,7 +121,7 @@ proc ::celdra::compare::deck {bench netlist setting} {
         Fail "unknown bench $bench (known: [join $benches {, }])"
     }
     set file [file join $benchFolder [expr {$bench in {cmloop slew} ? "ac" : $bench}].sp]
-    lassign [Bench $file] body start end
+    lassign [::celdra::spice::benchBody $file] body start end
 
     switch -- $bench {
         ac {
@@ -196,7 +196,7 @@ proc ::celdra::compare::sampleDeck {kind netlist setting seed} {
         Fail "$netlist: cannot read the netlist file"
     }
     set file [file join $benchFolder [dict get $sampled $kind bench]]
-    lassign [Bench $file] body start end
+    lassign [::celdra::spice::benchBody $file] body start end
     set body [linsert $body [expr {$start + 1}] "set num_threads=1"]
 
     # Hold the supply samples at the supply of the prediction
@@ -1104,31 +1104,15 @@ proc ::celdra::compare::run {args} {
         commit [commit $root] \
         date [clock format [clock seconds] -gmt 1 -format "%Y-%m-%d %H:%M UTC"] \
         ngspice [::celdra::spice::version] \
-        netlist [Relative ${-netlist}] \
-        predicted [Relative ${-predicted}] \
-        pending [Relative ${-pending}] \
+        netlist [::celdra::relative ${-netlist}] \
+        predicted [::celdra::relative ${-predicted}] \
+        pending [::celdra::relative ${-pending}] \
         full $full]
     return [conclude $simulated $statistics $predicted $listed $context [file normalize ${-out}] $progress]
 }
 
 # Helpers
 
-# Bench without its title line
-proc ::celdra::compare::Bench {file} {
-    if {![file isfile $file] || ![file readable $file]} {
-        Fail "$file: cannot read the bench"
-    }
-    set body [lrange [split [Contents $file] \n] 1 end]
-    if {[llength [lsearch -all -regexp -nocase $body {^xdut\s}]] != 1} {
-        Fail "$file: expected one line 'xdut ...'"
-    }
-    set start [lsearch -all -exact $body .control]
-    set end [lsearch -all -exact $body .endc]
-    if {[llength $start] != 1 || [llength $end] != 1 || $end < $start} {
-        Fail "$file: expected one '.control' line followed by one '.endc' line"
-    }
-    return [list $body $start $end]
-}
 
 # Analysis line of the control block
 proc ::celdra::compare::Analysis {file body start end kind} {
@@ -1326,14 +1310,6 @@ proc ::celdra::compare::Series {names} {
     return "[join [lrange $names 0 end-1] {, }] and [lindex $names end]"
 }
 
-proc ::celdra::compare::Relative {path} {
-    variable root
-    set path [file normalize $path]
-    if {[string first $root/ $path] == 0} {
-        return [string range $path [string length $root/] end]
-    }
-    return [file tail $path]
-}
 
 proc ::celdra::compare::Contents {file} {
     set channel [open $file r]

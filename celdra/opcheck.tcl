@@ -35,16 +35,8 @@ proc ::celdra::opcheck::deck {netlist setting} {
     }
     set devices [Devices $netlist]
 
-    # Read the bench without its title line and its control block
-    set body [lrange [split [Contents $bench] \n] 1 end]
-    if {[llength [lsearch -all -regexp -nocase $body {^xdut\s}]] != 1} {
-        Fail "$bench: expected one line 'xdut ...'"
-    }
-    set start [lsearch -all -exact $body .control]
-    set end [lsearch -all -exact $body .endc]
-    if {[llength $start] != 1 || [llength $end] != 1 || $end < $start} {
-        Fail "$bench: expected one '.control' line followed by one '.endc' line"
-    }
+    # Read the bench without its title line
+    lassign [::celdra::spice::benchBody $bench] body start end
 
     # Print every figure, node and device value
     set control [list .control "set num_threads=1" op]

@@ -4,6 +4,9 @@ package provide celdra 0.1
 
 namespace eval ::celdra::spice {
 
+    # Root of the project
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
     # Kit of every run unless a caller names another
     variable kit ihp-sg13g2
 
@@ -32,6 +35,16 @@ proc ::celdra::finite {value} {
         return 0
     }
     return [expr {$value == $value && abs($value) < 1e300}]
+}
+
+# A path below the project's root as a relative path, or else its file name
+proc ::celdra::relative {path} {
+    set root $::celdra::spice::root
+    set path [file normalize $path]
+    if {[string first $root/ $path] == 0} {
+        return [string range $path [string length $root/] end]
+    }
+    return [file tail $path]
 }
 
 # Cores of this machine, the default job count
@@ -198,6 +211,26 @@ proc ::celdra::spice::readData {file} {
         lappend rows $values
     }
     return [list $names $rows]
+}
+
+# A bench without its title line, with the places of its control block.
+# Returns {body start end}.
+proc ::celdra::spice::benchBody {file} {
+    if {![file isfile $file] || ![file readable $file]} {
+        Fail "$file: cannot read the bench"
+    }
+    set channel [open $file r]
+    set body [lrange [split [read $channel] \n] 1 end]
+    close $channel
+    if {[llength [lsearch -all -regexp -nocase $body {^xdut\s}]] != 1} {
+        Fail "$file: expected one line 'xdut ...'"
+    }
+    set start [lsearch -all -exact $body .control]
+    set end [lsearch -all -exact $body .endc]
+    if {[llength $start] != 1 || [llength $end] != 1 || $end < $start} {
+        Fail "$file: expected one '.control' line followed by one '.endc' line"
+    }
+    return [list $body $start $end]
 }
 
 # Helpers
