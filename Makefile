@@ -26,7 +26,7 @@ ifneq ($(filter-out clean,$(goals)),)
 endif
 
 .DELETE_ON_ERROR:
-.PHONY: all size adopt-size netlist compare layout antenna tables mismatch plots unit signoff crossings figures test clean
+.PHONY: all size adopt-size netlist compare layout antenna tables mismatch plots unit signoff crossings scratch figures test clean
 
 all: size netlist layout figures
 
@@ -91,9 +91,13 @@ signoff: size layout netlist
 	signoff run $(CONFIG)
 
 # Schematic figures at tt
-figures: netlist
+figures: netlist doc/figures/cm_transfer_tt.png
 	signoff sim $(CONFIG) op --schematic --corner tt
 	signoff sim $(CONFIG) ac --schematic --corner tt
+
+# Common-mode transfer of the schematic at tt, both sweep directions
+doc/figures/cm_transfer_tt.png: doc/figures/cm_transfer.tcl benches/cmtransfer.sp $(NETLIST) $(TOOL) signoff/opamp1.limits.toml
+	tclsh doc/figures/cm_transfer.tcl $@
 
 # Every bench at the crossings, outside CI
 # signoff exits 1 when a row is missed, which the report then lists, so only a report that
@@ -101,6 +105,10 @@ figures: netlist
 crossings: size layout netlist
 	signoff run $(CROSSINGS) || test $$? -eq 1
 	bin/celdra crossings build/signoff/opamp1_crossings $(CROSSINGS) reports/opamp1_crossings.md
+
+# Scratch runs on planted copies, outside CI
+scratch: layout netlist
+	tests/scratch/run.sh
 
 # Every test, sign-off last
 test: unit plots size netlist compare layout antenna

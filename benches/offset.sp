@@ -1,7 +1,10 @@
 * opamp1 offset bench: input-referred offset with a high-gain differential DC loop
-* The offset is the differential input that nulls the differential output. The servo holds the
-* output common mode at vcm through a large inductor on xdut.vf, because the switched-capacitor
-* CMFB has no DC path with the clocks held (phi2 high).
+* The offset is the differential input that nulls the differential output. The switched-capacitor
+* CMFB has no DC path with the clocks held (phi2 high), so a servo drives xdut.vf from the output
+* common mode. The bench runs no AC analysis, so the servo and the differential loop act directly,
+* with no inductor or capacitor that would let a point that is not an equilibrium look settled.
+* ngspice's transient operating point is switched off (optran with a step of 0), so a point that
+* direct iteration, gmin and source stepping cannot reach voids the run (R24 of the design review).
 
 xdut vdd vss inp inn outp outn vcm ibias phi1 phi2 opamp1
 
@@ -18,17 +21,14 @@ cloadp outp 0 1p
 cloadn outn 0 1p
 
 * differential DC loop of gain 1000, limited to 100 mV so that it cannot run away, input common mode at 0.30 V
-efb fb 0 outp outn 1
-rfb fb fbl 1g
-cfb fbl 0 1
-einp inp 0 value={0.30 - 0.05*tanh(10000*v(fbl))}
-einn inn 0 value={0.30 + 0.05*tanh(10000*v(fbl))}
+einp inp 0 value={0.30 - 0.05*tanh(10000*(v(outp)-v(outn)))}
+einn inn 0 value={0.30 + 0.05*tanh(10000*(v(outp)-v(outn)))}
 
 * common-mode servo on the CMFB node
-eservo srv 0 value={0.5 + 0.5*tanh(200*(0.5*(v(outp)+v(outn)) - v(vcm)))}
-lservo srv xdut.vf 1e6
+eservo xdut.vf 0 value={0.5 + 0.5*tanh(200*(0.5*(v(outp)+v(outn)) - v(vcm)))}
 
 .control
+optran 1 1 1 0 10u 0
 op
 let offset_mv = (v(inp)-v(inn))*1e3
 let out_diff_mv = (v(outp)-v(outn))*1e3

@@ -1,6 +1,10 @@
 * opamp1 op bench: quiescent supply current with the differential DC loop closed
-* The servo holds the output common mode at vcm through a large inductor on xdut.vf, because the
-* switched-capacitor CMFB has no DC path with the clocks held (phi2 high).
+* The switched-capacitor CMFB has no DC path with the clocks held (phi2 high), so a servo drives
+* xdut.vf from the output common mode. The bench runs no AC analysis, so the servo and the
+* differential loop act directly, with no inductor or capacitor that would let a point that is not
+* an equilibrium look settled. ngspice's transient operating point is switched off (optran with a
+* step of 0): where direct iteration, gmin and source stepping all fail, the op analysis fails and
+* the run is void instead of reporting a snapshot of a pseudo-transient (R24 of the design review).
 
 xdut vdd vss inp inn outp outn vcm ibias phi1 phi2 opamp1
 
@@ -17,25 +21,24 @@ cloadp outp 0 1p
 cloadn outn 0 1p
 
 * differential DC loop, input common mode at 0.30 V
-efb fb 0 outp outn 1
-rfb fb fbl 1g
-cfb fbl 0 1
-einp inp 0 value={0.30 - 0.5*v(fbl)}
-einn inn 0 value={0.30 + 0.5*v(fbl)}
+einp inp 0 value={0.30 - 0.5*(v(outp)-v(outn))}
+einn inn 0 value={0.30 + 0.5*(v(outp)-v(outn))}
 
 * common-mode servo on the CMFB node
-eservo srv 0 value={0.5 + 0.5*tanh(200*(0.5*(v(outp)+v(outn)) - v(vcm)))}
-lservo srv xdut.vf 1e6
+eservo xdut.vf 0 value={0.5 + 0.5*tanh(200*(0.5*(v(outp)+v(outn)) - v(vcm)))}
 
 .control
+optran 1 1 1 0 10u 0
 op
 let supply_ua = -i(vsup)*1e6
 let out_cm_v = 0.5*(v(outp)+v(outn))
 let out_cm_error_mv = (out_cm_v - v(vcm))*1e3
 let out_diff_mv = (v(outp)-v(outn))*1e3
+let servo_vf_v = v(xdut.vf)
 echo "supply_ua = $&supply_ua"
 echo "out_cm_v = $&out_cm_v"
 echo "out_cm_error_mv = $&out_cm_error_mv"
 echo "out_diff_mv = $&out_diff_mv"
+echo "servo_vf_v = $&servo_vf_v"
 .endc
 .end

@@ -258,6 +258,9 @@ proc ::celdra::compare::parse {bench text} {
         if {[regexp -nocase {\merror\M} $line]} {
             Fail "line $number: ngspice reports an error: [string trim $line]"
         }
+        if {[regexp -nocase {transient op started} $line]} {
+            Fail "line $number: ngspice fell back to its transient operating point, which is no equilibrium"
+        }
 
         # Fail on a failed meas of the slew bench, but pass the stepping notes
         # of the operating point, which ngspice also prints as failed before it
@@ -350,11 +353,18 @@ proc ::celdra::compare::data {file columns log} {
     if {$names ne $expected} {
         Fail "$file: columns are '$names', expected '$expected'"
     }
-    set counts [regexp -all -inline -line {^\s*No\. of Data Rows\s*:\s*(\d+)\s*$} $log]
-    if {[llength $counts] != 2} {
-        Fail "the log gives [expr {[llength $counts] / 2}] row counts, expected one"
+    # Pass over the single rows of operating points, which the ac bench runs before its sweep
+    set counts {}
+    foreach {line value} [regexp -all -inline -line {^\s*No\. of Data Rows\s*:\s*(\d+)\s*$} $log] {
+        lappend counts $value
     }
-    set count [lindex $counts 1]
+    while {[llength $counts] > 1 && [lindex $counts 0] == 1} {
+        set counts [lrange $counts 1 end]
+    }
+    if {[llength $counts] != 1} {
+        Fail "the log gives [llength $counts] row counts past its operating points, expected one"
+    }
+    set count [lindex $counts 0]
     if {[llength $rows] != $count} {
         Fail "$file: [llength $rows] rows, but ngspice reports $count"
     }

@@ -39,7 +39,9 @@ proc ::celdra::opcheck::deck {netlist setting} {
     lassign [::celdra::spice::benchBody $bench] body start end
 
     # Print every figure, node and device value
-    set control [list .control "set num_threads=1" op]
+    # Switch off ngspice's transient operating point, so that a point which direct iteration, gmin
+    # and source stepping cannot reach fails the run instead of giving a pseudo-transient snapshot.
+    set control [list .control "set num_threads=1" "optran 1 1 1 0 10u 0" op]
     lappend control "let supply_ua = -i(vsup)*1e6" "let out_cm_v = 0.5*(v(outp)+v(outn))"
     lappend control {echo "supply_ua = $&supply_ua"} {echo "out_cm_v = $&out_cm_v"}
     foreach name $nodes {
@@ -85,6 +87,9 @@ proc ::celdra::opcheck::parse {text nodes devices} {
         incr number
         if {[regexp -nocase {\merror\M} $line]} {
             Fail "line $number: ngspice reports an error: [string trim $line]"
+        }
+        if {[regexp -nocase {transient op started} $line]} {
+            Fail "line $number: ngspice fell back to its transient operating point, which is no equilibrium"
         }
         if {![regexp {^\s*([^=]*\S)\s*=(.*)$} $line -> label value]} {
             continue

@@ -81,6 +81,12 @@ test opcheck-deck-control {the deck keeps the bench circuit and reads five value
         [regexp -all -line {^echo "dev XCcx1 } $text] [regexp -all -line {^echo "dev } $text]
 } -result {1 1 1 1 0 1 1 1 1 1 0 275}
 
+test opcheck-deck-no-fallback {the deck switches off the transient operating point just before op} -body {
+    set lines [split [::celdra::opcheck::deck $opamp1 $tt] \n]
+    set at [lsearch -exact $lines "optran 1 1 1 0 10u 0"]
+    list [expr {$at > 0}] [lindex $lines [expr {$at + 1}]]
+} -result {1 op}
+
 test opcheck-deck-no-netlist {a missing netlist fails} -body {
     failure {::celdra::opcheck::deck [file join $work none.spice] $tt}
 } -result "[file join $work none.spice]: cannot read the netlist file"
@@ -143,6 +149,10 @@ test opcheck-parse-empty-probe {an empty device value, as ngspice prints for an 
 test opcheck-parse-missing-device {a device absent from the log fails and names its first value} -body {
     failure {::celdra::opcheck::parse [contents [file join $cases good.txt]] {tail} {XMtail XMsrc1}}
 } -result {dev XMsrc1 ids is missing}
+
+test opcheck-parse-fallback {a log whose operating point came from ngspice's transient fallback fails} -body {
+    failure {parseCase good_fallback}
+} -result {line 7: ngspice fell back to its transient operating point, which is no equilibrium}
 
 puts "opcheck: run settings and failures"
 

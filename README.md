@@ -26,13 +26,14 @@ Run `make` in the root of the repository. It sizes opamp1 from its design intent
 | `compare` | runs the ac, noise, settle and op benches and a common-mode loop deck on designs/opamp1/opamp1.spice at the three corners with `bin/celdra compare opamp1`, writes reports/opamp1_compare.md and fails on a figure that misses the tolerance of its prediction in designs/opamp1/predicted.tsv |
 | `layout` | runs the Magic layout script, then adds EXTBlock over the resistor bodies with a KLayout step |
 | `antenna` | runs the kit's KLayout antenna deck on build/opamp1/opamp1.gds with `layout/antenna.py`, and fails on any violation or on a run that gives no complete report |
-| `figures` | runs `signoff sim` for the op and ac benches on the schematic at tt |
+| `figures` | draws doc/figures/cm_transfer_tt.png with doc/figures/cm_transfer.tcl (the cmtransfer bench on the schematic at tt) and runs `signoff sim` for the op and ac benches on the schematic at tt |
 | `tables` | sweeps both devices at every transistor corner with `bin/celdra sweep` into build/tables |
 | `mismatch` | fits the Pelgrom coefficients with `bin/celdra mismatch` into build/tables/pelgrom.txt |
 | `plots` | draws gm/ID against ID/W at every corner with `bin/celdra plot` into build/plots |
 | `unit` | runs the tcltest suites in tests, after `tables` and `mismatch`, which some of them read |
 | `signoff` | runs `signoff run signoff/opamp1.toml` on the built layout |
-| `crossings` | runs every bench at the three corners and at the four crossings of the specification's ranges with `signoff run signoff/opamp1_crossings.toml`, then writes reports/opamp1_crossings.md and reports/opamp1_crossings.tsv with `bin/celdra crossings` (outside CI, about 12 minutes on eight cores) |
+| `crossings` | runs every bench at the three corners and at the four crossings of the specification's ranges with `signoff run signoff/opamp1_crossings.toml`, then writes reports/opamp1_crossings.md and reports/opamp1_crossings.tsv with `bin/celdra crossings` (outside CI) |
+| `scratch` | runs tests/scratch/run.sh, which copies the project into build/scratch twice, plants the servo-fallback test deck in place of benches/ac.sp in one copy and the patch tests/faults/cmfb_hysteresis.patch in the other, and runs `signoff sim` there, where each case must miss its row (servo_drop at ss_cold_low, cm_transfer at tt); outside CI |
 | `test` | `unit`, `plots`, `size`, `netlist`, `compare`, `layout`, `antenna` and then `signoff` |
 | `clean` | removes build |
 
@@ -107,6 +108,7 @@ An OPEN run is not signed off, so CI prints signoff/pending after every run. The
 | tests | the tcltest suites |
 | tests/cases | test inputs written for this project |
 | tests/fixtures | test inputs taken from elsewhere |
-| tests/faults | patches for the planted faults and for the planted start-up fault of the design review |
+| tests/faults | patches for the planted faults, for the planted start-up fault of the design review and for the planted hysteresis of the CMFB mirror |
+| tests/scratch | the script of the scratch runs on planted copies |
 | reports | the reports of the last crossing run and of the last `celdra compare` run |
 | doc | design notes, the design review table and the guides to the gm/ID tables, the sizing and the comparison with ngspice |
