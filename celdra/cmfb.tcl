@@ -145,37 +145,8 @@ proc ::celdra::cmfb::run {corner vdiff netlist dir} {
 proc ::celdra::cmfb::parse {text} {
     variable figures
 
-    set result [dict create]
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-
-        # Reject ngspice errors
-        if {[regexp -nocase {\merror\M} $line]} {
-            Fail "line $number: ngspice reports an error: [string trim $line]"
-        }
-
-        # Read figure lines
-        if {![regexp {^\s*([A-Za-z_]\w*)\M(.*)$} $line -> name rest] || $name ni $figures} {
-            continue
-        }
-        if {![regexp {^\s*=\s*(\S+)\s*$} $rest -> value]} {
-            Fail "line $number: garbled figure line: [string trim $line]"
-        }
-        if {![Finite $value]} {
-            Fail "line $number: figure $name is $value, which is not a number"
-        }
-        if {[dict exists $result $name]} {
-            Fail "line $number: figure $name is printed twice"
-        }
-        dict set result $name [expr {double($value)}]
-    }
-
-    # Require every figure
-    foreach name $figures {
-        if {![dict exists $result $name]} {
-            Fail "figure $name is missing"
-        }
+    if {[catch {::celdra::spice::figures $text $figures} result]} {
+        Fail $result
     }
     return $result
 }

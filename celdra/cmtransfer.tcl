@@ -89,40 +89,8 @@ proc ::celdra::cmtransfer::run {bench netlist setting dir {data 0}} {
 
 # Figures of an ngspice log, each printed once as "name = number"
 proc ::celdra::cmtransfer::parse {text names} {
-    set result [dict create]
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-
-        # Reject errors and the transient operating point
-        if {[regexp -nocase {\merror\M} $line]} {
-            Fail "line $number: ngspice reports an error: [string trim $line]"
-        }
-        if {[regexp -nocase {transient op started} $line]} {
-            Fail "line $number: ngspice fell back to its transient operating point, which is no equilibrium"
-        }
-
-        # Read figure lines
-        if {![regexp {^\s*([A-Za-z_]\w*)\M(.*)$} $line -> name rest] || $name ni $names} {
-            continue
-        }
-        if {![regexp {^\s*=\s*(\S+)\s*$} $rest -> value]} {
-            Fail "line $number: garbled figure line: [string trim $line]"
-        }
-        if {![::celdra::finite $value]} {
-            Fail "line $number: figure $name is $value, which is not a number"
-        }
-        if {[dict exists $result $name]} {
-            Fail "line $number: figure $name is printed twice"
-        }
-        dict set result $name [expr {double($value)}]
-    }
-
-    # Require every figure
-    foreach name $names {
-        if {![dict exists $result $name]} {
-            Fail "figure $name is missing"
-        }
+    if {[catch {::celdra::spice::figures $text $names} result]} {
+        Fail $result
     }
     return $result
 }

@@ -88,7 +88,7 @@ proc ::celdra::opcheck::parse {text nodes devices} {
         if {[regexp -nocase {\merror\M} $line]} {
             Fail "line $number: ngspice reports an error: [string trim $line]"
         }
-        if {[regexp -nocase {transient op started} $line]} {
+        if {[::celdra::spice::fallback $line]} {
             Fail "line $number: ngspice fell back to its transient operating point, which is no equilibrium"
         }
         if {![regexp {^\s*([^=]*\S)\s*=(.*)$} $line -> label value]} {

@@ -180,9 +180,59 @@ proc ::celdra::spice::check {log} {
             close $channel
             return "line $number: [string trim $line]"
         }
+        if {[fallback $line]} {
+            close $channel
+            return "line $number: ngspice fell back to its transient operating point, which is no equilibrium"
+        }
     }
     close $channel
     return ""
+}
+
+# Figures of an ngspice log, each printed once as "name = number"
+# Returns a dictionary of every name in names.
+proc ::celdra::spice::figures {text names} {
+    set result [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+
+        # Reject errors and the transient operating point
+        if {[regexp -nocase {\merror\M} $line]} {
+            Fail "line $number: ngspice reports an error: [string trim $line]"
+        }
+        if {[fallback $line]} {
+            Fail "line $number: ngspice fell back to its transient operating point, which is no equilibrium"
+        }
+
+        # Read figure lines
+        if {![regexp {^\s*([A-Za-z_]\w*)\M(.*)$} $line -> name rest] || $name ni $names} {
+            continue
+        }
+        if {![regexp {^\s*=\s*(\S+)\s*$} $rest -> value]} {
+            Fail "line $number: garbled figure line: [string trim $line]"
+        }
+        if {![::celdra::finite $value]} {
+            Fail "line $number: figure $name is $value, which is not a number"
+        }
+        if {[dict exists $result $name]} {
+            Fail "line $number: figure $name is printed twice"
+        }
+        dict set result $name [expr {double($value)}]
+    }
+
+    # Require every figure
+    foreach name $names {
+        if {![dict exists $result $name]} {
+            Fail "figure $name is missing"
+        }
+    }
+    return $result
+}
+
+# Whether a log line says that ngspice took its operating point from a pseudo-transient
+proc ::celdra::spice::fallback {line} {
+    return [regexp -nocase {transient op started} $line]
 }
 
 # Read a file that wrdata wrote with wr_vecnames and wr_singlescale.

@@ -31,7 +31,7 @@ The cmloop deck keeps the sources, loads and servo of the ac bench but drops the
 
 Iq is the mean of \|ids\| of XMoutp1 and XMoutp2, and supply_vdd_ua is the supply current at the corner's own supply. cm_jump_mv is the cm_ring_mv of the settle bench.
 
-Every run is read strictly. A run fails when ngspice fails or prints an error, when a figure is missing, printed twice or not a number, when a ``wrdata`` file is missing, garbled or holds fewer rows than ngspice reports, and when a response cannot be read. The message names the corner, the bench and the log. A slew run also fails when a measurement fails, which ngspice reports with an error or with a line that ends in "failed!", and when a slope is not positive. A note that one stepping method failed on the way to the operating point does not count, because ngspice then tries the next one. The settle bench prints no settle_ns when its clocked common mode is out of band. That figure is then reported as not printed and counts as a miss.
+Every run is read strictly. A run fails when ngspice fails or prints an error, when a figure is missing, printed twice or not a number, when a ``wrdata`` file is missing, garbled or holds fewer rows than ngspice reports, and when a response cannot be read. The message names the corner, the bench and the log. A slew run also fails when a measurement fails, which ngspice reports with an error or with a line that ends in "failed!", and when a slope is not positive. A note that one stepping method failed on the way to the operating point does not count, because ngspice then tries the next one. A log that shows ngspice's transient operating point ("Transient op started") fails, because a point reached by that fallback need not be an equilibrium. The op deck and the op samples switch the fallback off, as the op bench does, and the ac deck runs an op analysis before its sweep, whose single row is passed over when the rows of the sweep are counted. The settle bench prints no settle_ns when its clocked common mode is out of band. That figure is then reported as not printed and counts as a miss.
 
 Mismatch at tt
 --------------

@@ -141,9 +141,9 @@ The first cut was run with the project's benches on its extracted netlist at the
      - The crossing run at ff_hot_low, where gbw, cm_clocked, startup_cm, startup_cm_mismatch, supply_current_mismatch and settling are listed misses. The headroom check comes with part 1 of the sizing engine.
    * - R18
      - high
-     - In a mismatch sample of the op bench at ss, -40 C, 1.08 V ngspice converged with both outputs near 0 V, and op_balance passed because it reads only the difference.
+     - In a mismatch sample of the op bench at ss, -40 C, 1.08 V ngspice reported both outputs near 0 V, and op_balance passed because it reads only the difference.
      - The op bench prints the output common mode against vcm, and a row holds it in every sample. A start-up bench shows that the outputs reach vcm from an uncharged cell.
-     - Rows op_cm (three corners) and op_cm_mismatch (50 samples at tt) in CI, and the same row at every crossing in the crossing run. A scratch run of the first cut at ss_cold_low, 1.08 V, 50 samples on the extracted netlist gave -513 mV in sample 40 (11.3 uA of supply), which fails the row's 10 mV limit. The start-up rows are given under R23.
+     - Rows op_cm (three corners) and op_cm_mismatch (50 samples at tt) in CI, and the same row at every crossing in the crossing run. The -513 mV of sample 40 at ss_cold_low came from ngspice's transient operating point and was no state of the cell (R24). With the op bench of commit 1456960 every sample there converges directly and the row holds (see "opamp1 first cut", Crossings). The start-up rows are given under R23.
    * - R19
      - medium
      - signoff does not run the kit's antenna rules, so a gate on a long wire could pass sign-off.
@@ -180,5 +180,28 @@ Review of the revised plan
    * - R23
      - medium
      - A start-up bench with ibias on from t = 0 and every node at 0 V tries only the easiest start.
-     - The start-up bench ramps vdd with the clocks running and ibias delayed behind it, starts from an uncharged cell and from vf held high and low, and runs on the mismatch samples.
+     - The start-up bench ramps vdd with the clocks running and ibias delayed behind it, starts from an uncharged cell, from vf held high and low and from both outputs held at 0 V and at vdd, and runs on the mismatch samples.
      - benches/startup.sp with rows startup_cm and startup_diff (three corners) and startup_cm_mismatch and startup_diff_mismatch (50 samples at tt) in CI, and the sampled rows at every crossing in the crossing run. The planted patch tests/faults/startup_cmfb_latch.patch, which latches the CMFB mirror while the outputs sit low, failed startup_cm at all three corners in a scratch run on its extracted netlist (see "opamp1 first cut").
+
+Review of the crossing run
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R24
+     - high
+     - The op bench's false point at ss_cold_low (sample 40, and the nominal cell with the servo gain at 2000) came from ngspice's transient operating point after gmin and source stepping failed. It held 340 to 352 mV across the servo's 1 MH inductor, which is a short at DC, so it was a snapshot of the pseudo-transient. With vf forced, the output common mode crosses vcm once, at the same vf in both directions.
+     - The op and offset benches drive vf from their servo without the inductor and switch off the transient operating point, so a point that is not reached voids the run. The ac and noise benches print the voltage across their inductor, and a row holds it within 1 mV. The start-up bench gets two more starts, with both outputs held at 0 V and at vdd. A common-mode transfer bench prints the vf at which the output common mode crosses vcm in each sweep direction, and a row holds the two within 5 mV.
+     - Rows servo_drop, servo_drop_noise and cm_transfer at the three corners in CI and at every crossing in the crossing run, and the five starts of the start-up rows. The test deck tests/cases/servo_fallback_op.sp reproduces the fallback at ss_cold_low, and ``make scratch`` shows that it fails servo_drop (-340.2 mV at commit 1456960). The planted patch tests/faults/cmfb_hysteresis.patch fails cm_transfer at tt in the same scratch run (13.66 mV). tests/cmtransfer.test holds both crossings within 5 mV of the vf at which the op bench's servo holds the cell at tt, and tests/opcheck.test and tests/compare.test show that the tool's own readers fail on a log of the fallback.
+   * - R25
+     - medium
+     - Every row of the crossing configuration moved into CI would take about 52 minutes of the 60 on two cores.
+     - A crossing that is met becomes a corner of the CI configuration, and sampled rows run at tt and at a fixed list of crossings chosen from the last crossing run.
+     - No crossing is met by the first cut yet, so none is a corner of the CI configuration. The README gives the time of the whole .ci/run on two cores, measured again whenever a corner, a bench or a fault is added.

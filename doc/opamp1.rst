@@ -163,6 +163,18 @@ The schematic figures were printed by ``signoff sim signoff/opamp1.toml BENCH --
      -
      - 20.7 / 23.7 / 17.2
      - 20.7 / 23.7 / 17.2
+   * - ac.servo_drop_mv and noise.servo_drop_mv
+     - within 1 of zero
+     - 0
+     - 0
+     - 0
+     - 0
+   * - cmtransfer.vf_gap_mv
+     - within 5 of zero
+     - 0
+     - 0
+     - 0
+     - 0
    * - cmclk.cm_error_mv
      - within 50 of zero
      -
@@ -212,7 +224,7 @@ A single operating-point run of each crossing on the schematic shows where the f
 Crossings
 ---------
 
-The specification's ranges allow four crossings beyond its three corners. ``make crossings`` runs every bench on the extracted netlist at all seven, with the sampled rows repeated at the crossings, and writes reports/opamp1_crossings.md. The table below is taken from that report, made by ``make crossings`` at commit f26db74 (its spec check took 705 s on eight cores). A sampled row gives its worst sample, or its mean plus or minus three sigma, over 50 samples.
+The specification's ranges allow four crossings beyond its three corners. ``make crossings`` runs every bench on the extracted netlist at all seven, with the sampled rows repeated at the crossings, and writes reports/opamp1_crossings.md. The table below is taken from that report, made by ``make crossings`` at commit 1456960 (its spec check took 1895 s on six cores, most of it in 257 start-up runs of five starts each). A sampled row gives its worst sample, or its mean plus or minus three sigma, over 50 samples.
 
 .. list-table::
    :header-rows: 1
@@ -255,7 +267,7 @@ The specification's ranges allow four crossings beyond its three corners. ``make
      - 16.6
    * - op.supply_ua at 1.2 V, mean plus 3 sigma
      - at most 20
-     - 18.5
+     - 17.2
      - 20.8 (missed)
      - 19.6
      - 18.9
@@ -267,10 +279,22 @@ The specification's ranges allow four crossings beyond its three corners. ``make
      - -3.5
    * - op.out_cm_error_mv, every sample
      - within 10 of zero
-     - -513 (missed)
+     - -1.9
      - -7.6
      - -3.1
      - -3.1
+   * - ac.servo_drop_mv and noise.servo_drop_mv
+     - within 1 of zero
+     - 0
+     - 0
+     - 0
+     - 0
+   * - cmtransfer.vf_gap_mv
+     - within 5 of zero
+     - 0
+     - 0
+     - 0
+     - 0
    * - cmclk.cm_error_mv
      - within 50 of zero
      - 2.0
@@ -296,13 +320,81 @@ The specification's ranges allow four crossings beyond its three corners. ``make
      - 23.7
      - 17.2
 
-Every miss at a crossing is listed in signoff/pending with its figure. At the three corners of the specification the run gave the same figures as the CI run at commit 54e7426. The misses follow the design review. At ff_hot_low the sinks leave saturation, so the unity-gain frequency, the clocked and start-up common mode and the supply spread all fail, and the settle bench prints no settling time because the common mode before the step lies outside its band. With the passives against the transistors the crossover moves with Rz (R15 of the design review). At ss_cold_low one mismatch sample of the op bench converges with both outputs near 0 V (R18).
+Every miss at a crossing is listed in signoff/pending with its figure. At the three corners of the specification the run gave the same figures as the CI run at commit 54e7426, apart from the rows and start-up starts added since. The misses follow the design review. At ff_hot_low the sinks leave saturation, so the unity-gain frequency, the clocked and start-up common mode and the supply spread all fail, and the settle bench prints no settling time because the common mode before the step lies outside its band. With the passives against the transistors the crossover moves with Rz (R15 of the design review). In the run at commit f26db74 one mismatch sample of the op bench at ss_cold_low reported both outputs near 0 V (R18). That point came from ngspice's transient operating point (R24), and with the op bench of commit 1456960 every sample there converges directly (see Operating point). The supply spread at ss_cold_low fell from 18.5 to 17.2 uA with it, because that sample no longer counts its false 11.3 uA.
 
 Start-up
 --------
 
-The start-up bench (benches/startup.sp) ramps vdd from 0 V in 1 us with the clocks running, and the reference current follows the ramp 0.5 us later. It starts three times, from every node at 0 V and with vf held at vdd or at 0 V until the ramp ends, and reads the output common mode and the differential output over the 21st clock cycle after the reference has settled. Resistors of 10 MOhm close a differential gain of -1, so the differential output shows whether one half has latched. At the three corners of the specification the cell comes up within 13.3 mV of vcm from every start, and the 50 mismatch samples at tt lie between -32.8 and 19.8 mV (rows startup_cm and startup_cm_mismatch in the crossing run above and in the CI run at commit 2f9b143, which gave the same figures).
+The start-up bench (benches/startup.sp) ramps vdd from 0 V in 1 us with the clocks running, and the reference current follows the ramp 0.5 us later. It starts five times from the states in the table below, and reads the output common mode and the differential output over the 21st clock cycle after the reference has settled. Each hold is applied through a bench switch (1 kOhm on vf, 10 Ohm on each output) that opens to 1 TOhm 10 ns after the ramp ends. A held output moves by less than 10 mV while the output stage drives up to 0.9 mA into it. Resistors of 10 MOhm close a differential gain of -1, so the differential output shows whether one half has latched.
 
-The planted patch tests/faults/startup_cmfb_latch.patch adds a PMOS that pulls the CMFB mirror node pcm down while outp sits low. In a scratch copy with the patch, its layout passed signoff's DRC, LVS and extraction, and ``signoff sim signoff/opamp1.toml startup`` on the extracted netlist gave -599.9, -539.9 and -659.9 mV at tt, ss_hot and ff_cold from all three starts, which fails startup_cm. The op bench landed in the same state (op_cm -600, -540 and -660 mV) while the supply row still passed at 9.8 to 13.0 uA.
+.. list-table::
+   :header-rows: 1
 
-The op bench holds the common mode through a servo whose gain sets its error, between -1.7 and -5.3 mV over the seven corners at 1.08 V and 1.32 V. A probe with ten times that gain made ngspice converge to the low state at the nominal ss_cold_low corner at 1.08 V and in at least one of the 50 mismatch samples at tt. The first cut therefore has a second DC state with the outputs near 0 V at the typical corner too, which the start-up bench has not reached from any of its starts. The bench keeps the gain with which the first cut was reviewed, and the next sizing must remove the second state.
+   * - Start
+     - State until the supply ramp ends
+   * - 1
+     - every node at 0 V
+   * - 2
+     - vf held at vdd
+   * - 3
+     - vf held at 0 V
+   * - 4
+     - outp and outn held at 0 V
+   * - 5
+     - outp and outn held at vdd
+
+From every start the output common mode dips towards 0 V about 1 us after the ramp and is back within 50 mV of vcm by 4 us, except at ff_hot_low, so the five starts reach the same state before the reading. At the three corners of the specification the cell comes up within 13.3 mV of vcm from every start, and the 50 mismatch samples at tt lie between -32.8 and 19.8 mV from each of the five starts (``signoff sim signoff/opamp1.toml startup --corner tt`` with the bench of commit 1456960, whose worst sample, -32.77 mV, the crossing run at that commit repeats). At ff_hot_low every start reads -64.8 mV, the listed miss of the clocked common mode there. In sample 18 at that corner the outputs are still rising from near 0 V during the reading (-445.7 and -446.4 mV from starts 4 and 5) and settle 147 mV below vcm after about 20 us, so the level it settles at fails the row too.
+
+The planted patch tests/faults/startup_cmfb_latch.patch adds a PMOS that pulls the CMFB mirror node pcm down while outp sits low. In a scratch copy with the patch, its layout passed signoff's DRC, LVS and extraction, and ``signoff sim signoff/opamp1.toml startup`` on the extracted netlist gave -599.9, -539.9 and -659.9 mV at tt, ss_hot and ff_cold from the three starts of that time, which fails startup_cm. The patched cell has a true second state there: the op bench of commit 1456960, which has no transient-op fallback, converges directly to it (op_cm -600, -540 and -660 mV at tt, ss_hot and ff_cold, with the servo's vf pinned at 0 V).
+
+Operating point
+---------------
+
+The switched-capacitor CMFB has no DC path while its clocks are held (phi2 high), so every DC and AC bench drives vf from a behavioural servo on the output common mode. The op and offset benches run no AC analysis, so their servo and their differential loop act directly, and they switch off ngspice's transient operating point (``optran 1 1 1 0 10u 0``). A point that direct iteration, gmin stepping and source stepping cannot reach then voids the run instead of standing for the cell's state. The ac and noise benches need the common-mode loop open in their band, so they keep the servo's 1 MH inductor, which is a short at DC. They run an op analysis first and print the voltage across the inductor (servo_drop_mv). Rows servo_drop and servo_drop_noise hold it within 1 mV at every corner, because a point at equilibrium carries none.
+
+An earlier version of this guide said that the first cut had a second DC state with its outputs near 0 V, also at tt. That rested on op bench runs whose point came from ngspice's transient operating point (R24 of the design review). The log of each showed gmin and source stepping failing and then "Transient op finished successfully", and the point held 340 mV across the servo's inductor. No second state of the cell has been found. With vf forced, the output common mode crosses vcm once, at the same vf in both sweep directions (see the next section), and the op bench of commit 1456960 converges directly in all 50 samples at ss_cold_low, where sample 40 gave -513.4 mV before (worst out_cm_error -1.86 mV, ``signoff sim`` of the op bench at ss_cold_low, 1.08 V, on the extracted netlist).
+
+The test deck tests/cases/servo_fallback_op.sp keeps the first cut's op bench with its inductor and the servo gain raised from 200 to 2000, and prints the voltage across the inductor as servo_drop_mv. ``make scratch`` runs it in a copy of the project in place of benches/ac.sp, with ``signoff sim signoff/opamp1_crossings.toml ac --corner ss_cold_low`` on the extracted netlist. At commit 1456960 the run's log shows the transient-op fallback, and signoff reported servo_drop missed at -340.2 mV (out_cm_error -527.3 mV, 12.76 uA of supply). The same deck at the corners of the specification gave 0 mV at tt and ss_hot and -614.2 mV at ff_cold, where it also fell back. On the schematic netlist at ss_cold_low it converged directly (0 mV), so the deck reproduces the fallback only after extraction.
+
+Common-mode transfer
+--------------------
+
+The cmtransfer bench (benches/cmtransfer.sp) checks that the CMFB mirror has a single static transfer. vf is forced and swept from 0 V to vdd and back, with the clocks held and the same differential DC loop as the op bench. Each direction is one DC sweep, so every point starts from the one before and a hysteresis branch would show. Two coarse sweeps in 5 mV steps find each crossing, and each fine sweep then steps by 20 uV there, widening towards the rails. The bench prints the vf at which the output common mode crosses vcm in each direction (vf_up_v, vf_down_v), and the row cm_transfer holds their difference (vf_gap_mv) within 5 mV at every corner. The transfer is steep, because the output common mode moves by about 0.85 V within 0.1 mV of vf at tt.
+
+.. list-table:: Crossings of the common-mode transfer on the extracted netlist (``signoff sim``, benches of commit 1456960)
+   :header-rows: 1
+
+   * - Corner
+     - Upward crossing (V)
+     - Downward crossing (V)
+   * - tt
+     - 0.24144
+     - 0.24144
+   * - ss_hot
+     - 0.24654
+     - 0.24654
+   * - ff_cold
+     - 0.24144
+     - 0.24144
+   * - ss_cold_low
+     - 0.34005
+     - 0.34005
+   * - ff_hot_low
+     - 0.11263
+     - 0.11263
+   * - ss_passives_bcs
+     - 0.24654
+     - 0.24654
+   * - ff_passives_wcs
+     - 0.24144
+     - 0.24144
+
+Note that ff_cold and tt share their crossing to five digits by coincidence (0.240775 V at ff, -39 C against 0.240680 V at tt, 28 C on the schematic). The op bench's servo holds the cell at the same vf (servo_vf_v 0.24144 V at tt), and tests/cmtransfer.test runs both benches on the schematic at tt and holds each crossing within 5 mV of servo_vf_v, which catches a swapped sweep direction or a crossing read at the wrong level.
+
+.. figure:: figures/cm_transfer_tt.png
+
+   Output common mode minus vcm against the forced vf, at tt on the schematic netlist, with vf swept up and then down. The close-up on the right is centred on the upward crossing. Drawn by doc/figures/cm_transfer.tcl (``make doc/figures/cm_transfer_tt.png``).
+
+When a point of a sweep does not converge, ngspice solves it again from scratch with gmin or source stepping, which gives a true operating point (this happened at ss_cold_low in both fine sweeps). In a cell with a single equilibrium such a restart cannot open a gap, but inside a bistable region it could land on either branch, so the bench can understate a hysteresis.
+
+The planted patch tests/faults/cmfb_hysteresis.patch adds a weak PMOS (W 0.15 um, L 14 um) from pcm to vss with its gate on outp, which draws current from pcm while the outputs sit low. ``make scratch`` runs ``signoff sim signoff/opamp1.toml cmtransfer --corner tt`` on a patched copy of the project, whose layout is rebuilt with the device. At commit 1456960 the downward crossing moved to 0.2278 V and the row cm_transfer was missed by 13.66 mV on the extracted netlist (13.64 mV on the schematic). At ss_hot the gap is 2.57 mV and at ff_cold 60.69 mV. The patch is not a fault entry of the configuration, because the specification names no such fault.

@@ -9,7 +9,8 @@ set cases [file join $here cases]
 set faults [file join $here faults]
 set work [file join $root build tests cmfb]
 set opamp1 [file join $root designs opamp1 opamp1.spice]
-source [file join $root celdra cmfb.tcl]
+lappend auto_path $root
+package require celdra 0.1
 
 set band $::celdra::cmfb::band_mv
 file delete -force $work

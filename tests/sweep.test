@@ -250,6 +250,14 @@ test spice-check-error {a log with an ngspice error fails and gives the line} -b
     ::celdra::spice::check $log
 } -result "line 2: ERROR, library file cornerMOSlv.lib not found"
 
+test spice-check-fallback {a log whose operating point came from the transient fallback fails and gives the line} -body {
+    set log [file join $work fallback.log]
+    set channel [open $log w]
+    puts $channel "Circuit: * celdra op\nWarning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully"
+    close $channel
+    ::celdra::spice::check $log
+} -result "line 3: ngspice fell back to its transient operating point, which is no equilibrium"
+
 test spice-check-missing {a missing log fails} -body {
     ::celdra::spice::check [file join $work absent.log]
 } -result "no log was written"
