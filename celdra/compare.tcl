@@ -11,17 +11,24 @@ namespace eval ::celdra::compare {
 
     # Benches of every corner
     # Start the settle runs first, because they take far longer than the others.
-    variable benches {settle slew ac cmloop noise op}
+    # settle_fall and slew_fall are the settle and slew runs with the step reversed.
+    variable benches {settle settle_fall slew slew_fall ac cmloop loopgain noise op}
+
+    # Bench file of each run that is not its own name
+    variable benchFiles {settle_fall settle cmloop ac slew ac slew_fall ac}
 
     # Figures printed by each bench
     variable printed {
-        ac     {gain_db gbw_mhz pm_deg}
-        cmloop {}
-        noise  {noise_uvrms}
-        offset {offset_mv}
-        settle {settle_ns cm_ring_mv cm_error_mv step_v}
-        slew   {slew_outp_v_us slew_outn_v_us}
-        supply {supply_ua out_cm_error_mv}
+        ac          {gain_db gbw_mhz pm_deg}
+        cmloop      {}
+        loopgain    {loop_gbw_mhz loop_pm_deg}
+        noise       {noise_uvrms}
+        offset      {offset_mv}
+        settle      {settle_ns cm_ring_mv cm_error_mv step_v cm_above_mv cm_below_mv}
+        settle_fall {settle_ns cm_ring_mv cm_error_mv step_v cm_above_mv cm_below_mv}
+        slew        {slew_outp_v_us slew_outn_v_us}
+        slew_fall   {slew_fall_outp_v_us slew_fall_outn_v_us}
+        supply      {supply_ua out_cm_error_mv}
     }
 
     # Mismatch samples at the typical corner
@@ -39,16 +46,30 @@ namespace eval ::celdra::compare {
     # Settle line in place of settle_ns
     variable unsettled "clocked output common mode out of its band, settling not reported"
 
-    # Differential input step of the slew bench
+    # Differential input step of the slew bench, rising and falling
     variable slewStep "vdiff vd 0 dc 0 pwl(0 0 20n 0 21n 0.2)"
+    variable slewFallStep "vdiff vd 0 dc 0 pwl(0 0 20n 0 21n -0.2)"
+
+    # Common-mode excursions of a settle run, above and below the common mode
+    # before the step, from the bench's own measurements
+    variable cmLines {
+        "let cm_above_mv = 1000*(cm_high - cm_before)"
+        "let cm_below_mv = 1000*(cm_low - cm_before)"
+        "echo \"cm_above_mv = $&cm_above_mv\""
+        "echo \"cm_below_mv = $&cm_below_mv\""
+    }
+
+    # Sampling plate sources of the settle bench, whose waveforms the falling run swaps
+    variable plates {vsp vsn}
 
     # Slope levels of the slew bench, in volts from vdd/2
     variable slewLevels {0.05 0.25}
 
     # wrdata columns after the frequency
     variable columns {
-        ac     {out_re out_im stage1_re stage1_im}
-        cmloop {loop_re loop_im}
+        ac       {out_re out_im stage1_re stage1_im}
+        cmloop   {loop_re loop_im}
+        loopgain {loop_re loop_im}
     }
 
     # Compared figures
@@ -68,10 +89,16 @@ namespace eval ::celdra::compare {
         iq_ua           {group op       unit uA   kind rel   tolerance 10}
         supply_vdd_ua   {group op       unit uA   kind rel   tolerance 10}
         noise_uvrms     {group noise    unit uV   kind ratio tolerance 2}
+        loop_gbw_mhz    {group loop     unit MHz  kind rel   tolerance 10}
+        loop_pm_deg     {group loop     unit deg  kind abs   tolerance 5}
         settle_ns       {group settle   unit ns   kind rel   tolerance 20}
+        settle_fall_ns  {group settle   unit ns   kind rel   tolerance 20}
         cm_jump_mv      {group settle   unit mV   kind shown tolerance {}}
+        cm_jump_fall_mv {group settle   unit mV   kind shown tolerance {}}
         slew_outp_v_us  {group slew     unit V/us kind rel   tolerance 20}
         slew_outn_v_us  {group slew     unit V/us kind rel   tolerance 20}
+        slew_fall_outp_v_us {group slew unit V/us kind rel   tolerance 20}
+        slew_fall_outn_v_us {group slew unit V/us kind rel   tolerance 20}
         offset_sigma_mv {group mismatch unit mV   kind rel   tolerance 25}
         supply_sigma_ua {group mismatch unit uA   kind rel   tolerance 25}
     }
@@ -80,6 +107,7 @@ namespace eval ::celdra::compare {
     variable groups {
         response "Open-loop differential response"
         cmloop   "Common-mode loop"
+        loop     "Loop gain of the first integrator"
         op       "Operating point"
         noise    "Noise"
         settle   "Settling"
@@ -87,6 +115,7 @@ namespace eval ::celdra::compare {
     }
 
     # Readout against the ac bench's own figures
+    # The loopgain run is held to its own figures by gbw_percent and pm_deg.
     variable agreement {gain_db 0.1 gbw_percent 1 pm_deg 1}
 
     # Pending row prefix
@@ -104,7 +133,10 @@ namespace eval ::celdra::compare {
 proc ::celdra::compare::deck {bench netlist setting} {
     variable benchFolder
     variable benches
+    variable benchFiles
     variable slewStep
+    variable slewFallStep
+    variable cmLines
 
     if {[catch {dict exists $setting name} named] || !$named} {
         Fail "setting has no name: $setting"
@@ -120,7 +152,7 @@ proc ::celdra::compare::deck {bench netlist setting} {
     if {$bench ni $benches} {
         Fail "unknown bench $bench (known: [join $benches {, }])"
     }
-    set file [file join $benchFolder [expr {$bench in {cmloop slew} ? "ac" : $bench}].sp]
+    set file [file join $benchFolder [expr {[dict exists $benchFiles $bench] ? [dict get $benchFiles $bench] : $bench}].sp]
     lassign [::celdra::spice::benchBody $file] body start end
 
     switch -- $bench {
@@ -161,13 +193,24 @@ proc ::celdra::compare::deck {bench netlist setting} {
         noise {
             set body [linsert $body [expr {$start + 1}] "set num_threads=1"]
         }
-        settle {
+        loopgain {
+            set at [Analysis $file $body $start $end ac]
+            set body [linsert $body [expr {$at + 1}] {*}[Written loopgain]]
             set body [linsert $body [expr {$start + 1}] "set num_threads=1"]
         }
-        slew {
+        settle - settle_fall {
+            # Print the common-mode excursions last, then reverse the step of the falling run
+            set body [linsert $body $end {*}$cmLines]
+            set body [linsert $body [expr {$start + 1}] "set num_threads=1"]
+            if {$bench eq "settle_fall"} {
+                set body [Reversed $file $body $start]
+            }
+        }
+        slew - slew_fall {
             set circuit [lrange $body 0 [expr {$start - 1}]]
-            lset circuit [Single $file $circuit vdiff] $slewStep
-            set control [list .control "set num_threads=1" "tran 0.1n 400n" {*}[Slew $setting] .endc]
+            set edge [expr {$bench eq "slew" ? "rise" : "fall"}]
+            lset circuit [Single $file $circuit vdiff] [expr {$edge eq "rise" ? $slewStep : $slewFallStep}]
+            set control [list .control "set num_threads=1" "tran 0.1n 400n" {*}[Slew $setting $edge] .endc]
             set body [concat $circuit $control [lrange $body [expr {$end + 1}] end]]
         }
     }
@@ -265,12 +308,12 @@ proc ::celdra::compare::parse {bench text} {
         # Fail on a failed meas of the slew bench, but pass the stepping notes
         # of the operating point, which ngspice also prints as failed before it
         # tries the next method.
-        if {$bench eq "slew" && [regexp -nocase {\mfailed\M} $line]
+        if {$bench in {slew slew_fall} && [regexp -nocase {\mfailed\M} $line]
                 && ![regexp -nocase {\mstepping failed\M} $line]} {
             Fail "line $number: ngspice reports a failed measurement: [string trim $line]"
         }
 
-        if {$bench eq "settle" && [string trim $line] eq $unsettled} {
+        if {$bench in {settle settle_fall} && [string trim $line] eq $unsettled} {
             set unprinted $number
             continue
         }
@@ -397,6 +440,41 @@ proc ::celdra::compare::agree {readout printed} {
     }
 }
 
+# Readout of the loopgain run against the bench's own figures
+proc ::celdra::compare::agreeLoop {readout printed} {
+    variable agreement
+
+    set problems {}
+    set gbw [expr {[dict get $readout ugf_hz] / 1e6}]
+    set bench [dict get $printed loop_gbw_mhz]
+    if {abs($gbw - $bench) > [dict get $agreement gbw_percent] / 100.0 * abs($bench)} {
+        lappend problems [format "crossover %.4g MHz against %.4g MHz" $gbw $bench]
+    }
+    set pm [dict get $readout pm_deg]
+    if {abs($pm - [dict get $printed loop_pm_deg]) > [dict get $agreement pm_deg]} {
+        lappend problems [format "phase margin %.2f degrees against %.2f degrees" $pm [dict get $printed loop_pm_deg]]
+    }
+    if {[llength $problems]} {
+        Fail "the readout of loopgain.dat disagrees with the bench's own figures: [join $problems {, }]"
+    }
+}
+
+# Signed common-mode jump of a settle run in mV: the larger of the excursion
+# above the common mode before the step and the one below it, with its sign,
+# the one above on a tie. Its size must be the bench's own cm_ring_mv.
+proc ::celdra::compare::cmJump {above below ring} {
+    foreach {name value} [list cm_above_mv $above cm_below_mv $below cm_ring_mv $ring] {
+        if {![::celdra::finite $value]} {
+            Fail "$name is '$value', which is not a number"
+        }
+    }
+    set jump [expr {abs($above) >= abs($below) ? double($above) : double($below)}]
+    if {abs(abs($jump) - $ring) > 1e-4 * abs($ring) + 1e-4} {
+        Fail "the common-mode excursions $above mV and $below mV disagree with cm_ring_mv $ring mV"
+    }
+    return $jump
+}
+
 # Figures of a finished run
 proc ::celdra::compare::evaluate {bench folder} {
     variable columns
@@ -433,15 +511,35 @@ proc ::celdra::compare::evaluate {bench folder} {
             return [dict create cm_gbw_mhz [expr {[dict get $readout ugf_hz] / 1e6}] \
                 cm_pm_deg [dict get $readout pm_deg]]
         }
+        loopgain {
+            set own [parse loopgain $text]
+            set rows [data [file join $folder loopgain.dat] [dict get $columns loopgain] $text]
+            if {[catch {::celdra::linear::readout $rows} readout]} {
+                Fail "[file join $folder loopgain.dat]: $readout"
+            }
+            agreeLoop $readout $own
+            return [dict create loop_gbw_mhz [expr {[dict get $readout ugf_hz] / 1e6}] \
+                loop_pm_deg [dict get $readout pm_deg]]
+        }
         noise - offset - supply {
             return [parse $bench $text]
         }
-        settle {
-            set own [parse settle $text]
-            return [dict create settle_ns [dict get $own settle_ns] cm_jump_mv [dict get $own cm_ring_mv]]
+        settle - settle_fall {
+            set own [parse $bench $text]
+
+            # A rising step raises the differential output and a falling step lowers it
+            set step [dict get $own step_v]
+            if {($bench eq "settle") != ($step > 0)} {
+                Fail "step_v is $step V, so the differential output of the [expr {$bench eq "settle" ? "rising" : "falling"}] step moved the wrong way"
+            }
+            set jump [cmJump [dict get $own cm_above_mv] [dict get $own cm_below_mv] [dict get $own cm_ring_mv]]
+            if {$bench eq "settle"} {
+                return [dict create settle_ns [dict get $own settle_ns] cm_jump_mv $jump]
+            }
+            return [dict create settle_fall_ns [dict get $own settle_ns] cm_jump_fall_mv $jump]
         }
-        slew {
-            set slopes [parse slew $text]
+        slew - slew_fall {
+            set slopes [parse $bench $text]
             dict for {name value} $slopes {
                 if {$value <= 0} {
                     Fail "$name is $value, so the output crossed its levels the wrong way"
@@ -890,7 +988,7 @@ proc ::celdra::compare::report {context points statistics listed unlisted stale 
     set lines {}
     lappend lines "<!-- generated by celdra compare opamp1 from `$command` at $commit on $date with $ngspice -->"
     lappend lines "# opamp1 predictions against ngspice" ""
-    lappend lines "The predictions of $predicted are compared here with ngspice runs of $netlist at [Series $corners]. Each run is a bench of the project with the corner's models, temperature and supply in front. The error is simulated minus predicted, in percent of the prediction where the tolerance is relative and as 20 log10 of simulated over predicted for the noise. The common-mode jump (cm_jump_mv) is shown and not judged." ""
+    lappend lines "The predictions of $predicted are compared here with ngspice runs of $netlist at [Series $corners]. Each run is a bench of the project with the corner's models, temperature and supply in front. The error is simulated minus predicted, in percent of the prediction where the tolerance is relative and as 20 log10 of simulated over predicted for the noise. The common-mode jumps of the rising and the falling step (cm_jump_mv and cm_jump_fall_mv) are signed, positive where the common mode rises, and are shown and not judged. The figures named _fall are those of the falling step." ""
 
     # Add the summary
     set misses [llength [lsearch -all -exact [lmap point $points {dict get $point verdict}] miss]]
@@ -1145,11 +1243,37 @@ proc ::celdra::compare::Written {bench} {
         lappend lines "let out_re = real(v(outp)-v(outn))" "let out_im = imag(v(outp)-v(outn))"
         lappend lines "let stage1_re = real(v(xdut.y1)-v(xdut.y2))" "let stage1_im = imag(v(xdut.y1)-v(xdut.y2))"
         lappend lines "wrdata ac.dat out_re out_im stage1_re stage1_im"
+    } elseif {$bench eq "loopgain"} {
+        set loop "-(v(inp)-v(inn))/(v(gatep)-v(gaten))"
+        lappend lines "let loop_re = real($loop)" "let loop_im = imag($loop)"
+        lappend lines "wrdata loopgain.dat loop_re loop_im"
     } else {
         lappend lines "let loop = -v(xdut.vf)/v(xdut.vfg)" "let loop_re = real(loop)" "let loop_im = imag(loop)"
         lappend lines "wrdata cmloop.dat loop_re loop_im"
     }
     return $lines
+}
+
+# Body of the settle bench with the waveforms of its two plate sources swapped,
+# which reverses the step on both plates and leaves the operating point alone
+proc ::celdra::compare::Reversed {file body start} {
+    variable plates
+    set circuit [lrange $body 0 [expr {$start - 1}]]
+    set found {}
+    foreach name $plates {
+        set index [Single $file $circuit $name]
+        if {![regexp {^(\S+\s+\S+\s+\S+)\s+(\S.*?)\s*$} [lindex $circuit $index] -> head wave]} {
+            Fail "$file: expected '$name NODE NODE WAVEFORM', found: [lindex $circuit $index]"
+        }
+        lappend found $index $head $wave
+    }
+    lassign $found first firstHead firstWave second secondHead secondWave
+    if {[string tolower $firstWave] eq [string tolower $secondWave]} {
+        Fail "$file: [join $plates { and }] have one waveform, so swapping them reverses no step"
+    }
+    lset body $first "$firstHead $secondWave"
+    lset body $second "$secondHead $firstWave"
+    return $body
 }
 
 # Line of the one element of a name
@@ -1162,8 +1286,9 @@ proc ::celdra::compare::Single {file lines name} {
 }
 
 # Slope lines of the slew bench
-# outp rises and outn falls, because the step raises inp and turns Min1 off.
-proc ::celdra::compare::Slew {setting} {
+# On the rising step outp rises and outn falls, because the step raises inp
+# and turns Min1 off. On the falling step outn rises and outp falls.
+proc ::celdra::compare::Slew {setting {step rise}} {
     variable slewLevels
     if {![dict exists $setting vdd]} {
         Fail "setting has no vdd"
@@ -1174,13 +1299,19 @@ proc ::celdra::compare::Slew {setting} {
     }
     lassign $slewLevels near far
     set span [format %.6g [expr {$far - $near}]]
+    switch -- $step {
+        rise { set edges {outp rise 1 outn fall -1}; set prefix slew }
+        fall { set edges {outn rise 1 outp fall -1}; set prefix slew_fall }
+        default { Fail "unknown step $step (known: rise, fall)" }
+    }
     set lines {}
-    foreach {output edge sign} {outp rise 1 outn fall -1} {
+    foreach {output edge sign} $edges {
         set from [format %.6g [expr {$vdd / 2.0 + $sign * $near}]]
         set to [format %.6g [expr {$vdd / 2.0 + $sign * $far}]]
+        set name ${prefix}_${output}_v_us
         lappend lines "meas tran ${edge}_$output trig v($output) val=$from $edge=1 targ v($output) val=$to $edge=1"
-        lappend lines "let slew_${output}_v_us = $span/${edge}_$output/1e6"
-        lappend lines "echo \"slew_${output}_v_us = \$&slew_${output}_v_us\""
+        lappend lines "let $name = $span/${edge}_$output/1e6"
+        lappend lines "echo \"$name = \$&$name\""
     }
     return $lines
 }

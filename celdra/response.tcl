@@ -21,6 +21,9 @@ namespace eval ::celdra::size {
     variable inputHold 1e-3
     variable stepHeight 1.2
 
+    # Gates of the input pair when the loop of the first integrator is broken there
+    variable loopGates {XMin1 {inp gatep} XMin2 {inn gaten}}
+
     # MIM and rppd corner parameters of the kit
     variable capCorner {typ 1.0 wcs 1.1 bcs 0.9}
     variable capSide 40e-12
@@ -127,6 +130,14 @@ proc ::celdra::size::cellCircuit {state setting {rename {}}} {
     set elements {}
     set params [dict create]
     set op [dict get $state op]
+
+    # Refuse a rename of a device that the cell does not hold, which would open nothing
+    foreach name [dict keys $rename] {
+        if {![dict exists $sizes $name] || [dict get $sizes $name model] ni {sg13_lv_nmos sg13_lv_pmos}
+                || ![dict exists $op $name]} {
+            Fail "cannot move the gate of $name, which is no transistor of the cell"
+        }
+    }
 
     # Transistors
     dict for {name device} $sizes {
@@ -254,6 +265,73 @@ proc ::celdra::size::integrator {cell height} {
         [list C cloadp outp 0 $loadCap] [list C cloadn outn 0 $loadCap]] {sp sn}]
 }
 
+# Loop of the first integrator in its integrating phase, broken at the gates
+# of the input pair. The cell comes with the gates of the pair on gatep and
+# gaten. CS runs from each input to AC ground (its plate held), CI from each
+# input to the opposite output, the input common mode is held as in
+# integrator, and each output carries 1 pF. vinjp and vinjn inject half of a
+# differential 1 V between each input (the network side) and its gate, so
+# the loop gain is -(v(inp) - v(inn))/(v(gatep) - v(gaten)). The gates load
+# the network far less than the network drives them, which keeps the
+# injection close to the loop gain.
+proc ::celdra::size::integratorLoop {cell} {
+    variable loadCap
+    variable samplingCap
+    variable integratingCap
+    variable inputHold
+    foreach gate {gatep gaten} {
+        if {$gate ni [dict get $cell nodes]} {
+            Fail "the cell has no gate on $gate, so the loop of the first integrator is not broken"
+        }
+    }
+    set hold [expr {-0.5 * $inputHold}]
+    return [Extend $cell [list \
+        [list V vinjp gatep inp 0.5] [list V vinjn gaten inn -0.5] \
+        [list C csp inp 0 $samplingCap] [list C csn inn 0 $samplingCap] \
+        [list C cip inp outn $integratingCap] [list C cin inn outp $integratingCap] \
+        [list T gcmpa 0 inp inp 0 $hold] [list T gcmpb 0 inp inn 0 $hold] \
+        [list T gcmna 0 inn inp 0 $hold] [list T gcmnb 0 inn inn 0 $hold] \
+        [list C cloadp outp 0 $loadCap] [list C cloadn outn 0 $loadCap]] {inp inn}]
+}
+
+# The cell with the gates of the input pair moved to gatep and gaten, for
+# integratorLoop. Refuses a pair whose gates are not on inp and inn.
+proc ::celdra::size::loopCell {state setting} {
+    variable sizes
+    variable loopGates
+    set rename [dict create]
+    dict for {name nets} $loopGates {
+        lassign $nets from to
+        if {![dict exists $sizes $name]} {
+            Fail "the cell has no $name, whose gate the loop of the first integrator is broken at"
+        }
+        set gate [lindex [dict get $sizes $name nets] 1]
+        if {$gate ne $from} {
+            Fail "$name has its gate on '$gate', not on $from"
+        }
+        dict set rename $name $to
+    }
+    return [cellCircuit $state $setting $rename]
+}
+
+# Loop gain -(v(a) - v(a2))/(v(b) - v(b2)) of a circuit broken by injection,
+# with network = {a a2} and gate = {b b2}, as a list of {f re im}
+proc ::celdra::size::loopResponse {circuit frequencies network gate} {
+    set stamped [::celdra::linear::stamp $circuit]
+    set response {}
+    foreach f $frequencies {
+        lassign [lindex [::celdra::linear::solveAt $stamped $f] 0] xr xi
+        lassign [::celdra::linear::difference $stamped $xr $xi {*}$network] ar ai
+        lassign [::celdra::linear::difference $stamped $xr $xi {*}$gate] br bi
+        set d [expr {$br * $br + $bi * $bi}]
+        if {$d == 0.0} {
+            Fail "the gate side of the loop is at rest at [format %.4g $f] Hz"
+        }
+        lappend response [list $f [expr {-($ar * $br + $ai * $bi) / $d}] [expr {-($ai * $br - $ar * $bi) / $d}]]
+    }
+    return $response
+}
+
 # Load that the integrator puts on each output: 1 pF and CI in series with
 # CS and the input capacitance
 proc ::celdra::size::integratingLoad {cell} {
@@ -320,16 +398,15 @@ proc ::celdra::size::smallSignalFigures {sized corners corner state} {
     dict set figures gbw_int [dict get $heavy ugf_hz]
     dict set figures pm_int_deg [dict get $heavy pm_deg]
 
+    # Loop of the first integrator in its integrating phase
+    set loop [Read [loopResponse [integratorLoop [loopCell $state $setting]] $frequencies {inp inn} {gatep gaten}] \
+        "loop of the first integrator, $corner"]
+    dict set figures loop_dc_gain_db [dict get $loop dc_gain_db]
+    dict set figures loop_gbw [dict get $loop ugf_hz]
+    dict set figures loop_pm_deg [dict get $loop pm_deg]
+
     # Common-mode loop
-    set loop [::celdra::linear::stamp [commonModeLoop $state $setting]]
-    set response {}
-    foreach f $frequencies {
-        lassign [lindex [::celdra::linear::solveAt $loop $f] 0] xr xi
-        lassign [::celdra::linear::difference $loop $xr $xi vf] ar ai
-        lassign [::celdra::linear::difference $loop $xr $xi vfg] br bi
-        set d [expr {$br * $br + $bi * $bi}]
-        lappend response [list $f [expr {-($ar * $br + $ai * $bi) / $d}] [expr {-($ai * $br - $ar * $bi) / $d}]]
-    }
+    set response [loopResponse [commonModeLoop $state $setting] $frequencies vf vfg]
     set cm [Read $response "common-mode loop, $corner"]
     dict set figures cm_dc_gain_db [dict get $cm dc_gain_db]
     dict set figures cm_gbw [dict get $cm ugf_hz]
@@ -349,13 +426,18 @@ proc ::celdra::size::Read {response what} {
     return $result
 }
 
-# Slew of each output and settling in the first integrator.
-# In the settle bench the step raises inp, so Min1 turns off: Mcn1 then
-# carries Iab + tail/2 against Iab from Msrc1, and outp rises at
-# tail/(2 Cc). Mcn2 would carry Iab - tail/2, so it cuts off once the
-# tail half exceeds Iab, and outn falls at Iab/Cc. The linear step response
-# of the integrator, taken from where its slope falls to the differential
-# slew rate, is added to the time spent slewing.
+# Slew of each output and settling in the first integrator, for the rising
+# and the falling step. In the settle bench the rising step raises inp, so
+# Min1 turns off: Mcn1 then carries Iab + tail/2 against Iab from Msrc1, and
+# outp rises at tail/(2 Cc). Mcn2 would carry Iab - tail/2, so it cuts off
+# once the tail half exceeds Iab, and outn falls at Iab/Cc. The falling step
+# lowers inp and turns Min2 off, so by the same argument outn rises at
+# tail/(2 Cc) and outp falls at min(Iab, tail/2)/Cc. The linear step
+# response of the integrator, taken from where its slope falls to the
+# differential slew rate, is added to the time spent slewing. Rates are
+# magnitudes in V/s. The common-mode jump is signed, positive where the
+# common mode rises, and moves at half the sum of the signed output rates
+# while the outputs slew.
 proc ::celdra::size::settling {cell state} {
     variable stepHeight
     variable settleBand
@@ -371,13 +453,22 @@ proc ::celdra::size::settling {cell state} {
     set rise [expr {$tail / (2.0 * $cc)}]
     set fall [expr {min($src, $tail / 2.0) / $cc}]
     set rate [expr {$rise + $fall}]
+    set result [dict create cc $cc]
 
-    # Linear step response of the integrator
-    set rows [::celdra::linear::step [integrator $cell $stepHeight] [expr {2.0 * $settleWindow}] $settleStep outp outn]
-    lassign [slewSettle $rows $rate $settleBand] size slewing linear
-    set jump [expr {0.5 * ($rise - $fall) * $slewing}]
-    return [dict create cc $cc slew_outp $rise slew_outn $fall step_v $size slewing_s $slewing \
-        linear_s $linear settle [expr {$slewing + $linear}] cm_jump $jump]
+    # Each edge: suffix of its figures, sign of the plate step and the signed rates of outp and outn
+    foreach {suffix sign outp outn} [list "" 1.0 $rise [expr {-$fall}] _fall -1.0 [expr {-$fall}] $rise] {
+        set rows [::celdra::linear::step [integrator $cell [expr {$sign * $stepHeight}]] \
+            [expr {2.0 * $settleWindow}] $settleStep outp outn]
+        lassign [slewSettle $rows $rate $settleBand] size slewing linear
+        dict set result slew${suffix}_outp [expr {abs($outp)}]
+        dict set result slew${suffix}_outn [expr {abs($outn)}]
+        dict set result step${suffix}_v $size
+        dict set result slewing${suffix}_s $slewing
+        dict set result linear${suffix}_s $linear
+        dict set result settle${suffix} [expr {$slewing + $linear}]
+        dict set result cm_jump${suffix} [expr {0.5 * ($outp + $outn) * $slewing}]
+    }
+    return $result
 }
 
 # Settling of a step response with slewing. rows is the linear response,
@@ -680,7 +771,15 @@ proc ::celdra::size::predictedRow {row result} {
         ac.gain_db      { set value [dict get $small dc_gain_db] }
         ac.gbw_mhz      { set value [expr {[dict get $small gbw] / 1e6}] }
         ac.pm_deg       { set value [dict get $small pm_deg] }
-        settle.settle_ns { set value [expr {[dict get $small settle] * 1e9}] }
+        settle.settle_ns {
+            # Judge the slower of the rising and the falling step
+            foreach key {settle settle_fall} {
+                if {![dict exists $small $key] || ![::celdra::finite [dict get $small $key]]} {
+                    Fail "row [dict get $row name]: no predicted $key to judge"
+                }
+            }
+            return [lsort -real [list [expr {[dict get $small settle] * 1e9}] [expr {[dict get $small settle_fall] * 1e9}]]]
+        }
         noise.noise_uvrms { set value [expr {[dict get $small noise] * 1e6}] }
         op.supply_ua {
             set at state

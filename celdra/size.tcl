@@ -1606,6 +1606,9 @@ proc ::celdra::size::Predictions {sized corners results intentFile} {
         gain2_db          dB   gain2_db 1
         gbw_mhz           MHz  gbw 1e-6
         pm_deg            deg  pm_deg 1
+        loop_dc_gain_db   dB   loop_dc_gain_db 1
+        loop_gbw_mhz      MHz  loop_gbw 1e-6
+        loop_pm_deg       deg  loop_pm_deg 1
         p2_mhz            MHz  p2 1e-6
         zero_mhz          MHz  zero 1e-6
         gm2_us            uS   gm2 1e6
@@ -1623,6 +1626,10 @@ proc ::celdra::size::Predictions {sized corners results intentFile} {
         linear_ns         ns   linear_s 1e9
         settle_ns         ns   settle 1e9
         cm_jump_mv        mV   cm_jump 1e3
+        slew_fall_outp_v_us V/us slew_fall_outp 1e-6
+        slew_fall_outn_v_us V/us slew_fall_outn 1e-6
+        settle_fall_ns    ns   settle_fall 1e9
+        cm_jump_fall_mv   mV   cm_jump_fall 1e3
         noise_uvrms       uV   noise 1e6
         fault_miller_cap_shrunk_pm_deg deg fault_miller_cap_shrunk_pm_deg 1
     }

@@ -6,30 +6,61 @@ Comparing the predictions of opamp1 with ngspice
 Runs
 ----
 
-By default the command runs at the three corners of signoff/opamp1.limits.toml (tt, ss_hot and ff_cold). Every deck starts with the corner's transistor, resistor and capacitor libraries, its temperature, its supply and an ``.include`` of the netlist, and ngspice runs one thread a deck. All decks of all corners and the mismatch samples go through one pool of ngspice runs, with as many runs at a time as ``-jobs`` allows. The settle runs are started first, because each takes about 20 s, against about 3 s for a slew run and under a second for the others. The 100 mismatch samples take about half a second each. A run at the three corners with three jobs takes 50 to 60 s, of which the samples add about 25 s.
+By default the command runs at the three corners of signoff/opamp1.limits.toml (tt, ss_hot and ff_cold). Every deck starts with the corner's transistor, resistor and capacitor libraries, its temperature, its supply and an ``.include`` of the netlist, and ngspice runs one thread a deck. All decks of all corners and the mismatch samples go through one pool of ngspice runs, with as many runs at a time as ``-jobs`` allows. The settle and settle_fall runs are started first, because each takes 22 to 24 s, against about 3 s for a slew or slew_fall run and under 1.2 s for the others. The 100 mismatch samples take 0.4 to 0.8 s each. At this change a run at the three corners with two jobs took 110 s, and the run times of the 100 samples added up to 54 s.
 
-======  ========================  =====================================================================  ===============================================
-run     bench                     added to the bench                                                     figures
-======  ========================  =====================================================================  ===============================================
-settle  benches/settle.sp         nothing                                                                settle_ns, cm_jump_mv
-slew    circuit of benches/ac.sp  a differential input step in place of the AC source,                   slew_outp_v_us, slew_outn_v_us
-                                  a transient and two slope measurements
-ac      benches/ac.sp             a ``wrdata`` of v(outp)-v(outn) and v(xdut.y1)-v(xdut.y2)              dc_gain_db, gain1_db, gain2_db, gbw_mhz, pm_deg
-                                  right after the ``ac`` line
-cmloop  circuit of benches/ac.sp  a netlist copy with the gate of XMcm on vfg,                           cm_gbw_mhz, cm_pm_deg
-                                  ``vinj xdut.vfg xdut.vf``, the servo inductor raised to 1e13 H
-                                  and a ``wrdata`` of -v(xdut.vf)/v(xdut.vfg)
-noise   benches/noise.sp          nothing                                                                noise_uvrms
-op      benches/op.sp             the device probes of the operating-point check                         iq_ua, supply_vdd_ua
-offset  benches/offset.sp         the mismatch section and a seed, 50 samples at tt                      offset_sigma_mv
-supply  benches/op.sp             the mismatch section and a seed, 50 samples at tt and 1.2 V            supply_sigma_ua
-======  ========================  =====================================================================  ===============================================
+===========  ========================  =====================================================================  ===============================================
+run          bench                     added to the bench                                                     figures
+===========  ========================  =====================================================================  ===============================================
+settle       benches/settle.sp         the common-mode excursions above and below the common mode before      settle_ns, cm_jump_mv
+                                       the step, printed last as cm_above_mv and cm_below_mv
+settle_fall  benches/settle.sp         as settle, with the waveforms of the plate sources vsp and vsn         settle_fall_ns, cm_jump_fall_mv
+                                       swapped
+slew         circuit of benches/ac.sp  a differential input step in place of the AC source,                   slew_outp_v_us, slew_outn_v_us
+                                       a transient and two slope measurements
+slew_fall    circuit of benches/ac.sp  as slew, with the step falling to -0.2 V                               slew_fall_outp_v_us, slew_fall_outn_v_us
+ac           benches/ac.sp             a ``wrdata`` of v(outp)-v(outn) and v(xdut.y1)-v(xdut.y2)              dc_gain_db, gain1_db, gain2_db, gbw_mhz, pm_deg
+                                       right after the ``ac`` line
+cmloop       circuit of benches/ac.sp  a netlist copy with the gate of XMcm on vfg,                           cm_gbw_mhz, cm_pm_deg
+                                       ``vinj xdut.vfg xdut.vf``, the servo inductor raised to 1e13 H
+                                       and a ``wrdata`` of -v(xdut.vf)/v(xdut.vfg)
+loopgain     benches/loopgain.sp       a ``wrdata`` of -(v(inp)-v(inn))/(v(gatep)-v(gaten))                   loop_gbw_mhz, loop_pm_deg
+                                       right after the ``ac`` line
+noise        benches/noise.sp          nothing                                                                noise_uvrms
+op           benches/op.sp             the device probes of the operating-point check                         iq_ua, supply_vdd_ua
+offset       benches/offset.sp         the mismatch section and a seed, 50 samples at tt                      offset_sigma_mv
+supply       benches/op.sp             the mismatch section and a seed, 50 samples at tt and 1.2 V            supply_sigma_ua
+===========  ========================  =====================================================================  ===============================================
 
 The DC gain, unity-gain frequency and phase margin of a response are read from its ``wrdata`` file. The DC gain is the gain at the first point (1 Hz), the phase is followed from there, and the phase margin is 180 degrees plus the phase where the gain falls through 0 dB. The readout of the ac run must agree with the figures that the bench prints itself within 0.1 dB, 1 % and 1 degree, or the run fails. gain1_db is the gain from the input to the first-stage outputs y1 and y2 at the first point, and gain2_db is the DC gain less gain1_db.
 
 The cmloop deck keeps the sources, loads and servo of the ac bench but drops the AC amplitude of vdiff, so that only vinj drives the circuit. The loop gain of the common mode is -v(xdut.vf)/v(xdut.vfg). The deck raises the servo inductor from the 1e6 H of the ac bench to 1e13 H, and the ac bench itself keeps its 1e6 H. At 1e6 H the inductor resonates with the capacitance of the cell near 280 Hz, and the loop gain has a notch near 2.5 kHz with a phase step of almost 180 degrees between two points, so the phase margin would hang on which way the readout takes that step. At 1e13 H the resonance moves to about 0.09 Hz and the notch to about 0.8 Hz, both below the 1 Hz start of the sweep, and the phase moves by at most 13 degrees between two points at tt. The crossing and the phase margin do not change in their fourth digit. Note that the 1 Hz point still lies on the upper flank of the notch, where the loop gain is 34 to 59 dB against 75 to 80 dB at 100 Hz, so the gain at the first point is not the DC loop gain. The readout of the cmloop run uses only the crossing and its phase.
 
-Iq is the mean of \|ids\| of XMoutp1 and XMoutp2, and supply_vdd_ua is the supply current at the corner's own supply. cm_jump_mv is the cm_ring_mv of the settle bench.
+Iq is the mean of \|ids\| of XMoutp1 and XMoutp2, and supply_vdd_ua is the supply current at the corner's own supply.
+
+Settling on both steps
+----------------------
+
+The settle run is benches/settle.sp with four lines added before ``.endc``, which print the peak excursion of (outp + outn)/2 above and below its mean before the step, cm_above_mv = 1000 (cm_high - cm_before) and cm_below_mv = 1000 (cm_low - cm_before), from the bench's own measurements. The bench file itself is not changed, so the runs of signoff print what they printed before. The settle_fall run swaps the waveforms of vsp and vsn, so that sp falls from 1.2 V to 0 and sn rises from 0 to 1.2 V at the same instant. Both plates sit behind capacitors, so the operating point is the same and only the step is reversed: inp falls and the differential output steps down by 0.3 V. The run fails when the bench does not hold exactly one vsp and one vsn line, when one of them has no waveform, and when both have the same waveform. A rising run whose step_v is not positive and a falling run whose step_v is not negative fail too, so a reversal that did not take is caught.
+
+The common-mode jump of a run (cm_jump_mv, cm_jump_fall_mv) is the larger of the two excursions with its sign, positive where the common mode rises, and the one above on a tie. Its size must equal the bench's own cm_ring_mv within 0.01 %, or the run fails. The jump is shown beside the predicted one and not judged. The prediction holds Miller slewing alone, 11.8 to 23.6 mV at the three corners, while the bench's excursion also holds the coupling of the 1 ns plate edge through CI (see "Slew and settling" in doc/sizing.rst), +57.2 to +75.6 mV at this change, so no tolerance holds at tt, ss_hot and ff_cold. settle_fall_ns is judged as settle_ns. The committed netlist gave the same settling and jump on both steps at each corner, to four digits, because the cell and the benches are symmetric: 240.7, 267.9 and 199.2 ns and +70.66, +57.15 and +75.56 mV at tt, ss_hot and ff_cold.
+
+Loop gain of the first integrator
+---------------------------------
+
+benches/loopgain.sp is the loop of the first integrator in its integrating phase. It holds the integrator network and loads of the settle bench with the sampling plates on ground: CS = 1 pF from each input to ground, CI = 8 pF from each input to the opposite output and 1 pF on each output. The operating point is that of the settle bench's DC loop and common-mode current source, with phi2 high as at the settle bench's operating point. Since an ac analysis has no clocked common mode, the servo of the ac bench holds the CMFB node through a 1e13 H inductor, a short at DC and open in the sweep, as in the cmloop deck. The op-amp's inputs sit on gatep and gaten, and vinjp and vinjn inject 0.5 V and -0.5 V between inp and gatep and between inn and gaten. The loop gain is -(v(inp)-v(inn))/(v(gatep)-v(gaten)), the network side over the gate side. The bench prints loop_gbw_mhz and loop_pm_deg, the compare run writes the loop gain with ``wrdata``, and the readout must agree with the bench's figures within 1 % and 1 degree. The run is judged on the crossing and its phase alone. The 1 GOhm resistors of the DC loop shunt the inputs at low frequency, so at 1 Hz the loop gain of the bench is 65.5 dB at +86.5 degrees at tt and rises to 89.9 dB near 67 Hz, while the model, which has no DC loop, gives loop_dc_gain_db = 90.25 dB. loop_dc_gain_db is not compared.
+
+The committed netlist gave these figures.
+
+=======  ===============  ===============  ==============  ==============
+corner   loop_gbw_mhz     loop_gbw_mhz     loop_pm_deg     loop_pm_deg
+         predicted        simulated        predicted       simulated
+=======  ===============  ===============  ==============  ==============
+tt       14.33            14.17 (-1.1 %)   86.94           87.49 (+0.55)
+ss_hot   10.45            10.48 (+0.3 %)   91.79           92.39 (+0.60)
+ff_cold  20.18            19.67 (-2.5 %)   79.61           80.09 (+0.48)
+=======  ===============  ===============  ==============  ==============
+
+tests/loopgain.test runs the bench at tt as it is, with 2 pF on each output and with CS = 2 pF, and judges each against the unchanged prediction. At this change the doubled load gave 10.23 MHz (-28.6 %) and 82.94 degrees, and the doubled CS 9.816 MHz (-31.5 %) and 86.74 degrees, so either would fail the comparison. Doubling CI moves the predicted crossover at tt by 4.6 % only, because the feedback factor CI/(CI + CS + Cin) is near 0.88 already.
 
 Every run is read strictly. A run fails when ngspice fails or prints an error, when a figure is missing, printed twice or not a number, when a ``wrdata`` file is missing, garbled or holds fewer rows than ngspice reports, and when a response cannot be read. The message names the corner, the bench and the log. A slew run also fails when a measurement fails, which ngspice reports with an error or with a line that ends in "failed!", and when a slope is not positive. A note that one stepping method failed on the way to the operating point does not count, because ngspice then tries the next one. A log that shows ngspice's transient operating point ("Transient op started") fails, because a point reached by that fallback need not be an equilibrium. The op deck and the op samples switch the fallback off, as the op bench does, and the ac deck runs an op analysis before its sweep, whose single row is passed over when the rows of the sweep are counted. The settle bench prints no settle_ns when its clocked common mode is out of band. That figure is then reported as not printed and counts as a miss.
 
@@ -54,18 +85,20 @@ Note that the offset sigma of seeds 1 to 50 lies at the low end of its spread. T
 Slew of each output
 -------------------
 
-The slew run takes the circuit of benches/ac.sp with its sources, loads, frozen differential DC loop and common-mode servo, and replaces the line ``vdiff vd 0 dc 0 ac 1`` with ``vdiff vd 0 dc 0 pwl(0 0 20n 0 21n 0.2)``. The run fails when the bench does not hold exactly one vdiff line. The differential input steps by 0.2 V at 20 ns. inp rises by 0.1 V and turns Min1 off, so outp rises and outn falls. The transient runs in steps of 0.1 ns to 400 ns.
+The slew run takes the circuit of benches/ac.sp with its sources, loads, frozen differential DC loop and common-mode servo, and replaces the line ``vdiff vd 0 dc 0 ac 1`` with ``vdiff vd 0 dc 0 pwl(0 0 20n 0 21n 0.2)``. The run fails when the bench does not hold exactly one vdiff line. The differential input steps by 0.2 V at 20 ns. inp rises by 0.1 V and turns Min1 off, so outp rises and outn falls. The slew_fall run is the same with the step to -0.2 V, ``vdiff vd 0 dc 0 pwl(0 0 20n 0 21n -0.2)``, so inp falls, Min2 turns off, outn rises and outp falls. The transient runs in steps of 0.1 ns to 400 ns.
 
 Each slope is the average between two levels in the middle of the swing, written into the deck as numbers from the corner's supply. The slew is 0.2 V over the time between the two crossings, in V/us.
 
-======  =====  ==============  ==============  ============  ===============
-output  edge   first level     second level    tt (1.2 V)    ss_hot (1.08 V)
-======  =====  ==============  ==============  ============  ===============
-outp    rises  vdd/2 + 0.05 V  vdd/2 + 0.25 V  0.65, 0.85 V  0.59, 0.79 V
-outn    falls  vdd/2 - 0.05 V  vdd/2 - 0.25 V  0.55, 0.35 V  0.49, 0.29 V
-======  =====  ==============  ==============  ============  ===============
+=========  ======  =====  ==============  ==============  ============  ===============
+run        output  edge   first level     second level    tt (1.2 V)    ss_hot (1.08 V)
+=========  ======  =====  ==============  ==============  ============  ===============
+slew       outp    rises  vdd/2 + 0.05 V  vdd/2 + 0.25 V  0.65, 0.85 V  0.59, 0.79 V
+slew       outn    falls  vdd/2 - 0.05 V  vdd/2 - 0.25 V  0.55, 0.35 V  0.49, 0.29 V
+slew_fall  outn    rises  vdd/2 + 0.05 V  vdd/2 + 0.25 V  0.65, 0.85 V  0.59, 0.79 V
+slew_fall  outp    falls  vdd/2 - 0.05 V  vdd/2 - 0.25 V  0.55, 0.35 V  0.49, 0.29 V
+=========  ======  =====  ==============  ==============  ============  ===============
 
-The predictions are tail/(2 Cc) for outp and min(Iab, tail/2)/Cc for outn, where Cc counts both Miller branches of one output. The committed netlist gave these slopes.
+The predictions are tail/(2 Cc) for the output that rises and min(Iab, tail/2)/Cc for the one that falls, where Cc counts both Miller branches of one output. Each slope is a magnitude. The committed netlist gave these slopes on the rising step.
 
 =======  ==================  ==================  ==================  ==================
 corner   outp predicted      outp simulated      outn predicted      outn simulated
@@ -75,6 +108,8 @@ ss_hot   2.626 V/us          2.408 V/us (-8 %)   1.526 V/us          1.552 V/us 
 ff_cold  3.323 V/us          2.475 V/us (-26 %)  1.868 V/us          1.861 V/us (0 %)
 =======  ==================  ==================  ==================  ==================
 
+On the falling step it gave the same slopes to four digits with the outputs swapped: slew_fall_outn_v_us was 2.642, 2.408 and 2.475 V/us and slew_fall_outp_v_us 1.692, 1.552 and 1.861 V/us at tt, ss_hot and ff_cold. slew_fall_outn_v_us at ff_cold misses by -25.5 % for the reason below and is listed in signoff/pending as ``celdra:compare:opamp1:slew_fall_outn_v_us:ff_cold``.
+
 Note that the outp window holds more than Miller slewing. Its lower level lies in the jump of the nulling resistors. The slewing current of each Miller branch, tail/4, drops about 0.1 V across Rz, so outp first moves by about 0.1 V at 6 to 12 V/us, as fast as the output stage can charge the load. Near its upper level the common-mode feedback cuts the slewing current. outp rises faster than outn falls, so the output common mode rises, vf follows it through the CMFB capacitors and XMtailcm adds 0.9 to 1.8 uA to the tail. With XMcn2 cut off, the tail current through Min2 has no path but XMsink2, so the tail node rises until Min1 conducts 0.9 to 1.3 uA again. The slope of outp then falls to 1.2 to 1.5 V/us at tt and to 0.6 to 1.3 V/us at ff_cold, where this dip fills the top of the window. Between vdd/2 + 0.10 V and vdd/2 + 0.175 V outp slews at 2.82, 2.35 and 3.31 V/us at tt, ss_hot and ff_cold, within 11 % of the prediction. outn is not affected, because its slewing current comes from XMsrc2 alone.
 
 Tolerances
@@ -82,26 +117,32 @@ Tolerances
 
 Every judged figure is compared at every corner of the run, except offset_sigma_mv and supply_sigma_ua, which are compared at tt alone. The relative error is (simulated - predicted) / predicted, and the error of the noise is 20 log10(simulated / predicted). A figure exactly at its tolerance passes. Each row of predicted.tsv must give the unit below.
 
-================  ====  ================  =================
-row               unit  simulated from    tolerance
-================  ====  ================  =================
-dc_gain_db        dB    ac readout        2 dB
-gain1_db          dB    ac, first stage   2 dB
-gain2_db          dB    ac, second stage  2 dB
-gbw_mhz           MHz   ac readout        10 %
-pm_deg            deg   ac readout        5 degrees
-cm_gbw_mhz        MHz   cmloop readout    10 %
-cm_pm_deg         deg   cmloop readout    5 degrees
-iq_ua             uA    op                10 %
-supply_vdd_ua     uA    op                10 %
-noise_uvrms       uV    noise bench       2 dB
-settle_ns         ns    settle bench      20 %
-cm_jump_mv        mV    settle bench      shown, not judged
-slew_outp_v_us    V/us  slew run          20 %
-slew_outn_v_us    V/us  slew run          20 %
-offset_sigma_mv   mV    offset samples    25 %
-supply_sigma_ua   uA    supply samples    25 %
-================  ====  ================  =================
+===================  ====  ================  =================
+row                  unit  simulated from    tolerance
+===================  ====  ================  =================
+dc_gain_db           dB    ac readout        2 dB
+gain1_db             dB    ac, first stage   2 dB
+gain2_db             dB    ac, second stage  2 dB
+gbw_mhz              MHz   ac readout        10 %
+pm_deg               deg   ac readout        5 degrees
+cm_gbw_mhz           MHz   cmloop readout    10 %
+cm_pm_deg            deg   cmloop readout    5 degrees
+loop_gbw_mhz         MHz   loopgain readout  10 %
+loop_pm_deg          deg   loopgain readout  5 degrees
+iq_ua                uA    op                10 %
+supply_vdd_ua        uA    op                10 %
+noise_uvrms          uV    noise bench       2 dB
+settle_ns            ns    settle run        20 %
+settle_fall_ns       ns    settle_fall run   20 %
+cm_jump_mv           mV    settle run        shown, not judged
+cm_jump_fall_mv      mV    settle_fall run   shown, not judged
+slew_outp_v_us       V/us  slew run          20 %
+slew_outn_v_us       V/us  slew run          20 %
+slew_fall_outp_v_us  V/us  slew_fall run     20 %
+slew_fall_outn_v_us  V/us  slew_fall run     20 %
+offset_sigma_mv      mV    offset samples    25 %
+supply_sigma_ua      uA    supply samples    25 %
+===================  ====  ================  =================
 
 The standard error of a sigma estimated from n samples is about 1/sqrt(2 (n - 1)) of the sigma, which is 10 % for n = 50. The tolerance of 25 % for the two mismatch figures is therefore about 2.5 standard errors, wide enough for the spread of the estimate and narrow enough to catch a prediction that is off by a third.
 

@@ -74,11 +74,15 @@ configuration                    circuit                                        
 open loop at 1 pF                ideal differential drive, 1 pF on each output                        dc_gain_db, gain1_db (input to Y), gain2_db, gbw_mhz, pm_deg
 open loop, integrating load      1 pF plus CI in series with CS and the input pair's gate             gbw_int_mhz, pm_int_deg, load_int_pf
 common-mode loop                 the gate of Mcm driven by a 1 V source in series from vf            cm_dc_gain_db, cm_gbw_mhz, cm_pm_deg
-first integrator                 CS = 1 pF, CI = 8 pF cross-coupled, input common mode held           settle_ns, slewing_ns, linear_ns
+first-integrator loop            CS = 1 pF to ground, CI = 8 pF cross-coupled, 1 pF on each output,  loop_dc_gain_db, loop_gbw_mhz, loop_pm_deg
+                                 input common mode held, broken at the gates of the input pair
+first integrator                 CS = 1 pF, CI = 8 pF cross-coupled, input common mode held           settle_ns, slewing_ns, linear_ns, settle_fall_ns
 noise                            every transistor's drain noise and every resistor's thermal noise   noise_uvrms, noise_share_pct.DEVICE
 ===============================  ===================================================================  ==============================================
 
 The DC gain, unity-gain frequency and phase margin are read from the response with 20 points a decade from 1 Hz to 10 GHz. The phase is followed continuously from 1 Hz, and a response that is inverting at 1 Hz, that never crosses 0 dB or that crosses it more than once is refused. The common-mode loop gain is -v(vf)/v(vfg), where vfg is the gate of Mcm, which is how an injection between vf and the gate measures it.
+
+The first-integrator loop is the integrator in its integrating phase with the sampling plates held, so CS runs from each input to AC ground. The gates of XMin1 and XMin2 are moved from inp and inn to gatep and gaten, and a source of 0.5 V between inp and gatep and one of -0.5 V between inn and gaten inject a differential 1 V there. The loop gain is -(v(inp) - v(inn))/(v(gatep) - v(gaten)), the voltage on the network side over the voltage on the gate side (Middlebrook's voltage injection). The gates load the network far less than the network drives them, so the injection gives the loop gain with the feedback factor CI/(CI + CS) where the loaded loop has CI/(CI + CS + Cin), Cin being the gate capacitance of one input device. The crossover therefore lies above that of the loaded loop by a fraction of about Cin/(CI + CS). At 1 Hz the loop gain is the open-loop gain times CI/(CI + CS), which tests/response.test holds within 0.1 dB at tt. loop_gbw_mhz is the crossover of the loop gain and loop_pm_deg its phase margin, read as for the open loop. The crossover of a one-pole op-amp of gm and Cc in this loop is beta gm/(2 pi Cc) with beta = CI/(CI + CS + Cin), and tests/response.test holds the model to it within 0.5 % without a gate capacitance and within Cin/(CI + CS) + 0.5 % with 120 fF at each gate.
 
 The output pole p2 and the Miller zero are given for reference. Both branches of one output act as Cc in series with Rz/2, because X and Y move together in the signal band, so the zero lies at 1/(2 pi Cc (Rz/2 - 1/gm2)), with gm2 = gm(Moutn) + gm(Moutp). The output pole is gm2 Cc / (2 pi (C1 C2 + Cc (C1 + C2))), with C1 at X and Y together and C2 at the output, 1 pF included.
 
@@ -87,7 +91,20 @@ Slew and settling
 
 In the settle bench the step raises inp, so Min1 turns off. Mcn1 then carries Iab + tail/2 against Iab from Msrc1, and outp rises at tail/(2 Cc). Mcn2 would carry Iab - tail/2, so it cuts off once half the tail exceeds Iab, and outn falls at min(Iab, tail/2)/Cc. The differential output slews at the sum of both rates, and the common mode moves at half their difference while the outputs slew (cm_jump_mv).
 
-The settling time is the slewing time plus linear settling. The linear part is the step response of the first integrator in the nodal model, computed with trapezoidal steps of 0.2 ns after two backward-Euler steps, to 560 ns. Where that response would move faster than the differential slew rate, the output is taken to slew until the slope of the linear response has fallen back to the rate, and the linear response carries on from there. The settling time ends at the last time the response lies outside 0.1 % of the step. For a single pole this gives the usual (V - SR tau)/SR + tau ln(SR tau/(0.001 V)), which tests/response.test holds within 1 %.
+The falling step lowers inp and turns Min2 off, so by the same argument outn rises at tail/(2 Cc) and outp falls at min(Iab, tail/2)/Cc. Its figures carry the word fall.
+
+==================  ========================  ==========================
+step                rising (inp rises)        falling (inp falls)
+==================  ========================  ==========================
+outp                slew_outp_v_us, rises     slew_fall_outp_v_us, falls
+outn                slew_outn_v_us, falls     slew_fall_outn_v_us, rises
+common-mode jump    cm_jump_mv                cm_jump_fall_mv
+settling            settle_ns                 settle_fall_ns
+==================  ========================  ==========================
+
+A rate is a magnitude in V/us. A common-mode jump is signed and positive where the common mode rises: it is half the sum of the signed rates of outp and outn times the slewing time. On both steps the output that rises moves at tail/(2 Cc) and the one that falls at min(Iab, tail/2)/Cc, so both jumps are positive or zero. The falling step of the linear model is the rising one with the sign of the plate steps reversed, and it is computed with its own slewing. The two halves of the model are alike and the differential slew rate is the same on both steps, so settle_fall_ns equals settle_ns at every corner of the committed netlist.
+
+The settling time is the slewing time plus linear settling. The linear part is the step response of the first integrator in the nodal model, computed with trapezoidal steps of 0.2 ns after two backward-Euler steps, to 560 ns. Where that response would move faster than the differential slew rate, the output is taken to slew until the slope of the linear response has fallen back to the rate, and the linear response carries on from there. The settling time ends at the last time the response lies outside 0.1 % of the step. For a single pole this gives the usual (V - SR tau)/SR + tau ln(SR tau/(0.001 V)), which tests/response.test holds within 0.1 % at 8 V/us for a 0.3 V step and a pole of 15 ns, and within 0.25 ns where the hand result is 155 ns and 157 ns. The settling row is judged at the slower of the two steps, so the 157 ns case is a predicted miss of the 156 ns row and the 155 ns case is not.
 
 Note that the model leaves out what is not linear about the real step. The settle bench's 1 ns plate edge couples the input step into the outputs through CI, so the outputs first jump by about 1 V the wrong way and recover through the output stage, and the common mode rises by about 60 mV in the first 10 ns (cm_ring_mv of the settle bench). The clocked CMFB and the switch charge of the phi2 edge 135 ns after the step are not in the model either. With the first cut the prediction lies within 20 % of the settle bench at tt, ss_hot and ff_cold (reports/opamp1_compare.md). With Cc cut to 300 fF per output the model predicts 59 ns at tt, where the settle bench gives 217 ns, because the differential output drifts by 0.47 mV while the common mode recovers from its jump at the unequal operating points of the two halves.
 
@@ -122,7 +139,7 @@ A zero near the output pole gives the phase margin at ff_cold only with a Cc lar
 Judging the predictions
 -----------------------
 
-Every binding row of the specification (dc_gain, gbw, phase_margin, supply_current, supply_current_mismatch, offset and settling) is judged on the predictions at every corner and crossing. The offset is judged at plus and minus three sigma and the mismatch row of the supply at the mean plus three sigma. A binding row whose figure the tool does not predict, or a limit that is not a number, stops the tool. A predicted miss stops it too, unless it is listed in signoff/pending as ``celdra:sizing:opamp1:spec:CORNER:ROW``, and a listed row that now holds stops it as well. The stretch row input_noise is written but not judged.
+Every binding row of the specification (dc_gain, gbw, phase_margin, supply_current, supply_current_mismatch, offset and settling) is judged on the predictions at every corner and crossing. The offset is judged at plus and minus three sigma, the mismatch row of the supply at the mean plus three sigma and the settling row at the slower of the rising and the falling step. A binding row whose figure the tool does not predict, or a limit that is not a number, stops the tool. A predicted miss stops it too, unless it is listed in signoff/pending as ``celdra:sizing:opamp1:spec:CORNER:ROW``, and a listed row that now holds stops it as well. The stretch row input_noise is written but not judged.
 
 Predictions
 -----------
@@ -134,4 +151,4 @@ The sizing test (tests/size.test) compares the committed predictions with ngspic
 Build
 -----
 
-``make size`` writes build/size/opamp1.spice and build/size/predicted.tsv. signoff's rebuilt check holds the committed files to them in every CI run, so after a change of the intent, the tables or the tool run ``make adopt-size`` to copy them into designs/opamp1 and commit both. The layout script reads the committed netlist. A sizing run takes under two minutes, most of it in reading the 50 tables and in the DC solves of the mismatch sensitivities, and about 15 s in the small-signal figures of the seven corners.
+``make size`` writes build/size/opamp1.spice and build/size/predicted.tsv. signoff's rebuilt check holds the committed files to them in every CI run, so after a change of the intent, the tables or the tool run ``make adopt-size`` to copy them into designs/opamp1 and commit both. The layout script reads the committed netlist. A sizing run takes about two minutes, most of it in reading the 50 tables and in the DC solves of the mismatch sensitivities, and about 19 s in the small-signal figures of the seven corners, which include the loop of the first integrator and the falling step.

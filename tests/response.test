@@ -148,6 +148,62 @@ test response-slew-garbled-row {a response with a word for a voltage fails} -bod
     failure {::celdra::size::slewSettle {{0 0} {1e-9 high} {2e-9 0.3}} 1e7 $band}
 } -match regexp -result {^(?!no error$)}
 
+puts "response: loop gain of a one-pole integrator against the hand formula"
+
+# A two-stage op-amp with an ideal second stage: gm into X, Cc from X to the
+# output, and a second stage of gain G2/go with its pole far above the sweep.
+# Its gain is gm/(s Cc) above its dominant pole, so the loop of the
+# integrator crosses over at beta gm/(2 pi Cc).
+proc tinyCell {gm cc cin} {
+    set g2 10e-3
+    set go 1e-6
+    set gx 1e-6
+    set elements {}
+    foreach {gate x out} {gatep xp outp gaten xn outn} {
+        lappend elements [list C $gate.cin $gate 0 $cin] [list T $x.gm $x 0 $gate 0 $gm] [list G $x.gx $x 0 $gx] \
+            [list C $x.cc $x $out $cc] [list T $out.gm $out 0 $x 0 $g2] [list G $out.go $out 0 $go]
+    }
+    dict create nodes {gatep gaten xp xn outp outn} elements $elements params {}
+}
+
+# Crossover in Hz, phase margin and DC loop gain in dB of the tiny integrator
+proc tinyLoop {gm cc cin} {
+    set frequencies [::celdra::linear::decades 1.0 10e9 20]
+    set response [::celdra::size::loopResponse [::celdra::size::integratorLoop [tinyCell $gm $cc $cin]] \
+        $frequencies {inp inn} {gatep gaten}]
+    set readout [::celdra::linear::readout $response]
+    list [dict get $readout ugf_hz] [dict get $readout pm_deg] [dict get $readout dc_gain_db]
+}
+
+set tinyGm 50e-6
+set tinyCc 1e-12
+
+test response-loop-tiny-no-cin {with no gate capacitance the crossover is beta gm/(2 pi Cc), beta = CI/(CI + CS)} -body {
+    lassign [tinyLoop $tinyGm $tinyCc 0.0] ugf pm dc
+    set beta [expr {8.0 / 9.0}]
+    list [agrees [expr {$beta * $tinyGm / (2.0 * $pi * $tinyCc)}] $ugf 0.005] [expr {abs($pm - 90.0) < 1.0}] \
+        [agrees [expr {$beta * ($tinyGm / 1e-6) * (10e-3 / 1e-6)}] [expr {10.0 ** ($dc / 20.0)}] 0.005]
+} -result {ok 1 ok}
+
+test response-loop-tiny-cin {with 120 fF at each gate the crossover is beta gm/(2 pi Cc), beta = CI/(CI + CS + Cin), within Cin/(CI + CS)} -body {
+    set cin 120e-15
+    lassign [tinyLoop $tinyGm $tinyCc $cin] ugf pm dc
+    set beta [expr {8e-12 / (9e-12 + $cin)}]
+    agrees [expr {$beta * $tinyGm / (2.0 * $pi * $tinyCc)}] $ugf [expr {$cin / 9e-12 + 0.005}]
+} -result ok
+
+test response-loop-tiny-twice-gm {twice the gm misses the hand formula of the first gm, by a factor of 2} -body {
+    lassign [tinyLoop [expr {2.0 * $tinyGm}] $tinyCc 0.0] ugf
+    set expected [expr {8.0 / 9.0 * $tinyGm / (2.0 * $pi * $tinyCc)}]
+    list [string match "* against *" [agrees $expected $ugf 0.10]] [format %.2f [expr {$ugf / $expected}]]
+} -result {1 2.00}
+
+test response-loop-no-gate {a cell whose gates are not on gatep and gaten fails} -body {
+    set tiny [tinyCell $tinyGm $tinyCc 0.0]
+    dict set tiny nodes {gp gaten xp xn outp outn}
+    failure {::celdra::size::integratorLoop $tiny}
+} -result {the cell has no gate on gatep, so the loop of the first integrator is not broken}
+
 puts "response: Miller zero against a nodal solution"
 
 # Output node driven by gm from X and Y, which move together, with the split Miller branches to the output
@@ -265,7 +321,7 @@ set limits [file join $cases limits.toml]
 # Results of one corner that pass every row, with the given paths changed
 proc result {args} {
     set result {
-        small {dc_gain_db 80.0 gbw 30e6 pm_deg 70.0 settle 100e-9 noise 15e-6}
+        small {dc_gain_db 80.0 gbw 30e6 pm_deg 70.0 settle 100e-9 settle_fall 100e-9 noise 15e-6}
         state {nodes {vdd 1.2} figures {supply 18e-6}}
         nominal {figures {supply 17e-6}}
         supply_sigma 0.5e-6
@@ -343,6 +399,31 @@ test response-settle-past {156.1 ns of settling misses} -body {
     judged $limits tt [result {small settle} 156.1e-9]
 } -result {{tt settling {predicted 156.1 ns against at most 156}}}
 
+test response-settle-fall-past {a falling step 156.1 ns long misses, however fast the rising step} -body {
+    judged $limits tt [result {small settle} 100e-9 {small settle_fall} 156.1e-9]
+} -result {{tt settling {predicted 156.1 ns against at most 156}}}
+
+test response-settle-worst-rising {of a slow rising and a quick falling step the rising one is judged} -body {
+    judged $limits tt [result {small settle} 157e-9 {small settle_fall} 150e-9]
+} -result {{tt settling {predicted 157 ns against at most 156}}}
+
+test response-settle-worst-falling {of a quick rising and a slow falling step the falling one is judged} -body {
+    judged $limits tt [result {small settle} 150e-9 {small settle_fall} 157e-9]
+} -result {{tt settling {predicted 157 ns against at most 156}}}
+
+test response-settle-both-inside {both steps inside the row pass} -body {
+    judged $limits tt [result {small settle} 155.9e-9 {small settle_fall} 155.8e-9]
+} -result {}
+
+test response-settle-fall-missing {a prediction without the falling step fails} -body {
+    set small [dict remove [dict get [result] small] settle_fall]
+    judged $limits tt [result small $small]
+} -result {row settling: no predicted settle_fall to judge}
+
+test response-settle-fall-garbled {a falling step that is not a number fails} -body {
+    judged $limits tt [result {small settle_fall} 1.5.6e-7]
+} -result {row settling: no predicted settle_fall to judge}
+
 test response-noise-stretch {the stretch row input_noise is never judged} -body {
     judged $limits tt [result {small noise} 1e-3]
 } -result {}
@@ -383,6 +464,70 @@ test response-spec-no-rows {a limits file without rows fails} -body {
 test response-spec-missing {a missing limits file fails} -body {
     judged [file join $cases no_limits.toml] tt [result]
 } -match glob -result {*no_limits.toml: cannot read the file}
+
+puts "response: settling against the single-pole hand calculation and the 156 ns row"
+
+# Slewing plus linear settling of a single pole by hand, in s
+proc handSettle {size rate tau band} {
+    expr {($size - $rate * $tau) / $rate + $tau * log($rate * $tau / ($band * $size))}
+}
+
+# Slew rate below size/tau at which the hand result is the given time, by bisection
+proc rateFor {target size tau band} {
+    set low [expr {0.05 * $size / $tau}]
+    set high [expr {$size / $tau}]
+    if {[handSettle $size $low $tau $band] < $target || [handSettle $size $high $tau $band] > $target} {
+        error "no slew rate under size/tau gives [expr {$target * 1e9}] ns"
+    }
+    for {set i 0} {$i < 200} {incr i} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {[handSettle $size $middle $tau $band] > $target} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    expr {0.5 * ($low + $high)}
+}
+
+# The tool's settling of a 0.3 V single pole of 15 ns at the rate that gives
+# the target by hand, judged against the rows. The tool must lie within
+# 0.25 ns of the hand result, so a target 1 ns from the row is judged on its
+# own side of it.
+set handTau 15e-9
+set handRows [onePole $height $handTau 0.05e-9 600e-9]
+proc handJudged {target} {
+    set rate [rateFor $target $::height $::handTau $::band]
+    set hand [handSettle $::height $rate $::handTau $::band]
+    lassign [::celdra::size::slewSettle $::handRows $rate $::band] size slewing linear
+    set settle [expr {$slewing + $linear}]
+    puts [format "response: %.3f V/us, hand %.3f ns, tool %.3f ns (slewing %.3f ns, linear %.3f ns)" \
+        [expr {$rate / 1e6}] [expr {$hand * 1e9}] [expr {$settle * 1e9}] [expr {$slewing * 1e9}] [expr {$linear * 1e9}]]
+    if {$slewing <= 0.0} {
+        return "no slewing at [expr {$rate / 1e6}] V/us"
+    }
+    if {abs($settle - $hand) > 0.25e-9} {
+        return [format "tool %.3f ns against hand %.3f ns" [expr {$settle * 1e9}] [expr {$hand * 1e9}]]
+    }
+    list [format %.4g [expr {$settle * 1e9}]] [judged $::limits tt [result {small settle} $settle {small settle_fall} $settle]]
+}
+
+test response-hand-settle {at one point the tool gives (V - SR tau)/SR + tau ln(SR tau/(0.001 V)) within 0.1 %, its slewing within 1 %} -body {
+    set rate 8e6
+    lassign [::celdra::size::slewSettle $handRows $rate $band] size slewing linear
+    set hand [handSettle $height $rate $handTau $band]
+    list [agrees [expr {($height - $rate * $handTau) / $rate}] $slewing 0.01] [agrees $hand [expr {$slewing + $linear}] 1e-3]
+} -result {ok ok}
+
+test response-hand-past {a hand result of 157 ns, 1 ns past the settling row, is judged a miss} -body {
+    lassign [handJudged 157e-9] settle missed
+    expr {$missed eq [list [list tt settling "predicted $settle ns against at most 156"]] ? "miss" : "$settle ns: $missed"}
+} -result miss
+
+test response-hand-inside {a hand result of 155 ns, 1 ns inside the settling row, passes} -body {
+    lassign [handJudged 155e-9] settle missed
+    expr {$missed eq "" && $settle < 156 ? "pass" : "$settle ns: $missed"}
+} -result pass
 
 puts "response: input-pair noise against its closed form at tt"
 
@@ -458,6 +603,41 @@ test response-load-cell {the integrating load of the cell takes the gate capacit
     agrees [expr {1e-12 + 8e-12 * $other / (8e-12 + $other)}] [dict get $figures load_int] 1e-9
 } -result ok
 
+test response-loop-rename {the loop cell moves exactly the gates of XMin1 and XMin2} -body {
+    use $sized tt
+    set opened [::celdra::size::loopCell $state $setting]
+    set changed {}
+    foreach before [dict get $cell elements] after [dict get $opened elements] {
+        if {$before ne $after} {
+            lappend changed [lindex $after 1] [expr {[string map {gatep inp gaten inn} $after] eq $before}]
+        }
+    }
+    lsort -stride 2 $changed
+} -result {XMin1.cgd 1 XMin1.cgs 1 XMin1.gm 1 XMin2.cgd 1 XMin2.cgs 1 XMin2.gm 1}
+
+test response-loop-gate-elsewhere {an input pair whose gate is not on inp fails} -body {
+    set moved [dict replace $sized XMin1 [dict replace [dict get $sized XMin1] nets {f1 inn tail tail}]]
+    use $moved tt
+    set message [failure {::celdra::size::loopCell $state $setting}]
+    use $sized tt
+    set message
+} -result {XMin1 has its gate on 'inn', not on inp}
+
+test response-rename-unknown {moving the gate of a device the cell does not hold fails} -body {
+    use $sized tt
+    failure {::celdra::size::cellCircuit $state $setting {XMnone gatep}}
+} -result {cannot move the gate of XMnone, which is no transistor of the cell}
+
+test response-loop-dc {the loop gain at 1 Hz is the open-loop gain times CI/(CI + CS) within 0.1 dB} -body {
+    agrees [expr {[dict get $figures dc_gain_db] + 20.0 * log10(8.0 / 9.0)}] [dict get $figures loop_dc_gain_db] [expr {0.1 / 90.0}]
+} -result ok
+
+test response-loop-margin {the loop of the integrator crosses once, below the open-loop crossover at 1 pF, with a margin between 0 and 180 degrees} -body {
+    set margin [dict get $figures loop_pm_deg]
+    list [expr {[dict get $figures loop_gbw] > 0 && [dict get $figures loop_gbw] < [dict get $figures gbw]}] \
+        [expr {$margin > 0 && $margin < 180}]
+} -result {1 1}
+
 # Settling with the tail and source currents changed
 proc slewed {tail src} {
     set changed [dict replace $::state figures [dict replace [dict get $::state figures] tail $tail src $src]]
@@ -473,6 +653,34 @@ test response-slew-source-less {with the source under half the tail, outn falls 
 test response-slew-tail-less {with half the tail under the source, outn falls at Itail/(2 Cc)} -body {
     set slew [slewed 4e-6 3e-6]
     list [agrees [expr {2e-6 / $ccCell}] [dict get $slew slew_outp] 1e-9] [agrees [expr {2e-6 / $ccCell}] [dict get $slew slew_outn] 1e-9]
+} -result {ok ok}
+
+test response-slew-fall-source-less {on the falling step outn rises at Itail/(2 Cc) and outp falls at Isrc/Cc} -body {
+    set slew [slewed 4e-6 1e-6]
+    list [agrees [expr {2e-6 / $ccCell}] [dict get $slew slew_fall_outn] 1e-9] [agrees [expr {1e-6 / $ccCell}] [dict get $slew slew_fall_outp] 1e-9]
+} -result {ok ok}
+
+test response-slew-fall-tail-less {on the falling step with half the tail under the source, outp falls at Itail/(2 Cc)} -body {
+    set slew [slewed 4e-6 3e-6]
+    list [agrees [expr {2e-6 / $ccCell}] [dict get $slew slew_fall_outn] 1e-9] [agrees [expr {2e-6 / $ccCell}] [dict get $slew slew_fall_outp] 1e-9]
+} -result {ok ok}
+
+test response-cm-jump-edges {the common mode rises on both steps by half the rate difference times the slewing time} -body {
+    set slew [slewed 4e-6 1e-6]
+    set half [expr {0.5 * (2e-6 - 1e-6) / $ccCell}]
+    list [agrees [expr {$half * [dict get $slew slewing_s]}] [dict get $slew cm_jump] 1e-9] \
+        [agrees [expr {$half * [dict get $slew slewing_fall_s]}] [dict get $slew cm_jump_fall] 1e-9] \
+        [expr {[dict get $slew cm_jump] > 0 && [dict get $slew cm_jump_fall] > 0}]
+} -result {ok ok 1}
+
+test response-cm-jump-equal {with equal rates the common mode does not jump on either step} -body {
+    set slew [slewed 4e-6 3e-6]
+    list [dict get $slew cm_jump] [dict get $slew cm_jump_fall]
+} -result {0.0 0.0}
+
+test response-settle-fall-linear {the falling step of the linear model settles like the rising one, and its step is the same size} -body {
+    list [agrees [dict get $figures settle] [dict get $figures settle_fall] 1e-6] \
+        [agrees [dict get $figures step_v] [dict get $figures step_fall_v] 1e-9]
 } -result {ok ok}
 
 puts "response: MIM and rppd values against the kit's models"

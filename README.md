@@ -23,7 +23,7 @@ Run `make` in the root of the repository. It sizes opamp1 from its design intent
 | `size` | sizes opamp1 from designs/opamp1/intent.tcl with `bin/celdra size opamp1` and writes its netlist and predictions into build/size; signoff holds the committed designs/opamp1/opamp1.spice and predicted.tsv to them |
 | `adopt-size` | copies build/size/opamp1.spice and predicted.tsv into designs/opamp1, to be committed after a change of the intent, the tables or the tool |
 | `netlist` | lists the devices of designs/opamp1/opamp1.spice with `bin/celdra devices` and fails on a netlist it cannot read |
-| `compare` | runs the ac, noise, settle and op benches and a common-mode loop deck on designs/opamp1/opamp1.spice at the three corners with `bin/celdra compare opamp1`, writes reports/opamp1_compare.md and fails on a figure that misses the tolerance of its prediction in designs/opamp1/predicted.tsv |
+| `compare` | runs the ac, noise, settle, loopgain and op benches, the settle and slew runs on the falling step too and a common-mode loop deck on designs/opamp1/opamp1.spice at the three corners with `bin/celdra compare opamp1`, writes reports/opamp1_compare.md and fails on a figure that misses the tolerance of its prediction in designs/opamp1/predicted.tsv |
 | `layout` | runs the Magic layout script, then adds EXTBlock over the resistor bodies with a KLayout step |
 | `antenna` | runs the kit's KLayout antenna deck on build/opamp1/opamp1.gds with `layout/antenna.py`, and fails on any violation or on a run that gives no complete report |
 | `figures` | draws doc/figures/cm_transfer_tt.png with doc/figures/cm_transfer.tcl (the cmtransfer bench on the schematic at tt) and runs `signoff sim` for the op and ac benches on the schematic at tt |
@@ -39,9 +39,9 @@ Run `make` in the root of the repository. It sizes opamp1 from its design intent
 
 `JOBS` sets how many ngspice runs `tables`, `mismatch` and `compare` start at a time (default: the number of cores), each with one thread. The tables, their grid, the lookup and the mismatch coefficients are described in "gm/ID tables and mismatch coefficients" (doc/gm_id_tables.rst).
 
-`celdra size` sizes every device from its gm/ID, L and current, solves the DC state at the three corners and the four crossings, predicts Iq from both translinear loops, the supply current, the CMFB range, the offset and Iq spread and the supply current of the two planted faults, and refuses a sizing that breaks the headroom table unless the shortfall is listed in signoff/pending as celdra:sizing:opamp1:headroom:CORNER:DEVICE or celdra:sizing:opamp1:cmfb:CORNER. A nodal model of the cell then gives the open-loop response at 1 pF and at the integrating-phase load, the gain of each stage, the common-mode loop, the slew of each output, the settling in the first integrator and the input-referred noise with the share of each device. Cc and Rz can be given as values or sized by rules of the intent. Every binding row of the specification is judged on the predictions, and a predicted miss stops the tool unless it is listed as celdra:sizing:opamp1:spec:CORNER:ROW. `celdra scan opamp1` predicts the unity-gain frequency, phase margin and settling for every pair of a list of Cc and a list of Rz. The guide "Sizing opamp1 with celdra size" (doc/sizing.rst) describes the intent file, the checks and the accuracy against ngspice.
+`celdra size` sizes every device from its gm/ID, L and current, solves the DC state at the three corners and the four crossings, predicts Iq from both translinear loops, the supply current, the CMFB range, the offset and Iq spread and the supply current of the two planted faults, and refuses a sizing that breaks the headroom table unless the shortfall is listed in signoff/pending as celdra:sizing:opamp1:headroom:CORNER:DEVICE or celdra:sizing:opamp1:cmfb:CORNER. A nodal model of the cell then gives the open-loop response at 1 pF and at the integrating-phase load, the gain of each stage, the common-mode loop, the loop of the first integrator, the slew of each output and the settling in the first integrator on the rising and the falling step, and the input-referred noise with the share of each device. Cc and Rz can be given as values or sized by rules of the intent. Every binding row of the specification is judged on the predictions, and a predicted miss stops the tool unless it is listed as celdra:sizing:opamp1:spec:CORNER:ROW. `celdra scan opamp1` predicts the unity-gain frequency, phase margin and settling for every pair of a list of Cc and a list of Rz. The guide "Sizing opamp1 with celdra size" (doc/sizing.rst) describes the intent file, the checks and the accuracy against ngspice.
 
-`celdra compare` checks those predictions and the AC, noise and settling figures against ngspice at each corner. It runs every bench at every corner in one pool of ngspice runs, reads the DC gain, both stage gains, the unity-gain frequency and the phase margin of the differential and common-mode loops from the responses, and judges each figure against its row of predicted.tsv. A miss is excused by a row celdra:compare:opamp1:FIGURE or celdra:compare:opamp1:FIGURE:CORNER in signoff/pending, and a row under which nothing misses fails. The report is written before the command fails. The guide "Comparing the predictions of opamp1 with ngspice" gives the benches, the tolerances and the report.
+`celdra compare` checks those predictions and the AC, noise and settling figures against ngspice at each corner. It runs every bench at every corner in one pool of ngspice runs, reads the DC gain, both stage gains, the unity-gain frequency and the phase margin of the differential and common-mode loops and the crossover and phase margin of the first integrator's loop from the responses, runs the settle and slew benches on the rising and the falling step, and judges each figure against its row of predicted.tsv. A miss is excused by a row celdra:compare:opamp1:FIGURE or celdra:compare:opamp1:FIGURE:CORNER in signoff/pending, and a row under which nothing misses fails. The report is written before the command fails. The guide "Comparing the predictions of opamp1 with ngspice" gives the benches, the tolerances and the report.
 
 ## Crossings
 
@@ -100,7 +100,7 @@ An OPEN run is not signed off, so CI prints signoff/pending after every run. The
 | bin | the `celdra` command (`bin/celdra help` lists its commands) |
 | celdra | the Tcl package of the tool |
 | designs/opamp1 | the design intent of opamp1 and the netlist and predictions that `celdra size` writes from it |
-| benches | the ngspice benches that signoff runs |
+| benches | the ngspice benches that signoff runs, and loopgain.sp, which only `celdra compare` runs |
 | layout | the Magic layout script and the KLayout EXTBlock step |
 | lef | LEF views |
 | models | Verilog-A models |
