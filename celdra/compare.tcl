@@ -12,15 +12,19 @@ namespace eval ::celdra::compare {
     # Benches of every corner
     # Start the settle runs first, because they take far longer than the others.
     # settle_fall and slew_fall are the settle and slew runs with the step reversed.
-    variable benches {settle settle_fall slew slew_fall ac cmloop loopgain noise op}
+    variable benches {settle settle_fall slew slew_fall ac cmloop cmloop_int loopgain noise op}
 
     # Bench file of each run that is not its own name
-    variable benchFiles {settle_fall settle cmloop ac slew ac slew_fall ac}
+    variable benchFiles {settle_fall settle cmloop ac cmloop_int ac slew ac slew_fall ac}
+
+    # Integrating capacitors of the settle bench, which the cmloop_int run puts on the outputs
+    variable integrating {cip cin}
 
     # Figures printed by each bench
     variable printed {
         ac          {gain_db gbw_mhz pm_deg}
         cmloop      {}
+        cmloop_int  {}
         loopgain    {loop_gbw_mhz loop_pm_deg}
         noise       {noise_uvrms}
         offset      {offset_mv}
@@ -67,9 +71,10 @@ namespace eval ::celdra::compare {
 
     # wrdata columns after the frequency
     variable columns {
-        ac       {out_re out_im stage1_re stage1_im}
-        cmloop   {loop_re loop_im}
-        loopgain {loop_re loop_im}
+        ac         {out_re out_im stage1_re stage1_im}
+        cmloop     {loop_re loop_im}
+        cmloop_int {loop_re loop_im}
+        loopgain   {loop_re loop_im}
     }
 
     # Compared figures
@@ -86,6 +91,8 @@ namespace eval ::celdra::compare {
         pm_deg          {group response unit deg  kind abs   tolerance 5}
         cm_gbw_mhz      {group cmloop   unit MHz  kind rel   tolerance 10}
         cm_pm_deg       {group cmloop   unit deg  kind abs   tolerance 5}
+        cm_gbw_int_mhz  {group cmloop   unit MHz  kind rel   tolerance 10}
+        cm_pm_int_deg   {group cmloop   unit deg  kind abs   tolerance 5}
         iq_ua           {group op       unit uA   kind rel   tolerance 10}
         supply_vdd_ua   {group op       unit uA   kind rel   tolerance 10}
         noise_uvrms     {group noise    unit uV   kind ratio tolerance 2}
@@ -143,7 +150,7 @@ proc ::celdra::compare::deck {bench netlist setting} {
     }
 
     # Check every netlist but the cmloop copy, which is written after its deck.
-    if {$bench ne "cmloop" && (![file isfile $netlist] || ![file readable $netlist])} {
+    if {$bench ni {cmloop cmloop_int} && (![file isfile $netlist] || ![file readable $netlist])} {
         Fail "$netlist: cannot read the netlist file"
     }
     if {$bench eq "op"} {
@@ -161,7 +168,7 @@ proc ::celdra::compare::deck {bench netlist setting} {
             set body [linsert $body [expr {$at + 1}] {*}[Written ac]]
             set body [linsert $body [expr {$start + 1}] "set num_threads=1"]
         }
-        cmloop {
+        cmloop - cmloop_int {
             set at [Analysis $file $body $start $end ac]
             set analysis [lindex $body $at]
             set circuit [lrange $body 0 [expr {$start - 1}]]
@@ -185,9 +192,12 @@ proc ::celdra::compare::deck {bench netlist setting} {
             }
             lset circuit $servo [join [lreplace $tokens 3 3 1e13] " "]
 
+            if {$bench eq "cmloop_int"} {
+                lappend circuit {*}[Integrating]
+            }
             lappend circuit "* common-mode loop broken at the gate of XMcm" \
                 "vinj xdut.vfg xdut.vf dc 0 ac 1" ""
-            set control [list .control "set num_threads=1" $analysis {*}[Written cmloop] .endc]
+            set control [list .control "set num_threads=1" $analysis {*}[Written $bench] .endc]
             set body [concat $circuit $control [lrange $body [expr {$end + 1}] end]]
         }
         noise {
@@ -502,14 +512,15 @@ proc ::celdra::compare::evaluate {bench folder} {
             return [dict create dc_gain_db $gain gain1_db $gain1 gain2_db [expr {$gain - $gain1}] \
                 gbw_mhz [expr {[dict get $readout ugf_hz] / 1e6}] pm_deg [dict get $readout pm_deg]]
         }
-        cmloop {
-            parse cmloop $text
-            set rows [data [file join $folder cmloop.dat] [dict get $columns cmloop] $text]
+        cmloop - cmloop_int {
+            parse $bench $text
+            set rows [data [file join $folder $bench.dat] [dict get $columns $bench] $text]
             if {[catch {::celdra::linear::readout $rows} readout]} {
-                Fail "[file join $folder cmloop.dat]: $readout"
+                Fail "[file join $folder $bench.dat]: $readout"
             }
-            return [dict create cm_gbw_mhz [expr {[dict get $readout ugf_hz] / 1e6}] \
-                cm_pm_deg [dict get $readout pm_deg]]
+            set names [expr {$bench eq "cmloop" ? {cm_gbw_mhz cm_pm_deg} : {cm_gbw_int_mhz cm_pm_int_deg}}]
+            return [dict create [lindex $names 0] [expr {[dict get $readout ugf_hz] / 1e6}] \
+                [lindex $names 1] [dict get $readout pm_deg]]
         }
         loopgain {
             set own [parse loopgain $text]
@@ -582,11 +593,12 @@ proc ::celdra::compare::simulate {netlist settings work jobs {progress 1} {sampl
             set folder [file normalize [file join $work ${corner}_$bench]]
             set copy [file join $folder opamp1_cmloop.spice]
             dict set setting name $corner
-            if {[catch {deck $bench [expr {$bench eq "cmloop" ? $copy : $netlist}] $setting} text]} {
+            set loopCopy [expr {$bench in {cmloop cmloop_int}}]
+            if {[catch {deck $bench [expr {$loopCopy ? $copy : $netlist}] $setting} text]} {
                 Fail "$corner $bench: $text"
             }
             ::celdra::spice::prepare $folder $text
-            if {$bench eq "cmloop"} {
+            if {$loopCopy} {
                 set channel [open $copy w]
                 puts -nonewline $channel $loop
                 close $channel
@@ -1249,9 +1261,35 @@ proc ::celdra::compare::Written {bench} {
         lappend lines "wrdata loopgain.dat loop_re loop_im"
     } else {
         lappend lines "let loop = -v(xdut.vf)/v(xdut.vfg)" "let loop_re = real(loop)" "let loop_im = imag(loop)"
-        lappend lines "wrdata cmloop.dat loop_re loop_im"
+        lappend lines "wrdata $bench.dat loop_re loop_im"
     }
     return $lines
+}
+
+# CI lines of the settle bench for the cmloop_int deck
+# einp and einn hold the inputs of the ac bench at AC ground, so each CI loads
+# its output as CI to ground, as in the model. The settle bench's own hold
+# of 1 mS with CS is left out to keep the sources and operating point of the
+# ac bench.
+proc ::celdra::compare::Integrating {} {
+    variable benchFolder
+    variable integrating
+    set file [file join $benchFolder settle.sp]
+    lassign [::celdra::spice::benchBody $file] body start
+    set circuit [lrange $body 0 [expr {$start - 1}]]
+    set lines [list "* CI of the settle bench from each output to the opposite input, which einp and einn hold at AC ground"]
+    foreach name $integrating {
+        set line [lindex $circuit [Single $file $circuit $name]]
+        set tokens [regexp -all -inline {\S+} $line]
+        if {[llength $tokens] != 4} {
+            Fail "$file: expected '$name NODE NODE VALUE', found: $line"
+        }
+        if {[lsort [string tolower [lrange $tokens 1 2]]] ni {{inp outn} {inn outp}}} {
+            Fail "$file: $name does not run from an output to the opposite input: $line"
+        }
+        lappend lines $line
+    }
+    return [concat $lines {{}}]
 }
 
 # Body of the settle bench with the waveforms of its two plate sources swapped,

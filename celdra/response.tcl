@@ -236,14 +236,21 @@ proc ::celdra::size::openLoop {cell load} {
 
 # Common-mode loop opened at the gate of Mcm by a series source of 1 V,
 # as an injection between vf and the gate would measure it. The loop gain
-# is -v(vf)/v(vfg).
-proc ::celdra::size::commonModeLoop {state setting} {
+# is -v(vf)/v(vfg). With integrating set, CI also runs from each output to
+# the opposite input, which vinp and vinn hold, as the settle bench holds
+# the input common mode while the outputs integrate.
+proc ::celdra::size::commonModeLoop {state setting {integrating 0}} {
     variable loadCap
+    variable integratingCap
     set cell [cellCircuit $state $setting {XMcm vfg}]
-    return [Extend $cell [list \
+    set elements [list \
         [list V vinp inp 0 0.0] [list V vinn inn 0 0.0] \
         [list V vinj vfg vf 1.0] \
-        [list C cloadp outp 0 $loadCap] [list C cloadn outn 0 $loadCap]] {vfg}]
+        [list C cloadp outp 0 $loadCap] [list C cloadn outn 0 $loadCap]]
+    if {$integrating} {
+        lappend elements [list C cip inp outn $integratingCap] [list C cin inn outp $integratingCap]
+    }
+    return [Extend $cell $elements {vfg}]
 }
 
 # The first integrator in its integrating phase: CS from each sampling plate
@@ -347,8 +354,8 @@ proc ::celdra::size::integratingLoad {cell} {
 # Predictions
 
 # Small-signal figures of one corner: open loop at 1 pF and at the
-# integrating-phase load, stage gains, the common-mode loop, slew, settling
-# and noise. Returns a dict of figures in SI units.
+# integrating-phase load, stage gains, the common-mode loop at both loads,
+# slew, settling and noise. Returns a dict of figures in SI units.
 proc ::celdra::size::smallSignalFigures {sized corners corner state} {
     variable sizes
     variable table
@@ -405,12 +412,18 @@ proc ::celdra::size::smallSignalFigures {sized corners corner state} {
     dict set figures loop_gbw [dict get $loop ugf_hz]
     dict set figures loop_pm_deg [dict get $loop pm_deg]
 
-    # Common-mode loop
+    # Common-mode loop at 1 pF
     set response [loopResponse [commonModeLoop $state $setting] $frequencies vf vfg]
     set cm [Read $response "common-mode loop, $corner"]
     dict set figures cm_dc_gain_db [dict get $cm dc_gain_db]
     dict set figures cm_gbw [dict get $cm ugf_hz]
     dict set figures cm_pm_deg [dict get $cm pm_deg]
+
+    # Common-mode loop with CI to the held inputs
+    set response [loopResponse [commonModeLoop $state $setting 1] $frequencies vf vfg]
+    set cm [Read $response "common-mode loop at the integrating-phase load, $corner"]
+    dict set figures cm_gbw_int [dict get $cm ugf_hz]
+    dict set figures cm_pm_int_deg [dict get $cm pm_deg]
 
     # Slew, settling and noise
     set figures [dict merge $figures [settling $cell $state]]

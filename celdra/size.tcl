@@ -186,7 +186,7 @@ namespace eval ::celdra::size {
     # Drawing grid in m, and the kit's narrowest finger
     variable grid 5e-9
     variable narrowGrid 10e-9
-    variable narrow 300e-9
+    variable narrow 500e-9
     variable finger_min 0.15e-6
 
     # Perturbations for the mismatch sensitivities
@@ -1620,6 +1620,8 @@ proc ::celdra::size::Predictions {sized corners results intentFile} {
         cm_dc_gain_db     dB   cm_dc_gain_db 1
         cm_gbw_mhz        MHz  cm_gbw 1e-6
         cm_pm_deg         deg  cm_pm_deg 1
+        cm_gbw_int_mhz    MHz  cm_gbw_int 1e-6
+        cm_pm_int_deg     deg  cm_pm_int_deg 1
         slew_outp_v_us    V/us slew_outp 1e-6
         slew_outn_v_us    V/us slew_outn 1e-6
         slewing_ns        ns   slewing_s 1e9

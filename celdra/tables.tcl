@@ -39,7 +39,7 @@ namespace eval ::celdra::tables {
     variable cache [dict create]
 
     # Finger widths of the tables, and the one whose file carries no width in its name
-    variable widths {5e-07 1e-06 2e-06 4e-06 8e-06}
+    variable widths {2.5e-07 5e-07 1e-06 2e-06 4e-06 8e-06}
     variable reference 2e-06
 }
 

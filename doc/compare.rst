@@ -6,7 +6,7 @@ Comparing the predictions of opamp1 with ngspice
 Runs
 ----
 
-By default the command runs at the three corners of signoff/opamp1.limits.toml (tt, ss_hot and ff_cold). Every deck starts with the corner's transistor, resistor and capacitor libraries, its temperature, its supply and an ``.include`` of the netlist, and ngspice runs one thread a deck. All decks of all corners and the mismatch samples go through one pool of ngspice runs, with as many runs at a time as ``-jobs`` allows. The settle and settle_fall runs are started first, because each takes 22 to 24 s, against about 3 s for a slew or slew_fall run and under 1.2 s for the others. The 100 mismatch samples take 0.4 to 0.8 s each. At this change a run at the three corners with two jobs took 110 s, and the run times of the 100 samples added up to 54 s.
+By default the command runs at the three corners of signoff/opamp1.limits.toml (tt, ss_hot and ff_cold). Every deck starts with the corner's transistor, resistor and capacitor libraries, its temperature, its supply and an ``.include`` of the netlist, and ngspice runs one thread a deck. All decks of all corners and the mismatch samples go through one pool of ngspice runs, with as many runs at a time as ``-jobs`` allows. The settle and settle_fall runs are started first, because each takes 22 to 24 s, against about 3 s for a slew or slew_fall run and under 1.2 s for the others. The 100 mismatch samples take 0.4 to 0.8 s each. At this change a run at the three corners with two jobs took 100 s, and the run times of the 100 samples added up to 48 s.
 
 ===========  ========================  =====================================================================  ===============================================
 run          bench                     added to the bench                                                     figures
@@ -23,6 +23,8 @@ ac           benches/ac.sp             a ``wrdata`` of v(outp)-v(outn) and v(xdu
 cmloop       circuit of benches/ac.sp  a netlist copy with the gate of XMcm on vfg,                           cm_gbw_mhz, cm_pm_deg
                                        ``vinj xdut.vfg xdut.vf``, the servo inductor raised to 1e13 H
                                        and a ``wrdata`` of -v(xdut.vf)/v(xdut.vfg)
+cmloop_int   circuit of benches/ac.sp  as cmloop, with the lines cip and cin of benches/settle.sp             cm_gbw_int_mhz, cm_pm_int_deg
+                                       (CI = 8 pF from each output to the opposite input) added
 loopgain     benches/loopgain.sp       a ``wrdata`` of -(v(inp)-v(inn))/(v(gatep)-v(gaten))                   loop_gbw_mhz, loop_pm_deg
                                        right after the ``ac`` line
 noise        benches/noise.sp          nothing                                                                noise_uvrms
@@ -43,6 +45,28 @@ Settling on both steps
 The settle run is benches/settle.sp with four lines added before ``.endc``, which print the peak excursion of (outp + outn)/2 above and below its mean before the step, cm_above_mv = 1000 (cm_high - cm_before) and cm_below_mv = 1000 (cm_low - cm_before), from the bench's own measurements. The bench file itself is not changed, so the runs of signoff print what they printed before. The settle_fall run swaps the waveforms of vsp and vsn, so that sp falls from 1.2 V to 0 and sn rises from 0 to 1.2 V at the same instant. Both plates sit behind capacitors, so the operating point is the same and only the step is reversed: inp falls and the differential output steps down by 0.3 V. The run fails when the bench does not hold exactly one vsp and one vsn line, when one of them has no waveform, and when both have the same waveform. A rising run whose step_v is not positive and a falling run whose step_v is not negative fail too, so a reversal that did not take is caught.
 
 The common-mode jump of a run (cm_jump_mv, cm_jump_fall_mv) is the larger of the two excursions with its sign, positive where the common mode rises, and the one above on a tie. Its size must equal the bench's own cm_ring_mv within 0.01 %, or the run fails. The jump is shown beside the predicted one and not judged. The prediction holds Miller slewing alone, 11.8 to 23.6 mV at the three corners, while the bench's excursion also holds the coupling of the 1 ns plate edge through CI (see "Slew and settling" in doc/sizing.rst), +57.2 to +75.6 mV at this change, so no tolerance holds at tt, ss_hot and ff_cold. settle_fall_ns is judged as settle_ns. The committed netlist gave the same settling and jump on both steps at each corner, to four digits, because the cell and the benches are symmetric: 240.7, 267.9 and 199.2 ns and +70.66, +57.15 and +75.56 mV at tt, ss_hot and ff_cold.
+
+Common-mode loop at the integrating-phase load
+----------------------------------------------
+
+In the settle bench the input common mode is held (by gcmp and gcmn, which stand in for the switches of the integrator), so for the common mode each CI runs from an output to a held node. The outputs then carry about 9 pF each against the 1 pF of the cmloop run, and the common-mode loop loses phase margin. The cmloop_int run measures the loop under that load, so that it can be judged against cm_gbw_int_mhz and cm_pm_int_deg of the model.
+
+The deck is the cmloop deck with the lines cip and cin of benches/settle.sp added, each from an output to the opposite input. In the ac bench the inputs are driven by einp and einn, and with vdiff at no AC amplitude and the DC loop frozen both are AC grounds, so each CI loads its output as 8 pF to ground. This is the load of the model. The settle bench's own hold (1 mS from each input with CS to the plates) is left out, so that the deck keeps the sources and operating point of the ac bench. The run writes cmloop_int.dat and is read like the cmloop run, on the crossing and its phase alone. The deck fails when the settle bench does not hold exactly one cip and one cin line of four fields, or when either does not run from an output to the opposite input.
+
+The committed netlist gave these figures.
+
+=======  ===============  ===============  ==============  ==============
+corner   cm_gbw_int_mhz   cm_gbw_int_mhz   cm_pm_int_deg   cm_pm_int_deg
+         predicted        simulated        predicted       simulated
+=======  ===============  ===============  ==============  ==============
+tt       1.829            1.774 (-3.0 %)   57.99           56.68 (-1.31)
+ss_hot   1.342            1.319 (-1.7 %)   62.31           60.66 (-1.65)
+ff_cold  2.585            2.488 (-3.7 %)   52.32           50.75 (-1.57)
+=======  ===============  ===============  ==============  ==============
+
+At 1 pF the same netlist gave 2.209, 1.569 and 3.361 MHz and 88.30, 89.35 and 86.20 degrees, so the load of CI costs 28.7 to 35.5 degrees of margin. Both figures are reported in the section "Common-mode loop" beside cm_gbw_mhz and cm_pm_deg.
+
+tests/cmloop.test runs the deck at tt as it is and with cip and cin left out, and judges both against the unchanged prediction. Without CI the deck gave 2.209 MHz (+20.8 %) and 88.30 degrees (+30.30). Judged as a prediction of the deck with CI, the model's loop at 1 pF (2.299 MHz and 89.77 degrees) is off by -22.8 % and -33.09 degrees. A load left out on either side would therefore fail the comparison.
 
 Loop gain of the first integrator
 ---------------------------------
@@ -127,6 +151,8 @@ gbw_mhz              MHz   ac readout        10 %
 pm_deg               deg   ac readout        5 degrees
 cm_gbw_mhz           MHz   cmloop readout    10 %
 cm_pm_deg            deg   cmloop readout    5 degrees
+cm_gbw_int_mhz       MHz   cmloop_int run    10 %
+cm_pm_int_deg        deg   cmloop_int run    5 degrees
 loop_gbw_mhz         MHz   loopgain readout  10 %
 loop_pm_deg          deg   loopgain readout  5 degrees
 iq_ua                uA    op                10 %

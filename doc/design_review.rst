@@ -1,7 +1,7 @@
 opamp1 design review findings
 =============================
 
-The tables below follow the findings R1 to R23 of *Design review of the opamp1 plan*, in its three parts: the review of the plan, the review of the first cut and the review of the revised plan. Each row gives the case in which the plan failed, the fix made, and the test or run of this project that covers the fix now.
+The tables below follow the findings R1 to R25 of *Design review of the opamp1 plan*, in its four parts: the review of the plan, the review of the first cut, the review of the revised plan and the review of the crossing run. R26 to R30 come from this project's own closure work. Each row gives the case in which the plan failed, the fix made, and the test or run of this project that covers the fix now.
 
 ``signoff`` runs the ac bench at tt, ss_hot and ff_cold on the extracted netlist and judges the rows dc_gain, gbw and phase_margin from it. ``celdra size`` predicts those figures with a nodal model of the cell, and ``celdra compare`` holds every prediction to ngspice runs of the project's benches on the schematic netlist at the three corners in every CI run. The figures of the compare run are in reports/opamp1_compare.md, whose first line names the run.
 
@@ -133,7 +133,7 @@ The first cut was run with the project's benches on its extracted netlist at the
      - high
      - Settling takes 203 to 272 ns at every corner against 156 ns, because of slewing and the doublet near the 4.8 MHz zero.
      - The same as R15, with the slew of each half as R22 gives it.
-     - Row settling at the three corners in CI (listed miss opamp1:spec:settling) and at each crossing in the crossing run, one row a corner, so that a corner without a figure leaves the others' figures.
+     - Row settling at the three corners in CI (listed miss opamp1:spec:settling) and at each crossing in the crossing run, one row a corner, so that a corner without a figure leaves the others' figures. Three compensations that met the row on the schematic or in the model were tried, and none is adopted yet (R26 to R30).
    * - R17
      - high
      - At ff, 85 C, 1.08 V node F falls to about 0.09 V. The sinks sit in triode, the unity-gain frequency falls to 8.9 MHz, the clocked common mode sits 65 mV under vcm and the settle bench prints no settling time.
@@ -205,3 +205,43 @@ Review of the crossing run
      - Every row of the crossing configuration moved into CI would take about 52 minutes of the 60 on two cores.
      - A crossing that is met becomes a corner of the CI configuration, and sampled rows run at tt and at a fixed list of crossings chosen from the last crossing run.
      - No crossing is met by the first cut yet, so none is a corner of the CI configuration. The README gives the time of the whole .ci/run on two cores, measured again whenever a corner, a bench or a fault is added.
+
+Review of the closure attempts
+------------------------------
+
+R26 to R30 were found while the settling row was worked on (see "opamp1 first cut", Settling closure attempts). They are not part of the shared design review. R27 and R28 are open, and the first cut stays the signed-off sizing until they are fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R26
+     - high
+     - The settle bench holds the integrator's input common mode through 1 mS, so each output sees CI = 8 pF as common-mode load. With Cc near 300 fF and the first cut's CMFB mirror gain (attempt 2) the common-mode loop keeps only 19 to 31 degrees there, the output common mode rings for hundreds of ns after the step, and the settle bench gives 211 ns at tt where the model's differential step response gives 40 ns.
+     - ``celdra size`` predicts the common-mode loop at that load (cm_gbw_int_mhz and cm_pm_int_deg). A compensation with a smaller Cc needs a lower CMFB mirror gain, and the closure candidate, with half the gain, settled in 76 to 112 ns on the schematic at 33 to 46 degrees.
+     - ``celdra compare`` holds both figures to an ngspice deck with CI on the outputs (within 3.7 % and 1.7 degrees on the committed netlist), and tests/cmloop.test shows that the deck without CI misses the prediction by 20.8 % and 30.3 degrees. celdra:test:settle-model-small-cc keeps the case in which the differential model alone misses the settle bench.
+   * - R27
+     - high
+     - The closure candidate meets every row of the three corners on the schematic, but after extraction its phase margin at ff_cold falls from 59.1 to 53.0 degrees, and its settle_ns reads 280 ns at every corner. The wiring puts 33 fF on g1 and 18 fF on f1, and the clock lines couple 1.6 to 2.2 fF into g1 and g2 and 0.3 to 0.6 fF into the outputs, unequally between the halves. Each clock edge then moves the differential output by 2 to 4 mV, and the edge 291 ns after the step falls inside the bench's window for the final value.
+     - Open. The layout must keep the clock lines away from g1, g2, outp, outn and vf and equal between the halves, and keep the G nodes short, before a small-Cc compensation can be adopted.
+     - Rows phase_margin and settling in CI, on the extracted netlist.
+   * - R28
+     - high
+     - In the closure candidate the sinks ask only 0.6 uA of the CMFB mirror at tt. Mismatch sample 42 at tt asks for less than none, and both outputs latch at 0 V (op_cm_mismatch -599 mV, and startup_cm_mismatch in 25 of 249 starts). Its clocked common mode after extraction lies 54 to 74 mV under vcm.
+     - Open. The CMFB's share of the tail stays near the first cut's 1 uA, and its loop gain is lowered through the gm/ID of XMcm rather than through the mirror ratio.
+     - Rows op_cm_mismatch, startup_cm_mismatch and cm_clocked in CI.
+   * - R29
+     - medium
+     - The gm/ID tables started at a finger of 0.5 um, and a narrower finger took the 0.5 um table. With stack devices 0.19 to 0.3 um wide the predicted Iq lay 20 to 46 % above ngspice at ff_cold and ff_hot_low.
+     - The tables have a 0.25 um finger as well.
+     - tests/size.test holds the predicted Iq of the committed netlist within 10 % of ngspice .op at all seven corners and crossings. With the 0.25 um table the closure candidate's Iq lay within 1 % of ngspice at five of them.
+   * - R30
+     - medium
+     - The closure candidate's supply current spread over 50 mismatch samples at tt was 1.40 uA against 0.77 uA predicted, so mean plus three sigma came to 20.3 uA at Iq 3.7 uA. Its class-AB loop devices were short (XMoutn at L = 0.5 um) and small.
+     - The candidate took Iq 3.4 uA (19.2 uA at mean plus three sigma in 50 samples). The prediction of the spread from the fitted Pelgrom coefficients is not trusted for short devices.
+     - ``celdra compare`` holds the predicted supply sigma within 25 % of the 50 samples, which the candidate missed (+82 %).

@@ -98,7 +98,7 @@ The corners are read from the ``[[corner]]`` tables of the specification, and th
 Grid
 ----
 
-Every device is drawn with one finger, with its source at 0 V, and each corner and device is swept at five finger widths (0.5, 1, 2, 4 and 8 um), one ngspice run a width. The current density of the kit's devices depends on the finger width, by up to a factor of two between 0.44 um and 6 um at ss and -40 C, so a width-blind table misjudges narrow stack devices and wide output devices. A PMOS is driven with negative gate and drain voltages and a positive bulk, and every voltage, current and conductance in its table is a magnitude. One ngspice run holds all fifteen lengths in parallel and sweeps VGS for each pair of VSB and VDS.
+Every device is drawn with one finger, with its source at 0 V, and each corner and device is swept at six finger widths (0.25, 0.5, 1, 2, 4 and 8 um), one ngspice run a width. The current density of the kit's devices depends on the finger width, by up to a factor of two between 0.44 um and 6 um at ss and -40 C, so a width-blind table misjudges narrow stack devices and wide output devices. The 0.25 um finger was added for stack devices that carry a single 0.25 uA unit at short L. Without it, a sizing whose stack fingers were 0.19 to 0.3 um wide had its Iq predicted 20 to 46 % above ngspice at ff_cold and ff_hot_low, and with it within 1 %. A PMOS is driven with negative gate and drain voltages and a positive bulk, and every voltage, current and conductance in its table is a magnitude. One ngspice run holds all fifteen lengths in parallel and sweeps VGS for each pair of VSB and VDS.
 
 .. list-table::
    :header-rows: 1

@@ -398,3 +398,44 @@ Note that ff_cold and tt share their crossing to five digits by coincidence (0.2
 When a point of a sweep does not converge, ngspice solves it again from scratch with gmin or source stepping, which gives a true operating point (this happened at ss_cold_low in both fine sweeps). In a cell with a single equilibrium such a restart cannot open a gap, but inside a bistable region it could land on either branch, so the bench can understate a hysteresis.
 
 The planted patch tests/faults/cmfb_hysteresis.patch adds a weak PMOS (W 0.15 um, L 14 um) from pcm to vss with its gate on outp, which draws current from pcm while the outputs sit low. ``make scratch`` runs ``signoff sim signoff/opamp1.toml cmtransfer --corner tt`` on a patched copy of the project, whose layout is rebuilt with the device. At commit 1456960 the downward crossing moved to 0.2278 V and the row cm_transfer was missed by 13.66 mV on the extracted netlist (13.64 mV on the schematic). At ss_hot the gap is 2.57 mV and at ff_cold 60.69 mV. The patch is not a fault entry of the configuration, because the specification names no such fault.
+
+Settling closure attempts
+-------------------------
+
+The settling row is still missed by the first cut, which stays the signed-off sizing. Three new compensations were tried, each sized by ``celdra size`` from an intent in designs/opamp1/study. The predictions below come from ``bin/celdra size opamp1 -intent designs/opamp1/study/NAME.tcl -pending /dev/null``, which prints its table before it refuses the sizing. Figures are given at tt / ss_hot / ff_cold. cm_pm_int_deg is the phase margin of the common-mode loop at the settle bench's common-mode load (each output loaded by CI to its held input, see "Sizing opamp1 with celdra size").
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt (intent)
+     - Intent
+     - Predicted gbw MHz / pm deg
+     - Predicted cm_pm_int_deg
+     - Measured
+     - Why it fell short
+   * - 1 (attempt1_low_gm1)
+     - Tail 3 uA and Iab 1.5 uA, so both halves slew alike. Cc 174 fF from gm1/Cc, zero at the output pole.
+     - 29.5 / 23.0 / 38.1 and 41.0 / 46.3 / 34.7
+     - 11.4 / 17.0 / 4.7
+     - not built
+     - With the zero on the output pole, the next pole is 1/(2 pi Rz/2 C1), about the zero times Cc/C1. X and Y carry 58 to 80 fF (C1), so with Cc under 200 fF that pole falls near the crossover.
+   * - 2 (attempt2_zero_at_pole)
+     - First-cut bias, Cc 299 fF from gm1/Cc, zero at 0.8 times the output pole, Mabn at L = 1 um.
+     - 29.7 / 22.8 / 39.1 and 57.5 / 63.1 / 50.3
+     - 25.7 / 31.3 / 18.9
+     - Settle bench on the schematic: 211 / 141 / 171 ns. With Iab raised to 2.25 uA for equal slew (attempt2b_symmetric_slew): 198 / 94 / 149 ns at a supply of 22.0 uA at mean plus three sigma (predicted).
+     - The settle bench holds the integrator's input common mode, so each output sees CI as common-mode load. The common-mode loop rings slowly at that load (R26 of the design review), and the common-mode motion leaks into the differential output by about 0.4 mV for 40 mV, past the 0.3 mV band. The phase margin at ff_cold misses too.
+   * - 3 (attempt3_low_cmfb_gain, then attempt3_closure_candidate)
+     - Attempt 2 with XMtailcm drawn for 0.5 uA instead of 1 uA, which halves the CMFB mirror gain. The closure candidate adds XMoutn at L = 0.5 um with its NMOS stack at L = 4 um, XMabp at L = 0.5 um, the zero at 0.9 times the output pole, Cc 279 fF for 22 MHz at ss_hot and Iq 3.4 uA.
+     - Candidate: 25.8 / 22.0 / 29.0 and 62.5 / 66.3 / 57.7
+     - Candidate: 41.2 / 46.4 / 33.4
+     - Candidate on the schematic: settle 94.1 / 112.2 / 76.3 ns, gbw 25.8 / 22.0 / 29.1 MHz, pm 64.6 / 69.5 / 59.1 deg. After extraction (``signoff run`` on the candidate): gbw 23.9 / 20.6 / 26.9 MHz, pm 58.2 / 63.4 / 53.0 deg, settle_ns 280 (never inside the band), cm_clocked -54 to -74 mV, and mismatch sample 42 at tt latched with both outputs at 0 V (op_cm_mismatch -599 mV).
+     - On the schematic every row of the three corners is met with settling margins of 44 to 80 ns. The layout's wiring (33 fF on g1, 18 fF on f1) costs 6.1 degrees of phase margin at ff_cold, the clock lines couple 1.6 to 2.2 fF into g1 and g2 and 0.3 to 0.6 fF into the outputs, unequally between the halves, so each clock edge moves the differential output by 2 to 4 mV, and the CMFB needs only 0.6 uA from its mirror at tt, so a mismatch sample can ask for less than zero and latch (R27 to R29).
+
+The settle bench figures of attempts 2 and 2b were measured on netlists that a scratch copy of the tool wrote with its refusal switched off, from tables without the 0.25 um finger (see below), so they can differ from a sizing by the committed tool by a few percent. Those of the closure candidate were measured on the netlist that the committed tool wrote, with the bench decks of ``celdra compare`` and with ``signoff run`` after extraction.
+
+Attempt 3 is the best of the three on the schematic, and its three failures after extraction are in the layout and the CMFB balance, not in the compensation. The first cut's extracted settling (see Figures) stays the best signed-off figure.
+
+Attempt 3 also showed that the gm/ID tables, whose narrowest finger was 0.5 um, put Iq 20 to 46 % above ngspice at ff_cold and ff_hot_low when the stack devices were 0.19 to 0.3 um wide. The tables now have a 0.25 um finger, and with it the predicted Iq of the candidate lay within 1 % of ngspice at five corners.
+
+A compensation through the cascode nodes (Cc/2 from each output to F and to G, no Rz) was tried in the nodal model only, with the first-cut bias and the tail lowered to 3.5, 3 and 2.5 uA. It ran in a scratch copy of the tool whose netlist table had the Miller capacitors moved, and predicted a phase margin of 27 to 35 degrees at ff_cold and a common-mode loop margin of 19 to 49 degrees there, because the cascodes carry only Iab and their gm sets a pole near gm(XMcn)/Cc. It was not written into a plan or built.

@@ -8,7 +8,7 @@ input                               contents
 ==================================  ====================================================================
 designs/opamp1/intent.tcl           gm/ID and L of each device group, the currents, the class-AB split, Cc, Rz and the CMFB capacitors
 signoff/opamp1.limits.toml          the corners of the specification; the four crossings are added by the tool
-build/tables                        the gm/ID tables at five finger widths and the Pelgrom coefficients
+build/tables                        the gm/ID tables at six finger widths and the Pelgrom coefficients
 ==================================  ====================================================================
 
 It sizes every device, predicts the DC state, the small-signal response, slew, settling and noise of that netlist at every corner and crossing, and judges the predictions against the rows of the specification. It writes designs/opamp1/opamp1.spice and designs/opamp1/predicted.tsv, or the folder given with ``-out``. Both files name their generator in their first line. Nothing is written when a step fails, and both files are replaced together.
@@ -43,7 +43,7 @@ Each width follows from the gm/ID, L and current of its group at the typical cor
 
 The stack devices Mstkn2 and Mstkp1 are not given a gm/ID. Their width is the one that closes the loop Vgs(Moutn) + Vgs(Mabn) = Vgs(Mstkn1) + Vgs(Mstkn2), and its PMOS twin, at the intended Iq and the stack currents that the mirrors really give.
 
-Finger widths are rounded to the 5 nm grid (10 nm under 0.3 um, which the layout script needs for contacts). The current density of the kit's devices depends on the finger width by up to a factor of two between 0.44 um and 6 um at ss and -40 C, so every lookup interpolates between tables at finger widths of 0.5, 1, 2, 4 and 8 um. A finger outside that range takes the nearest table.
+Finger widths are rounded to the 5 nm grid, and to 10 nm under 0.5 um, because the layout draws a narrower finger on the 10 nm grid (a finger of 0.445 um came out as 0.45 um and failed LVS). The current density of the kit's devices depends on the finger width by up to a factor of two between 0.44 um and 6 um at ss and -40 C, so every lookup interpolates between tables at finger widths of 0.25, 0.5, 1, 2, 4 and 8 um. A finger outside that range takes the nearest table.
 
 DC state
 --------
@@ -73,14 +73,18 @@ configuration                    circuit                                        
 ===============================  ===================================================================  ==============================================
 open loop at 1 pF                ideal differential drive, 1 pF on each output                        dc_gain_db, gain1_db (input to Y), gain2_db, gbw_mhz, pm_deg
 open loop, integrating load      1 pF plus CI in series with CS and the input pair's gate             gbw_int_mhz, pm_int_deg, load_int_pf
-common-mode loop                 the gate of Mcm driven by a 1 V source in series from vf            cm_dc_gain_db, cm_gbw_mhz, cm_pm_deg
-first-integrator loop            CS = 1 pF to ground, CI = 8 pF cross-coupled, 1 pF on each output,  loop_dc_gain_db, loop_gbw_mhz, loop_pm_deg
+common-mode loop at 1 pF         the gate of Mcm driven by a 1 V source in series from vf,            cm_dc_gain_db, cm_gbw_mhz, cm_pm_deg
+                                 1 pF on each output, both inputs held
+common-mode loop with CI         as at 1 pF, with CI = 8 pF from each output to the opposite input    cm_gbw_int_mhz, cm_pm_int_deg
+first-integrator loop            CS = 1 pF to ground, CI = 8 pF cross-coupled, 1 pF on each output,   loop_dc_gain_db, loop_gbw_mhz, loop_pm_deg
                                  input common mode held, broken at the gates of the input pair
 first integrator                 CS = 1 pF, CI = 8 pF cross-coupled, input common mode held           settle_ns, slewing_ns, linear_ns, settle_fall_ns
-noise                            every transistor's drain noise and every resistor's thermal noise   noise_uvrms, noise_share_pct.DEVICE
+noise                            every transistor's drain noise and every resistor's thermal noise    noise_uvrms, noise_share_pct.DEVICE
 ===============================  ===================================================================  ==============================================
 
 The DC gain, unity-gain frequency and phase margin are read from the response with 20 points a decade from 1 Hz to 10 GHz. The phase is followed continuously from 1 Hz, and a response that is inverting at 1 Hz, that never crosses 0 dB or that crosses it more than once is refused. The common-mode loop gain is -v(vf)/v(vfg), where vfg is the gate of Mcm, which is how an injection between vf and the gate measures it.
+
+In the settle bench the input common mode is held, so for the common mode each CI runs from an output to a held node and each output carries 9 pF instead of 1 pF. The common-mode loop with CI is this loop. Its inputs are held by ideal sources, as in the cmloop_int run of ``celdra compare``, so each CI acts as 8 pF to ground. The settle bench holds its inputs through 1 mS with CS to the plates instead. With that hold in the model, the committed netlist gives a margin 1.5 to 4.0 degrees higher and a crossover 1.9 to 3.3 % lower at tt, ss_hot and ff_cold. The load of CI moves the margin of the committed netlist from 89.77 to 57.99 degrees at tt, from 90.93 to 62.31 degrees at ss_hot and from 87.77 to 52.32 degrees at ff_cold. Note that a common-mode loop with little margin rings after the step of the settle bench, and the ringing leaks into the differential output and delays its settling.
 
 The first-integrator loop is the integrator in its integrating phase with the sampling plates held, so CS runs from each input to AC ground. The gates of XMin1 and XMin2 are moved from inp and inn to gatep and gaten, and a source of 0.5 V between inp and gatep and one of -0.5 V between inn and gaten inject a differential 1 V there. The loop gain is -(v(inp) - v(inn))/(v(gatep) - v(gaten)), the voltage on the network side over the voltage on the gate side (Middlebrook's voltage injection). The gates load the network far less than the network drives them, so the injection gives the loop gain with the feedback factor CI/(CI + CS) where the loaded loop has CI/(CI + CS + Cin), Cin being the gate capacitance of one input device. The crossover therefore lies above that of the loaded loop by a fraction of about Cin/(CI + CS). At 1 Hz the loop gain is the open-loop gain times CI/(CI + CS), which tests/response.test holds within 0.1 dB at tt. loop_gbw_mhz is the crossover of the loop gain and loop_pm_deg its phase margin, read as for the open loop. The crossover of a one-pole op-amp of gm and Cc in this loop is beta gm/(2 pi Cc) with beta = CI/(CI + CS + Cin), and tests/response.test holds the model to it within 0.5 % without a gate capacitance and within Cin/(CI + CS) + 0.5 % with 120 fF at each gate.
 
@@ -134,7 +138,7 @@ fF     kOhm   gbw / pm / settle         gbw / pm / settle         gbw / pm / set
 735    90     28.6 / 69.1 / 224         21.1 / 78.6 / 280         38.8 / 58.0 / 171
 =====  =====  ========================  ========================  ========================
 
-A zero near the output pole gives the phase margin at ff_cold only with a Cc large enough to pull the unity-gain frequency at ss_hot under 20 MHz, and a smaller Cc with the same Rz moves the zero above the crossover and loses the margin at ff_cold. Note that the settling of the small-Cc pairs is optimistic (see Slew and settling), so the table does not show that any pair meets the settling row either. Meeting every row needs a change of the bias or of the compensation itself, which the intent's rules can then size.
+A zero near the output pole gives the phase margin at ff_cold only with a Cc large enough to pull the unity-gain frequency at ss_hot under 20 MHz, and a smaller Cc with the same Rz moves the zero above the crossover and loses the margin at ff_cold. Note that the settling of the small-Cc pairs is optimistic (see Slew and settling), so the table does not show that any pair meets the settling row either. Meeting every row needs a change of the bias or of the compensation itself, which the intent's rules can then size. Three such changes were sized from intents in designs/opamp1/study, and their figures and the reasons they were not adopted are given in "opamp1 first cut", Settling closure attempts.
 
 Judging the predictions
 -----------------------

@@ -467,7 +467,7 @@ test response-spec-missing {a missing limits file fails} -body {
 
 puts "response: settling against the single-pole hand calculation and the 156 ns row"
 
-# Slewing plus linear settling of a single pole by hand, in s
+# Slewing plus linear settling of a single pole in closed form, in s
 proc handSettle {size rate tau band} {
     expr {($size - $rate * $tau) / $rate + $tau * log($rate * $tau / ($band * $size))}
 }
@@ -491,7 +491,7 @@ proc rateFor {target size tau band} {
 }
 
 # The tool's settling of a 0.3 V single pole of 15 ns at the rate that gives
-# the target by hand, judged against the rows. The tool must lie within
+# the target in closed form, judged against the rows. The tool must lie within
 # 0.25 ns of the hand result, so a target 1 ns from the row is judged on its
 # own side of it.
 set handTau 15e-9
@@ -592,6 +592,31 @@ test response-cm-rename {renaming the gate of XMcm moves exactly that gate to vf
     set added [lsort [dict get $opened nodes]]
     list $changed $touching [expr {$added eq [lsort [concat [dict get $cell nodes] vfg]]}]
 } -result {{XMcm.gm 1 XMcm.cgs 1 XMcm.cgd 1} {XMcm.gm XMcm.cgs XMcm.cgd} 1}
+
+test response-cm-int-elements {the common-mode loop with CI adds exactly CI from each output to the opposite input to the loop at 1 pF} -body {
+    use $sized tt
+    set light [dict get [::celdra::size::commonModeLoop $state $setting] elements]
+    set heavy [dict get [::celdra::size::commonModeLoop $state $setting 1] elements]
+    list [expr {[lrange $heavy 0 [expr {[llength $light] - 1}]] eq $light}] [lrange $heavy [llength $light] end]
+} -result {1 {{C cip inp outn 8e-12} {C cin inn outp 8e-12}}}
+
+test response-cm-int-ground {with the inputs held, CI loads each output as 8 pF to ground, so the figures are those of 9 pF to ground} -body {
+    use $sized tt
+    set circuit [::celdra::size::commonModeLoop $state $setting]
+    dict set circuit elements [lmap element [dict get $circuit elements] {
+        expr {[lindex $element 1] in {cloadp cloadn} ? [lreplace $element end end 9e-12] : $element}
+    }]
+    set loaded [::celdra::linear::readout [::celdra::size::loopResponse $circuit \
+        [::celdra::linear::decades 1.0 10e9 20] vf vfg]]
+    list [agrees [dict get $loaded ugf_hz] [dict get $figures cm_gbw_int] 1e-6] \
+        [agrees [dict get $loaded pm_deg] [dict get $figures cm_pm_int_deg] 1e-6]
+} -result {ok ok}
+
+test response-cm-int-margin {the common-mode loop with CI crosses below the loop at 1 pF, with a margin between 0 and 180 degrees} -body {
+    set margin [dict get $figures cm_pm_int_deg]
+    list [expr {[dict get $figures cm_gbw_int] > 0 && [dict get $figures cm_gbw_int] < [dict get $figures cm_gbw]}] \
+        [expr {$margin > 0 && $margin < 180}]
+} -result {1 1}
 
 test response-load-arithmetic {the integrating load is 1 pF plus 8 pF in series with 1 pF and 120 fF} -body {
     format %.6f [expr {1e12 * [::celdra::size::integratingLoad {params {XMin1 {cgs 100e-15 cgd 20e-15}}}]}]

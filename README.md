@@ -99,7 +99,7 @@ An OPEN run is not signed off, so CI prints signoff/pending after every run. The
 |---|---|
 | bin | the `celdra` command (`bin/celdra help` lists its commands) |
 | celdra | the Tcl package of the tool |
-| designs/opamp1 | the design intent of opamp1 and the netlist and predictions that `celdra size` writes from it |
+| designs/opamp1 | the design intent of opamp1 and the netlist and predictions that `celdra size` writes from it, and in study/ the intents of the settling closure attempts |
 | benches | the ngspice benches that signoff runs, and loopgain.sp, which only `celdra compare` runs |
 | layout | the Magic layout script and the KLayout EXTBlock step |
 | lef | LEF views |
