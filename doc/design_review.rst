@@ -228,12 +228,12 @@ R26 to R30 were found while the settling row was worked on (see "opamp1 first cu
    * - R27
      - high
      - The closure candidate meets every row of the three corners on the schematic, but after extraction its phase margin at ff_cold falls from 59.1 to 53.0 degrees, and its settle_ns reads 280 ns at every corner. The wiring puts 33 fF on g1 and 18 fF on f1, and the clock lines couple 1.6 to 2.2 fF into g1 and g2 and 0.3 to 0.6 fF into the outputs, unequally between the halves. Each clock edge then moves the differential output by 2 to 4 mV, and the edge 291 ns after the step falls inside the bench's window for the final value.
-     - Open. The layout must keep the clock lines away from g1, g2, outp, outn and vf and equal between the halves, and keep the G nodes short, before a small-Cc compensation can be adopted.
+     - Open. Free tracks beside g1, g2, vf and the CMFB switch plates (designs/opamp1/study/attempt3_quiet_nets.patch) cut their coupling to the clocks to under 0.25 fF, and with the zero at 0.8 times the output pole the extracted phase margin at ff_cold came to 58.5 degrees. Each output still couples about 0.34 fF to the inverted clock of its own half, and settle_ns reads 169 to 176 ns. The clock inverters and their lines must load both outputs alike before a small-Cc compensation can be adopted.
      - Rows phase_margin and settling in CI, on the extracted netlist.
    * - R28
      - high
      - In the closure candidate the sinks ask only 0.6 uA of the CMFB mirror at tt. Mismatch sample 42 at tt asks for less than none, and both outputs latch at 0 V (op_cm_mismatch -599 mV, and startup_cm_mismatch in 25 of 249 starts). Its clocked common mode after extraction lies 54 to 74 mV under vcm.
-     - Open. The CMFB's share of the tail stays near the first cut's 1 uA, and its loop gain is lowered through the gm/ID of XMcm rather than through the mirror ratio.
+     - Open. With the CMFB's share of the tail back at 1.1 uA and its loop gain lowered through the gm/ID of XMcm (12 at L = 4 um) instead of the mirror ratio (designs/opamp1/study/attempt3_cmfb_balanced.tcl), no sample latched and cm_clocked came to -21 to -36 mV after extraction, but the start-up common mode of the mismatch samples spread to -71 to 65 mV against the 50 mV row.
      - Rows op_cm_mismatch, startup_cm_mismatch and cm_clocked in CI.
    * - R29
      - medium

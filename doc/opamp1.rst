@@ -402,7 +402,7 @@ The planted patch tests/faults/cmfb_hysteresis.patch adds a weak PMOS (W 0.15 um
 Settling closure attempts
 -------------------------
 
-The settling row is still missed by the first cut, which stays the signed-off sizing. Three new compensations were tried, each sized by ``celdra size`` from an intent in designs/opamp1/study. The predictions below come from ``bin/celdra size opamp1 -intent designs/opamp1/study/NAME.tcl -pending /dev/null``, which prints its table before it refuses the sizing. Figures are given at tt / ss_hot / ff_cold. cm_pm_int_deg is the phase margin of the common-mode loop at the settle bench's common-mode load (each output loaded by CI to its held input, see "Sizing opamp1 with celdra size").
+The settling row is still missed by the first cut, which stays the signed-off sizing. Three new compensations were tried, each sized by ``celdra size`` from an intent in designs/opamp1/study. The predictions below come from ``bin/celdra size opamp1 -intent designs/opamp1/study/NAME.tcl -out build/study -pending FILE``, where FILE is an empty pending list, so the tool prints its table and then refuses the sizing. Figures are given at tt / ss_hot / ff_cold. cm_pm_int_deg is the phase margin of the common-mode loop at the settle bench's common-mode load (each output loaded by CI to its held input, see "Sizing opamp1 with celdra size").
 
 .. list-table::
    :header-rows: 1
@@ -431,10 +431,16 @@ The settling row is still missed by the first cut, which stays the signed-off si
      - Candidate: 41.2 / 46.4 / 33.4
      - Candidate on the schematic: settle 94.1 / 112.2 / 76.3 ns, gbw 25.8 / 22.0 / 29.1 MHz, pm 64.6 / 69.5 / 59.1 deg. After extraction (``signoff run`` on the candidate): gbw 23.9 / 20.6 / 26.9 MHz, pm 58.2 / 63.4 / 53.0 deg, settle_ns 280 (never inside the band), cm_clocked -54 to -74 mV, and mismatch sample 42 at tt latched with both outputs at 0 V (op_cm_mismatch -599 mV).
      - On the schematic every row of the three corners is met with settling margins of 44 to 80 ns. The layout's wiring (33 fF on g1, 18 fF on f1) costs 6.1 degrees of phase margin at ff_cold, the clock lines couple 1.6 to 2.2 fF into g1 and g2 and 0.3 to 0.6 fF into the outputs, unequally between the halves, so each clock edge moves the differential output by 2 to 4 mV, and the CMFB needs only 0.6 uA from its mirror at tt, so a mismatch sample can ask for less than zero and latch (R27 to R29).
+   * - 3, continued (attempt3_cmfb_balanced with the layout patch attempt3_quiet_nets.patch)
+     - The candidate with the sinks at 3.5 uA and XMtailcm drawn for 1 uA, so that the CMFB gives 1.1 uA at tt, and XMcm and XMcmr at a gm/ID of 12 and L = 4 um, which keeps the CMFB loop gain low. The zero sits at 0.8 times the output pole. The layout keeps a free track beside g1, g2, vf and the four CMFB switch plates.
+     - 26.0 / 22.0 / 29.3 and 66.7 / 70.5 / 61.8
+     - 41.6 / 47.2 / 33.8
+     - After extraction (``signoff run``): gbw 24.5 / 21.0 / 27.7 MHz, pm 63.8 / 68.9 / 58.5 deg, settle 171.0 / 175.4 / 169.1 ns, cm_clocked -29.8 / -20.8 / -36.4 mV, op_cm_mismatch met, startup_cm_mismatch -71.1 mV (sample 28, 25 of 250 starts outside 50 mV). With the four clock nets given free tracks as well, settle stayed at 170.9 ns at tt and 176.0 ns at ss_hot.
+     - The free tracks cut the coupling of the clocks into g1, g2 and the switch plates to under 0.25 fF, and the CMFB balance removed the latch. Each output still couples about 0.34 fF to the inverted clock of its own half (phi1b at outp, phi2b at outn), so the phi2 and phi1 edges 135 and 156 ns after the step move the differential output by 0.3 to 1 mV. The lower CMFB gain widens the start-up common-mode error over the mismatch samples.
 
-The settle bench figures of attempts 2 and 2b were measured on netlists that a scratch copy of the tool wrote with its refusal switched off, from tables without the 0.25 um finger (see below), so they can differ from a sizing by the committed tool by a few percent. Those of the closure candidate were measured on the netlist that the committed tool wrote, with the bench decks of ``celdra compare`` and with ``signoff run`` after extraction.
+The settle bench figures of attempts 2 and 2b were measured on netlists that a scratch copy of the tool wrote with its refusal switched off, from tables without the 0.25 um finger (see below), so they can differ from a sizing by the committed tool by a few percent. Those of the closure candidate and its continuation were measured on the netlist that the committed tool wrote from the study intent, with the bench decks of ``celdra compare`` and with ``signoff run`` after extraction, the continuation with the layout patch applied to a copy of the project.
 
-Attempt 3 is the best of the three on the schematic, and its three failures after extraction are in the layout and the CMFB balance, not in the compensation. The first cut's extracted settling (see Figures) stays the best signed-off figure.
+Attempt 3 is the best of the three. Its continuation settles in 169 to 176 ns after extraction, the best figure of the row so far, and meets every other row of the three corners except startup_cm_mismatch. What is left lies in the layout (the clock coupling into the outputs) and in the CMFB gain at start-up, not in the compensation. The first cut stays the signed-off sizing because the continuation misses startup_cm_mismatch, which the first cut meets.
 
 Attempt 3 also showed that the gm/ID tables, whose narrowest finger was 0.5 um, put Iq 20 to 46 % above ngspice at ff_cold and ff_hot_low when the stack devices were 0.19 to 0.3 um wide. The tables now have a 0.25 um finger, and with it the predicted Iq of the candidate lay within 1 % of ngspice at five corners.
 

@@ -1,0 +1,57 @@
+# opamp1 study intent: closure candidate with the CMFB share of the tail restored and a lower gm/ID on XMcm
+
+# Reference, mirror unit and current split
+current ibias  0.5u
+current unit   0.25u
+# XMtailcm is drawn for 1 uA, and XMcm and XMcmr run at a gm/ID of 12, so
+# that the CMFB loop gain stays low enough for the settle bench's load.
+current tail   3.25u
+current tailcm 1.0u
+current src    1.25u
+current sink   3.5u
+current iq     3.4u
+split 0.685
+input_cm 0.30
+
+# Mirrors, drawn in unit fingers
+group pmirror -gmid 15.058 -l 4u
+group nmirror -gmid 18.207 -l 4u
+group cmd     -gmid 15.366 -l 2u
+
+# Cascode gate biases
+group bcn1 -gmid 20 -l 0.5u
+group bcn2 -gmid 29.181 -l 4u -fingers 2
+group bcp1 -gmid 28.13 -l 0.5u
+group bcp2 -gmid 29.2185 -l 2u -fingers 2
+
+# Class-AB stacks, two of them sized by the translinear loops
+# The NMOS stack is drawn at L = 4 um, because at the 0.25 uA stack current a
+# shorter stack would be narrower than the kit allows.
+group stkn1 -gmid 12 -l 4u
+group stkn2 -l 4u
+group stkp1 -l 2u
+group stkp2 -gmid 19.085 -l 0.5u
+
+# Signal path
+group input    -gmid 22.155 -l 1u -fingers 2 -m 2
+group ncascode -gmid 26.274 -l 0.5u
+group pcascode -gmid 20.218 -l 0.5u
+group abn      -gmid 19.07 -l 1u
+group abp      -gmid 19 -l 0.5u
+group outn     -gmid 15 -l 0.5u
+group outp     -gmid 19.68 -l 0.25u
+group cm       -gmid 12 -l 4u
+
+# Clock inverters and CMFB switches
+group inverter_n -w 0.3u -l 0.13u
+group inverter_p -w 0.6u -l 0.13u
+group switch_n   -w 0.5u -l 0.13u
+group switch_p   -w 0.5u -l 0.13u
+
+# Compensation: Cc for 22 MHz at ss_hot, the zero at 0.8 times the output pole at tt
+capacitor cc -gbw 22e6 -corner ss_hot
+resistor  rz -zero 0.8 -w 0.5u
+
+# CMFB capacitors
+capacitor cfix 99.7f
+capacitor csw  49.65f

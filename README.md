@@ -49,7 +49,7 @@ The specification's ranges (1.08 V to 1.32 V, -40 C to 85 C, passives with or ag
 
 Everything that the build writes goes under build, which is never committed. signoff also leaves spec/table.md and spec/values.csv in the root.
 
-CI runs `bash .ci/run`. The script installs make, tcl, tcllib, rsync, patch and gnuplot-nox from Debian, checks that every other tool is on PATH, runs `make test` and prints signoff/pending at the end under the heading "Open items (signoff/pending)". On two cores with an empty HOME the whole script took 29 min 16 s at commit 49f288a, of which signoff's spec check took 1139 s; the time is measured again whenever a corner, a bench or a fault is added.
+CI runs `bash .ci/run`. The script installs make, tcl, tcllib, rsync, patch and gnuplot-nox from Debian, checks that every other tool is on PATH, runs `make test` and prints signoff/pending at the end under the heading "Open items (signoff/pending)". On two cores with an empty HOME the whole script took 29 min 35 s at commit 295f823, of which signoff's spec check took 1054 s; the time is measured again whenever a corner, a bench or a fault is added.
 
 ## Tools
 
