@@ -171,6 +171,26 @@ test size-res-small {a resistor below its contact resistance fails} -body {
     failure {::celdra::size::ResLength 400 0.5e-6}
 } -match glob -result {resistor of 0.4 kOhm is too small for 4 segments*}
 
+puts "size: finger widths on the drawing grid"
+
+# The layout draws a finger under 0.5 um on the 10 nm grid (0.445 um came out as 0.45 um)
+test size-round-narrow {a finger just under 0.5 um is rounded to 10 nm} -body {
+    format %.3f [expr {1e6 * [::celdra::size::RoundWidth test 0.4949e-6]}]
+} -result 0.490
+
+test size-round-half {a finger of 0.445 um is drawn at 0.45 um} -body {
+    format %.3f [expr {1e6 * [::celdra::size::RoundWidth test 0.445e-6]}]
+} -result 0.450
+
+test size-round-wide {a finger of 0.5 um and more keeps the 5 nm grid} -body {
+    list [format %.3f [expr {1e6 * [::celdra::size::RoundWidth test 0.515e-6]}]] \
+        [format %.3f [expr {1e6 * [::celdra::size::RoundWidth test 0.5e-6]}]]
+} -result {0.515 0.500}
+
+test size-round-too-narrow {a finger under the kit's 0.15 um fails} -body {
+    failure {::celdra::size::RoundWidth test 0.14e-6}
+} -match glob -result {group test: a finger of 0.140 um is narrower than the kit's 0.15 um*}
+
 puts "size: headroom checks just inside and just past each limit"
 
 # A state of operating points written out here

@@ -293,6 +293,10 @@ test tables-width-missing {a width whose table is missing fails} -body {
     failure {widthAt 6e-07 gm_id}
 } -match glob -result {no table for sg13_lv_nmos at corner tt*_w500.txt)}
 
+test tables-width-narrow {a finger between 0.25 and 0.5 um reads the 0.25 um table, whose absence fails} -body {
+    failure {widthAt 3e-07 gm_id}
+} -match glob -result {no table for sg13_lv_nmos at corner tt*_w250.txt)}
+
 test tables-width-garbled {a width that is not a number fails} -body {
     failure {widthAt wide gm_id}
 } -result {finger width wide is not a positive number}
