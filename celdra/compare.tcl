@@ -427,45 +427,35 @@ proc ::celdra::compare::data {file columns log} {
     return $rows
 }
 
-# Readout against the ac bench
-proc ::celdra::compare::agree {readout printed} {
+# Readout of the ac or loopgain run against the bench's own figures
+proc ::celdra::compare::agree {readout printed {run ac}} {
     variable agreement
 
-    set problems {}
-    set gain [dict get $readout dc_gain_db]
-    set gbw [expr {[dict get $readout ugf_hz] / 1e6}]
-    set pm [dict get $readout pm_deg]
-    if {abs($gain - [dict get $printed gain_db]) > [dict get $agreement gain_db]} {
-        lappend problems [format "DC gain %.3f dB against %.3f dB" $gain [dict get $printed gain_db]]
+    # Names of the printed figures of each run, and what its crossover is called
+    switch -- $run {
+        ac       { lassign {gain_db gbw_mhz pm_deg {unity-gain frequency}} gainName gbwName pmName crossing }
+        loopgain { lassign {{} loop_gbw_mhz loop_pm_deg crossover} gainName gbwName pmName crossing }
+        default  { Fail "no readout check for run $run" }
     }
-    set bench [dict get $printed gbw_mhz]
-    if {abs($gbw - $bench) > [dict get $agreement gbw_percent] / 100.0 * abs($bench)} {
-        lappend problems [format "unity-gain frequency %.4g MHz against %.4g MHz" $gbw $bench]
-    }
-    if {abs($pm - [dict get $printed pm_deg]) > [dict get $agreement pm_deg]} {
-        lappend problems [format "phase margin %.2f degrees against %.2f degrees" $pm [dict get $printed pm_deg]]
-    }
-    if {[llength $problems]} {
-        Fail "the readout of ac.dat disagrees with the bench's own figures: [join $problems {, }]"
-    }
-}
-
-# Readout of the loopgain run against the bench's own figures
-proc ::celdra::compare::agreeLoop {readout printed} {
-    variable agreement
 
     set problems {}
+    if {$gainName ne ""} {
+        set gain [dict get $readout dc_gain_db]
+        if {abs($gain - [dict get $printed $gainName]) > [dict get $agreement gain_db]} {
+            lappend problems [format "DC gain %.3f dB against %.3f dB" $gain [dict get $printed $gainName]]
+        }
+    }
     set gbw [expr {[dict get $readout ugf_hz] / 1e6}]
-    set bench [dict get $printed loop_gbw_mhz]
+    set bench [dict get $printed $gbwName]
     if {abs($gbw - $bench) > [dict get $agreement gbw_percent] / 100.0 * abs($bench)} {
-        lappend problems [format "crossover %.4g MHz against %.4g MHz" $gbw $bench]
+        lappend problems [format "%s %.4g MHz against %.4g MHz" $crossing $gbw $bench]
     }
     set pm [dict get $readout pm_deg]
-    if {abs($pm - [dict get $printed loop_pm_deg]) > [dict get $agreement pm_deg]} {
-        lappend problems [format "phase margin %.2f degrees against %.2f degrees" $pm [dict get $printed loop_pm_deg]]
+    if {abs($pm - [dict get $printed $pmName]) > [dict get $agreement pm_deg]} {
+        lappend problems [format "phase margin %.2f degrees against %.2f degrees" $pm [dict get $printed $pmName]]
     }
     if {[llength $problems]} {
-        Fail "the readout of loopgain.dat disagrees with the bench's own figures: [join $problems {, }]"
+        Fail "the readout of $run.dat disagrees with the bench's own figures: [join $problems {, }]"
     }
 }
 
@@ -528,7 +518,7 @@ proc ::celdra::compare::evaluate {bench folder} {
             if {[catch {::celdra::linear::readout $rows} readout]} {
                 Fail "[file join $folder loopgain.dat]: $readout"
             }
-            agreeLoop $readout $own
+            agree $readout $own loopgain
             return [dict create loop_gbw_mhz [expr {[dict get $readout ugf_hz] / 1e6}] \
                 loop_pm_deg [dict get $readout pm_deg]]
         }
