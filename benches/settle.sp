@@ -1,13 +1,13 @@
 * opamp1 settle bench: 0.1 % settling of a 0.3 V differential output step in the first-integrator configuration
 * CS1 = 1 pF drives each input and CI1 = 8 pF feeds each output back to the opposite input, so the
 * feedback factor is near 0.88. The CMFB runs from its own clocks with no servo, and 20 clock cycles
-* pass before the step. The switches of the integrator hold its input common mode, which a
-* common-mode current source stands in for here. A DC loop through a 1e9 s low-pass sets the
-* balanced operating point and stays frozen during the transient. The final value is the mean over
-* the last 25 ns before the next phi2, and settle_ns is the last time within 280 ns of the step at
-* which the output lies outside 0.1 % of the step from it. settle_ns is printed only while the
-* clocked output common mode stays within 50 mV of vcm before the step and rings by less than
-* 100 mV during it.
+* pass before the step. A common-mode current source holds the input common mode until the cycle of
+* the step and then lets it float, as the inputs of the integrator float while it integrates. A DC
+* loop through a 1e9 s low-pass sets the balanced operating point and stays frozen during the
+* transient. The final value is the mean over the last 25 ns before the next phi2, and settle_ns is
+* the last time within 280 ns of the step at which the output lies outside 0.1 % of the step from it.
+* settle_ns is printed only while the clocked output common mode stays within 50 mV of vcm before the
+* step and rings by less than 100 mV during it.
 
 xdut vdd vss inp inn outp outn vcm ibias phi1 phi2 opamp1
 
@@ -41,8 +41,11 @@ rbp bp inp 1g
 rbn bn inn 1g
 
 * input common mode held at 0.30 V by equal currents into both inputs, which leave the difference free
-gcmp 0 inp value={1m*(0.30 - 0.5*(v(inp)+v(inn)))}
-gcmn 0 inn value={1m*(0.30 - 0.5*(v(inp)+v(inn)))}
+* The hold falls from 1 mS to 1 nS at 6.4 us, so that during the step each output carries 1 pF plus
+* CI in series with CS and the input, as in the integrating phase.
+vhold hold 0 pwl(0 1 6.4u 1 6.401u 1u)
+gcmp 0 inp value={1m*v(hold)*(0.30 - 0.5*(v(inp)+v(inn)))}
+gcmn 0 inn value={1m*v(hold)*(0.30 - 0.5*(v(inp)+v(inn)))}
 
 * start the CMFB node near its steady state
 .ic v(xdut.vf)=0.25
