@@ -175,6 +175,10 @@ proc ::celdra::size::cellCircuit {state setting {rename {}}} {
         if {$model eq "cap_cmim"} {
             set value [mimValue [dict get $device w] [dict get $device l] $setting]
             set nets [lmap net $nets {expr {[dict exists $phi2Nets $net] ? [dict get $phi2Nets $net] : $net}}]
+            set nets [lmap net $nets {expr {$net in $signalNets ? $net : "0"}}]
+            if {$nets eq {0 0}} {
+                continue
+            }
             lappend elements [list C $name {*}$nets $value]
             dict set params $name [dict create c $value]
         } elseif {$model eq "rppd"} {

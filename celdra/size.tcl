@@ -93,6 +93,8 @@ namespace eval ::celdra::size {
             XCfix2   cap_cmim {vf outn}          cfix -
             XCsw1    cap_cmim {swt1 swb1}        csw -
             XCsw2    cap_cmim {swt2 swb2}        csw -
+            XCvf1    cap_cmim {vf vss}           cvf -
+            XCvf2    cap_cmim {vf vss}           cvf -
         }
         "clock inverters" {
             XMi1n    sg13_lv_nmos {phi1b phi1 vss vss}  inverter_n -
@@ -120,7 +122,8 @@ namespace eval ::celdra::size {
 
     # Device groups of the intent: model and how each is sized
     # gmid: from gm/ID, L and current; loop: W from the translinear loop at its L;
-    # fixed: W and L given; cap and res: a value.
+    # fixed: W and L given; cap and res: a value. An optional group's devices
+    # are left out of the cell when the intent does not give it.
     variable groups {
         pmirror    {model sg13_lv_pmos kind unit}
         nmirror    {model sg13_lv_nmos kind unit}
@@ -148,6 +151,7 @@ namespace eval ::celdra::size {
         cc         {model cap_cmim kind cap}
         cfix       {model cap_cmim kind cap}
         csw        {model cap_cmim kind cap}
+        cvf        {model cap_cmim kind cap optional 1}
         rz         {model rppd kind res}
     }
 
@@ -235,8 +239,9 @@ proc ::celdra::size::intent {file} {
 
     # Check that nothing is missing
     set missing {}
-    foreach name [dict keys $groups] {
-        if {![dict exists $Recorded groups $name] && ![dict exists $Recorded values $name]} {
+    dict for {name entry} $groups {
+        if {![dict exists $Recorded groups $name] && ![dict exists $Recorded values $name]
+                && ![dict exists $entry optional]} {
             lappend missing $name
         }
     }
@@ -454,6 +459,9 @@ proc ::celdra::size::Sized {intent state typical} {
     set references {cm XMcmr}
     foreach {section entries} $topology {
         foreach {name model nets group current} $entries {
+            if {[Absent $intent $group]} {
+                continue
+            }
             set kind [dict get $groups $group kind]
             set entry [dict create model $model nets $nets group $group]
             switch -- $kind {
@@ -506,9 +514,10 @@ proc ::celdra::size::Sized {intent state typical} {
                     dict set entry m 1
                 }
                 cap {
-                    # Cc is split into the branches to X and to Y; a rule takes its value later
+                    # Cc is split into the branches to X and to Y, and the divider on vf into
+                    # one half for each side of the axis; a rule takes the value of Cc later
                     set value [Placeholder $intent $group]
-                    set side [CapSide [expr {$group eq "cc" ? $value / 2.0 : $value}]]
+                    set side [CapSide [expr {$group in {cc cvf} ? $value / 2.0 : $value}]]
                     dict set entry w $side
                     dict set entry l $side
                     dict set entry m 1
@@ -525,6 +534,13 @@ proc ::celdra::size::Sized {intent state typical} {
         }
     }
     return $sized
+}
+
+# Whether an optional group is left out of the cell by the intent
+proc ::celdra::size::Absent {intent group} {
+    variable groups
+    return [expr {[dict exists $groups $group optional]
+        && ![dict exists $intent groups $group] && ![dict exists $intent values $group]}]
 }
 
 # Value of a capacitor or resistor, or a start for one that a rule sizes
@@ -1128,10 +1144,14 @@ proc ::celdra::size::worst {pairs} {
 # Read a netlist of opamp1 into sized devices
 proc ::celdra::size::readNetlist {file} {
     variable topology
+    variable groups
     set devices [::celdra::netlist::read $file opamp1]
     set sized [dict create]
     foreach {section entries} $topology {
         foreach {name model nets group current} $entries {
+            if {![dict exists $devices $name] && [dict exists $groups $group optional]} {
+                continue
+            }
             if {![dict exists $devices $name]} {
                 Fail "$file: opamp1 has no $name"
             }
@@ -1513,6 +1533,9 @@ proc ::celdra::size::netlist {sized intentFile} {
         lappend lines ""
         lappend lines "* $section"
         foreach {name model nets group current} $entries {
+            if {![dict exists $sized $name]} {
+                continue
+            }
             set device [dict get $sized $name]
             switch -- $model {
                 cap_cmim {

@@ -31,7 +31,7 @@ namespace eval ::opamp1 {
         {{pair XRzx1b XRzx2b}}
         {{pair XRzy1a XRzy2a}}
         {{flip} {pair XRzx1a XRzx2a}}
-        {{pair XCcx1 XCcx2} {pair XCcy1 XCcy2} {pair XCfix1 XCfix2} {pair XCsw1 XCsw2}}
+        {{pair XCcx1 XCcx2} {pair XCcy1 XCcy2} {pair XCfix1 XCfix2} {pair XCsw1 XCsw2} {pair XCvf1 XCvf2}}
     }
 
     # Width at which a row folds into sub-rows, in nm
