@@ -32,20 +32,30 @@ namespace eval ::celdra::compare {
         settle_fall {settle_ns cm_ring_mv cm_error_mv step_v cm_above_mv cm_below_mv}
         slew        {slew_outp_v_us slew_outn_v_us}
         slew_fall   {slew_fall_outp_v_us slew_fall_outn_v_us}
-        supply      {supply_ua out_cm_error_mv}
+        supply      {supply_ua out_cm_error_mv cm_static_mv}
     }
 
-    # Mismatch samples at the typical corner
+    # Mismatch samples at the typical corner: bench, and each sampled figure with its sigma
     # Give each sample a deck and seed of its own, because the kit draws the
     # mismatch once for each device instance of a run.
     variable samples 50
     variable sampled {
-        offset {bench offset.sp figure offset_mv sigma offset_sigma_mv}
-        supply {bench op.sp     figure supply_ua sigma supply_sigma_ua}
+        offset {bench offset.sp figures {offset_mv offset_sigma_mv}}
+        supply {bench op.sp     figures {supply_ua supply_sigma_ua cm_static_mv cm_static_sigma_mv}}
     }
 
     # Supply of the supply samples, that of the prediction
     variable sampleVdd 1.2
+
+    # Static common-mode error of a supply sample, printed last
+    # The op bench's servo sets vf to what the cell needs, so vf - vb is the
+    # error that the switched-capacitor CMFB leaves on the output common mode.
+    # vb is reached by its schematic name, so these lines stay out of the bench,
+    # which signoff also runs on the extracted netlist.
+    variable staticLines {
+        "let cm_static_mv = (v(xdut.vf) - v(xdut.vb))*1e3"
+        "echo \"cm_static_mv = $&cm_static_mv\""
+    }
 
     # Settle line in place of settle_ns
     variable unsettled "clocked output common mode out of its band, settling not reported"
@@ -80,7 +90,9 @@ namespace eval ::celdra::compare {
     # Compared figures
     # Kinds: abs is simulated minus predicted in the figure's unit, rel is that
     # difference in percent of the prediction, ratio is 20 log10 of simulated
-    # over predicted, and shown is not judged.
+    # over predicted, and shown is not judged. A figure predicted under another
+    # name gives its row, and a sampled figure whose mean is predicted gives
+    # the row of that mean.
     # A sigma of 50 samples has a standard error of about 10 %, so the 25 % of
     # the mismatch figures is about 2.5 standard errors.
     variable figures {
@@ -108,6 +120,7 @@ namespace eval ::celdra::compare {
         slew_fall_outn_v_us {group slew unit V/us kind rel   tolerance 20}
         offset_sigma_mv {group mismatch unit mV   kind rel   tolerance 25}
         supply_sigma_ua {group mismatch unit uA   kind rel   tolerance 25}
+        cm_static_sigma_mv {group mismatch unit mV kind rel  tolerance 25 row cm_error_sigma_mv mean cm_error_mv}
     }
 
     # Report sections
@@ -235,6 +248,7 @@ proc ::celdra::compare::sampleDeck {kind netlist setting seed} {
     variable benchFolder
     variable sampled
     variable sampleVdd
+    variable staticLines
 
     if {![dict exists $sampled $kind]} {
         Fail "unknown sampled bench $kind (known: [join [dict keys $sampled] {, }])"
@@ -250,12 +264,13 @@ proc ::celdra::compare::sampleDeck {kind netlist setting seed} {
     }
     set file [file join $benchFolder [dict get $sampled $kind bench]]
     lassign [::celdra::spice::benchBody $file] body start end
-    set body [linsert $body [expr {$start + 1}] "set num_threads=1"]
 
-    # Hold the supply samples at the supply of the prediction
+    # Print the static common-mode error of a supply sample, and hold it at the supply of the prediction
     if {$kind eq "supply"} {
+        set body [linsert $body $end {*}$staticLines]
         dict set setting vdd $sampleVdd
     }
+    set body [linsert $body [expr {$start + 1}] "set num_threads=1"]
 
     # Select the mismatch section of the corner's MOS library
     if {![dict exists $setting process]} {
@@ -659,7 +674,9 @@ proc ::celdra::compare::gather {runs results} {
                 dict set simulated $corner $figure $value
             }
         } else {
-            dict lappend values [list $corner $bench] [list $seed [dict get $figures [dict get $sampled $bench figure]]]
+            foreach {figure sigma} [dict get $sampled $bench figures] {
+                dict lappend values [list $corner $bench $figure $sigma] [list $seed [dict get $figures $figure]]
+            }
         }
     }
     if {[llength $problems]} {
@@ -669,15 +686,14 @@ proc ::celdra::compare::gather {runs results} {
     # Sigma of each sampled figure
     set statistics [dict create]
     dict for {key pairs} $values {
-        lassign $key corner kind
+        lassign $key corner kind figure sigma
         set seeds [lsort -integer [lmap pair $pairs {lindex $pair 0}]]
         if {[catch {statistics [lmap pair $pairs {lindex $pair 1}]} result]} {
-            Fail "$corner $kind samples: $result"
+            Fail "$corner $kind samples, $figure: $result"
         }
-        set entry [dict get $sampled $kind]
-        dict set simulated $corner [dict get $entry sigma] [dict get $result sigma]
-        dict set statistics [dict get $entry sigma] [dict merge $result [dict create corner $corner \
-            figure [dict get $entry figure] first [lindex $seeds 0] last [lindex $seeds end]]]
+        dict set simulated $corner $sigma [dict get $result sigma]
+        dict set statistics $sigma [dict merge $result [dict create corner $corner \
+            figure $figure first [lindex $seeds 0] last [lindex $seeds end]]]
     }
     return [list $simulated $statistics]
 }
@@ -782,11 +798,19 @@ proc ::celdra::compare::predictions {file corners} {
         dict set rows $figure [list $number [lindex $fields 1] [lrange $fields 2 end]]
     }
 
-    # Require every figure and corner
+    # Require the row of every figure and predicted mean, and every corner
+    set wanted [dict create]
+    dict for {figure entry} $figures {
+        set row [expr {[dict exists $entry row] ? [dict get $entry row] : $figure}]
+        dict set wanted $row [list $figure [dict get $entry unit]]
+        if {[dict exists $entry mean]} {
+            dict set wanted [dict get $entry mean] [list [dict get $entry mean] [dict get $entry unit]]
+        }
+    }
     set absent {}
-    foreach figure [dict keys $figures] {
-        if {![dict exists $rows $figure]} {
-            lappend absent $figure
+    foreach row [dict keys $wanted] {
+        if {![dict exists $rows $row]} {
+            lappend absent $row
         }
     }
     if {[llength $absent]} {
@@ -797,16 +821,18 @@ proc ::celdra::compare::predictions {file corners} {
         Fail "$file: no column for corner [join $absent {, }]"
     }
 
+    # Read each row under the name of its figure
     set result [dict create]
-    dict for {figure entry} $figures {
-        lassign [dict get $rows $figure] number unit values
-        if {$unit ne [dict get $entry unit]} {
-            Fail "$file:$number: $figure is in '$unit', expected '[dict get $entry unit]'"
+    dict for {row target} $wanted {
+        lassign $target figure expected
+        lassign [dict get $rows $row] number unit values
+        if {$unit ne $expected} {
+            Fail "$file:$number: $row is in '$unit', expected '$expected'"
         }
         foreach corner $corners {
             set value [lindex $values [lsearch -exact $columns $corner]]
             if {![::celdra::finite $value]} {
-                Fail "$file:$number: $figure at $corner is '$value', which is not a number"
+                Fail "$file:$number: $row at $corner is '$value', which is not a number"
             }
             dict set result $figure $corner [expr {double($value)}]
         }
@@ -939,8 +965,12 @@ proc ::celdra::compare::conclude {simulated statistics predicted listed context 
             set value [dict get $simulated $corner $figure]
             set expected [dict get $predicted $figure $corner]
             set judged [judge [dict get $entry kind] [dict get $entry tolerance] $expected $value]
-            lappend points [dict merge [dict create figure $figure corner $corner \
+            set point [dict merge [dict create figure $figure corner $corner \
                 predicted $expected simulated $value] $judged]
+            if {[dict exists $entry mean]} {
+                dict set point mean [dict get $predicted [dict get $entry mean] $corner]
+            }
+            lappend points $point
         }
     }
     lassign [excuse $points $listed $corners [dict get $context full]] points unlisted stale unchecked
@@ -950,7 +980,7 @@ proc ::celdra::compare::conclude {simulated statistics predicted listed context 
     Say $progress "wrote $out"
     set others [lsearch -all -inline -exact -not $corners $typical]
     if {[llength $others]} {
-        Say $progress "[join [SampledFigures] { and }] are compared at $typical only, not at [join $others {, }]"
+        Say $progress "[Series [SampledFigures]] are compared at $typical only, not at [join $others {, }]"
     }
     foreach point $points {
         if {[dict get $point verdict] eq "listed miss"} {
@@ -1037,14 +1067,15 @@ proc ::celdra::compare::report {context points statistics listed unlisted stale 
     if {[llength $judged] == 0} {
         lappend lines "This run leaves out $typical, so [Series $names] are not compared."
     } else {
-        lappend lines "Each simulated sigma is the sample standard deviation (n - 1) of one figure over its samples. Each sample is a run of its bench at $typical with the mismatch section of the MOS library and its own seed." ""
-        lappend lines "| figure | sampled | predicted sigma | simulated sigma | samples | mean | seeds | error | tolerance | verdict |"
-        lappend lines "|---|---|---|---|---|---|---|---|---|---|"
+        lappend lines "Each simulated sigma is the sample standard deviation (n - 1) of one figure over its samples. Each sample is a run of its bench at $typical with the mismatch section of the MOS library and its own seed. The predicted mean is given where the tool predicts the figure itself (cm_error_mv for cm_static_mv), and it is not judged." ""
+        lappend lines "| figure | sampled | predicted sigma | simulated sigma | samples | mean | predicted mean | seeds | error | tolerance | verdict |"
+        lappend lines "|---|---|---|---|---|---|---|---|---|---|---|"
         foreach point $judged {
             set figure [dict get $point figure]
             set entry [dict get $figures $figure]
             set samples [dict get $statistics $figure]
-            lappend lines "| $figure ([dict get $entry unit]) | [dict get $samples figure] | [Number [dict get $point predicted]] | [Number [dict get $point simulated]] | [dict get $samples count] | [Number [dict get $samples mean]] | [dict get $samples first] to [dict get $samples last] | [ErrorText $entry [dict get $point error]] | [ToleranceText $entry] | [dict get $point verdict] |"
+            set mean [expr {[dict exists $point mean] ? [Number [dict get $point mean]] : "-"}]
+            lappend lines "| $figure ([dict get $entry unit]) | [dict get $samples figure] | [Number [dict get $point predicted]] | [Number [dict get $point simulated]] | [dict get $samples count] | [Number [dict get $samples mean]] | $mean | [dict get $samples first] to [dict get $samples last] | [ErrorText $entry [dict get $point error]] | [ToleranceText $entry] | [dict get $point verdict] |"
         }
         set others [lsearch -all -inline -exact -not $corners $typical]
         if {[llength $others]} {
@@ -1416,7 +1447,13 @@ proc ::celdra::compare::Sampled {figure} {
 # Figures of the mismatch samples
 proc ::celdra::compare::SampledFigures {} {
     variable sampled
-    lmap kind [dict keys $sampled] {dict get $sampled $kind sigma}
+    set names {}
+    dict for {kind entry} $sampled {
+        foreach {figure sigma} [dict get $entry figures] {
+            lappend names $sigma
+        }
+    }
+    return $names
 }
 
 # Point in one line

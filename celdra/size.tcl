@@ -159,6 +159,9 @@ namespace eval ::celdra::size {
     variable swing_v 0.15
     variable cmBand_v 0.05
 
+    # Design target of the static common-mode error vf - vb at three sigma, in V
+    variable cmTarget_v 0.035
+
     # Rows of the headroom table that name a device
     variable rows {
         XMtail   "tail VSD"
@@ -1111,6 +1114,27 @@ proc ::celdra::size::cmfbRange {figures} {
         [expr {$needed * 1e6}] [expr {$low * 1e6}] [expr {$high * 1e6}] [expr {$cmBand_v * 1e3}]]
 }
 
+# The design target of the static common-mode error: vf - vb at plus and
+# minus three sigma within the target. Returns a reason, or "" when it holds.
+proc ::celdra::size::cmTarget {error sigma} {
+    variable cmTarget_v
+    foreach {name value} [list "vf - vb" $error sigma $sigma] {
+        if {![::celdra::finite $value]} {
+            Fail "$name is '$value', which is not a number"
+        }
+    }
+    if {$sigma < 0} {
+        Fail "sigma [format %.4g $sigma] is negative"
+    }
+    set low [expr {$error - 3.0 * $sigma}]
+    set high [expr {$error + 3.0 * $sigma}]
+    if {$low >= -$cmTarget_v && $high <= $cmTarget_v} {
+        return ""
+    }
+    return [format "vf - vb %.2f mV with a sigma of %.2f mV spans %.2f to %.2f mV at three sigma, outside the target of %.0f mV either way" \
+        [expr {1e3 * $error}] [expr {1e3 * $sigma}] [expr {1e3 * $low}] [expr {1e3 * $high}] [expr {1e3 * $cmTarget_v}]]
+}
+
 # The least of {name value} pairs, the first of equal ones
 proc ::celdra::size::worst {pairs} {
     set least ""
@@ -1186,10 +1210,13 @@ proc ::celdra::size::Gm {sized name op current} {
     return [expr {$gmid * $current}]
 }
 
-# Sigma of Iq and of the supply current from the sensitivity to each device's
-# threshold. A current-factor error acts as a threshold error of -dbeta/(gm/ID),
-# so one perturbation a device serves both. The devices of half 2 mirror those
-# of half 1 and count twice in the supply. Returns {iq_sigma supply_sigma} in A.
+# Sigma of Iq, of the supply current and of the static common-mode error
+# vf - vb from the sensitivity to each device's threshold. A current-factor
+# error acts as a threshold error of -dbeta/(gm/ID), so one perturbation a
+# device serves all three. The devices of half 2 mirror those of half 1 and
+# count twice in the supply and in vf - vb. Returns {iq_sigma supply_sigma
+# cm_sigma contributions} in A and V, where contributions maps each device
+# to the move of vf - vb when that device moves by one sigma.
 proc ::celdra::size::spread {sized corners corner vdd state pelgrom} {
     variable deltaVt
     variable sizes
@@ -1203,9 +1230,12 @@ proc ::celdra::size::spread {sized corners corner vdd state pelgrom} {
     set base [Combine $shared $half $half 0]
     set iq0 [dict get $base figures iq]
     set supply0 [dict get $base figures supply]
+    set cm0 [dict get $base figures cm_error]
 
     set iqVariance 0.0
     set supplyVariance 0.0
+    set cmVariance 0.0
+    set contributions [dict create]
     dict for {name device} $sized {
         set group [dict get $device group]
         if {[dict get $device model] ni {sg13_lv_nmos sg13_lv_pmos}
@@ -1236,8 +1266,34 @@ proc ::celdra::size::spread {sized corners corner vdd state pelgrom} {
         set perturb [dict create]
         set iqVariance [expr {$iqVariance + (([dict get $moved figures iq] - $iq0) * $sigma) ** 2}]
         set supplyVariance [expr {$supplyVariance + $count * (([dict get $moved figures supply] - $supply0) * $sigma) ** 2}]
+        set shift [expr {([dict get $moved figures cm_error] - $cm0) * $sigma}]
+        set cmVariance [expr {$cmVariance + $count * $shift ** 2}]
+        dict set contributions $name $shift
     }
-    return [list [expr {sqrt($iqVariance)}] [expr {sqrt($supplyVariance)}]]
+    return [list [expr {sqrt($iqVariance)}] [expr {sqrt($supplyVariance)}] [expr {sqrt($cmVariance)}] $contributions]
+}
+
+# The devices that move vf - vb most, as {name shift} pairs, largest first.
+# Equal moves keep the order of the contributions.
+proc ::celdra::size::largest {contributions count} {
+    if {![string is integer -strict $count] || $count < 1} {
+        Fail "count '$count' is not a whole number of at least 1"
+    }
+    set pairs {}
+    dict for {name shift} $contributions {
+        if {![::celdra::finite $shift]} {
+            Fail "the move of $name is '$shift', which is not a number"
+        }
+        lappend pairs [list $name $shift]
+    }
+    set sorted [lsort -decreasing -command ::celdra::size::ByMagnitude $pairs]
+    return [lrange $sorted 0 [expr {$count - 1}]]
+}
+
+proc ::celdra::size::ByMagnitude {a b} {
+    set x [expr {abs([lindex $a 1])}]
+    set y [expr {abs([lindex $b 1])}]
+    return [expr {$x < $y ? -1 : ($x > $y ? 1 : 0)}]
 }
 
 # Pelgrom coefficients from the mismatch fit
@@ -1326,6 +1382,7 @@ proc ::celdra::size::run {args} {
     set cache [dict create]
     set short {}
     set cmfb {}
+    set targets {}
     dict for {corner setting} $corners {
         set table [::celdra::corners::tableCorner $corners $corner]
         set vdd [dict get $setting vdd]
@@ -1346,8 +1403,14 @@ proc ::celdra::size::run {args} {
         if {![dict exists $cache $key]} {
             Say $progress "mismatch sensitivities at $corner"
             dict set cache $key [spread $sized $corners $corner 1.2 $nominal $pelgrom]
+            lassign [dict get $cache $key] - - cmSigma contributions
+            set shifts [lmap pair [largest $contributions 5] {
+                format "%s %+.2f" {*}[lreplace $pair 1 1 [expr {1e3 * [lindex $pair 1]}]]
+            }]
+            Say $progress [format "vf - vb sigma at %s, 1.2 V: %.2f mV; largest moves per sigma in mV: %s" \
+                $corner [expr {1e3 * $cmSigma}] [join $shifts {, }]]
         }
-        lassign [dict get $cache $key] iqSigma supplySigma
+        lassign [dict get $cache $key] iqSigma supplySigma cmSigma
 
         # Faults at 1.2 V
         set faults [dict create]
@@ -1361,7 +1424,7 @@ proc ::celdra::size::run {args} {
 
         set offset [offsetSigma $sized $state $pelgrom]
         dict set results $corner [dict create state $state nominal $nominal \
-            iq_sigma $iqSigma supply_sigma $supplySigma offset_sigma $offset faults $faults]
+            iq_sigma $iqSigma supply_sigma $supplySigma cm_sigma $cmSigma offset_sigma $offset faults $faults]
 
         foreach item [headroom $state] {
             lappend short [list $corner {*}$item]
@@ -1373,6 +1436,10 @@ proc ::celdra::size::run {args} {
         }
         if {[llength $problems]} {
             lappend cmfb $corner [join $problems "; "]
+        }
+        set reason [cmTarget [dict get $state figures cm_error] $cmSigma]
+        if {$reason ne ""} {
+            lappend targets [list $corner cm_static $reason]
         }
     }
 
@@ -1402,7 +1469,7 @@ proc ::celdra::size::run {args} {
     }
     lassign [worst $pairs] where margin
     Say $progress [format "least VDS over VDSsat: %.1f mV, %s" $margin $where]
-    Judge $short $cmfb [Listed [dict get $options -pending]] $progress $missed
+    Judge $short $cmfb [Listed [dict get $options -pending]] $progress $missed $targets
 
     # Write both files, each through a temporary file
     set out [dict get $options -out]
@@ -1421,14 +1488,19 @@ proc ::celdra::size::run {args} {
     return $written
 }
 
-# Refuse a sizing that breaks the headroom table or the CMFB range, unless the
-# miss is listed in the pending file; a listed row that now holds also fails.
-# short holds {corner device row short_mV}, cmfb a dict corner -> reason.
-proc ::celdra::size::Judge {short cmfb listed progress {missed {}}} {
+# Refuse a sizing that breaks the headroom table, the CMFB range, a binding
+# row or a design target, unless the miss is listed in the pending file; a
+# listed row that now holds also fails. short holds {corner device row
+# short_mV}, cmfb a dict corner -> reason, missed and targets {corner row text}.
+proc ::celdra::size::Judge {short cmfb listed progress {missed {}} {targets {}}} {
     set found [dict create]
     foreach item $missed {
         lassign $item corner row text
         dict set found celdra:sizing:opamp1:spec:$corner:$row [list 0 "$row at $corner: $text"]
+    }
+    foreach item $targets {
+        lassign $item corner target text
+        dict set found celdra:sizing:opamp1:target:$corner:$target [list 0 "target $target at $corner: $text"]
     }
     foreach item $short {
         lassign $item corner device row margin
@@ -1468,7 +1540,7 @@ proc ::celdra::size::Judge {short cmfb listed progress {missed {}}} {
     }
 }
 
-# Headroom and CMFB rows of the pending file: key -> reason
+# Headroom, CMFB, spec and target rows of the pending file: key -> reason
 proc ::celdra::size::Listed {file} {
     if {![file isfile $file] || ![file readable $file]} {
         Fail "$file: cannot read the pending list"
@@ -1480,10 +1552,10 @@ proc ::celdra::size::Listed {file} {
     set number 0
     foreach line $lines {
         incr number
-        if {![regexp {^celdra:sizing:opamp1:(headroom|cmfb|spec):} $line]} {
+        if {![regexp {^celdra:sizing:opamp1:(headroom|cmfb|spec|target):} $line]} {
             continue
         }
-        if {![regexp {^(celdra:sizing:opamp1:headroom:[a-z_]+:XM[A-Za-z0-9]+(?::swing)?|celdra:sizing:opamp1:cmfb:[a-z_]+|celdra:sizing:opamp1:spec:[a-z_]+:[a-z_]+)\s+(\S.*)$} $line -> key reason]} {
+        if {![regexp {^(celdra:sizing:opamp1:headroom:[a-z_]+:XM[A-Za-z0-9]+(?::swing)?|celdra:sizing:opamp1:cmfb:[a-z_]+|celdra:sizing:opamp1:spec:[a-z_]+:[a-z_]+|celdra:sizing:opamp1:target:[a-z_]+:cm_static)\s+(\S.*)$} $line -> key reason]} {
             Fail "$file:$number: garbled row: $line"
         }
         dict set listed $key $reason
@@ -1570,6 +1642,9 @@ proc ::celdra::size::Predictions {sized corners results intentFile} {
         cmfb_low_ua        uA  {state figures cmfb_low 1e6}
         cmfb_high_ua       uA  {state figures cmfb_high 1e6}
         cm_error_mv        mV  {state figures cm_error 1e3}
+        cm_error_sigma_mv  mV  {cm_sigma 1e3}
+        cm_error_low_mv    mV  {cm3 -1 1e3}
+        cm_error_high_mv   mV  {cm3 1 1e3}
         src_ua             uA  {state figures src 1e6}
         sink_ua            uA  {state figures sink 1e6}
         fault_miller_cap_shrunk_supply_ua uA {fault miller_cap_shrunk 1e6}
@@ -1586,6 +1661,9 @@ proc ::celdra::size::Predictions {sized corners results intentFile} {
                 }
                 offset3 {
                     set value [expr {3.0 * [dict get $result offset_sigma]}]
+                }
+                cm3 {
+                    set value [expr {[dict get $result state figures cm_error] + 3.0 * [lindex $path 1] * [dict get $result cm_sigma]}]
                 }
                 fault {
                     set value [dict get $result faults [lindex $path 1]]

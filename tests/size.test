@@ -155,6 +155,105 @@ test size-offset-sigma {offset sigma from the pair, the sinks and the sources} -
     set sigma
 } -match close -result [expr {sqrt($variance)}]
 
+puts "size: spread of vf - vb against the exponential law"
+
+# Spread on the exponential tables at 1.32 V
+proc exponentialSpread {pelgrom} {
+    set saved $::celdra::size::folder
+    set ::celdra::size::folder $::tables
+    set ::celdra::size::Intent [dict create currents [dict create ibias 0.5e-6] input_cm 0.3]
+    set code [catch {::celdra::size::spread $::sized $::synthetic tt 1.32 $::state $pelgrom} result]
+    set ::celdra::size::folder $saved
+    if {$code} {
+        error $result
+    }
+    return $result
+}
+
+# One device 1 mV up moves vf - vb by s ln of the change of the CMFB tail,
+# or by 1 mV where it sits in the CMFB mirror or the replica itself.
+set fixed [expr {$reference * [width XMtail] / [width XMref]}]
+set step [expr {exp(0.001 / $slope)}]
+set moves [dict create \
+    XMcm 0.001 XMcmr -0.001 XMpcmr 0.001 XMtailcm 0.001 XMcmd -0.001 XMref 0.0 \
+    XMpn [expr {$slope * log((2.0 * $sink / $step - 2.0 * $src - $fixed) / $tailcm)}] \
+    XMrefn [expr {$slope * log((2.0 * $sink * $step - 2.0 * $src - $fixed) / $tailcm)}] \
+    XMsink1 [expr {$slope * log(($sink / $step + $sink - 2.0 * $src - $fixed) / $tailcm)}] \
+    XMsrc1 [expr {$slope * log((2.0 * $sink - $src / $step - $src - $fixed) / $tailcm)}] \
+    XMtail [expr {$slope * log((2.0 * $sink - 2.0 * $src - $fixed / $step) / $tailcm)}]]
+
+# Sigma of each device in V, with gm/ID = 1/s
+proc deviceSigma {name pelgrom} {
+    set area [expr {[width $name] * [dict get $::sized $name l] * 1e12}]
+    set coefficients [dict get $pelgrom [dict get $::sized $name model]]
+    set sigmaVt [expr {[dict get $coefficients avt] * 1e-3 / sqrt($area)}]
+    set sigmaBeta [expr {[dict get $coefficients abeta] * 1e-2 / sqrt($area)}]
+    expr {sqrt($sigmaVt ** 2 + ($::slope * $sigmaBeta) ** 2)}
+}
+set variance 0.0
+dict for {name move} $moves {
+    set count [expr {$name in {XMsink1 XMsrc1} ? 2.0 : 1.0}]
+    set variance [expr {$variance + $count * ($move / 0.001 * [deviceSigma $name $pelgrom]) ** 2}]
+}
+set spreadResult [exponentialSpread $pelgrom]
+
+test size-cm-sigma {the sigma of vf - vb adds the moves of the CMFB and mirror devices, the halves twice} -body {
+    lindex $spreadResult 2
+} -match close -result [expr {sqrt($variance)}]
+
+test size-cm-sigma-scales {Pelgrom coefficients twice as large give twice the sigma of vf - vb} -body {
+    set doubled [dict map {model coefficients} $pelgrom {dict map {key value} $coefficients {expr {2.0 * $value}}}]
+    expr {[lindex [exponentialSpread $doubled] 2] / [lindex $spreadResult 2]}
+} -match close -result 2.0
+
+test size-cm-move-mirror {a threshold one sigma up in XMcm raises vf - vb by that sigma, one in XMcmr lowers it} -body {
+    set contributions [lindex $spreadResult 3]
+    list [nearly 1.0 [expr {[dict get $contributions XMcm] / [deviceSigma XMcm $pelgrom]}]] \
+        [nearly -1.0 [expr {[dict get $contributions XMcmr] / [deviceSigma XMcmr $pelgrom]}]]
+} -result {1 1}
+
+test size-cm-move-reference {a sink reference one sigma up moves vf - vb by s ln of the CMFB tail it adds} -body {
+    expr {[dict get [lindex $spreadResult 3] XMrefn] / [deviceSigma XMrefn $pelgrom]}
+} -match close -result [expr {[dict get $moves XMrefn] / 0.001}]
+
+test size-cm-move-none {the PMOS reference moves every current alike and leaves vf - vb} -body {
+    expr {abs([dict get [lindex $spreadResult 3] XMref]) < 1e-6 * [lindex $spreadResult 2]}
+} -result 1
+
+test size-cm-half-once {the devices of half 2 give no contribution of their own} -body {
+    lsearch -all -inline -regexp [dict keys [lindex $spreadResult 3]] {^XM(src|sink|cn|cp|abn|abp|outp|outn|in)2$}
+} -result {}
+
+puts "size: largest moves of vf - vb"
+
+test size-largest-first {the larger move is picked when it comes first} -body {
+    ::celdra::size::largest {XMrefn 0.0104 XMpn -0.0035 XMcm 0.0027} 2
+} -result {{XMrefn 0.0104} {XMpn -0.0035}}
+
+test size-largest-second {the larger move is picked when it comes second} -body {
+    ::celdra::size::largest {XMcm 0.0027 XMpn -0.0035 XMrefn 0.0104} 2
+} -result {{XMrefn 0.0104} {XMpn -0.0035}}
+
+test size-largest-sign {a fall is ranked by its size, in both orders} -body {
+    list [::celdra::size::largest {XMcm 0.002 XMcmr -0.003} 1] [::celdra::size::largest {XMcmr -0.003 XMcm 0.002} 1]
+} -result {{{XMcmr -0.003}} {{XMcmr -0.003}}}
+
+test size-largest-tie {equal moves keep their order} -body {
+    list [::celdra::size::largest {XMcm 0.002 XMcmr -0.002} 1] [::celdra::size::largest {XMcmr -0.002 XMcm 0.002} 1]
+} -result {{{XMcm 0.002}} {{XMcmr -0.002}}}
+
+test size-largest-few {fewer moves than asked for give them all} -body {
+    ::celdra::size::largest {XMcm 0.002} 5
+} -result {{XMcm 0.002}}
+
+test size-largest-garbled {a move that is not a number fails} -body {
+    failure {::celdra::size::largest {XMcm 0.002 XMcmr high} 5}
+} -result {the move of XMcmr is 'high', which is not a number}
+
+test size-largest-count {a count that is not a whole number of at least 1 fails} -body {
+    lmap count {0 x 1.5} {failure {::celdra::size::largest {XMcm 0.002} $count}}
+} -result {{count '0' is not a whole number of at least 1} {count 'x' is not a whole number of at least 1} {count '1.5' is not a whole number of at least 1}}
+
 puts "size: passive sizes against the kit's models"
 
 # The kit's cmim has 1.5 fF/um2 and 40 aF/um of edge: 15.6 um square is 367.5 fF
@@ -302,6 +401,66 @@ test size-listed-garbled {a headroom row without a reason fails} -body {
 test size-listed-missing {a missing pending list fails} -body {
     failure {::celdra::size::Listed [file join $work no_pending]}
 } -match glob -result {*cannot read the pending list}
+
+puts "size: design target of the static common-mode error"
+
+test size-target-high-inside {vf - vb plus three sigma 0.03 mV under 35 mV passes} -body {
+    ::celdra::size::cmTarget 0.005 0.00999
+} -result {}
+
+test size-target-high-past {vf - vb plus three sigma 0.03 mV over 35 mV fails} -body {
+    ::celdra::size::cmTarget 0.005 0.01001
+} -result {vf - vb 5.00 mV with a sigma of 10.01 mV spans -25.03 to 35.03 mV at three sigma, outside the target of 35 mV either way}
+
+test size-target-low-inside {vf - vb minus three sigma 0.03 mV above -35 mV passes} -body {
+    ::celdra::size::cmTarget -0.005 0.00999
+} -result {}
+
+test size-target-low-past {vf - vb minus three sigma 0.03 mV under -35 mV fails} -body {
+    ::celdra::size::cmTarget -0.005 0.01001
+} -result {vf - vb -5.00 mV with a sigma of 10.01 mV spans -35.03 to 25.03 mV at three sigma, outside the target of 35 mV either way}
+
+test size-target-mean {a mean past the target fails with no spread} -body {
+    ::celdra::size::cmTarget -0.0636 0.0
+} -match glob -result {vf - vb -63.60 mV with a sigma of 0.00 mV spans -63.60 to -63.60 mV*}
+
+test size-target-garbled {a mean or sigma that is not a number, or a negative sigma, fails} -body {
+    list [failure {::celdra::size::cmTarget low 0.01}] [failure {::celdra::size::cmTarget 0.0 NaN}] \
+        [failure {::celdra::size::cmTarget 0.0 -0.001}]
+} -result {{vf - vb is 'low', which is not a number} {sigma is 'NaN', which is not a number} {sigma -0.001 is negative}}
+
+# Judge target misses against a pending list
+proc targetJudged {targets listed} {
+    failure {::celdra::size::Judge {} {} $listed 0 {} $targets}
+}
+
+test size-target-unlisted {an unlisted target miss stops the tool and names the corner} -body {
+    targetJudged {{tt cm_static {vf - vb spans -47.31 to 24.37 mV}}} {}
+} -result "sizing refused:\n  target cm_static at tt: vf - vb spans -47.31 to 24.37 mV\nnothing written"
+
+test size-target-listed {a listed target miss passes} -body {
+    targetJudged {{tt cm_static {vf - vb spans -47.31 to 24.37 mV}}} {celdra:sizing:opamp1:target:tt:cm_static reason}
+} -result {no error}
+
+test size-target-other-corner {a target row of another corner does not excuse a miss, and goes stale} -body {
+    targetJudged {{ss_hot cm_static {vf - vb spans -48.0 to 23.0 mV}}} {celdra:sizing:opamp1:target:tt:cm_static reason}
+} -result "sizing refused:\n  target cm_static at ss_hot: vf - vb spans -48.0 to 23.0 mV\nlisted rows that now hold, remove them from the pending list:\n  celdra:sizing:opamp1:target:tt:cm_static\nnothing written"
+
+test size-target-stale {a listed target row that now holds stops the tool} -body {
+    targetJudged {} {celdra:sizing:opamp1:target:tt:cm_static reason}
+} -result "listed rows that now hold, remove them from the pending list:\n  celdra:sizing:opamp1:target:tt:cm_static\nnothing written"
+
+test size-target-read {a target row is read with its reason} -body {
+    ::celdra::size::Listed [file join $cases pending_target]
+} -result {celdra:sizing:opamp1:target:ff_hot_low:cm_static {vf - vb spans -96.4 to -30.7 mV at three sigma, a test row}}
+
+test size-target-no-reason {a target row without a reason fails} -body {
+    failure {::celdra::size::Listed [file join $cases pending_target_bare]}
+} -match glob -result {*pending_target_bare:2: garbled row: celdra:sizing:opamp1:target:tt:cm_static}
+
+test size-target-unknown {a target row of an unknown target fails} -body {
+    failure {::celdra::size::Listed [file join $cases pending_target_unknown]}
+} -match glob -result {*pending_target_unknown:2: garbled row: celdra:sizing:opamp1:target:tt:cm_dynamic *}
 
 puts "size: bad intents write nothing"
 
