@@ -1,7 +1,7 @@
 Comparing the predictions of opamp1 with ngspice
 ================================================
 
-``bin/celdra compare opamp1`` runs the project's own benches on the schematic netlist of opamp1 at each corner and compares what ngspice gives with the figures that ``celdra size`` predicts in designs/opamp1/predicted.tsv. At tt it also runs 50 mismatch samples of the offset and op benches and compares the spread of the offset and of the supply current with the predicted sigmas. It writes a Markdown report and fails when a figure misses its tolerance, unless the miss is listed in signoff/pending. ``make compare`` runs it with ``-jobs $(JOBS)``, and ``make test`` runs that target after the netlist check and before the sign-off.
+``bin/celdra compare opamp1`` runs the project's own benches on the schematic netlist of opamp1 at each corner and compares what ngspice gives with the figures that ``celdra size`` predicts in designs/opamp1/predicted.tsv. At tt it also runs 50 mismatch samples of the offset and op benches and compares the spread of the offset, of the supply current and of the static common-mode error vf - vb with the predicted sigmas. It writes a Markdown report and fails when a figure misses its tolerance, unless the miss is listed in signoff/pending. ``make compare`` runs it with ``-jobs $(JOBS)``, and ``make test`` runs that target after the netlist check and before the sign-off.
 
 Runs
 ----
@@ -30,7 +30,8 @@ loopgain     benches/loopgain.sp       a ``wrdata`` of -(v(inp)-v(inn))/(v(gatep
 noise        benches/noise.sp          nothing                                                                noise_uvrms
 op           benches/op.sp             the device probes of the operating-point check                         iq_ua, supply_vdd_ua
 offset       benches/offset.sp         the mismatch section and a seed, 50 samples at tt                      offset_sigma_mv
-supply       benches/op.sp             the mismatch section and a seed, 50 samples at tt and 1.2 V            supply_sigma_ua
+supply       benches/op.sp             the mismatch section, a seed and the print of vf - vb,                 supply_sigma_ua, cm_static_sigma_mv
+                                       50 samples at tt and 1.2 V
 ===========  ========================  =====================================================================  ===============================================
 
 The DC gain, unity-gain frequency and phase margin of a response are read from its ``wrdata`` file. The DC gain is the gain at the first point (1 Hz), the phase is followed from there, and the phase margin is 180 degrees plus the phase where the gain falls through 0 dB. The readout of the ac run must agree with the figures that the bench prints itself within 0.1 dB, 1 % and 1 degree, or the run fails. gain1_db is the gain from the input to the first-stage outputs y1 and y2 at the first point, and gain2_db is the DC gain less gain1_db.
@@ -93,18 +94,23 @@ Mismatch at tt
 
 The mismatch figures are simulated at the first corner of signoff/opamp1.limits.toml, which is tt, and only when the run includes it. Each sample is a deck and run folder of its own (build/compare/tt_offset_seed1 and so on). Its deck starts with ``.option seed=N``, where N is the sample number from 1 to 50, and then selects the ``mos_tt_mismatch`` section of cornerMOSlv.lib in place of ``mos_tt``, as ``celdra mismatch`` does. The resistors and capacitors keep their typical sections ``res_typ`` and ``cap_typ``, because the predictions hold transistor mismatch only. The kit draws the mismatch of every device instance from the seed, so one seed gives the same figure in every run and two seeds give two figures. The supply samples run at 1.2 V, the supply of the prediction, which is also the supply of tt.
 
-An offset sample prints offset_mv, and a supply sample prints supply_ua and out_cm_error_mv. The simulated sigma is the sample standard deviation of the 50 values, with n - 1 in the denominator. A sample that fails or does not print its figures fails the whole command with the seed and the log, so no sample is ever left out. Samples that are all equal also fail, because they show that the seed does not reach the kit's draw. out_cm_error_mv must be printed but is not judged here.
+An offset sample prints offset_mv, and a supply sample prints supply_ua, out_cm_error_mv and cm_static_mv. The simulated sigma is the sample standard deviation of the 50 values, with n - 1 in the denominator. A sample that fails or does not print its figures fails the whole command with the seed and the log, so no sample is ever left out. Samples that are all equal also fail, because they show that the seed does not reach the kit's draw. out_cm_error_mv must be printed but is not judged here.
 
-The committed netlist gave these figures with seeds 1 to 50.
+The deck of a supply sample prints cm_static_mv = (v(xdut.vf) - v(xdut.vb)) * 1e3 after the bench's own figures. The bench's servo sets vf to the control voltage that the cell needs with its output common mode at vcm, so cm_static_mv is the static error that the switched-capacitor CMFB leaves on the output common mode, which ``celdra size`` predicts as cm_error_mv. The two lines are added to the deck and not to benches/op.sp, because signoff runs that bench on the extracted netlist, where vb has no label. The sigma of cm_static_mv is judged as cm_static_sigma_mv against the row cm_error_sigma_mv of the predictions, and its mean is given beside the predicted cm_error_mv without a verdict.
 
-================  ==========  ===============  ===============  =======  =========
-figure            sampled     predicted sigma  simulated sigma  error    mean
-================  ==========  ===============  ===============  =======  =========
-offset_sigma_mv   offset_mv   1.233 mV         0.9558 mV        -22.5 %  0.014 mV
-supply_sigma_ua   supply_ua   0.6481 uA        0.6982 uA        +7.7 %   17.64 uA
-================  ==========  ===============  ===============  =======  =========
+The committed netlist gave these figures with seeds 1 to 50. The rows of the offset and the supply current come from an earlier run of ``celdra compare``, the row of cm_static_sigma_mv from ``tclsh tests/cm_static.test`` at commit 1813247, which runs the same supply decks with two jobs and judges the sigma that the tool predicts for the committed netlist. The predicted mean of cm_static_mv is -11.47 mV.
+
+==================  ============  ===============  ===============  =======  =========
+figure              sampled       predicted sigma  simulated sigma  error    mean
+==================  ============  ===============  ===============  =======  =========
+offset_sigma_mv     offset_mv     1.233 mV         0.9558 mV        -22.5 %  0.014 mV
+supply_sigma_ua     supply_ua     0.6481 uA        0.6982 uA        +7.7 %   17.64 uA
+cm_static_sigma_mv  cm_static_mv  11.95 mV         14.35 mV         +20.2 %  -10.78 mV
+==================  ============  ===============  ===============  =======  =========
 
 Note that the offset sigma of seeds 1 to 50 lies at the low end of its spread. The same decks with seeds 1 to 200 give 1.147 mV, 7 % below the prediction, and the four groups of 50 seeds give 0.96, 1.17, 1.19 and 1.27 mV.
+
+The sigma of vf - vb is a first-order prediction and lies under the samples. The supply decks of commit 1813247 with seeds 1 to 200, run outside the command with two jobs, give 14.05 mV (+17.6 %) with a mean of -12.82 mV, and the four groups of 50 seeds give 14.35, 13.11, 15.11 and 13.67 mV. With seeds 1 to 50 the committed netlist passes at +20.2 %, 4.8 % inside the tolerance. tests/cm_static.test also judges half and twice the predicted sigma against the same 50 samples, and both miss (+140.3 % and -39.9 %).
 
 Slew of each output
 -------------------
@@ -139,7 +145,7 @@ Note that the outp window holds more than Miller slewing. Its lower level lies i
 Tolerances
 ----------
 
-Every judged figure is compared at every corner of the run, except offset_sigma_mv and supply_sigma_ua, which are compared at tt alone. The relative error is (simulated - predicted) / predicted, and the error of the noise is 20 log10(simulated / predicted). A figure exactly at its tolerance passes. Each row of predicted.tsv must give the unit below.
+Every judged figure is compared at every corner of the run, except offset_sigma_mv, supply_sigma_ua and cm_static_sigma_mv, which are compared at tt alone. The relative error is (simulated - predicted) / predicted, and the error of the noise is 20 log10(simulated / predicted). A figure exactly at its tolerance passes. Each row of predicted.tsv must give the unit below.
 
 ===================  ====  ================  =================
 row                  unit  simulated from    tolerance
@@ -168,9 +174,11 @@ slew_fall_outp_v_us  V/us  slew_fall run     20 %
 slew_fall_outn_v_us  V/us  slew_fall run     20 %
 offset_sigma_mv      mV    offset samples    25 %
 supply_sigma_ua      uA    supply samples    25 %
+cm_error_sigma_mv    mV    supply samples    25 %, judged as cm_static_sigma_mv
+cm_error_mv          mV    supply samples    shown beside the mean of cm_static_mv, not judged
 ===================  ====  ================  =================
 
-The standard error of a sigma estimated from n samples is about 1/sqrt(2 (n - 1)) of the sigma, which is 10 % for n = 50. The tolerance of 25 % for the two mismatch figures is therefore about 2.5 standard errors, wide enough for the spread of the estimate and narrow enough to catch a prediction that is off by a third.
+The standard error of a sigma estimated from n samples is about 1/sqrt(2 (n - 1)) of the sigma, which is 10 % for n = 50. The tolerance of 25 % for the three mismatch figures is therefore about 2.5 standard errors, wide enough for the spread of the estimate and narrow enough to catch a prediction that is off by a third.
 
 The predictions file starts with a comment line, followed by the tab-separated header ``figure unit CORNER ...`` and one row a figure. A missing row or corner, a short row, a row given twice, a value that is not a number and another unit each stop the command before any run starts. Rows that are not compared are not read.
 
@@ -195,7 +203,7 @@ Report
 
 The report goes to reports/opamp1_compare.md, or to the file given with ``-out``. It is written through a temporary file, so a failed write leaves the previous report whole. Its first line names the command line, the commit (marked when the work tree has uncommitted changes), the date in UTC and the ngspice version.
 
-A table for each group of figures gives the corner, the predicted and simulated values, the error, the tolerance and the verdict. A second table gives the corner where the error of each judged figure is worst. The section "Mismatch at tt" gives the predicted and simulated sigma of each mismatch figure with the sample count, the mean, the seeds, the error, the tolerance and the verdict. It also says that these figures are not compared at the other corners of the run, or that they are not compared at all when the run leaves out tt.
+A table for each group of figures gives the corner, the predicted and simulated values, the error, the tolerance and the verdict. A second table gives the corner where the error of each judged figure is worst. The section "Mismatch at tt" gives the predicted and simulated sigma of each mismatch figure with the sample count, the mean, the predicted mean of cm_static_mv, the seeds, the error, the tolerance and the verdict. It also says that these figures are not compared at the other corners of the run, or that they are not compared at all when the run leaves out tt.
 
 ===========  =================================================
 verdict      meaning

@@ -50,7 +50,20 @@ DC state
 
 At each corner the tool solves the bias branches (the reference, the cascode-bias and class-AB stacks, the CMFB replica), then each half of the summing stage with its class-AB control and output stage, and then the tail. The outputs are held at vdd/2 and the inputs at the input common mode, as in the op bench. The CMFB part of the tail is what balances the sinks against the sources, and vf - vb, the clocked common-mode error, follows from the current that Mcm must carry. The supply current is given at the corner's own supply and at 1.2 V, where the supply rows of the specification are measured.
 
-The mismatch spread of Iq and of the supply current comes from the sensitivity of the solved state to a 1 mV threshold step of each device, weighted by the device's Pelgrom sigma. A current-factor error acts as a threshold error of -dbeta/(gm/ID), so one solve a device serves both. The offset sigma adds the input pair, the sinks and the sources, each referred to the input through its gm.
+Mismatch
+--------
+
+The mismatch spread of Iq, of the supply current and of vf - vb comes from the sensitivity of the solved state to a 1 mV threshold step of each device, weighted by the device's Pelgrom sigma. A current-factor error acts as a threshold error of -dbeta/(gm/ID), so one solve a device serves all three figures. A device of half 1 stands for its twin in half 2 and counts twice in the supply current and in vf - vb. The spread is solved at 1.2 V, once for each transistor corner. The offset sigma adds the input pair, the sinks and the sources, each referred to the input through its gm.
+
+In steady state the switched-capacitor CMFB holds the output common mode at vcm + vf - vb, so vf - vb is the static common-mode error. vf is the control voltage at which the current of XMcm, mirrored by XMcmd into XMtailcm, balances the sinks against the sources and the fixed tail. vb is the gate of the replica diode XMcmr, which XMpcmr feeds. A threshold error of the NMOS reference XMrefn moves both sinks, and the CMFB part of the tail must take up twice that change although it is far smaller than one sink (1.05 uA against 3.39 uA at tt for the first cut). XMrefn and the NMOS mirror feed XMpn therefore move vf - vb most.
+
+At each transistor corner the tool prints the sigma of vf - vb and the five devices that move it most, in mV for a step of one sigma of that device, with the sign of the move for a larger threshold magnitude. A device of half 1 is printed for both halves. For the committed netlist at tt the line reads as follows (``bin/celdra size opamp1`` at commit 1813247, with the target misses of the next section listed in a scratch copy of signoff/pending).
+
+.. code-block:: text
+
+   size: vf - vb sigma at tt, 1.2 V: 11.95 mV; largest moves per sigma in mV: XMrefn +10.42, XMpn -3.48, XMcm +2.75, XMcmr -2.65, XMsink1 -1.54
+
+The sigma of vf - vb is a first-order figure. tests/size.test holds it and the moves of XMcm, XMcmr and XMrefn to the closed form of the exponential law within a part in a thousand. tests/cm_static.test holds it to 50 supply samples of the committed netlist at tt with the tolerance of ``celdra compare``, and the samples spread wider than the prediction (see "Comparing the predictions of opamp1 with ngspice", Mismatch at tt).
 
 Checks
 ------
@@ -58,6 +71,24 @@ Checks
 The tool refuses a sizing in which a device that must stay saturated keeps less than 50 mV of VDS above VDSsat, in which the VDSsat of an output device at Iq exceeds the 0.15 V left for the output swing, or in which the CMFB cannot give the tail current it must add with vf within 50 mV of vb. The message names the device, the corner, the row of the headroom table and the shortfall. Diode-connected devices, switches and clock inverters are not checked.
 
 A shortfall that is listed in signoff/pending as ``celdra:sizing:opamp1:headroom:CORNER:DEVICE`` (``:swing`` for the swing row) or ``celdra:sizing:opamp1:cmfb:CORNER`` is printed as a listed miss instead. A listed row that no longer falls short also stops the tool, so that its row is removed. The mirrored devices of half 2 share the row of half 1.
+
+The tool also judges the design target of the static common-mode error. At every corner and crossing, vf - vb minus three sigma and vf - vb plus three sigma (cm_error_low_mv and cm_error_high_mv, see Predictions) must both lie within 35 mV of zero, which leaves 15 mV of the 50 mV band of the rows cm_clocked, startup_cm and startup_cm_mismatch for the clocked effects. A value exactly at 35 mV passes. A miss stops the tool unless it is listed as ``celdra:sizing:opamp1:target:CORNER:cm_static``, and a listed row that now holds stops it as well. A target row of any other name is refused as garbled. The design target also asks for a sigma under 10 mV, which the tool writes but does not judge.
+
+The first cut misses this target at every corner and crossing, so ``make size`` refuses the committed intent until these seven misses are listed or the intent is changed. ``bin/celdra size opamp1`` at commit 1813247, with the seven rows in a scratch copy of signoff/pending, gave these figures in mV.
+
+===============  =======  =====  =====================  =====================
+corner           vf - vb  sigma  vf - vb - 3 sigma      vf - vb + 3 sigma
+===============  =======  =====  =====================  =====================
+tt               -11.47   11.95  -47.31                 24.37
+ss_hot           -12.10   11.79  -47.46                 23.27
+ff_cold          -10.23   10.95  -43.08                 22.62
+ss_cold_low      -0.40    11.73  -35.57                 34.78
+ff_hot_low       -63.55   29.13  -150.9                 23.84
+ss_passives_bcs  -12.10   11.79  -47.46                 23.27
+ff_passives_wcs  -10.23   10.95  -43.08                 22.62
+===============  =======  =====  =====================  =====================
+
+The study intent designs/opamp1/study/attempt3_cmfb_balanced.tcl misses the target by more. ``bin/celdra size opamp1 -intent designs/opamp1/study/attempt3_cmfb_balanced.tcl`` at commit 1813247 refuses it and predicts -0.51 mV with a sigma of 21.15 mV at tt (-63.96 to 62.94 mV at three sigma). Its largest moves per sigma there are XMrefn +18.83, XMpn -6.13, XMcm +3.58, XMcmr -3.50 and XMbcn1 +2.92 mV.
 
 The current intent is the first cut of opamp1 expressed as gm/ID and L, and its netlist equals the first cut, which was written directly in SPICE, except for one grid step in XMstkp1. It keeps the first cut's shortfalls, which are listed: the NMOS and PMOS cascodes at every corner, the sinks at ss and 85 C, the output swing of Moutn at 85 C, and at fast, hot, 1.08 V the sinks (110 mV short), Msrc and the CMFB range.
 
@@ -148,7 +179,18 @@ Every binding row of the specification (dc_gain, gbw, phase_margin, supply_curre
 Predictions
 -----------
 
-designs/opamp1/predicted.tsv has one row a figure and one column a corner: Iq, both supply currents with their sigma and mean plus three sigma, the Iq and offset sigma, the tail and its CMFB part against the CMFB range, vf - vb, every node voltage, the least headroom with its device and the margin of every checked device. It also holds every small-signal figure above at each corner. Two rows give the supply current at 1.2 V of the planted faults of the plan, miller_cap_shrunk (every Miller capacitor at a quarter) and class_ab_missized (both output devices twice as wide). The second reaches 24.6 to 30.2 uA over the corners against the 20 uA row. A third row gives the phase margin at 1 pF of miller_cap_shrunk, 34.0 to 45.2 degrees over the corners against the 55 degree row.
+designs/opamp1/predicted.tsv has one row a figure and one column a corner: Iq, both supply currents with their sigma and mean plus three sigma, the Iq and offset sigma, the tail and its CMFB part against the CMFB range, vf - vb with its sigma and its ends at three sigma, every node voltage, the least headroom with its device and the margin of every checked device. It also holds every small-signal figure above at each corner. Two rows give the supply current at 1.2 V of the planted faults of the plan, miller_cap_shrunk (every Miller capacitor at a quarter) and class_ab_missized (both output devices twice as wide). The second reaches 24.6 to 30.2 uA over the corners against the 20 uA row. A third row gives the phase margin at 1 pF of miller_cap_shrunk, 34.0 to 45.2 degrees over the corners against the 55 degree row.
+
+The rows of vf - vb are given in the table below. As for the supply current, the mean is taken at the corner's own supply and the sigma at 1.2 V of the corner's transistor corner, so a crossing at 1.08 V or 1.32 V takes the sigma of its transistor corner at 1.2 V.
+
+=================  ========================================
+row                value
+=================  ========================================
+cm_error_mv        vf - vb at the corner's own supply
+cm_error_sigma_mv  sigma of vf - vb at 1.2 V
+cm_error_low_mv    cm_error_mv minus three cm_error_sigma_mv
+cm_error_high_mv   cm_error_mv plus three cm_error_sigma_mv
+=================  ========================================
 
 The sizing test (tests/size.test) compares the committed predictions with ngspice .op on the committed netlist at every corner. In its run on the committed intent, Iq lay within 4.0 % and the supply current within 1.9 % of ngspice, and every node within 7 mV, against tolerances of 10 % and 30 mV. The offset at three sigma is predicted at 3.70 mV at tt, where the first cut gave 3.85 mV over 200 mismatch samples (seed 7717), and the supply current at mean plus three sigma at 19.63 uA, where the same samples gave 19.51 uA. The predicted vf - vb at fast, hot, 1.08 V is -62.9 mV, where the crossing run of the first cut measured -65.4 mV in the clocked common mode.
 
