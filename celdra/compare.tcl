@@ -17,8 +17,14 @@ namespace eval ::celdra::compare {
     # Bench file of each run that is not its own name
     variable benchFiles {settle_fall settle cmloop ac cmloop_int ac slew ac slew_fall ac}
 
-    # Integrating capacitors of the settle bench, which the cmloop_int run puts on the outputs
+    # Integrator network of the settle bench, which the cmloop_int run puts on the cell
     variable integrating {cip cin}
+    variable sampling {csp csn}
+
+    # Input sources of the ac bench, which the cmloop_int run moves behind 1 GOhm
+    # as the settle bench's DC loop drives the inputs: source, input, new node
+    variable released {einp inp bp einn inn bn}
+    variable releaseResistance 1g
 
     # Figures printed by each bench
     variable printed {
@@ -30,6 +36,7 @@ namespace eval ::celdra::compare {
         offset      {offset_mv}
         settle      {settle_ns cm_ring_mv cm_error_mv step_v cm_above_mv cm_below_mv}
         settle_fall {settle_ns cm_ring_mv cm_error_mv step_v cm_above_mv cm_below_mv}
+        follow      {cm_above_mv cm_below_mv cmi_above_mv cmi_below_mv}
         slew        {slew_outp_v_us slew_outn_v_us}
         slew_fall   {slew_fall_outp_v_us slew_fall_outn_v_us}
         supply      {supply_ua out_cm_error_mv}
@@ -62,6 +69,26 @@ namespace eval ::celdra::compare {
         "echo \"cm_above_mv = $&cm_above_mv\""
         "echo \"cm_below_mv = $&cm_below_mv\""
     }
+
+    # Input common mode of a settle run at the times of the output's peak
+    # excursions, from its mean before the step, in the windows of the bench's
+    # own measurements: bench line, then the line made from its window
+    variable followLines {
+        "meas tran cm_before avg cm" "meas tran cmi_before avg cmi"
+        "meas tran cm_high max cm"   "meas tran cm_high_at max_at cm"
+        "meas tran cm_low min cm"    "meas tran cm_low_at min_at cm"
+    }
+    variable followTail {
+        "meas tran cmi_high find cmi at=$&cm_high_at"
+        "meas tran cmi_low find cmi at=$&cm_low_at"
+        "let cmi_above_mv = 1000*(cmi_high - cmi_before)"
+        "let cmi_below_mv = 1000*(cmi_low - cmi_before)"
+        "echo \"cmi_above_mv = $&cmi_above_mv\""
+        "echo \"cmi_below_mv = $&cmi_below_mv\""
+    }
+
+    # Tolerance of the input common mode's follow against CI/(CI + CS + Cin), in percent
+    variable followTolerance 20
 
     # Sampling plate sources of the settle bench, whose waveforms the falling run swaps
     variable plates {vsp vsn}
@@ -193,7 +220,9 @@ proc ::celdra::compare::deck {bench netlist setting} {
             lset circuit $servo [join [lreplace $tokens 3 3 1e13] " "]
 
             if {$bench eq "cmloop_int"} {
-                lappend circuit {*}[Integrating]
+                set network [Integrating]
+                set resistors [Released $file $circuit]
+                set circuit [concat [Freed $file $circuit] $network $resistors]
             }
             lappend circuit "* common-mode loop broken at the gate of XMcm" \
                 "vinj xdut.vfg xdut.vf dc 0 ac 1" ""
@@ -209,12 +238,13 @@ proc ::celdra::compare::deck {bench netlist setting} {
             set body [linsert $body [expr {$start + 1}] "set num_threads=1"]
         }
         settle - settle_fall {
-            # Print the common-mode excursions last, then reverse the step of the falling run
-            set body [linsert $body $end {*}$cmLines]
-            set body [linsert $body [expr {$start + 1}] "set num_threads=1"]
+            # Reverse the step of the falling run, then print the common-mode
+            # excursions and the input common mode at their peaks last
             if {$bench eq "settle_fall"} {
                 set body [Reversed $file $body $start]
             }
+            set body [linsert $body $end {*}$cmLines {*}[Follow $file $body $start $end]]
+            set body [linsert $body [expr {$start + 1}] "set num_threads=1"]
         }
         slew - slew_fall {
             set circuit [lrange $body 0 [expr {$start - 1}]]
@@ -475,6 +505,47 @@ proc ::celdra::compare::cmJump {above below ring} {
     return $jump
 }
 
+# Share of the output common mode that the inputs of a settle run follow:
+# the input's excursion at the time of the output's larger excursion, the
+# one above on a tie, over that excursion
+proc ::celdra::compare::followRatio {above below inputAbove inputBelow} {
+    foreach {name value} [list cm_above_mv $above cm_below_mv $below cmi_above_mv $inputAbove cmi_below_mv $inputBelow] {
+        if {![::celdra::finite $value]} {
+            Fail "$name is '$value', which is not a number"
+        }
+    }
+    if {abs($above) >= abs($below)} {
+        lassign [list $above $inputAbove] output input
+    } else {
+        lassign [list $below $inputBelow] output input
+    }
+    if {$output == 0} {
+        Fail "the output common mode does not move, so the input has nothing to follow"
+    }
+    return [expr {double($input) / $output}]
+}
+
+# Follow ratio of a finished settle or settle_fall run
+proc ::celdra::compare::follow {folder} {
+    set log [file join $folder run.log]
+    if {![file isfile $log]} {
+        Fail "no log was written"
+    }
+    set own [parse follow [Contents $log]]
+    dict with own {}
+    return [followRatio $cm_above_mv $cm_below_mv $cmi_above_mv $cmi_below_mv]
+}
+
+# Verdict of a follow ratio against its expected value CI/(CI + CS + Cin),
+# as judge gives it with the follow tolerance
+proc ::celdra::compare::followVerdict {ratio expected} {
+    variable followTolerance
+    if {![::celdra::finite $expected] || $expected <= 0} {
+        Fail "expected ratio '$expected' is not a positive number"
+    }
+    return [judge rel $followTolerance $expected $ratio]
+}
+
 # Figures of a finished run
 proc ::celdra::compare::evaluate {bench folder} {
     variable columns
@@ -505,7 +576,8 @@ proc ::celdra::compare::evaluate {bench folder} {
         cmloop - cmloop_int {
             parse $bench $text
             set rows [data [file join $folder $bench.dat] [dict get $columns $bench] $text]
-            if {[catch {::celdra::linear::readout $rows} readout]} {
+            set read [expr {$bench eq "cmloop" ? "readout" : "crossing"}]
+            if {[catch {::celdra::linear::$read $rows} readout]} {
                 Fail "[file join $folder $bench.dat]: $readout"
             }
             set names [expr {$bench eq "cmloop" ? {cm_gbw_mhz cm_pm_deg} : {cm_gbw_int_mhz cm_pm_int_deg}}]
@@ -1256,30 +1328,95 @@ proc ::celdra::compare::Written {bench} {
     return $lines
 }
 
-# CI lines of the settle bench for the cmloop_int deck
-# einp and einn hold the inputs of the ac bench at AC ground, so each CI loads
-# its output as CI to ground, as in the model. The settle bench's own hold
-# of 1 mS with CS is left out to keep the sources and operating point of the
-# ac bench.
+# Integrator network of the settle bench for the cmloop_int deck: CI from
+# each output to the opposite input and CS from each input to AC ground, in
+# place of its plate, whose source holds it during the step
 proc ::celdra::compare::Integrating {} {
     variable benchFolder
     variable integrating
+    variable sampling
+    variable plates
     set file [file join $benchFolder settle.sp]
     lassign [::celdra::spice::benchBody $file] body start
     set circuit [lrange $body 0 [expr {$start - 1}]]
-    set lines [list "* CI of the settle bench from each output to the opposite input, which einp and einn hold at AC ground"]
+    set lines [list "* integrator network of the settle bench during the step, the sampling plates on AC ground"]
+    set loads {}
+
+    # Take CI as it is
     foreach name $integrating {
         set line [lindex $circuit [Single $file $circuit $name]]
         set tokens [regexp -all -inline {\S+} $line]
         if {[llength $tokens] != 4} {
             Fail "$file: expected '$name NODE NODE VALUE', found: $line"
         }
-        if {[lsort [string tolower [lrange $tokens 1 2]]] ni {{inp outn} {inn outp}}} {
+        set nodes [lsort [string tolower [lrange $tokens 1 2]]]
+        if {$nodes ni {{inp outn} {inn outp}}} {
             Fail "$file: $name does not run from an output to the opposite input: $line"
         }
+        lappend loads [list ci [lsearch -inline -regexp $nodes {^in[pn]$}]]
         lappend lines $line
     }
+
+    # Take CS with its plate on ground
+    set plateNodes [lmap name $plates {
+        string tolower [lindex [regexp -all -inline {\S+} [lindex $circuit [Single $file $circuit $name]]] 1]
+    }]
+    foreach name $sampling {
+        set line [lindex $circuit [Single $file $circuit $name]]
+        set tokens [regexp -all -inline {\S+} $line]
+        if {[llength $tokens] != 4} {
+            Fail "$file: expected '$name NODE NODE VALUE', found: $line"
+        }
+        lassign [string tolower [lrange $tokens 1 2]] first second
+        if {$first in {inp inn} && $second in $plateNodes} {
+            set input $first
+        } elseif {$second in {inp inn} && $first in $plateNodes} {
+            set input $second
+        } else {
+            Fail "$file: $name does not run from an input to a sampling plate ([join $plates { or }]): $line"
+        }
+        lappend loads [list cs $input]
+        lappend lines [join [list [lindex $tokens 0] $input 0 [lindex $tokens 3]] " "]
+    }
+
+    # Refuse a network that loads one input twice
+    if {[lsort $loads] ne {{ci inn} {ci inp} {cs inn} {cs inp}}} {
+        Fail "$file: [Series [concat $integrating $sampling]] do not put one CI and one CS on each input"
+    }
     return [concat $lines {{}}]
+}
+
+# Resistors from the new node of each input source of the ac bench to its input
+proc ::celdra::compare::Released {file circuit} {
+    variable released
+    variable releaseResistance
+    set lines [list "* einp and einn reach the inputs through 1 GOhm, as the DC loop of the settle bench does"]
+    foreach {source input node} $released {
+        set line [lindex $circuit [Single $file $circuit $source]]
+        if {[string tolower [lindex [regexp -all -inline {\S+} $line] 1]] ne $input} {
+            Fail "$file: $source does not drive $input: $line"
+        }
+
+        # Refuse a node that exists, because the move would join the source to it.
+        foreach other $circuit {
+            if {![string match {\**} $other] && $node in [split [string tolower $other] " \t()"]} {
+                Fail "$file: the bench already has a net $node: $other"
+            }
+        }
+        lappend lines "r$node $node $input $releaseResistance"
+    }
+    return [concat $lines {{}}]
+}
+
+# Circuit with each input source of the ac bench moved to its new node
+proc ::celdra::compare::Freed {file circuit} {
+    variable released
+    foreach {source input node} $released {
+        set index [Single $file $circuit $source]
+        regsub {^(\s*\S+\s+)\S+} [lindex $circuit $index] "\\1$node" moved
+        lset circuit $index $moved
+    }
+    return $circuit
 }
 
 # Body of the settle bench with the waveforms of its two plate sources swapped,
@@ -1302,6 +1439,26 @@ proc ::celdra::compare::Reversed {file body start} {
     lset body $first "$firstHead $secondWave"
     lset body $second "$secondHead $firstWave"
     return $body
+}
+
+# Lines of a settle deck that print the input common mode at the output's peaks
+proc ::celdra::compare::Follow {file body start end} {
+    variable followLines
+    variable followTail
+    set lines [list "let cmi = (v(inp)+v(inn))/2"]
+    foreach {head made} $followLines {
+        set found {}
+        for {set i $start} {$i < $end} {incr i} {
+            if {[regexp "^\\s*[string map {" " "\\s+"} $head]\\s+(from=\\S+\\s+to=\\S+)\\s*\$" [lindex $body $i] -> window]} {
+                lappend found $window
+            }
+        }
+        if {[llength $found] != 1} {
+            Fail "$file: expected one line '$head from=... to=...' in the control block, found [llength $found]"
+        }
+        lappend lines "$made [lindex $found 0]"
+    }
+    return [concat $lines $followTail]
 }
 
 # Line of the one element of a name

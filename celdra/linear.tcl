@@ -560,6 +560,57 @@ proc ::celdra::linear::readout {response} {
     return [dict create dc_gain_db $gain0 ugf_hz $ugf pm_deg [expr {180.0 + $phase}]]
 }
 
+# Unity-gain frequency and phase margin of a loop gain read at its crossing
+# alone, for a loop whose phase below the crossing says nothing of its sense:
+# the common-mode loop with free inputs has a pole in the right half plane
+# when it is opened, so its gain is inverting below some kHz. The margin is
+# 180 degrees plus the phase at the crossing, brought into (-180, 180], the
+# angle between the loop gain there and -1. A response that starts below
+# 0 dB, never crosses it or crosses it more than once is refused.
+proc ::celdra::linear::crossing {response} {
+    set points [Points $response]
+    set pi [expr {acos(-1)}]
+
+    # Find every crossing of 0 dB, with the phase followed between its two points
+    set crossings {}
+    set previous ""
+    foreach point $points {
+        lassign $point f re im
+        set magnitude [expr {hypot($re, $im)}]
+        if {$magnitude == 0.0} {
+            Fail "the response is zero at [format %.4g $f] Hz"
+        }
+        set row [list $f [expr {20.0 * log10($magnitude)}] [expr {atan2($im, $re) * 180.0 / $pi}]]
+        if {$previous eq ""} {
+            if {[lindex $row 1] <= 0.0} {
+                Fail [format "the gain is %.2f dB at %.4g Hz, so the response never crosses 0 dB" [lindex $row 1] $f]
+            }
+        } else {
+            lassign $previous fa ga pa
+            lassign $row fb gb pb
+            if {($ga > 0.0) != ($gb > 0.0)} {
+                set pb [expr {$pb - 360.0 * round(($pb - $pa) / 360.0)}]
+                set share [expr {$ga / ($ga - $gb)}]
+                set at [expr {10.0 ** (log10($fa) + $share * (log10($fb) - log10($fa)))}]
+                lappend crossings [list $at [expr {$pa + $share * ($pb - $pa)}] [expr {$gb > $ga ? "up" : "down"}]]
+            }
+        }
+        set previous $row
+    }
+    if {[llength $crossings] == 0} {
+        Fail [format "the gain is still %.2f dB at %.4g Hz, so the response never crosses 0 dB" \
+            [lindex $previous 1] [lindex $previous 0]]
+    }
+    if {[llength $crossings] > 1} {
+        set where [lmap crossing $crossings {format "%s at %.4g Hz" [lindex $crossing 2] [lindex $crossing 0]}]
+        Fail "the response crosses 0 dB [llength $crossings] times ([join $where {, }])"
+    }
+    lassign [lindex $crossings 0] ugf phase
+    set margin [expr {180.0 + $phase}]
+    set margin [expr {$margin - 360.0 * ceil(($margin - 180.0) / 360.0)}]
+    return [dict create ugf_hz $ugf pm_deg $margin]
+}
+
 # Check a response: at least two points, numbers, rising frequencies
 proc ::celdra::linear::Points {response} {
     if {[catch {llength $response} count] || $count < 2} {

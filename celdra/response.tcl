@@ -19,6 +19,8 @@ namespace eval ::celdra::size {
     variable samplingCap 1e-12
     variable integratingCap 8e-12
     variable inputHold 1e-3
+    variable releasedHold 1e-9
+    variable inputResistance 1e9
     variable stepHeight 1.2
 
     # Gates of the input pair when the loop of the first integrator is broken there
@@ -236,37 +238,51 @@ proc ::celdra::size::openLoop {cell load} {
 
 # Common-mode loop opened at the gate of Mcm by a series source of 1 V,
 # as an injection between vf and the gate would measure it. The loop gain
-# is -v(vf)/v(vfg). With integrating set, CI also runs from each output to
-# the opposite input, which vinp and vinn hold, as the settle bench holds
-# the input common mode while the outputs integrate.
+# is -v(vf)/v(vfg). At 1 pF vinp and vinn hold the inputs. With integrating
+# set, the network is that of the settle bench during the step: CS from each
+# input to AC ground (its plate is held by its source), CI from each input to
+# the opposite output, and the inputs free but for the DC loop's resistors
+# and the released common-mode hold, so the input common mode follows the
+# output common mode through CI.
 proc ::celdra::size::commonModeLoop {state setting {integrating 0}} {
     variable loadCap
+    variable samplingCap
     variable integratingCap
+    variable releasedHold
+    variable inputResistance
     set cell [cellCircuit $state $setting {XMcm vfg}]
-    set elements [list \
-        [list V vinp inp 0 0.0] [list V vinn inn 0 0.0] \
-        [list V vinj vfg vf 1.0] \
+    set elements [list [list V vinj vfg vf 1.0] \
         [list C cloadp outp 0 $loadCap] [list C cloadn outn 0 $loadCap]]
-    if {$integrating} {
-        lappend elements [list C cip inp outn $integratingCap] [list C cin inn outp $integratingCap]
+    if {!$integrating} {
+        return [Extend $cell [concat {{V vinp inp 0 0.0} {V vinn inn 0 0.0}} $elements] {vfg}]
     }
+    set hold [expr {-0.5 * $releasedHold}]
+    lappend elements \
+        [list C csp inp 0 $samplingCap] [list C csn inn 0 $samplingCap] \
+        [list C cip inp outn $integratingCap] [list C cin inn outp $integratingCap] \
+        [list G rbp inp 0 [expr {1.0 / $inputResistance}]] [list G rbn inn 0 [expr {1.0 / $inputResistance}]] \
+        [list T gcmpa 0 inp inp 0 $hold] [list T gcmpb 0 inp inn 0 $hold] \
+        [list T gcmna 0 inn inp 0 $hold] [list T gcmnb 0 inn inn 0 $hold]
     return [Extend $cell $elements {vfg}]
 }
 
-# The first integrator in its integrating phase: CS from each sampling plate
-# to its input, CI from each input to the opposite output, the input common
-# mode held by a transconductance, and a step of the given height on each
+# The first integrator in its integrating phase, as the settle bench holds
+# it during the step: CS from each sampling plate to its input, CI from each
+# input to the opposite output, the DC loop's resistors and the released
+# common-mode hold on the inputs, and a step of the given height on each
 # plate in opposite senses.
 proc ::celdra::size::integrator {cell height} {
     variable loadCap
     variable samplingCap
     variable integratingCap
-    variable inputHold
-    set hold [expr {-0.5 * $inputHold}]
+    variable releasedHold
+    variable inputResistance
+    set hold [expr {-0.5 * $releasedHold}]
     return [Extend $cell [list \
         [list V vsp sp 0 $height] [list V vsn sn 0 [expr {-$height}]] \
         [list C csp inp sp $samplingCap] [list C csn inn sn $samplingCap] \
         [list C cip inp outn $integratingCap] [list C cin inn outp $integratingCap] \
+        [list G rbp inp 0 [expr {1.0 / $inputResistance}]] [list G rbn inn 0 [expr {1.0 / $inputResistance}]] \
         [list T gcmpa 0 inp inp 0 $hold] [list T gcmpb 0 inp inn 0 $hold] \
         [list T gcmna 0 inn inp 0 $hold] [list T gcmnb 0 inn inn 0 $hold] \
         [list C cloadp outp 0 $loadCap] [list C cloadn outn 0 $loadCap]] {sp sn}]
@@ -275,12 +291,12 @@ proc ::celdra::size::integrator {cell height} {
 # Loop of the first integrator in its integrating phase, broken at the gates
 # of the input pair. The cell comes with the gates of the pair on gatep and
 # gaten. CS runs from each input to AC ground (its plate held), CI from each
-# input to the opposite output, the input common mode is held as in
-# integrator, and each output carries 1 pF. vinjp and vinjn inject half of a
-# differential 1 V between each input (the network side) and its gate, so
-# the loop gain is -(v(inp) - v(inn))/(v(gatep) - v(gaten)). The gates load
-# the network far less than the network drives them, which keeps the
-# injection close to the loop gain.
+# input to the opposite output, the input common mode is held through 1 mS
+# as in the loopgain bench, and each output carries 1 pF. vinjp and vinjn
+# inject half of a differential 1 V between each input (the network side)
+# and its gate, so the loop gain is -(v(inp) - v(inn))/(v(gatep) - v(gaten)).
+# The gates load the network far less than the network drives them, which
+# keeps the injection close to the loop gain.
 proc ::celdra::size::integratorLoop {cell} {
     variable loadCap
     variable samplingCap
@@ -351,6 +367,16 @@ proc ::celdra::size::integratingLoad {cell} {
     return [expr {$loadCap + $integratingCap * $other / ($integratingCap + $other)}]
 }
 
+# Share of the output common mode that the free inputs follow through CI:
+# CI/(CI + CS + Cin), with the gate capacitance of one input device
+proc ::celdra::size::inputFollow {cell} {
+    variable samplingCap
+    variable integratingCap
+    set input [dict get $cell params XMin1]
+    set cin [expr {[dict get $input cgs] + [dict get $input cgd]}]
+    return [expr {$integratingCap / ($integratingCap + $samplingCap + $cin)}]
+}
+
 # Predictions
 
 # Small-signal figures of one corner: open loop at 1 pF and at the
@@ -419,9 +445,9 @@ proc ::celdra::size::smallSignalFigures {sized corners corner state} {
     dict set figures cm_gbw [dict get $cm ugf_hz]
     dict set figures cm_pm_deg [dict get $cm pm_deg]
 
-    # Common-mode loop with CI to the held inputs
+    # Common-mode loop at the integrating network, read at its crossing alone
     set response [loopResponse [commonModeLoop $state $setting 1] $frequencies vf vfg]
-    set cm [Read $response "common-mode loop at the integrating-phase load, $corner"]
+    set cm [Read $response "common-mode loop at the integrating-phase load, $corner" crossing]
     dict set figures cm_gbw_int [dict get $cm ugf_hz]
     dict set figures cm_pm_int_deg [dict get $cm pm_deg]
 
@@ -431,9 +457,9 @@ proc ::celdra::size::smallSignalFigures {sized corners corner state} {
     return $figures
 }
 
-# readout with the place named in its message
-proc ::celdra::size::Read {response what} {
-    if {[catch {::celdra::linear::readout $response} result]} {
+# readout, or another reader of ::celdra::linear, with the place named in its message
+proc ::celdra::size::Read {response what {reader readout}} {
+    if {[catch {::celdra::linear::$reader $response} result]} {
         Fail "$what: $result"
     }
     return $result

@@ -1,4 +1,4 @@
-# Common-mode loop at the integrating-phase load: prediction against the cmloop_int deck
+# Common-mode loop at the integrating network: prediction against the cmloop_int deck
 
 package require tcltest
 namespace import ::tcltest::*
@@ -12,9 +12,8 @@ file delete -force $work
 file mkdir $work
 
 set opamp1 [file join $root designs opamp1 opamp1.spice]
-set tolerances {cm_gbw_int_mhz {rel 10} cm_pm_int_deg {abs 5}}
 
-# Predict both common-mode loops of the committed netlist at tt
+# Predict the common-mode loops of the committed netlist at tt
 puts "cmloop: solving the committed netlist at tt"
 set ::celdra::size::Intent [::celdra::size::intent [file join $root designs opamp1 intent.tcl]]
 set ::celdra::size::Intent [dict replace $::celdra::size::Intent currents [::celdra::size::Currents $::celdra::size::Intent]]
@@ -26,9 +25,17 @@ puts "cmloop: predicting the common-mode loop at tt"
 set small [::celdra::size::smallSignalFigures $sized $corners tt $state]
 set predicted [dict create cm_gbw_int_mhz [expr {[dict get $small cm_gbw_int] / 1e6}] cm_pm_int_deg [dict get $small cm_pm_int_deg]]
 set predicted1pF [dict create cm_gbw_int_mhz [expr {[dict get $small cm_gbw] / 1e6}] cm_pm_int_deg [dict get $small cm_pm_deg]]
-puts [format "cmloop: predicted %.4g MHz and %.2f deg with CI, %.4g MHz and %.2f deg at 1 pF" \
-    [dict get $predicted cm_gbw_int_mhz] [dict get $predicted cm_pm_int_deg] \
-    [dict get $predicted1pF cm_gbw_int_mhz] [dict get $predicted1pF cm_pm_int_deg]]
+
+# Predict the loop of the old network too, CI from each output to an input that vinp and vinn hold
+set held [::celdra::size::Extend [::celdra::size::commonModeLoop $state $setting] \
+    [list [list C cip inp outn $::celdra::size::integratingCap] [list C cin inn outp $::celdra::size::integratingCap]]]
+set heldLoop [::celdra::linear::crossing [::celdra::size::loopResponse $held \
+    [::celdra::linear::decades $::celdra::size::lowest $::celdra::size::highest $::celdra::size::perDecade] vf vfg]]
+set predictedHeld [dict create cm_gbw_int_mhz [expr {[dict get $heldLoop ugf_hz] / 1e6}] cm_pm_int_deg [dict get $heldLoop pm_deg]]
+foreach {label values} [list "integrating network" $predicted "held inputs" $predictedHeld "1 pF" $predicted1pF] {
+    puts [format "cmloop: predicted %.4g MHz and %.2f deg with the %s" \
+        [dict get $values cm_gbw_int_mhz] [dict get $values cm_pm_int_deg] $label]
+}
 
 # The cmloop_int deck at tt, with lines of the deck replaced when asked.
 # A replaced line must occur exactly once, so a deck that drops it fails.
@@ -44,11 +51,16 @@ proc variantDeck {copy args} {
     join $lines \n
 }
 
-# Run the deck as it is and with CI left out, so that each output carries 1 pF alone
-puts "cmloop: running the cmloop_int deck at tt, as it is and without CI"
+# Run the deck as it is, with the inputs held as the ac bench holds them (CS
+# left out, so each CI runs to AC ground), and with CI left out
+puts "cmloop: running the cmloop_int deck at tt, as it is, with held inputs and without CI"
 set loop [::celdra::compare::loopNetlist [::celdra::compare::Contents $opamp1]]
 set variants [dict create \
     bench {} \
+    held {{einp bp 0 value={0.30 + 0.5*v(vd) - 0.5*v(fbl)}} {einp inp 0 value={0.30 + 0.5*v(vd) - 0.5*v(fbl)}}
+          {einn bn 0 value={0.30 - 0.5*v(vd) + 0.5*v(fbl)}} {einn inn 0 value={0.30 - 0.5*v(vd) + 0.5*v(fbl)}}
+          {rbp bp inp 1g} {* rbp left out} {rbn bn inn 1g} {* rbn left out}
+          {csp inp 0 1p} {* csp left out} {csn inn 0 1p} {* csn left out}} \
     no_ci {{cip inp outn 8p} {* cip left out} {cin inn outp 8p} {* cin left out}}]
 set folders [dict create]
 set simulated [dict create]
@@ -84,29 +96,41 @@ proc verdicts {name expected label} {
         return $figures
     }
     set result {}
-    dict for {figure tolerance} $::tolerances {
-        lassign $tolerance kind limit
+    foreach figure {cm_gbw_int_mhz cm_pm_int_deg} {
+        set entry [dict get $::celdra::compare::figures $figure]
         set value [dict get $expected $figure]
-        set judged [::celdra::compare::judge $kind $limit $value [dict get $figures $figure]]
+        set judged [::celdra::compare::judge [dict get $entry kind] [dict get $entry tolerance] $value [dict get $figures $figure]]
         puts [format "cmloop: %s, %s predicted %.4g, deck %.4g (error %+.2f%s)" $label $figure $value \
-            [dict get $figures $figure] [dict get $judged error] [expr {$kind eq "rel" ? " %" : " deg"}]]
+            [dict get $figures $figure] [dict get $judged error] [expr {[dict get $entry kind] eq "rel" ? " %" : " deg"}]]
         lappend result $figure [dict get $judged verdict]
     }
     return $result
 }
 
-test cmloop-int-tt {the predicted crossover and phase margin of the common-mode loop with CI lie within 10 % and 5 degrees of the deck at tt} -body {
+# Say caught when a run misses its prediction in one figure at least
+proc caught {name expected label} {
+    set found [verdicts $name $expected $label]
+    expr {[llength $found] == 4 && "miss" in [dict values $found] ? "caught" : $found}
+}
+
+test cmloop-int-tt {the predicted crossover and phase margin of the common-mode loop at the integrating network lie within 10 % and 5 degrees of the deck at tt} -body {
     verdicts bench $predicted "deck as it is"
 } -result {cm_gbw_int_mhz ok cm_pm_int_deg ok}
 
-test cmloop-int-deck-no-ci {the deck without CI, 1 pF on each output alone, leaves the tolerance of the prediction, so the comparison would fail} -body {
-    set found [verdicts no_ci $predicted "deck without CI"]
-    expr {[llength $found] == 4 && "miss" in [dict values $found] ? "caught" : $found}
+test cmloop-int-deck-held {the deck with the inputs held and CI to AC ground, the old network, leaves the tolerance of the prediction} -body {
+    caught held $predicted "deck with held inputs"
+} -result caught
+
+test cmloop-int-deck-no-ci {the deck without CI, 1 pF on each output alone, leaves the tolerance of the prediction} -body {
+    caught no_ci $predicted "deck without CI"
+} -result caught
+
+test cmloop-int-model-held {the model's loop with the inputs held leaves the tolerance of the deck, so a prediction of the old network would fail} -body {
+    caught bench $predictedHeld "model with held inputs"
 } -result caught
 
 test cmloop-int-model-1pf {the model's loop at 1 pF leaves the tolerance of the deck, so a prediction without CI would fail} -body {
-    set found [verdicts bench $predicted1pF "model at 1 pF"]
-    expr {[llength $found] == 4 && "miss" in [dict values $found] ? "caught" : $found}
+    caught bench $predicted1pF "model at 1 pF"
 } -result caught
 
 test cmloop-int-variant-line {a variant that names a line the deck does not hold fails} -body {

@@ -727,6 +727,62 @@ test linear-readout-unwrap {a three-pole response past -180 degrees at the cross
         [expr {abs([dict get $result pm_deg] - $pm) < 1e-4}] [expr {abs([dict get $result dc_gain_db] - 60.0) < 1e-3}]
 } -result {1 1 1 1}
 
+puts "linear: crossing"
+
+test linear-crossing-one-pole {crossing reads the one-pole crossing and margin as readout does} -body {
+    set response [::celdra::linear::ac [onePoleCircuit $onePole] [::celdra::linear::decades 1 1e10 10] out]
+    set read [::celdra::linear::crossing $response]
+    set followed [::celdra::linear::readout $response]
+    list [near [dict get $followed ugf_hz] [dict get $read ugf_hz] 1e-12] \
+        [expr {abs([dict get $read pm_deg] - [dict get $followed pm_deg]) < 1e-9}] [lsort [dict keys $read]]
+} -result {1 1 {pm_deg ugf_hz}}
+
+test linear-crossing-three-poles {crossing reads the negative margin of the three-pole response past -180 degrees as readout does} -body {
+    set response [::celdra::linear::ac [threePoleCircuit $threePoles] [::celdra::linear::decades 10 1e7 20] n3]
+    set read [::celdra::linear::crossing $response]
+    set followed [::celdra::linear::readout $response]
+    list [expr {[dict get $read pm_deg] < 0}] [expr {abs([dict get $read pm_deg] - [dict get $followed pm_deg]) < 1e-9}]
+} -result {1 1}
+
+test linear-crossing-inverting {an inverting start, which readout refuses, is read from the crossing alone} -body {
+    set response {{1e3 -10 0} {1e4 0 -0.001}}
+    list [dict get [::celdra::linear::crossing $response] pm_deg] \
+        [string match {*inverting*} [failure {::celdra::linear::readout $response}]]
+} -result {22.5 1}
+
+test linear-crossing-turned {a phase followed past +180 degrees, as in a loop with a right-half-plane pole, gives a margin a whole turn below readout's} -body {
+    set response {{1 10 0} {10 9 9} {100 -9 9} {1e3 -9 -9} {1e4 -0.001 -0.1}}
+    set read [::celdra::linear::crossing $response]
+    set followed [::celdra::linear::readout $response]
+    list [format %.6f [dict get $read pm_deg]] [format %.6f [expr {[dict get $followed pm_deg] - [dict get $read pm_deg]}]]
+} -result {68.319378 360.000000}
+
+test linear-crossing-half-turn {the margin is brought into (-180, 180], just inside on either side of a phase of 0 at the crossing} -body {
+    lmap im {-1e-4 0 1e-4} {
+        format %.4f [dict get [::celdra::linear::crossing [list {1 10 0} [list 10 0.1 $im]]] pm_deg]
+    }
+} -result {179.9714 180.0000 -179.9714}
+
+test linear-crossing-below {a response below 0 dB from the start fails} -body {
+    failure {::celdra::linear::crossing {{1 0.5 0} {10 0.2 -0.1}}}
+} -match glob -result {*never crosses 0 dB*}
+
+test linear-crossing-above {a response that ends above 0 dB fails} -body {
+    failure {::celdra::linear::crossing {{1 10 0} {10 2 -1}}}
+} -match glob -result {*still*never crosses 0 dB*}
+
+test linear-crossing-twice {a response that crosses 0 dB twice fails} -body {
+    failure {::celdra::linear::crossing {{1 10 0} {10 0.5 -0.1} {100 3 -0.5}}}
+} -match glob -result {*crosses 0 dB 2 times*}
+
+test linear-crossing-zero {a response that is zero at a point fails} -body {
+    failure {::celdra::linear::crossing {{1 10 0} {10 0 0} {100 0.01 0}}}
+} -match glob -result {*zero at*}
+
+test linear-crossing-garbled {a point that is not a number or a response of one point fails} -body {
+    list [failure {::celdra::linear::crossing {{1 10 0} {10 abc 0}}}] [failure {::celdra::linear::crossing {{1 10 0}}}]
+} -match glob -result {{*'abc', which is not a number*} {*at least two points*}}
+
 puts "linear: decades"
 
 test linear-decades-whole {three decades at ten a decade give 31 points from low to high} -body {

@@ -593,30 +593,75 @@ test response-cm-rename {renaming the gate of XMcm moves exactly that gate to vf
     list $changed $touching [expr {$added eq [lsort [concat [dict get $cell nodes] vfg]]}]
 } -result {{XMcm.gm 1 XMcm.cgs 1 XMcm.cgd 1} {XMcm.gm XMcm.cgs XMcm.cgd} 1}
 
-test response-cm-int-elements {the common-mode loop with CI adds exactly CI from each output to the opposite input to the loop at 1 pF} -body {
+test response-cm-int-elements {the common-mode loop at the integrating network frees the inputs and adds the network of the settle bench during the step} -body {
     use $sized tt
     set light [dict get [::celdra::size::commonModeLoop $state $setting] elements]
     set heavy [dict get [::celdra::size::commonModeLoop $state $setting 1] elements]
-    list [expr {[lrange $heavy 0 [expr {[llength $light] - 1}]] eq $light}] [lrange $heavy [llength $light] end]
-} -result {1 {{C cip inp outn 8e-12} {C cin inn outp 8e-12}}}
+    set held [lmap element $light {expr {[lindex $element 1] in {vinp vinn} ? [continue] : $element}}]
+    list [lmap element $light {expr {[lindex $element 1] in {vinp vinn} ? $element : [continue]}}] \
+        [expr {[lrange $heavy 0 [expr {[llength $held] - 1}]] eq $held}] [lrange $heavy [llength $held] end]
+} -result {{{V vinp inp 0 0.0} {V vinn inn 0 0.0}} 1 {{C csp inp 0 1e-12} {C csn inn 0 1e-12} {C cip inp outn 8e-12} {C cin inn outp 8e-12} {G rbp inp 0 1e-9} {G rbn inn 0 1e-9} {T gcmpa 0 inp inp 0 -5e-10} {T gcmpb 0 inp inn 0 -5e-10} {T gcmna 0 inn inp 0 -5e-10} {T gcmnb 0 inn inn 0 -5e-10}}}
 
-test response-cm-int-ground {with the inputs held, CI loads each output as 8 pF to ground, so the figures are those of 9 pF to ground} -body {
+# Share of the output common mode at the inputs of a common-mode loop at 1 MHz
+proc inputShare {circuit} {
+    set stamped [::celdra::linear::stamp $circuit]
+    lassign [lindex [::celdra::linear::solveAt $stamped 1e6] 0] xr xi
+    set sum {{a b} {
+        lassign $a ar ai
+        lassign $b br bi
+        list [expr {$ar + $br}] [expr {$ai + $bi}]
+    }}
+    lassign [apply $sum [::celdra::linear::difference $stamped $xr $xi inp] [::celdra::linear::difference $stamped $xr $xi inn]] ir ii
+    lassign [apply $sum [::celdra::linear::difference $stamped $xr $xi outp] [::celdra::linear::difference $stamped $xr $xi outn]] or oi
+    expr {hypot($ir, $ii) / hypot($or, $oi)}
+}
+
+test response-cm-int-follow {at 1 MHz the free inputs follow the output common mode by CI/(CI + CS + Cin) within 2 %} -body {
     use $sized tt
-    set circuit [::celdra::size::commonModeLoop $state $setting]
-    dict set circuit elements [lmap element [dict get $circuit elements] {
-        expr {[lindex $element 1] in {cloadp cloadn} ? [lreplace $element end end 9e-12] : $element}
-    }]
-    set loaded [::celdra::linear::readout [::celdra::size::loopResponse $circuit \
-        [::celdra::linear::decades 1.0 10e9 20] vf vfg]]
-    list [agrees [dict get $loaded ugf_hz] [dict get $figures cm_gbw_int] 1e-6] \
-        [agrees [dict get $loaded pm_deg] [dict get $figures cm_pm_int_deg] 1e-6]
-} -result {ok ok}
+    set expected [::celdra::size::inputFollow $cell]
+    set share [inputShare [::celdra::size::commonModeLoop $state $setting 1]]
+    puts [format "  input follow at 1 MHz %.4f, CI/(CI + CS + Cin) %.4f" $share $expected]
+    agrees $expected $share 0.02
+} -result ok
 
-test response-cm-int-margin {the common-mode loop with CI crosses below the loop at 1 pF, with a margin between 0 and 180 degrees} -body {
+test response-cm-int-follow-held {with the inputs held as in the loop at 1 pF, the inputs do not follow, so the check fails} -body {
+    use $sized tt
+    set held [::celdra::size::Extend [::celdra::size::commonModeLoop $state $setting] {{C cip inp outn 8e-12} {C cin inn outp 8e-12}}]
+    expr {[agrees [::celdra::size::inputFollow $cell] [inputShare $held] 0.02] ne "ok"}
+} -result 1
+
+test response-follow-arithmetic {the follow ratio is 8 pF over 8 pF, 1 pF and 120 fF} -body {
+    format %.6f [::celdra::size::inputFollow {params {XMin1 {cgs 100e-15 cgd 20e-15}}}]
+} -result [format %.6f [expr {8.0 / 9.12}]]
+
+test response-cm-int-margin {the common-mode loop at the integrating network crosses once, with a margin between 0 and 180 degrees} -body {
     set margin [dict get $figures cm_pm_int_deg]
-    list [expr {[dict get $figures cm_gbw_int] > 0 && [dict get $figures cm_gbw_int] < [dict get $figures cm_gbw]}] \
-        [expr {$margin > 0 && $margin < 180}]
+    list [expr {[dict get $figures cm_gbw_int] > 0}] [expr {$margin > 0 && $margin < 180}]
 } -result {1 1}
+
+test response-cm-int-inverting {the common-mode loop at the integrating network is inverting at 1 kHz, so the phase followed from 1 Hz has turned by a whole circle at the crossing that crossing reads} -body {
+    use $sized tt
+    set response [::celdra::size::loopResponse [::celdra::size::commonModeLoop $state $setting 1] \
+        [::celdra::linear::decades 1.0 10e9 20] vf vfg]
+    lassign [lindex $response 60] f re
+    set followed [::celdra::linear::readout $response]
+    set read [::celdra::linear::crossing $response]
+    list [format %.0f $f] [expr {$re < 0}] [format %.6f [expr {[dict get $followed pm_deg] - [dict get $read pm_deg]}]] \
+        [agrees [dict get $figures cm_gbw_int] [dict get $read ugf_hz] 1e-9] [agrees [dict get $figures cm_pm_int_deg] [dict get $read pm_deg] 1e-9]
+} -result {1000 1 360.000000 ok ok}
+
+test response-settle-hold {the settling of the integrator does not depend on its common-mode hold, released or at 1 mS} -body {
+    use $sized tt
+    set released [::celdra::size::settling $cell $state]
+    set saved $::celdra::size::releasedHold
+    set ::celdra::size::releasedHold 1e-3
+    set strong [::celdra::size::settling $cell $state]
+    set ::celdra::size::releasedHold $saved
+    lmap key {settle settle_fall} {
+        puts [format "  %s %.4f ns released, %.4f ns held through 1 mS" $key [expr {1e9 * [dict get $released $key]}] [expr {1e9 * [dict get $strong $key]}]]
+        expr {abs([dict get $released $key] - [dict get $strong $key]) < 0.01e-9 ? "ok" : "moved"}
+    }
+} -result {ok ok}
 
 test response-load-arithmetic {the integrating load is 1 pF plus 8 pF in series with 1 pF and 120 fF} -body {
     format %.6f [expr {1e12 * [::celdra::size::integratingLoad {params {XMin1 {cgs 100e-15 cgd 20e-15}}}]}]
