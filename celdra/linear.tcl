@@ -561,12 +561,12 @@ proc ::celdra::linear::readout {response} {
 }
 
 # Unity-gain frequency and phase margin of a loop gain read at its crossing
-# alone, for a loop whose phase below the crossing says nothing of its sense:
-# the common-mode loop with free inputs has a pole in the right half plane
-# when it is opened, so its gain is inverting below some kHz. The margin is
-# 180 degrees plus the phase at the crossing, brought into (-180, 180], the
-# angle between the loop gain there and -1. A response that starts below
-# 0 dB, never crosses it or crosses it more than once is refused.
+# alone, for a loop whose phase below the crossing says nothing of its
+# sense: the common-mode loop with free inputs has a pole in the right half
+# plane when it is opened, so its phase lies near 180 degrees below some kHz.
+# The margin is 180 degrees plus the phase at the crossing, brought into
+# (-180, 180], the angle between the loop gain there and -1. A response that
+# starts below 0 dB, never crosses it or crosses it more than once is refused.
 proc ::celdra::linear::crossing {response} {
     set points [Points $response]
     set pi [expr {acos(-1)}]

@@ -12,7 +12,8 @@ By default the command runs at the three corners of signoff/opamp1.limits.toml (
 run          bench                     added to the bench                                                     figures
 ===========  ========================  =====================================================================  ===============================================
 settle       benches/settle.sp         the common-mode excursions above and below the common mode before      settle_ns, cm_jump_mv
-                                       the step, printed last as cm_above_mv and cm_below_mv
+                                       the step, printed last as cm_above_mv and cm_below_mv, and the
+                                       input common mode at both peaks (cmi_above_mv, cmi_below_mv)
 settle_fall  benches/settle.sp         as settle, with the waveforms of the plate sources vsp and vsn         settle_fall_ns, cm_jump_fall_mv
                                        swapped
 slew         circuit of benches/ac.sp  a differential input step in place of the AC source,                   slew_outp_v_us, slew_outn_v_us
@@ -23,8 +24,9 @@ ac           benches/ac.sp             a ``wrdata`` of v(outp)-v(outn) and v(xdu
 cmloop       circuit of benches/ac.sp  a netlist copy with the gate of XMcm on vfg,                           cm_gbw_mhz, cm_pm_deg
                                        ``vinj xdut.vfg xdut.vf``, the servo inductor raised to 1e13 H
                                        and a ``wrdata`` of -v(xdut.vf)/v(xdut.vfg)
-cmloop_int   circuit of benches/ac.sp  as cmloop, with the lines cip and cin of benches/settle.sp             cm_gbw_int_mhz, cm_pm_int_deg
-                                       (CI = 8 pF from each output to the opposite input) added
+cmloop_int   circuit of benches/ac.sp  as cmloop, with cip, cin, csp and csn of benches/settle.sp (the        cm_gbw_int_mhz, cm_pm_int_deg
+                                       plates of csp and csn on ground), and einp and einn moved behind
+                                       1 GOhm, so that the inputs float
 loopgain     benches/loopgain.sp       a ``wrdata`` of -(v(inp)-v(inn))/(v(gatep)-v(gaten))                   loop_gbw_mhz, loop_pm_deg
                                        right after the ``ac`` line
 noise        benches/noise.sp          nothing                                                                noise_uvrms
@@ -33,7 +35,7 @@ offset       benches/offset.sp         the mismatch section and a seed, 50 sampl
 supply       benches/op.sp             the mismatch section and a seed, 50 samples at tt and 1.2 V            supply_sigma_ua
 ===========  ========================  =====================================================================  ===============================================
 
-The DC gain, unity-gain frequency and phase margin of a response are read from its ``wrdata`` file. The DC gain is the gain at the first point (1 Hz), the phase is followed from there, and the phase margin is 180 degrees plus the phase where the gain falls through 0 dB. The readout of the ac run must agree with the figures that the bench prints itself within 0.1 dB, 1 % and 1 degree, or the run fails. gain1_db is the gain from the input to the first-stage outputs y1 and y2 at the first point, and gain2_db is the DC gain less gain1_db.
+The DC gain, unity-gain frequency and phase margin of a response are read from its ``wrdata`` file. The DC gain is the gain at the first point (1 Hz), the phase is followed from there, and the phase margin is 180 degrees plus the phase where the gain falls through 0 dB. The cmloop_int run is read at its crossing alone (see "Common-mode loop at the integrating-phase load"). The readout of the ac run must agree with the figures that the bench prints itself within 0.1 dB, 1 % and 1 degree, or the run fails. gain1_db is the gain from the input to the first-stage outputs y1 and y2 at the first point, and gain2_db is the DC gain less gain1_db.
 
 The cmloop deck keeps the sources, loads and servo of the ac bench but drops the AC amplitude of vdiff, so that only vinj drives the circuit. The loop gain of the common mode is -v(xdut.vf)/v(xdut.vfg). The deck raises the servo inductor from the 1e6 H of the ac bench to 1e13 H, and the ac bench itself keeps its 1e6 H. At 1e6 H the inductor resonates with the capacitance of the cell near 280 Hz, and the loop gain has a notch near 2.5 kHz with a phase step of almost 180 degrees between two points, so the phase margin would hang on which way the readout takes that step. At 1e13 H the resonance moves to about 0.09 Hz and the notch to about 0.8 Hz, both below the 1 Hz start of the sweep, and the phase moves by at most 13 degrees between two points at tt. The crossing and the phase margin do not change in their fourth digit. Note that the 1 Hz point still lies on the upper flank of the notch, where the loop gain is 34 to 59 dB against 75 to 80 dB at 100 Hz, so the gain at the first point is not the DC loop gain. The readout of the cmloop run uses only the crossing and its phase.
 
@@ -42,31 +44,53 @@ Iq is the mean of \|ids\| of XMoutp1 and XMoutp2, and supply_vdd_ua is the suppl
 Settling on both steps
 ----------------------
 
-The settle run is benches/settle.sp with four lines added before ``.endc``, which print the peak excursion of (outp + outn)/2 above and below its mean before the step, cm_above_mv = 1000 (cm_high - cm_before) and cm_below_mv = 1000 (cm_low - cm_before), from the bench's own measurements. The bench file itself is not changed, so the runs of signoff print what they printed before. The settle_fall run swaps the waveforms of vsp and vsn, so that sp falls from 1.2 V to 0 and sn rises from 0 to 1.2 V at the same instant. Both plates sit behind capacitors, so the operating point is the same and only the step is reversed: inp falls and the differential output steps down by 0.3 V. The run fails when the bench does not hold exactly one vsp and one vsn line, when one of them has no waveform, and when both have the same waveform. A rising run whose step_v is not positive and a falling run whose step_v is not negative fail too, so a reversal that did not take is caught.
+The settle run is benches/settle.sp with lines added before ``.endc``. The first four print the peak excursion of (outp + outn)/2 above and below its mean before the step, cm_above_mv = 1000 (cm_high - cm_before) and cm_below_mv = 1000 (cm_low - cm_before), from the bench's own measurements. The others print the excursion of the input common mode (inp + inn)/2 from its mean before the step at the times of those two peaks, as cmi_above_mv and cmi_below_mv (see "Input common mode during the step"). They take their windows from the bench's own ``meas`` lines of cm_before, cm_high and cm_low, and the deck fails when the bench does not hold exactly one of each. The bench file itself is not changed, so the runs of signoff print what they printed before. The settle_fall run swaps the waveforms of vsp and vsn, so that sp falls from 1.2 V to 0 and sn rises from 0 to 1.2 V at the same instant. Both plates sit behind capacitors, so the operating point is the same and only the step is reversed: inp falls and the differential output steps down by 0.3 V. The run fails when the bench does not hold exactly one vsp and one vsn line, when one of them has no waveform, and when both have the same waveform. A rising run whose step_v is not positive and a falling run whose step_v is not negative fail too, so a reversal that did not take is caught.
 
 The common-mode jump of a run (cm_jump_mv, cm_jump_fall_mv) is the larger of the two excursions with its sign, positive where the common mode rises, and the one above on a tie. Its size must equal the bench's own cm_ring_mv within 0.01 %, or the run fails. The jump is shown beside the predicted one and not judged. The prediction holds Miller slewing alone, 11.8 to 23.6 mV at the three corners, while the bench's excursion also holds the coupling of the 1 ns plate edge through CI (see "Slew and settling" in doc/sizing.rst), +57.2 to +75.6 mV at this change, so no tolerance holds at tt, ss_hot and ff_cold. settle_fall_ns is judged as settle_ns. The committed netlist gave the same settling and jump on both steps at each corner, to four digits, because the cell and the benches are symmetric: 240.7, 267.9 and 199.2 ns and +70.66, +57.15 and +75.56 mV at tt, ss_hot and ff_cold.
 
 Common-mode loop at the integrating-phase load
 ----------------------------------------------
 
-In the settle bench the input common mode is held (by gcmp and gcmn, which stand in for the switches of the integrator), so for the common mode each CI runs from an output to a held node. The outputs then carry about 9 pF each against the 1 pF of the cmloop run, and the common-mode loop loses phase margin. The cmloop_int run measures the loop under that load, so that it can be judged against cm_gbw_int_mhz and cm_pm_int_deg of the model.
+While the first integrator integrates, the inputs of the op-amp float. The settle bench lets them float from 6.4 us, 27 ns before the step, when its common-mode hold (gcmp and gcmn) falls from 1 mS to 1 nS. For the common mode each output then carries 1 pF plus CI in series with CS and the input, about 2 pF, and the input common mode follows the output common mode by about CI/(CI + CS + Cin). The cmloop_int run measures the common-mode loop in this network, so that it can be judged against cm_gbw_int_mhz and cm_pm_int_deg of the model.
 
-The deck is the cmloop deck with the lines cip and cin of benches/settle.sp added, each from an output to the opposite input. In the ac bench the inputs are driven by einp and einn, and with vdiff at no AC amplitude and the DC loop frozen both are AC grounds, so each CI loads its output as 8 pF to ground. This is the load of the model. The settle bench's own hold (1 mS from each input with CS to the plates) is left out, so that the deck keeps the sources and operating point of the ac bench. The run writes cmloop_int.dat and is read like the cmloop run, on the crossing and its phase alone. The deck fails when the settle bench does not hold exactly one cip and one cin line of four fields, or when either does not run from an output to the opposite input.
+The deck is the cmloop deck with the lines cip, cin, csp and csn of benches/settle.sp. Each CI runs from an output to the opposite input as in the bench. Each CS runs from its input to ground in place of its sampling plate, because the plate's source holds it during the step. einp and einn of the ac bench drive the new nodes bp and bn, which reach inp and inn through rbp and rbn of 1 GOhm, as the DC loop of the settle bench does. The servo inductor stays at 1e13 H, and the operating point is that of the ac bench. The model also has the released hold of 1 nS on each input, which the deck leaves out. Like the 1 GOhm, it matters only below about 100 Hz, far under the crossing.
 
-The committed netlist gave these figures.
+The deck fails when the settle bench does not hold exactly one line of each of cip, cin, csp, csn, vsp and vsn, when a CI does not run from an output to the opposite input, when a CS does not run from an input to the node of vsp or vsn, and when the four capacitors do not put one CI and one CS on each input. It also fails when the ac bench does not hold exactly one einp and one einn line, when einp does not drive inp or einn does not drive inn, and when the ac bench already has a net bp or bn.
+
+With the inputs free, their common mode closes a second loop through the input pair. A rise of the input common mode lifts the tail, the tail current falls by the output conductance of XMtail and XMtailcm, and the output common mode rises further, so this loop is positive. Opened at the gate of XMcm, the common-mode loop therefore has a pole in the right half plane, and its gain lies near 180 degrees from a few Hz to a few kHz (43.6 dB at -178.8 degrees at 100 Hz at tt in the run below). The readout of the other runs refuses such a response as inverting at 1 Hz, and in the model, where the phase at 1 Hz is still below 90 degrees, the phase followed from there reaches the crossing one whole turn above that of an ordinary loop. The run therefore reads the crossing alone. The unity-gain frequency is read as for the other runs, and the phase margin is 180 degrees plus the phase at the crossing, brought into (-180, 180], which is the angle between the loop gain there and -1. The model's figures are read the same way. Note that this margin says nothing of the encirclement of -1 that the inverting band makes, which the Nyquist criterion asks for here.
+
+The committed netlist gave these figures in ``bin/celdra compare opamp1 -jobs 2 -predicted build/size/predicted.tsv -out build/compare/opamp1_compare.md -work build/compare/runs`` at commit 721094e, against the predictions that ``bin/celdra size opamp1 -out build/size`` wrote at the same commit.
 
 =======  ===============  ===============  ==============  ==============
 corner   cm_gbw_int_mhz   cm_gbw_int_mhz   cm_pm_int_deg   cm_pm_int_deg
          predicted        simulated        predicted       simulated
 =======  ===============  ===============  ==============  ==============
-tt       1.829            1.774 (-3.0 %)   57.99           56.68 (-1.31)
-ss_hot   1.342            1.319 (-1.7 %)   62.31           60.66 (-1.65)
-ff_cold  2.585            2.488 (-3.7 %)   52.32           50.75 (-1.57)
+tt       2.293            2.231 (-2.7 %)   83.98           82.01 (-1.97)
+ss_hot   1.609            1.593 (-1.0 %)   86.06           83.90 (-2.16)
+ff_cold  3.470            3.357 (-3.3 %)   80.29           78.42 (-1.87)
 =======  ===============  ===============  ==============  ==============
 
-At 1 pF the same netlist gave 2.209, 1.569 and 3.361 MHz and 88.30, 89.35 and 86.20 degrees, so the load of CI costs 28.7 to 35.5 degrees of margin. Both figures are reported in the section "Common-mode loop" beside cm_gbw_mhz and cm_pm_deg.
+At 1 pF the same run gave 2.209, 1.569 and 3.361 MHz and 88.30, 89.35 and 86.20 degrees, so the integrating network costs 5.5 to 7.8 degrees of margin. Both loops are reported in the section "Common-mode loop" beside cm_gbw_mhz and cm_pm_deg.
 
-tests/cmloop.test runs the deck at tt as it is and with cip and cin left out, and judges both against the unchanged prediction. Without CI the deck gave 2.209 MHz (+20.8 %) and 88.30 degrees (+30.30). Judged as a prediction of the deck with CI, the model's loop at 1 pF (2.299 MHz and 89.77 degrees) is off by -22.8 % and -33.09 degrees. A load left out on either side would therefore fail the comparison.
+tests/cmloop.test runs the deck at tt as it is, with the inputs held and with cip and cin left out, and judges each against the prediction. For the held deck, einp and einn drive inp and inn again and rbp, rbn, csp and csn are left out, so each CI runs from its output to AC ground, which is the network of the earlier cmloop_int run. The test also judges the model's loop with held inputs and its loop at 1 pF against the deck as it is. In its run at commit 721094e (``tclsh tests/cmloop.test``) the cases gave these figures, each with its error against the other side.
+
+========================================  ===============  ===================  ====================
+case                                      cm_gbw_int_mhz   cm_pm_int_deg        verdict
+========================================  ===============  ===================  ====================
+deck with held inputs against the model   1.774 (-22.6 %)  56.68 (-27.30)       miss, as it must
+model with held inputs against the deck   1.823 (+22.4 %)  57.76 (+24.25)       miss, as it must
+model at 1 pF against the deck            2.297 (-2.9 %)   89.67 (-7.66)        miss, as it must
+deck without CI against the model         2.209 (-3.7 %)   88.28 (+4.30)        within the tolerance
+========================================  ===============  ===================  ====================
+
+With the inputs free, CI in series with CS and the input adds only about 0.96 pF to each output, so the comparison cannot tell the deck without CI from the deck with it. That test case (cmloop-int-deck-no-ci) is kept and listed in signoff/pending.
+
+Input common mode during the step
+---------------------------------
+
+In the integrating phase the input common mode follows the output common mode through CI by CI/(CI + CS + Cin), where Cin is the gate capacitance (cgs + cgd) of one input device in the model. The follow ratio of a settle or settle_fall run is cmi_above_mv over cm_above_mv, or cmi_below_mv over cm_below_mv where the excursion below is the larger, the one above on a tie. ``::celdra::compare::followVerdict`` judges the ratio against CI/(CI + CS + Cin) and passes it within 20 %. A log that lacks one of the four figures, prints one twice, garbled or not as a number, or reports an ngspice error fails, as do a run without a log and an output common mode that does not move. ``celdra compare`` prints the lines in every settle and settle_fall run but does not judge the ratio, because the expected value needs the model.
+
+tests/follow.test runs the settle deck at tt as it is and with the 1 mS hold kept through the step (``vhold hold 0 dc 1`` in place of its waveform), and judges both against CI/(CI + CS + Cin) of the committed netlist at tt. In its run at commit 721094e, Cin was 93.6 fF, so the expected ratio was 0.8797. The bench gave 0.8797 (113.9 mV at the inputs against 129.5 mV at the outputs), and the held copy gave 0.602 (-31.6 %), which fails. In the compare run above, both steps gave 0.8797, 0.8861 and 0.8593 at tt, ss_hot and ff_cold.
 
 Loop gain of the first integrator
 ---------------------------------

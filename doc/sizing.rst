@@ -75,16 +75,21 @@ open loop at 1 pF                ideal differential drive, 1 pF on each output  
 open loop, integrating load      1 pF plus CI in series with CS and the input pair's gate             gbw_int_mhz, pm_int_deg, load_int_pf
 common-mode loop at 1 pF         the gate of Mcm driven by a 1 V source in series from vf,            cm_dc_gain_db, cm_gbw_mhz, cm_pm_deg
                                  1 pF on each output, both inputs held
-common-mode loop with CI         as at 1 pF, with CI = 8 pF from each output to the opposite input    cm_gbw_int_mhz, cm_pm_int_deg
+common-mode loop with CI         as at 1 pF with the inputs free: CS = 1 pF from each input to        cm_gbw_int_mhz, cm_pm_int_deg
+                                 AC ground, CI = 8 pF cross-coupled, 1 GOhm and 1 nS of
+                                 common-mode hold on each input
 first-integrator loop            CS = 1 pF to ground, CI = 8 pF cross-coupled, 1 pF on each output,   loop_dc_gain_db, loop_gbw_mhz, loop_pm_deg
                                  input common mode held, broken at the gates of the input pair
-first integrator                 CS = 1 pF, CI = 8 pF cross-coupled, input common mode held           settle_ns, slewing_ns, linear_ns, settle_fall_ns
+first integrator                 CS = 1 pF, CI = 8 pF cross-coupled, inputs free but for 1 GOhm       settle_ns, slewing_ns, linear_ns, settle_fall_ns
+                                 and 1 nS of common-mode hold
 noise                            every transistor's drain noise and every resistor's thermal noise    noise_uvrms, noise_share_pct.DEVICE
 ===============================  ===================================================================  ==============================================
 
-The DC gain, unity-gain frequency and phase margin are read from the response with 20 points a decade from 1 Hz to 10 GHz. The phase is followed continuously from 1 Hz, and a response that is inverting at 1 Hz, that never crosses 0 dB or that crosses it more than once is refused. The common-mode loop gain is -v(vf)/v(vfg), where vfg is the gate of Mcm, which is how an injection between vf and the gate measures it.
+The DC gain, unity-gain frequency and phase margin are read from the response with 20 points a decade from 1 Hz to 10 GHz. The phase is followed continuously from 1 Hz, and a response that is inverting at 1 Hz, that never crosses 0 dB or that crosses it more than once is refused. The common-mode loop with CI is read at its crossing alone, as described below. The common-mode loop gain is -v(vf)/v(vfg), where vfg is the gate of Mcm, which is how an injection between vf and the gate measures it.
 
-In the settle bench the input common mode is held, so for the common mode each CI runs from an output to a held node and each output carries 9 pF instead of 1 pF. The common-mode loop with CI is this loop. Its inputs are held by ideal sources, as in the cmloop_int run of ``celdra compare``, so each CI acts as 8 pF to ground. The settle bench holds its inputs through 1 mS with CS to the plates instead. With that hold in the model, the committed netlist gives a margin 1.5 to 4.0 degrees higher and a crossover 1.9 to 3.3 % lower at tt, ss_hot and ff_cold. The load of CI moves the margin of the committed netlist from 89.77 to 57.99 degrees at tt, from 90.93 to 62.31 degrees at ss_hot and from 87.77 to 52.32 degrees at ff_cold. Note that a common-mode loop with little margin rings after the step of the settle bench, and the ringing leaks into the differential output and delays its settling.
+During the step of the settle bench the inputs of the integrator float, as in its integrating phase. The bench's common-mode hold falls from 1 mS to 1 nS 27 ns before the step, and the DC loop's 1 GOhm resistors stay on the inputs. The common-mode loop with CI is the loop in this network. Each CS runs from its input to AC ground, because the source of its plate holds it, each CI from its input to the opposite output, and each input keeps 1 GOhm and the released hold of 1 nS. For the common mode each output then carries 1 pF plus CI in series with CS and the input, about 1.96 pF at tt, and the input common mode follows the output common mode by CI/(CI + CS + Cin), 0.880 at tt. The rising input common mode lifts the tail and cuts the tail current through the output conductance of XMtail and XMtailcm, which raises the output common mode further. Opened at the gate of XMcm, the loop therefore has a pole in the right half plane, its phase lies near 180 degrees from a few Hz to a few kHz, and the phase followed from 1 Hz reaches the crossing a whole turn too high. The loop is therefore read at its crossing alone. The margin is 180 degrees plus the phase at the crossing, brought into (-180, 180], the angle between the loop gain there and -1. ``celdra compare`` reads its cmloop_int run the same way ("Comparing the predictions of opamp1 with ngspice", Common-mode loop at the integrating-phase load).
+
+At commit 721094e (``bin/celdra size opamp1 -out build/size``) the committed netlist gave 2.293, 1.609 and 3.470 MHz and 83.98, 86.06 and 80.29 degrees at tt, ss_hot and ff_cold, against 2.297, 1.606 and 3.506 MHz and 89.67, 90.94 and 87.45 degrees at 1 pF. With the inputs held and CI to AC ground, the network of the earlier model, the same netlist gave 1.823, 1.342 and 2.560 MHz and 57.76, 62.34 and 51.69 degrees, so a bench that holds the input common mode through the step loads the common-mode loop far more than the integrator does. Note that a common-mode loop with little margin rings after the step of the settle bench, and the ringing leaks into the differential output and delays its settling.
 
 The first-integrator loop is the integrator in its integrating phase with the sampling plates held, so CS runs from each input to AC ground. The gates of XMin1 and XMin2 are moved from inp and inn to gatep and gaten, and a source of 0.5 V between inp and gatep and one of -0.5 V between inn and gaten inject a differential 1 V there. The loop gain is -(v(inp) - v(inn))/(v(gatep) - v(gaten)), the voltage on the network side over the voltage on the gate side (Middlebrook's voltage injection). The gates load the network far less than the network drives them, so the injection gives the loop gain with the feedback factor CI/(CI + CS) where the loaded loop has CI/(CI + CS + Cin), Cin being the gate capacitance of one input device. The crossover therefore lies above that of the loaded loop by a fraction of about Cin/(CI + CS). At 1 Hz the loop gain is the open-loop gain times CI/(CI + CS), which tests/response.test holds within 0.1 dB at tt. loop_gbw_mhz is the crossover of the loop gain and loop_pm_deg its phase margin, read as for the open loop. The crossover of a one-pole op-amp of gm and Cc in this loop is beta gm/(2 pi Cc) with beta = CI/(CI + CS + Cin), and tests/response.test holds the model to it within 0.5 % without a gate capacitance and within Cin/(CI + CS) + 0.5 % with 120 fF at each gate.
 
@@ -109,6 +114,8 @@ settling            settle_ns                 settle_fall_ns
 A rate is a magnitude in V/us. A common-mode jump is signed and positive where the common mode rises: it is half the sum of the signed rates of outp and outn times the slewing time. On both steps the output that rises moves at tail/(2 Cc) and the one that falls at min(Iab, tail/2)/Cc, so both jumps are positive or zero. The falling step of the linear model is the rising one with the sign of the plate steps reversed, and it is computed with its own slewing. The two halves of the model are alike and the differential slew rate is the same on both steps, so settle_fall_ns equals settle_ns at every corner of the committed netlist.
 
 The settling time is the slewing time plus linear settling. The linear part is the step response of the first integrator in the nodal model, computed with trapezoidal steps of 0.2 ns after two backward-Euler steps, to 560 ns. Where that response would move faster than the differential slew rate, the output is taken to slew until the slope of the linear response has fallen back to the rate, and the linear response carries on from there. The settling time ends at the last time the response lies outside 0.1 % of the step. For a single pole this gives the usual (V - SR tau)/SR + tau ln(SR tau/(0.001 V)), which tests/response.test holds within 0.1 % at 8 V/us for a 0.3 V step and a pole of 15 ns, and within 0.25 ns where the hand result is 155 ns and 157 ns. The settling row is judged at the slower of the two steps, so the 157 ns case is a predicted miss of the 156 ns row and the 155 ns case is not.
+
+During the step the inputs of the model's integrator float as in the settle bench, with 1 GOhm and the released hold of 1 nS on each. The two halves of the model are alike, so the common mode and the difference do not couple, and the hold does not move the differential step. In its run at commit 721094e, tests/response.test gave 225.0725 ns for settle_ns and settle_fall_ns of the committed netlist at tt with the released hold and with a hold of 1 mS.
 
 Note that the model leaves out what is not linear about the real step. The settle bench's 1 ns plate edge couples the input step into the outputs through CI, so the outputs first jump by about 1 V the wrong way and recover through the output stage, and the common mode rises by about 60 mV in the first 10 ns (cm_ring_mv of the settle bench). The clocked CMFB and the switch charge of the phi2 edge 135 ns after the step are not in the model either. With the first cut the prediction lies within 20 % of the settle bench at tt, ss_hot and ff_cold (reports/opamp1_compare.md). With Cc cut to 300 fF per output the model predicts 59 ns at tt, where the settle bench gives 217 ns, because the differential output drifts by 0.47 mV while the common mode recovers from its jump at the unequal operating points of the two halves.
 
