@@ -355,8 +355,10 @@ proc ::celdra::size::integratingLoad {cell} {
 
 # Small-signal figures of one corner: open loop at 1 pF and at the
 # integrating-phase load, stage gains, the common-mode loop at both loads,
-# slew, settling and noise. Returns a dict of figures in SI units.
-proc ::celdra::size::smallSignalFigures {sized corners corner state} {
+# slew, settling and noise. jumps 0 leaves out the common-mode jumps of the
+# large-signal step, which a compensation scan does not report. Returns a
+# dict of figures in SI units.
+proc ::celdra::size::smallSignalFigures {sized corners corner state {jumps 1}} {
     variable sizes
     variable table
     variable loadCap
@@ -426,7 +428,7 @@ proc ::celdra::size::smallSignalFigures {sized corners corner state} {
     dict set figures cm_pm_int_deg [dict get $cm pm_deg]
 
     # Slew, settling and noise
-    set figures [dict merge $figures [settling $cell $state]]
+    set figures [dict merge $figures [settling $cell $state $jumps]]
     set figures [dict merge $figures [noise $cell $setting $frequencies]]
     return $figures
 }
@@ -448,10 +450,10 @@ proc ::celdra::size::Read {response what} {
 # tail/(2 Cc) and outp falls at min(Iab, tail/2)/Cc. The linear step
 # response of the integrator, taken from where its slope falls to the
 # differential slew rate, is added to the time spent slewing. Rates are
-# magnitudes in V/s. The common-mode jump is signed, positive where the
-# common mode rises, and moves at half the sum of the signed output rates
-# while the outputs slew.
-proc ::celdra::size::settling {cell state} {
+# magnitudes in V/s. With jumps set, the common-mode jump of each step comes
+# from the large-signal transient of commonModeJump, signed and positive
+# where the common mode rises.
+proc ::celdra::size::settling {cell state {jumps 1}} {
     variable stepHeight
     variable settleBand
     variable settleWindow
@@ -479,7 +481,9 @@ proc ::celdra::size::settling {cell state} {
         dict set result slewing${suffix}_s $slewing
         dict set result linear${suffix}_s $linear
         dict set result settle${suffix} [expr {$slewing + $linear}]
-        dict set result cm_jump${suffix} [expr {0.5 * ($outp + $outn) * $slewing}]
+        if {$jumps} {
+            dict set result cm_jump${suffix} [dict get [commonModeJump $cell $state $sign] jump]
+        }
     }
     return $result
 }
@@ -914,7 +918,7 @@ proc ::celdra::size::scan {args} {
             set trial [drawCompensation $sized $cc $rz]
             set row [list [Number [expr {$cc * 1e15}]] [Number [expr {$rz / 1e3}]]]
             dict for {corner state} $states {
-                set f [smallSignalFigures $trial $corners $corner $state]
+                set f [smallSignalFigures $trial $corners $corner $state 0]
                 lappend row [Number [expr {[dict get $f gbw] / 1e6}]] [Number [dict get $f pm_deg]] \
                     [Number [expr {[dict get $f gbw_int] / 1e6}]] [Number [dict get $f pm_int_deg]] \
                     [Number [expr {[dict get $f settle] * 1e9}]]

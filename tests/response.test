@@ -666,7 +666,7 @@ test response-loop-margin {the loop of the integrator crosses once, below the op
 # Settling with the tail and source currents changed
 proc slewed {tail src} {
     set changed [dict replace $::state figures [dict replace [dict get $::state figures] tail $tail src $src]]
-    ::celdra::size::settling $::cell $changed
+    ::celdra::size::settling $::cell $changed 0
 }
 set ccCell [expr {[dict get $cell params XCcx1 c] + [dict get $cell params XCcy1 c]}]
 
@@ -690,18 +690,18 @@ test response-slew-fall-tail-less {on the falling step with half the tail under 
     list [agrees [expr {2e-6 / $ccCell}] [dict get $slew slew_fall_outn] 1e-9] [agrees [expr {2e-6 / $ccCell}] [dict get $slew slew_fall_outp] 1e-9]
 } -result {ok ok}
 
-test response-cm-jump-edges {the common mode rises on both steps by half the rate difference times the slewing time} -body {
-    set slew [slewed 4e-6 1e-6]
-    set half [expr {0.5 * (2e-6 - 1e-6) / $ccCell}]
-    list [agrees [expr {$half * [dict get $slew slewing_s]}] [dict get $slew cm_jump] 1e-9] \
-        [agrees [expr {$half * [dict get $slew slewing_fall_s]}] [dict get $slew cm_jump_fall] 1e-9] \
-        [expr {[dict get $slew cm_jump] > 0 && [dict get $slew cm_jump_fall] > 0}]
+test response-cm-jump-transient {the common-mode jumps of the settling figures are those of the large-signal step on each edge} -body {
+    set rising [::celdra::size::commonModeJump $cell $state 1]
+    set falling [::celdra::size::commonModeJump $cell $state -1]
+    list [agrees [dict get $rising jump] [dict get $figures cm_jump] 1e-12] \
+        [agrees [dict get $falling jump] [dict get $figures cm_jump_fall] 1e-12] \
+        [expr {[dict get $figures cm_jump] > 0}]
 } -result {ok ok 1}
 
-test response-cm-jump-equal {with equal rates the common mode does not jump on either step} -body {
-    set slew [slewed 4e-6 3e-6]
-    list [dict get $slew cm_jump] [dict get $slew cm_jump_fall]
-} -result {0.0 0.0}
+test response-cm-jump-left-out {without jumps the settling figures hold no common-mode jump, as the compensation scan takes them} -body {
+    set slew [slewed 4e-6 1e-6]
+    list [dict exists $slew cm_jump] [dict exists $slew cm_jump_fall] [dict exists $slew settle_fall]
+} -result {0 0 1}
 
 test response-settle-fall-linear {the falling step of the linear model settles like the rising one, and its step is the same size} -body {
     list [agrees [dict get $figures settle] [dict get $figures settle_fall] 1e-6] \
