@@ -44,7 +44,7 @@ Settling on both steps
 
 The settle run is benches/settle.sp with four lines added before ``.endc``, which print the peak excursion of (outp + outn)/2 above and below its mean before the step, cm_above_mv = 1000 (cm_high - cm_before) and cm_below_mv = 1000 (cm_low - cm_before), from the bench's own measurements. The bench file itself is not changed, so the runs of signoff print what they printed before. The settle_fall run swaps the waveforms of vsp and vsn, so that sp falls from 1.2 V to 0 and sn rises from 0 to 1.2 V at the same instant. Both plates sit behind capacitors, so the operating point is the same and only the step is reversed: inp falls and the differential output steps down by 0.3 V. The run fails when the bench does not hold exactly one vsp and one vsn line, when one of them has no waveform, and when both have the same waveform. A rising run whose step_v is not positive and a falling run whose step_v is not negative fail too, so a reversal that did not take is caught.
 
-The common-mode jump of a run (cm_jump_mv, cm_jump_fall_mv) is the larger of the two excursions with its sign, positive where the common mode rises, and the one above on a tie. Its size must equal the bench's own cm_ring_mv within 0.01 %, or the run fails. The jump is shown beside the predicted one and not judged. The prediction holds Miller slewing alone, 11.8 to 23.6 mV at the three corners, while the bench's excursion also holds the coupling of the 1 ns plate edge through CI (see "Slew and settling" in doc/sizing.rst), +57.2 to +75.6 mV at this change, so no tolerance holds at tt, ss_hot and ff_cold. settle_fall_ns is judged as settle_ns. The committed netlist gave the same settling and jump on both steps at each corner, to four digits, because the cell and the benches are symmetric: 240.7, 267.9 and 199.2 ns and +70.66, +57.15 and +75.56 mV at tt, ss_hot and ff_cold.
+The common-mode jump of a run (cm_jump_mv, cm_jump_fall_mv) is the larger of the two excursions with its sign, positive where the common mode rises, and the one above on a tie. Its size must equal the bench's own cm_ring_mv within 0.01 %, or the run fails. Each jump is judged against the jump of the large-signal step of ``celdra size`` (see "Sizing opamp1 with celdra size", Slew and settling), so a jump of the wrong sign misses. settle_fall_ns is judged as settle_ns. In the run of tests/jump.test at commit 223ff71 the committed netlist gave +129.50 mV on both steps at tt, against +137.98 mV predicted (-6.1 %). Since the input common mode floats during the step (commit 467bea2), the common mode of the committed netlist rings by more than 100 mV at tt, ss_hot and ff_cold (129.5, 123.4 and 120.9 mV on the rising step), so the bench prints no settle_ns there, and settle_ns and settle_fall_ns are reported as not printed.
 
 Common-mode loop at the integrating-phase load
 ----------------------------------------------
@@ -160,8 +160,8 @@ supply_vdd_ua        uA    op                10 %
 noise_uvrms          uV    noise bench       2 dB
 settle_ns            ns    settle run        20 %
 settle_fall_ns       ns    settle_fall run   20 %
-cm_jump_mv           mV    settle run        shown, not judged
-cm_jump_fall_mv      mV    settle_fall run   shown, not judged
+cm_jump_mv           mV    settle run        30 %
+cm_jump_fall_mv      mV    settle_fall run   30 %
 slew_outp_v_us       V/us  slew run          20 %
 slew_outn_v_us       V/us  slew run          20 %
 slew_fall_outp_v_us  V/us  slew_fall run     20 %
@@ -171,6 +171,8 @@ supply_sigma_ua      uA    supply samples    25 %
 ===================  ====  ================  =================
 
 The standard error of a sigma estimated from n samples is about 1/sqrt(2 (n - 1)) of the sigma, which is 10 % for n = 50. The tolerance of 25 % for the two mismatch figures is therefore about 2.5 standard errors, wide enough for the spread of the estimate and narrow enough to catch a prediction that is off by a third.
+
+A common-mode jump that is off by a factor of 2 gives an error of -50 % or +100 %, so the tolerance of 30 % catches it, which tests/jump.test holds for the committed netlist at tt. The model of the step leaves out the clocked CMFB, whose own excursion in the settle bench with the plates held is +2.4 to +10.9 mV, and it keeps the capacitances at their operating points. Over the seven sizings of the accuracy table in "Sizing opamp1 with celdra size" (Slew and settling), the error stays within 30 % at tt, ss_hot and ff_cold wherever the bench's jump exceeds 80 mV, and in 16 of the 21 cases. It misses for the two sizings with outn at a gm/ID of 18 at ff_cold and for the sizing with outn at a gm/ID of 21 at every corner, whose jumps of 28 to 48 mV hold the clocked excursion as a large share.
 
 The predictions file starts with a comment line, followed by the tab-separated header ``figure unit CORNER ...`` and one row a figure. A missing row or corner, a short row, a row given twice, a value that is not a number and another unit each stop the command before any run starts. Rows that are not compared are not read.
 
@@ -203,7 +205,6 @@ verdict      meaning
 ok           within the tolerance
 miss         past the tolerance or not printed, and not listed
 listed miss  past the tolerance or not printed, and listed
-shown        not judged
 ===========  =================================================
 
 The report is written before the command fails. The command then exits non-zero with a message that names every unlisted miss and every stale row. A bench that cannot be run or read and an input that cannot be read stop the command without a report.

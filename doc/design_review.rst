@@ -176,7 +176,7 @@ Review of the revised plan
      - medium
      - With the input pair fully steered one output slews at Iab/Cc and the other at tail/(2 Cc), so the output common mode jumps by 54 to 82 mV on each step.
      - The tool predicts each edge of each half and the common-mode recovery, and the settling budget includes both.
-     - The settle bench's common-mode band (no settle_ns when the common mode rings by 100 mV or more) at every corner and crossing. ``celdra size`` predicts the slew of each output and the common-mode move while they slew, and ``celdra compare`` holds the slews to ngspice (see R10). The predicted jump (19 mV at tt) counts only the unequal slew and is shown beside cm_ring_mv of the settle bench (71 mV at tt) without a tolerance, because most of the measured jump comes from the plate edge coupled through CI in the first 10 ns.
+     - The settle bench's common-mode band (no settle_ns when the common mode rings by 100 mV or more) at every corner and crossing. ``celdra size`` predicts the slew of each output, and ``celdra compare`` holds the slews to ngspice (see R10). The common-mode jump comes from a large-signal transient of the step in the tool's model, which holds the plate edge coupled through CI and the unequal recovery of the output stages, and ``celdra compare`` holds it within 30 % of the settle bench (+138.0 mV predicted against +129.5 mV at tt at commit 223ff71, see "Sizing opamp1 with celdra size", Slew and settling).
    * - R23
      - medium
      - A start-up bench with ibias on from t = 0 and every node at 0 V tries only the easiest start.

@@ -93,7 +93,7 @@ The output pole p2 and the Miller zero are given for reference. Both branches of
 Slew and settling
 -----------------
 
-In the settle bench the step raises inp, so Min1 turns off. Mcn1 then carries Iab + tail/2 against Iab from Msrc1, and outp rises at tail/(2 Cc). Mcn2 would carry Iab - tail/2, so it cuts off once half the tail exceeds Iab, and outn falls at min(Iab, tail/2)/Cc. The differential output slews at the sum of both rates, and the common mode moves at half their difference while the outputs slew (cm_jump_mv).
+In the settle bench the step raises inp, so Min1 turns off. Mcn1 then carries Iab + tail/2 against Iab from Msrc1, and outp rises at tail/(2 Cc). Mcn2 would carry Iab - tail/2, so it cuts off once half the tail exceeds Iab, and outn falls at min(Iab, tail/2)/Cc. The differential output slews at the sum of both rates.
 
 The falling step lowers inp and turns Min2 off, so by the same argument outn rises at tail/(2 Cc) and outp falls at min(Iab, tail/2)/Cc. Its figures carry the word fall.
 
@@ -106,11 +106,75 @@ common-mode jump    cm_jump_mv                cm_jump_fall_mv
 settling            settle_ns                 settle_fall_ns
 ==================  ========================  ==========================
 
-A rate is a magnitude in V/us. A common-mode jump is signed and positive where the common mode rises: it is half the sum of the signed rates of outp and outn times the slewing time. On both steps the output that rises moves at tail/(2 Cc) and the one that falls at min(Iab, tail/2)/Cc, so both jumps are positive or zero. The falling step of the linear model is the rising one with the sign of the plate steps reversed, and it is computed with its own slewing. The two halves of the model are alike and the differential slew rate is the same on both steps, so settle_fall_ns equals settle_ns at every corner of the committed netlist.
+A rate is a magnitude in V/us. The falling step of the linear model is the rising one with the sign of the plate steps reversed, and it is computed with its own slewing. The two halves of the model are alike and the differential slew rate is the same on both steps, so settle_fall_ns equals settle_ns at every corner of the committed netlist.
 
 The settling time is the slewing time plus linear settling. The linear part is the step response of the first integrator in the nodal model, computed with trapezoidal steps of 0.2 ns after two backward-Euler steps, to 560 ns. Where that response would move faster than the differential slew rate, the output is taken to slew until the slope of the linear response has fallen back to the rate, and the linear response carries on from there. The settling time ends at the last time the response lies outside 0.1 % of the step. For a single pole this gives the usual (V - SR tau)/SR + tau ln(SR tau/(0.001 V)), which tests/response.test holds within 0.1 % at 8 V/us for a 0.3 V step and a pole of 15 ns, and within 0.25 ns where the hand result is 155 ns and 157 ns. The settling row is judged at the slower of the two steps, so the 157 ns case is a predicted miss of the 156 ns row and the 155 ns case is not.
 
-Note that the model leaves out what is not linear about the real step. The settle bench's 1 ns plate edge couples the input step into the outputs through CI, so the outputs first jump by about 1 V the wrong way and recover through the output stage, and the common mode rises by about 60 mV in the first 10 ns (cm_ring_mv of the settle bench). The clocked CMFB and the switch charge of the phi2 edge 135 ns after the step are not in the model either. With the first cut the prediction lies within 20 % of the settle bench at tt, ss_hot and ff_cold (reports/opamp1_compare.md). With Cc cut to 300 fF per output the model predicts 59 ns at tt, where the settle bench gives 217 ns, because the differential output drifts by 0.47 mV while the common mode recovers from its jump at the unequal operating points of the two halves.
+Note that the model leaves out what is not linear about the real step. The settle bench's 1 ns plate edge couples the input step into the outputs through CI, so the outputs first jump by about 1 V the wrong way and recover through the output stage, and the output common mode jumps (see Common-mode jump below). The clocked CMFB and the switch charge of the phi2 edge 135 ns after the step are not in the model either. With the first cut the prediction lies within 20 % of the settle bench at tt, ss_hot and ff_cold (reports/opamp1_compare.md). With Cc cut to 300 fF per output the model predicts 59 ns at tt, where the settle bench gives 217 ns, because the differential output drifts by 0.47 mV while the common mode recovers from its jump at the unequal operating points of the two halves.
+
+Common-mode jump
+~~~~~~~~~~~~~~~~
+
+Within the 1 ns plate edge of the settle bench, CS carries the plate step onto the inputs (about +0.57 V on inp and -0.56 V on inn with the first cut at tt), and each output follows its opposite input through CI the wrong way, outn to about 1.1 V and outp to about 0.1 V. The Miller capacitors take X and Y of each half with them, so the output stages pull the outputs back hard. In the first cut the PMOS pull-up (Moutp, 6 um by 0.25 um) is much stronger than the NMOS pull-down (Moutn, 2.2 um by 1 um), so outp recovers within about 8 ns and outn more slowly. The output common mode therefore peaks about 8 ns after the step and then decays with the common-mode loop. Slewing does not describe this, so the tool predicts the jump with a large-signal transient of its own model of the cell, which gives cm_jump_mv on the rising step and cm_jump_fall_mv on the falling one.
+
+The transient runs the first integrator of the settle bench around the cell at the solved state of each corner.
+
+==============  ======================================================================================
+part            in the transient
+==============  ======================================================================================
+nodes           the signal nets of the small-signal model, with the plates sp and sn driven
+bias nets       held at their solved voltages
+transistors     every device with a signal terminal, with its drain current from the gm/ID tables at
+                its own terminal voltages as the DC solver takes it (L, finger width, W and m of the
+                device, vds under 0.05 V scaled linearly, vgs and vsb clamped to the table), drain and
+                source swapped where vds is negative
+capacitances    cgs, cgd, cdb and csb of each transistor at its operating point, the MIM capacitors,
+                the lumped rppd chains and the CMFB capacitors as phi2 holds them
+bench           CS = 1 pF from each plate to its input, CI = 8 pF from each input to the opposite
+                output, 1 pF on each output, 1 GOhm from each input to AC ground and the released
+                1 nS common-mode hold
+step            sp rises from 0 to 1.2 V and sn falls from 1.2 V to 0 in 1 ns, and the other way round
+                on the falling step
+==============  ======================================================================================
+
+The solved state is not an exact equilibrium of the whole cell, so a constant current at each node cancels its residual at the start. With the plates held, the cell then stays within 1 uV of its start (tests/jump.test). Each time step is solved by Newton iterations, whose updates are limited to 0.3 V and which end when no node moves by more than 1 uV plus 1e-4 of its voltage. The first step is backward Euler and every later one a second-order backward difference. The steps are 0.1 ns long through the edge. After it a step doubles, up to 1 ns, while no node moves by more than 10 mV in it, and it is halved where a node moves by more than 20 mV. A step in which Newton does not converge within 40 iterations is halved down to 0.1 ps, and then the tool stops with the time and the node that still moves. At commit 223ff71, steps of half the length and half the change (``-step 0.05e-9 -change 0.01 -longest 0.5e-9``) left the jump of the committed netlist at tt at +138.0 mV, while backward Euler throughout (``-method euler``) gave +132.4 mV.
+
+The jump is the larger excursion of (outp + outn)/2 from its value at the start within 182.75 ns, the window of the bench's ring measurement, with its sign. It is positive where the common mode rises, and on a tie the excursion above is taken, as in ``celdra compare``.
+
+Each transistor reads its current from an I-V surface, which is built once for each device and corner on the grid of its tables (vgs in 25 mV steps and the vds and vsb points). At a grid point the surface holds id_w blended over L and finger width as the lookup blends it there, linearly in log L and as a logarithm over the finger widths. Between grid points the logarithm is interpolated along vgs and the value along vds and vsb, and the Jacobian takes the partial derivatives of that interpolation. tests/jump.test holds the surface to the lookup within 1e-9 at grid points and within 0.1 % between them. It also holds the engine to closed forms. An RC network of 10 ns behind a 1 ns ramp follows its exponential within 1 mV of the 1 V step, an NMOS at a constant gate discharges 1 pF and a PMOS charges it at the times that the integral of their table currents gives within 0.1 %, and the NMOS with its drain and source named the other way round gives the same waveform.
+
+``bin/celdra jump opamp1 -netlist FILE -intent FILE -corners LIST`` prints the jump of both steps of a netlist with the time of each peak. The compensation scan leaves the jump out.
+
+The table compares the prediction with the settle bench, the deck of ``celdra compare`` at commit 467bea2. The predictions were printed by ``bin/celdra jump opamp1`` at commit 223ff71 with the netlist and the intent of each sizing. The first cut is the committed netlist. The attempts are sized from their intents in designs/opamp1/study, and the last four from the intent of attempt 3 with the line of the group outn changed as given. Each cell gives the prediction, the bench and the error of ``celdra compare``, simulated less predicted over predicted. The model is symmetric, and on the falling step the bench gave the same jump to 0.3 mV for every sizing and corner, so the table gives the rising step.
+
+==============================  ======================================  ======================================  ======================================
+sizing                          tt (mV), predicted / bench / error      ss_hot (mV), predicted / bench / error  ff_cold (mV), predicted / bench / error
+==============================  ======================================  ======================================  ======================================
+first cut                       +138.0 / +129.5 / -6.2 %                +129.1 / +123.4 / -4.4 %                +134.4 / +120.9 / -10.0 %
+attempt 3 (balanced CMFB)       +94.7 / +103.5 / +9.3 %                 +99.4 / +104.0 / +4.6 %                 +81.7 / +94.7 / +15.8 %
+attempt 2b (symmetric slew)     +98.2 / +125.3 / +27.6 %                +105.3 / +122.7 / +16.5 %               +82.5 / +92.2 / +11.7 %
+outn -gmid 15 -l 0.25u          +82.2 / +87.8 / +6.8 %                  +81.6 / +84.9 / +4.1 %                  +74.1 / +82.3 / +11.1 %
+outn -gmid 18 -l 0.5u           +45.0 / +51.6 / +14.6 %                 +50.8 / +54.7 / +7.7 %                  +34.8 / +48.0 / +37.7 %
+outn -gmid 18 -l 0.25u          +34.2 / +43.6 / +27.7 %                 +36.2 / +43.1 / +19.2 %                 +28.6 / +46.0 / +61.1 %
+outn -gmid 21 -l 0.5u           +19.4 / +29.7 / +53.1 %                 +20.8 / +28.3 / +36.0 %                 -25.9 / +36.6 / -241.5 %
+==============================  ======================================  ======================================  ======================================
+
+The model leaves out the clocked CMFB. The step falls on a phi2 edge, and the bench measures its excursion from the mean common mode over 6.1 us to 6.4 us, in the phases before. With the plates held at their levels the settle bench still gives an excursion of +2.4 to +10.9 mV, largest at ff_cold, and the model predicts none. The common mode of the step's run less that of the run with the plates held isolates the step (step share), and the model is nearer to that share. The table gives runs of the same deck with vsp and vsn held, at commit 223ff71, where the deck is that of commit 467bea2.
+
+==========================  =======  ==========  ===========  ============  =========
+sizing                      corner   bench (mV)  plates held  step share    predicted
+==========================  =======  ==========  ===========  ============  =========
+first cut                   tt       +129.5      +4.5         +125.3        +138.0
+first cut                   ss_hot   +123.4      +2.5         +121.0        +129.1
+first cut                   ff_cold  +120.9      +6.1         +115.1        +134.4
+outn -gmid 18 -l 0.5u       ff_cold  +48.0       +10.8        +37.3         +34.8
+outn -gmid 18 -l 0.25u      ff_cold  +46.0       +9.3         +37.9         +28.6
+outn -gmid 21 -l 0.5u       tt       +29.7       +5.4         +24.9         +19.4
+outn -gmid 21 -l 0.5u       ss_hot   +28.3       +2.4         +26.0         +20.8
+outn -gmid 21 -l 0.5u       ff_cold  +36.6       +10.9        +28.1         -25.9
+==========================  =======  ==========  ===========  ============  =========
+
+The model also keeps every capacitance at its operating point. In the bench the gate capacitance of the input pair moves with the steering, so during the edge the tail falls to about 0.39 V and F of the steered half rises only to about 0.31 V, where the model holds the tail near 0.59 V and takes F to 0.58 V (the sizing with outn at a gm/ID of 21 at tt). For the sizings with a balanced output stage the jump is a dip of the common mode in the first 5 ns followed by a slower rise that peaks 10 to 30 ns after the step. With outn at a gm/ID of 21 the model gives the dip within 1.7 mV (-13.7, -9.9 and -25.9 mV against -14.2, -11.6 and -27.0 mV at tt, ss_hot and ff_cold) and the rise 20 to 28 % below the step's share. With outn at a gm/ID of 18 and L of 0.25 um at ff_cold it gives -9.3 mV against -16.8 mV and the rise 25 % low. In the bench F of the steered half stays high for longer (0.555 V against 0.510 V in the model 15 ns after the step, outn at a gm/ID of 21 at tt), so its NMOS cascode stays off for longer. With outn at a gm/ID of 21 at ff_cold the step's dip (-27.0 mV) and rise (+28.1 mV) are nearly equal in the bench, and the model's dip of -25.9 mV exceeds its rise of +20.3 mV, so the predicted jump has the wrong sign. For the first cut, whose jump is one large peak, the model lies 7 to 17 % above the step's share.
 
 Noise
 -----
@@ -155,4 +219,4 @@ The sizing test (tests/size.test) compares the committed predictions with ngspic
 Build
 -----
 
-``make size`` writes build/size/opamp1.spice and build/size/predicted.tsv. signoff's rebuilt check holds the committed files to them in every CI run, so after a change of the intent, the tables or the tool run ``make adopt-size`` to copy them into designs/opamp1 and commit both. The layout script reads the committed netlist. A sizing run takes about two minutes, most of it in reading the 50 tables and in the DC solves of the mismatch sensitivities, and about 19 s in the small-signal figures of the seven corners, which include the loop of the first integrator and the falling step.
+``make size`` writes build/size/opamp1.spice and build/size/predicted.tsv. signoff's rebuilt check holds the committed files to them in every CI run, so after a change of the intent, the tables or the tool run ``make adopt-size`` to copy them into designs/opamp1 and commit both. The layout script reads the committed netlist. A sizing run takes about two minutes, most of it in reading the 50 tables and in the DC solves of the mismatch sensitivities, and about 19 s in the small-signal figures of the seven corners, which include the loop of the first integrator and the falling step. The 14 large-signal steps of the common-mode jump (seven corners and crossings, both steps) took 14.4 s of a 146 s run at commit 223ff71.
