@@ -174,7 +174,7 @@ outn -gmid 21 -l 0.5u       ss_hot   +28.3       +2.4         +26.0         +20.
 outn -gmid 21 -l 0.5u       ff_cold  +36.6       +10.9        +28.1         -25.9
 ==========================  =======  ==========  ===========  ============  =========
 
-The model also keeps every capacitance at its operating point. In the bench the gate capacitance of the input pair moves with the steering, so during the edge the tail falls to about 0.39 V and F of the steered half rises only to about 0.31 V, where the model holds the tail near 0.59 V and takes F to 0.58 V (the sizing with outn at a gm/ID of 21 at tt). For the sizings with a balanced output stage the jump is a dip of the common mode in the first 5 ns followed by a slower rise that peaks 10 to 30 ns after the step. With outn at a gm/ID of 21 the model gives the dip within 1.7 mV (-13.7, -9.9 and -25.9 mV against -14.2, -11.6 and -27.0 mV at tt, ss_hot and ff_cold) and the rise 20 to 28 % below the step's share. With outn at a gm/ID of 18 and L of 0.25 um at ff_cold it gives -9.3 mV against -16.8 mV and the rise 25 % low. In the bench F of the steered half stays high for longer (0.555 V against 0.510 V in the model 15 ns after the step, outn at a gm/ID of 21 at tt), so its NMOS cascode stays off for longer. With outn at a gm/ID of 21 at ff_cold the step's dip (-27.0 mV) and rise (+28.1 mV) are nearly equal in the bench, and the model's dip of -25.9 mV exceeds its rise of +20.3 mV, so the predicted jump has the wrong sign. For the first cut, whose jump is one large peak, the model lies 7 to 17 % above the step's share.
+The model also keeps every capacitance at its operating point. In the bench the gate capacitances of the input pair change as the pair steers, and during the edge the tail falls to about 0.39 V and F of the steered half rises only to about 0.31 V, where the model holds the tail near 0.59 V and takes F to 0.58 V (the sizing with outn at a gm/ID of 21 at tt). For the sizings with a balanced output stage the jump is a dip of the common mode in the first 5 ns followed by a slower rise that peaks 10 to 30 ns after the step. With outn at a gm/ID of 21 the model gives the dip within 1.7 mV (-13.7, -9.9 and -25.9 mV against -14.2, -11.6 and -27.0 mV at tt, ss_hot and ff_cold) and the rise 20 to 28 % below the step's share. With outn at a gm/ID of 18 and L of 0.25 um at ff_cold it gives -9.3 mV against -16.8 mV and the rise 25 % low. In the bench F of the steered half stays high for longer (0.555 V against 0.510 V in the model 15 ns after the step, outn at a gm/ID of 21 at tt), so its NMOS cascode stays off for longer. With outn at a gm/ID of 21 at ff_cold the step's dip (-27.0 mV) and rise (+28.1 mV) are nearly equal in the bench, and the model's dip of -25.9 mV exceeds its rise of +20.3 mV, so the predicted jump has the wrong sign. For the first cut, whose jump is one large peak, the model lies 7 to 17 % above the step's share.
 
 Noise
 -----
