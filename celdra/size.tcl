@@ -284,7 +284,7 @@ proc ::celdra::size::Record {command args} {
                 error "group $name is given twice"
             }
             set allowed [dict get {
-                unit  {-gmid -l}
+                unit  {-gmid -l -long}
                 gmid  {-gmid -l -fingers -m}
                 loop  {-l -fingers}
                 fixed {-w -l}
@@ -293,16 +293,20 @@ proc ::celdra::size::Record {command args} {
             if {[llength $options] % 2} {
                 error "group $name: options come in pairs"
             }
-            set entry [dict create fingers 1 m 1]
+            set entry [dict create fingers 1 m 1 long {}]
             foreach {option value} $options {
                 if {$option ni $allowed} {
                     error "group $name takes [join $allowed {, }], not $option"
+                }
+                if {$option eq "-long"} {
+                    dict set entry long [Long $name $value]
+                    continue
                 }
                 dict set entry [string range $option 1 end] [Value $value "group $name $option"]
             }
             foreach option $allowed {
                 set key [string range $option 1 end]
-                if {$key ni {fingers m} && ![dict exists $entry $key]} {
+                if {$key ni {fingers m long} && ![dict exists $entry $key]} {
                     error "group $name has no $option"
                 }
             }
@@ -391,6 +395,38 @@ proc ::celdra::size::Record {command args} {
     return
 }
 
+# Devices of a mirror family drawn long: DEVICE FACTOR pairs, each device of
+# the family at FACTOR times the unit's L with FACTOR times its fingers, which
+# keeps the unit's W/L and current density and grows the area FACTOR squared
+proc ::celdra::size::Long {group value} {
+    variable topology
+    if {[catch {llength $value} count] || $count % 2} {
+        error "group $group -long: '$value' is not a list of device and factor pairs"
+    }
+    set members {}
+    foreach {section entries} $topology {
+        foreach {name model nets family current} $entries {
+            if {$family eq $group} {
+                lappend members $name
+            }
+        }
+    }
+    set long [dict create]
+    foreach {device factor} $value {
+        if {$device ni $members} {
+            error "group $group -long: $device is no device of the family (devices: [join $members {, }])"
+        }
+        if {[dict exists $long $device]} {
+            error "group $group -long: $device is given twice"
+        }
+        if {![string is integer -strict $factor] || $factor < 2} {
+            error "group $group -long: factor '$factor' of $device is not a whole number of at least 2"
+        }
+        dict set long $device $factor
+    }
+    return $long
+}
+
 # A positive number, with an optional SPICE scale suffix
 proc ::celdra::size::Value {text what} {
     set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6}
@@ -442,20 +478,27 @@ proc ::celdra::size::Sized {intent state typical} {
     variable topology
     variable groups
     variable table
+    variable folder
 
     set table $typical
     set currents [Currents $intent]
     set specs [dict get $intent groups]
     set sized [dict create]
 
-    # Find the unit finger of each mirror family at its reference device
+    # Find the unit finger of each mirror family and its gate voltage at its reference device
     set units [dict create]
+    set gates [dict create]
     foreach {family reference} {pmirror XMref nmirror XMrefn cmd XMcmd} {
         set spec [dict get $specs $family]
         set model [dict get $groups $family model]
         lassign [Bias $state $reference] vds vsb
         set w [Width $family $model [dict get $spec l] $vds $vsb [dict get $spec gmid] [dict get $currents unit]]
         dict set units $family [RoundWidth $family $w]
+        if {[catch {::celdra::tables::lookup $model $table [dict get $spec l] [Clamp $vds 0.05 1.32] [Clamp $vsb 0 0.6] \
+                gm_id [dict get $spec gmid] vgs $folder [dict get $units $family]} vgs]} {
+            Fail "group $family: $vgs"
+        }
+        dict set gates $family $vgs
     }
 
     set widths [dict create]
@@ -475,9 +518,18 @@ proc ::celdra::size::Sized {intent state typical} {
                     if {abs($count - round($count)) > 1e-6} {
                         Fail "$name carries [Micro $amount] uA, which is no whole number of [Micro [dict get $currents unit]] uA units"
                     }
-                    set ng [expr {int(round($count))}]
-                    dict set entry w [expr {$ng * [dict get $units $group]}]
-                    dict set entry l [dict get $spec l]
+                    set factor [expr {[dict exists $spec long $name] ? [dict get $spec long $name] : 1}]
+                    set ng [expr {int(round($count)) * $factor}]
+                    set finger [dict get $units $group]
+                    if {$factor > 1} {
+                        # Widen a long device's fingers so that it carries its units at the unit's gate
+                        # voltage, because a longer channel alone changes the current at one W/L.
+                        lassign [Bias $state $name] vds vsb
+                        set finger [RoundWidth $group [LongFinger $group $model [expr {$factor * [dict get $spec l]}] \
+                            $vds $vsb [dict get $gates $group] $amount $ng $finger]]
+                    }
+                    dict set entry w [expr {$ng * $finger}]
+                    dict set entry l [expr {$factor * [dict get $spec l]}]
                     dict set entry ng $ng
                     dict set entry m 1
                 }
@@ -580,6 +632,20 @@ proc ::celdra::size::Width {group model l vds vsb gmid current {fingers 1}} {
         set finger [expr {max($total / $fingers, 0.15e-6)}]
     }
     return $total
+}
+
+# Finger width of a long mirror device that carries a current at a gate voltage
+proc ::celdra::size::LongFinger {group model l vds vsb vgs current fingers finger} {
+    variable table
+    variable folder
+    CheckLength $group $l
+    for {set i 0} {$i < 6} {incr i} {
+        if {[catch {::celdra::tables::lookup $model $table $l [Clamp $vds 0.05 1.32] [Clamp $vsb 0 0.6] vgs [Clamp $vgs 0 1.325] id_w $folder $finger} density]} {
+            Fail "group $group: $density"
+        }
+        set finger [expr {max($current / $density / $fingers, 0.15e-6)}]
+    }
+    return $finger
 }
 
 # Width of the stack device that closes a translinear loop at the intended Iq

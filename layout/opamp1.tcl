@@ -41,7 +41,7 @@ namespace eval ::opamp1 {
     variable quiet {
         f1 f2 x1 x2 y1 y2 cx1 cx2 cy1 cy2
         rx1a rx1b rx1c rx2a rx2b rx2c ry1a ry1b ry1c ry2a ry2b ry2c
-        outp outn tail
+        outp outn tail g1 g2 vf swb1 swb2 swt1 swt2
     }
 
     # Rules and pitches, in nm

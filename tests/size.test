@@ -525,6 +525,91 @@ test size-intent-units {a mirror current that is no whole number of units fails}
     sizeWith units [edited {^current sink .*$} "current sink 3.6u"]
 } -match glob -result {{XMsink1 carries 3.6 uA, which is no whole number of 0.25 uA units} 1}
 
+test size-intent-long-one {a long factor of 1 fails} -body {
+    sizeWith long_one [edited {^group nmirror .*$} "group nmirror -gmid 18.207 -l 4u -long {XMrefn 1}"]
+} -match glob -result {{*long_one.tcl:*group nmirror -long: factor '1' of XMrefn is not a whole number of at least 2} 1}
+
+test size-intent-long-fraction {a long factor that is no whole number fails} -body {
+    sizeWith long_fraction [edited {^group nmirror .*$} "group nmirror -gmid 18.207 -l 4u -long {XMrefn 2.5}"]
+} -match glob -result {{*long_fraction.tcl:*factor '2.5' of XMrefn is not a whole number of at least 2} 1}
+
+test size-intent-long-stranger {a long device of another family fails} -body {
+    sizeWith long_stranger [edited {^group nmirror .*$} "group nmirror -gmid 18.207 -l 4u -long {XMsrc1 2}"]
+} -match glob -result {{*long_stranger.tcl:*group nmirror -long: XMsrc1 is no device of the family (devices: XMrefn, XMsink1, *} 1}
+
+test size-intent-long-odd {a long list without its factor fails} -body {
+    sizeWith long_odd [edited {^group nmirror .*$} "group nmirror -gmid 18.207 -l 4u -long XMrefn"]
+} -match glob -result {{*long_odd.tcl:*group nmirror -long: 'XMrefn' is not a list of device and factor pairs} 1}
+
+test size-intent-long-twice {a long device given twice fails} -body {
+    sizeWith long_twice [edited {^group nmirror .*$} "group nmirror -gmid 18.207 -l 4u -long {XMrefn 2 XMrefn 2}"]
+} -match glob -result {{*long_twice.tcl:*group nmirror -long: XMrefn is given twice} 1}
+
+test size-intent-long-length {a long device past the tables' longest L fails and writes nothing} -body {
+    sizeWith long_length [edited {^group nmirror .*$} "group nmirror -gmid 18.207 -l 4u -long {XMrefn 3}"]
+} -match glob -result {{group nmirror: L 12 um lies outside the tables' 0.13 to 10 um} 1}
+
+puts "size: long mirror devices and the divider on vf"
+
+# Committed intent, and the sizes it gives at tt
+proc committedIntent {{text ""}} {
+    set file [file join $::root designs opamp1 intent.tcl]
+    if {$text ne ""} {
+        set file [file join $::work edited_intent.tcl]
+        set channel [open $file w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+    set intent [::celdra::size::intent $file]
+    dict replace $intent currents [::celdra::size::Currents $intent]
+}
+set fullCorners [::celdra::corners::read [file join $root signoff opamp1.limits.toml]]
+
+test size-long-drawn {XMrefn is drawn at twice the unit's L with twice its fingers} -body {
+    set device [dict get $sized XMrefn]
+    set unit [dict get $sized XMsink1]
+    list [expr {[dict get $device l] / [dict get $unit l]}] [dict get $device ng] \
+        [expr {[dict get $unit w] / [dict get $unit ng] < [dict get $device w] / [dict get $device ng]}]
+} -result {2.0 2 0}
+
+test size-long-density {at the unit's gate voltage the long XMrefn carries one unit within 1 %} -body {
+    set unit [dict get $sized XMsink1]
+    set device [dict get $sized XMrefn]
+    set finger [expr {[dict get $unit w] / [dict get $unit ng]}]
+    set vgs [::celdra::tables::lookup sg13_lv_nmos tt [dict get $unit l] 0.27 0 id_w [expr {0.25e-6 / $finger}] vgs "" $finger]
+    set longFinger [expr {[dict get $device w] / [dict get $device ng]}]
+    set current [expr {[::celdra::tables::lookup sg13_lv_nmos tt [dict get $device l] $vgs 0 vgs $vgs id_w "" $longFinger] * [dict get $device w]}]
+    expr {abs($current / 0.25e-6 - 1.0) <= 0.01 ? "ok" : "$current A"}
+} -result ok
+
+test size-cvf-halves {the divider on vf is drawn as two halves from vf to vss} -body {
+    set sides [lmap name {XCvf1 XCvf2} {dict get $sized $name w}]
+    list [dict get $sized XCvf1 nets] [dict get $sized XCvf2 nets] \
+        [expr {[lindex $sides 0] == [lindex $sides 1] && [lindex $sides 0] == [::celdra::size::CapSide 150e-15]}]
+} -result {{vf vss} {vf vss} 1}
+
+test size-cvf-ground {the model puts the divider from vf to ground} -body {
+    set ::celdra::size::Intent [committedIntent]
+    set state [::celdra::size::solve $sized $fullCorners tt 1.2]
+    set cell [::celdra::size::cellCircuit $state [dict get $fullCorners tt]]
+    lmap element [dict get $cell elements] {
+        expr {[string match XCvf* [lindex $element 1]] ? [lrange $element 0 3] : [continue]}
+    }
+} -result {{C XCvf1 vf 0} {C XCvf2 vf 0}}
+
+test size-cvf-absent {an intent without cvf draws no divider, and its netlist reads back} -body {
+    set intent [committedIntent [edited {^capacitor cvf .*$} ""]]
+    set ::celdra::size::Intent $intent
+    set devices [::celdra::size::devices $intent $fullCorners]
+    set file [file join $work no_cvf.spice]
+    set channel [open $file w]
+    puts -nonewline $channel [::celdra::size::netlist $devices [file join $work no_cvf.tcl]]
+    close $channel
+    set read [::celdra::size::readNetlist $file]
+    list [dict exists $devices XCvf1] [dict exists $read XCvf1] [expr {[dict size $read] == [dict size $devices]}] \
+        [regexp {XCvf} [::celdra::compare::Contents $file]]
+} -result {0 0 1 0}
+
 puts "size: committed predictions against ngspice .op at every corner"
 
 # Read the committed predictions: figure -> {corner value}

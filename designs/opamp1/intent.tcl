@@ -3,7 +3,7 @@
 # Reference, mirror unit and current split
 current ibias  0.5u
 current unit   0.25u
-current tail   3.25u
+current tail   3.0u
 current tailcm 1.0u
 current src    1.25u
 current sink   3.5u
@@ -12,10 +12,10 @@ split 0.685
 input_cm 0.30
 
 # Mirrors, drawn in unit fingers
-# Long units give XMrefn and its feed XMpn the area that holds the static
-# common-mode error under 10 mV at one sigma, because their error moves both sinks.
-group pmirror -gmid 15.058 -l 8u
-group nmirror -gmid 18.207 -l 10u
+# XMrefn and its feed XMpn are drawn long, at four times the unit's area, because
+# their error moves both sinks and sets most of the spread of the static common mode.
+group pmirror -gmid 15.058 -l 4u -long {XMpn 2}
+group nmirror -gmid 18.207 -l 4u -long {XMrefn 2}
 group cmd     -gmid 15.366 -l 2u
 
 # Cascode gate biases
