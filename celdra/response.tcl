@@ -783,26 +783,43 @@ proc ::celdra::size::compensate {sized intent corners states progress} {
 }
 
 # Unity-gain frequency at a corner with a given Cc, and Rz by its rule or as given
+# A Cc so small that the zero rule finds no Rz reaches no unity-gain frequency.
 proc ::celdra::size::CompensatedGbw {sized intent corners states corner cc rz rzRule} {
     if {$rzRule} {
-        set rz [ZeroRule $sized $intent $corners $states $cc]
+        try {
+            set rz [ZeroRule $sized $intent $corners $states $cc]
+        } trap {CELDRA SIZE UNSETTLED} {} {
+            return 0.0
+        }
     }
     return [dict get [openLoopReadout [drawCompensation $sized $cc $rz] $corners $corner [dict get $states $corner]] ugf_hz]
 }
 
 # Rz of one branch that puts the zero at the intent's multiple of the output
 # pole at 1 pF at the typical corner, for a given Cc
+# The substrate capacitance of the rppd chain loads X and Y and so moves the
+# output pole with Rz, so Rz is placed again with its own chain drawn until it
+# moves by less than 0.1 %.
 proc ::celdra::size::ZeroRule {sized intent corners states cc} {
     variable sizes
     variable table
     variable loadCap
     set typical [lindex [dict keys $corners] 0]
-    set sizes [drawCompensation $sized $cc [Placeholder $intent rz]]
     set table [::celdra::corners::tableCorner $corners $typical]
-    set cell [cellCircuit [dict get $states $typical] [dict get $corners $typical]]
-    set found [poles $cell $loadCap]
-    set zero [expr {[dict get $intent values rz zero] * [dict get $found p2]}]
-    return [expr {2.0 * (1.0 / (2.0 * acos(-1) * [dict get $found cc] * $zero) + 1.0 / [dict get $found gm2])}]
+    set rz [Placeholder $intent rz]
+    for {set i 0} {$i < 10} {incr i} {
+        set sizes [drawCompensation $sized $cc $rz]
+        set cell [cellCircuit [dict get $states $typical] [dict get $corners $typical]]
+        set found [poles $cell $loadCap]
+        set zero [expr {[dict get $intent values rz zero] * [dict get $found p2]}]
+        set next [expr {2.0 * (1.0 / (2.0 * acos(-1) * [dict get $found cc] * $zero) + 1.0 / [dict get $found gm2])}]
+        if {abs($next - $rz) <= 1e-3 * $rz} {
+            return $next
+        }
+        set rz $next
+    }
+    return -code error -errorcode {CELDRA SIZE UNSETTLED} \
+        [format "the zero rule does not settle on an Rz for Cc %.1f fF (last %.2f kOhm)" [expr {$cc * 1e15}] [expr {$rz / 1e3}]]
 }
 
 # Predicted figures against the binding rows of the specification

@@ -75,6 +75,7 @@ set tail [expr {2.0 * ($sink - $src)}]
 set tailcm [expr {$tail - $reference * [width XMtail] / [width XMref]}]
 set cmd [expr {$tailcm * [width XMcmd] / [width XMtailcm]}]
 set bcp [expr {$pn * [width XMnbcp] / [width XMrefn]}]
+set bcn [expr {$reference * [width XMpbcn] / [width XMref]}]
 set supply [expr {$reference + 3.0 * $pn * [width XMpstkn] / [width XMpn] + $pn + $tail + $cmd + $stackp + $bcp + 2.0 * ($src + $iq)}]
 set state [exponential]
 
@@ -84,9 +85,6 @@ test size-mirror-sink {the sink mirrors the NMOS reference by its width ratio} -
     dict get $state figures sink
 } -match close -result $sink
 
-test size-mirror-ratio {14 sink fingers carry 14 units of 0.25 uA} -body {
-    expr {[dict get $state figures sink] / 0.25e-6}
-} -match close -result 14.0
 
 test size-node-nref {the NMOS reference node sits at s ln(I / (W I0))} -body {
     dict get $state nodes nref
@@ -94,7 +92,7 @@ test size-node-nref {the NMOS reference node sits at s ln(I / (W I0))} -body {
 
 test size-node-vcn {vcn is the sum of both cascode-bias diodes} -body {
     dict get $state nodes vcn
-} -match close -result [expr {$slope * log($pn ** 2 / ([width XMbcn1] * [width XMbcn2] * $i0 ** 2))}]
+} -match close -result [expr {$slope * log($bcn ** 2 / ([width XMbcn1] * [width XMbcn2] * $i0 ** 2))}]
 
 test size-iq-loop {Iq from both translinear loops is (Kn + Kp) / Isrc} -body {
     dict get $state figures iq
@@ -580,6 +578,13 @@ test size-long-density {at the unit's gate voltage the long XMrefn carries one u
     set longFinger [expr {[dict get $device w] / [dict get $device ng]}]
     set current [expr {[::celdra::tables::lookup sg13_lv_nmos tt [dict get $device l] $vgs 0 vgs $vgs id_w "" $longFinger] * [dict get $device w]}]
     expr {abs($current / 0.25e-6 - 1.0) <= 0.01 ? "ok" : "$current A"}
+} -result ok
+
+test size-mirror-ratio {on the kit's tables at tt the 14 fingers of a sink carry 14 units of 0.25 uA within 5 %, with XMrefn drawn long} -body {
+    set ::celdra::size::Intent [committedIntent]
+    set solved [::celdra::size::solve $sized $fullCorners tt 1.2]
+    set units [expr {[dict get $solved figures sink] / 0.25e-6}]
+    expr {abs($units / 14.0 - 1.0) <= 0.05 ? "ok" : "$units units"}
 } -result ok
 
 test size-cvf-halves {the divider on vf is drawn as two halves from vf to vss} -body {
