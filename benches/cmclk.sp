@@ -22,6 +22,10 @@ einp inp 0 value={0.30 + 0.5*(vdiff - (v(outp)-v(outn)))}
 einn inn 0 value={0.30 - 0.5*(vdiff - (v(outp)-v(outn)))}
 
 .control
+* Keep ngspice's transient operating point off, so that a start that direct iteration, gmin and
+* source stepping cannot reach voids the run, and allow 500 iterations for the start at ff_cold.
+optran 1 1 1 0 10u 0
+option itl1=500
 tran 1n 12.5u
 let cm = (v(outp)+v(outn))/2
 let vdo = v(outp)-v(outn)

@@ -32,6 +32,10 @@ bvf xdut.vf 0 v=v(centre) + 2m*sinh(v(sweep))
 * Keep ngspice's transient operating point off, so that a point that direct iteration, gmin and
 * source stepping cannot reach fails the run instead of standing in for an equilibrium.
 optran 1 1 1 0 10u 0
+
+* Allow 500 iterations at each point, because with vf near vdd the outputs sit on the rail and
+* the default 100 and 50 leave points of the sweeps at the low-supply crossings unsolved.
+option itl1=500 itl2=500
 let top = @vsup[dc]
 let width = 2m
 let grain = 0.01
