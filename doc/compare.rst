@@ -3,6 +3,8 @@ Comparing the predictions of opamp1 with ngspice
 
 ``bin/celdra compare opamp1`` runs the project's own benches on the schematic netlist of opamp1 at each corner and compares what ngspice gives with the figures that ``celdra size`` predicts in designs/opamp1/predicted.tsv. At tt it also runs 50 mismatch samples of the offset and op benches and compares the spread of the offset, of the supply current and of the static common-mode error vf - vb with the predicted sigmas. It writes a Markdown report and fails when a figure misses its tolerance, unless the miss is listed in signoff/pending. ``make compare`` runs it with ``-jobs $(JOBS)``, and ``make test`` runs that target after the netlist check and before the sign-off.
 
+The figures of the adopted design are in reports/opamp1_compare.md, whose first line names its run. The tables below give the runs they name. Runs before commit 892a4f8 were made on the first cut, which was the committed netlist then, and they show how each comparison behaves. In the adopted design's run at commit 6fc6229 every figure lies within its tolerance except settle_ns and settle_fall_ns at ss_hot and the common-mode jumps at tt and ff_cold, which are listed in signoff/pending.
+
 Runs
 ----
 
@@ -60,7 +62,7 @@ The deck fails when the settle bench does not hold exactly one line of each of c
 
 With the inputs free, their common mode closes a second loop through the input pair. A rise of the input common mode lifts the tail, the tail current falls by the output conductance of XMtail and XMtailcm, and the output common mode rises further, so this loop is positive. Opened at the gate of XMcm, the common-mode loop therefore has a pole in the right half plane, and its gain lies near 180 degrees from a few Hz to a few kHz (43.6 dB at -178.8 degrees at 100 Hz at tt in the run below). The readout of the other runs refuses such a response as inverting at 1 Hz, and in the model, where the phase at 1 Hz is still below 90 degrees, the phase followed from there reaches the crossing one whole turn above that of an ordinary loop. The run therefore reads the crossing alone. The unity-gain frequency is read as for the other runs, and the phase margin is 180 degrees plus the phase at the crossing, brought into (-180, 180], which is the angle between the loop gain there and -1. The model's figures are read the same way. Note that this margin says nothing of the encirclement of -1 that the inverting band makes, which the Nyquist criterion asks for here.
 
-The committed netlist gave these figures in ``bin/celdra compare opamp1 -jobs 2 -predicted build/size/predicted.tsv -out build/compare/opamp1_compare.md -work build/compare/runs`` at commit 721094e, against the predictions that ``bin/celdra size opamp1 -out build/size`` wrote at the same commit.
+The first cut gave these figures in ``bin/celdra compare opamp1 -jobs 2 -predicted build/size/predicted.tsv -out build/compare/opamp1_compare.md -work build/compare/runs`` at commit 721094e, against the predictions that ``bin/celdra size opamp1 -out build/size`` wrote at the same commit.
 
 =======  ===============  ===============  ==============  ==============
 corner   cm_gbw_int_mhz   cm_gbw_int_mhz   cm_pm_int_deg   cm_pm_int_deg
@@ -91,14 +93,14 @@ Input common mode during the step
 
 In the integrating phase the input common mode follows the output common mode through CI by CI/(CI + CS + Cin), where Cin is the gate capacitance (cgs + cgd) of one input device in the model. The follow ratio of a settle or settle_fall run is cmi_above_mv over cm_above_mv, or cmi_below_mv over cm_below_mv where the excursion below is the larger, the one above on a tie. ``::celdra::compare::followVerdict`` judges the ratio against CI/(CI + CS + Cin) and passes it within 20 %. A log that lacks one of the four figures, prints one twice, garbled or not as a number, or reports an ngspice error fails, as do a run without a log and an output common mode that does not move. ``celdra compare`` prints the lines in every settle and settle_fall run but does not judge the ratio, because the expected value needs the model.
 
-tests/follow.test runs the settle deck at tt as it is and with the 1 mS hold kept through the step (``vhold hold 0 dc 1`` in place of its waveform), and judges both against CI/(CI + CS + Cin) of the committed netlist at tt. In its run at commit 721094e, Cin was 93.6 fF, so the expected ratio was 0.8797. The bench gave 0.8797 (113.9 mV at the inputs against 129.5 mV at the outputs), and the held copy gave 0.602 (-31.6 %), which fails. In the compare run above, both steps gave 0.8797, 0.8861 and 0.8593 at tt, ss_hot and ff_cold.
+tests/follow.test runs the settle deck at tt as it is and with the 1 mS hold kept through the step (``vhold hold 0 dc 1`` in place of its waveform), and judges both against CI/(CI + CS + Cin) of the committed netlist at tt. In its run on the first cut at commit 721094e, Cin was 93.6 fF, so the expected ratio was 0.8797. The bench gave 0.8797 (113.9 mV at the inputs against 129.5 mV at the outputs), and the held copy gave 0.602 (-31.6 %), which fails. In the compare run above, both steps gave 0.8797, 0.8861 and 0.8593 at tt, ss_hot and ff_cold.
 
 Loop gain of the first integrator
 ---------------------------------
 
 benches/loopgain.sp is the loop of the first integrator in its integrating phase. It holds the integrator network and loads of the settle bench with the sampling plates on ground: CS = 1 pF from each input to ground, CI = 8 pF from each input to the opposite output and 1 pF on each output. The operating point is that of the settle bench's DC loop and common-mode current source, with phi2 high as at the settle bench's operating point. Since an ac analysis has no clocked common mode, the servo of the ac bench holds the CMFB node through a 1e13 H inductor, a short at DC and open in the sweep, as in the cmloop deck. The op-amp's inputs sit on gatep and gaten, and vinjp and vinjn inject 0.5 V and -0.5 V between inp and gatep and between inn and gaten. The loop gain is -(v(inp)-v(inn))/(v(gatep)-v(gaten)), the network side over the gate side. The bench prints loop_gbw_mhz and loop_pm_deg, the compare run writes the loop gain with ``wrdata``, and the readout must agree with the bench's figures within 1 % and 1 degree. The run is judged on the crossing and its phase alone. The 1 GOhm resistors of the DC loop shunt the inputs at low frequency, so at 1 Hz the loop gain of the bench is 65.5 dB at +86.5 degrees at tt and rises to 89.9 dB near 67 Hz, while the model, which has no DC loop, gives loop_dc_gain_db = 90.25 dB. loop_dc_gain_db is not compared.
 
-The committed netlist gave these figures.
+The first cut gave these figures, in a compare run before commit 892a4f8.
 
 =======  ===============  ===============  ==============  ==============
 corner   loop_gbw_mhz     loop_gbw_mhz     loop_pm_deg     loop_pm_deg
@@ -109,7 +111,7 @@ ss_hot   10.45            10.48 (+0.3 %)   91.79           92.39 (+0.60)
 ff_cold  20.18            19.67 (-2.5 %)   79.61           80.09 (+0.48)
 =======  ===============  ===============  ==============  ==============
 
-tests/loopgain.test runs the bench at tt as it is, with 2 pF on each output and with CS = 2 pF, and judges each against the unchanged prediction. At this change the doubled load gave 10.23 MHz (-28.6 %) and 82.94 degrees, and the doubled CS 9.816 MHz (-31.5 %) and 86.74 degrees, so either would fail the comparison. Doubling CI moves the predicted crossover at tt by 4.6 % only, because the feedback factor CI/(CI + CS + Cin) is near 0.88 already.
+tests/loopgain.test runs the bench at tt as it is, with 2 pF on each output and with CS = 2 pF, and judges each against the unchanged prediction. On the first cut the doubled load gave 10.23 MHz (-28.6 %) and 82.94 degrees, and the doubled CS 9.816 MHz (-31.5 %) and 86.74 degrees, so either would fail the comparison. Doubling CI moves the predicted crossover at tt by 4.6 % only, because the feedback factor CI/(CI + CS + Cin) is near 0.88 already.
 
 Every run is read strictly. A run fails when ngspice fails or prints an error, when a figure is missing, printed twice or not a number, when a ``wrdata`` file is missing, garbled or holds fewer rows than ngspice reports, and when a response cannot be read. The message names the corner, the bench and the log. A slew run also fails when a measurement fails, which ngspice reports with an error or with a line that ends in "failed!", and when a slope is not positive. A note that one stepping method failed on the way to the operating point does not count, because ngspice then tries the next one. A log that shows ngspice's transient operating point ("Transient op started") fails, because a point reached by that fallback need not be an equilibrium. The op deck and the op samples switch the fallback off, as the op bench does, and the ac deck runs an op analysis before its sweep, whose single row is passed over when the rows of the sweep are counted. The settle bench prints no settle_ns when its clocked common mode is out of band. That figure is then reported as not printed and counts as a miss.
 
@@ -122,7 +124,7 @@ An offset sample prints offset_mv, and a supply sample prints supply_ua, out_cm_
 
 The deck of a supply sample prints cm_static_mv = (v(xdut.vf) - v(xdut.vb)) * 1e3 after the bench's own figures. The bench's servo sets vf to the control voltage that the cell needs with its output common mode at vcm, so cm_static_mv is the static error that the switched-capacitor CMFB leaves on the output common mode, which ``celdra size`` predicts as cm_error_mv. The two lines are added to the deck and not to benches/op.sp, because signoff runs that bench on the extracted netlist, where vb has no label. The sigma of cm_static_mv is judged as cm_static_sigma_mv against the row cm_error_sigma_mv of the predictions, and its mean is given beside the predicted cm_error_mv without a verdict.
 
-The committed netlist gave these figures with seeds 1 to 50. The rows of the offset and the supply current come from an earlier run of ``celdra compare``, the row of cm_static_sigma_mv from ``tclsh tests/cm_static.test`` at commit 1813247, which runs the same supply decks with two jobs and judges the sigma that the tool predicts for the committed netlist. The predicted mean of cm_static_mv is -11.47 mV.
+The first cut gave these figures with seeds 1 to 50. The rows of the offset and the supply current come from an earlier run of ``celdra compare``, the row of cm_static_sigma_mv from ``tclsh tests/cm_static.test`` at commit 1813247, which runs the same supply decks with two jobs and judges the sigma that the tool predicts for the committed netlist. The predicted mean of cm_static_mv is -11.47 mV.
 
 ==================  ============  ===============  ===============  =======  =========
 figure              sampled       predicted sigma  simulated sigma  error    mean
@@ -134,7 +136,7 @@ cm_static_sigma_mv  cm_static_mv  11.95 mV         14.35 mV         +20.2 %  -10
 
 Note that the offset sigma of seeds 1 to 50 lies at the low end of its spread. The same decks with seeds 1 to 200 give 1.147 mV, 7 % below the prediction, and the four groups of 50 seeds give 0.96, 1.17, 1.19 and 1.27 mV.
 
-The sigma of vf - vb is a first-order prediction and lies under the samples. The supply decks of commit 1813247 with seeds 1 to 200, run outside the command with two jobs, give 14.05 mV (+17.6 %) with a mean of -12.82 mV, and the four groups of 50 seeds give 14.35, 13.11, 15.11 and 13.67 mV. With seeds 1 to 50 the committed netlist passes at +20.2 %, 4.8 % inside the tolerance. tests/cm_static.test also judges half and twice the predicted sigma against the same 50 samples, and both miss (+140.3 % and -39.9 %).
+The sigma of vf - vb is a first-order prediction and lies under the samples. The supply decks of commit 1813247 with seeds 1 to 200, run outside the command with two jobs, give 14.05 mV (+17.6 %) with a mean of -12.82 mV, and the four groups of 50 seeds give 14.35, 13.11, 15.11 and 13.67 mV. With seeds 1 to 50 the first cut passes at +20.2 %, 4.8 % inside the tolerance. tests/cm_static.test also judges half and twice the predicted sigma against the same 50 samples, and both miss (+140.3 % and -39.9 %).
 
 Slew of each output
 -------------------
@@ -152,7 +154,7 @@ slew_fall  outn    rises  vdd/2 + 0.05 V  vdd/2 + 0.25 V  0.65, 0.85 V  0.59, 0.
 slew_fall  outp    falls  vdd/2 - 0.05 V  vdd/2 - 0.25 V  0.55, 0.35 V  0.49, 0.29 V
 =========  ======  =====  ==============  ==============  ============  ===============
 
-The predictions are tail/(2 Cc) for the output that rises and min(Iab, tail/2)/Cc for the one that falls, where Cc counts both Miller branches of one output. Each slope is a magnitude. The committed netlist gave these slopes on the rising step.
+The predictions are tail/(2 Cc) for the output that rises and min(Iab, tail/2)/Cc for the one that falls, where Cc counts both Miller branches of one output. Each slope is a magnitude. The first cut gave these slopes on the rising step, in a compare run before commit 892a4f8.
 
 =======  ==================  ==================  ==================  ==================
 corner   outp predicted      outp simulated      outn predicted      outn simulated

@@ -1,9 +1,9 @@
 opamp1 design review findings
 =============================
 
-The tables below follow the findings R1 to R25 of *Design review of the opamp1 plan*, in its four parts: the review of the plan, the review of the first cut, the review of the revised plan and the review of the crossing run. R26 to R30 come from this project's own closure work. Each row gives the case in which the plan failed, the fix made, and the test or run of this project that covers the fix now.
+The tables below follow the findings R1 to R25 of *Design review of the opamp1 plan*, in its four parts: the review of the plan, the review of the first cut, the review of the revised plan and the review of the crossing run. R26 to R30 and R36 to R39 come from this project's own closure work, and R31 to R35 from the shared review of the closure plan. Each row gives the case in which the plan failed, the fix made, and the test or run of this project that covers the fix now.
 
-``signoff`` runs the ac bench at tt, ss_hot and ff_cold on the extracted netlist and judges the rows dc_gain, gbw and phase_margin from it. ``celdra size`` predicts those figures with a nodal model of the cell, and ``celdra compare`` holds every prediction to ngspice runs of the project's benches on the schematic netlist at the three corners in every CI run. The figures of the compare run are in reports/opamp1_compare.md, whose first line names the run.
+``signoff`` runs the ac bench at tt, ss_hot and ff_cold on the extracted netlist and judges the rows dc_gain, gbw and phase_margin from it. ``celdra size`` predicts those figures with a nodal model of the cell, and ``celdra compare`` holds every prediction to ngspice runs of the project's benches on the schematic netlist at the three corners in every CI run. The figures of the compare run are in reports/opamp1_compare.md, whose first line names the run. Figures of the compare run below are those of the adopted design, at commit 6fc6229, unless a row names another design.
 
 First review
 ------------
@@ -21,17 +21,17 @@ First review
      - high
      - At tt the Miller capacitor returned only to X while the input pair drove Y. Y escaped the Miller loop, so the unity-gain frequency came out near twice the target and the phase margin fell under 55 degrees.
      - Cc is split. Each output has Cc/2 with its own Rz to X and Cc/2 with its own Rz to Y.
-     - Rows gbw and phase_margin in signoff. ``celdra size`` predicts the response by nodal analysis of both halves with X and Y as separate nodes and g_AB between them, and ``celdra compare`` holds its unity-gain frequency within 10 % and its phase margin within 5 degrees of ngspice (within 2.5 % and 1.1 degrees in the compare run).
+     - Rows gbw and phase_margin in signoff. ``celdra size`` predicts the response by nodal analysis of both halves with X and Y as separate nodes and g_AB between them, and ``celdra compare`` holds its unity-gain frequency within 10 % and its phase margin within 5 degrees of ngspice (within 1.4 % and 4.9 degrees in the compare run).
    * - R2
      - high
      - At ss_hot the plan's own derating gave 18.5 MHz and the kit's figures 19.0 MHz, against the 20 MHz row.
      - The speed budget is set at ss_hot for 22 MHz there, with a 4.4 uA tail, Cc near 210 fF and Rz near 40 kOhm.
-     - Row gbw in signoff, and ``celdra compare`` on gbw_mhz at ss_hot (21.12 MHz predicted, 21.64 MHz simulated on the schematic in the compare run).
+     - Row gbw in signoff, and ``celdra compare`` on gbw_mhz at ss_hot (22.59 MHz predicted, 22.28 MHz simulated on the schematic in the compare run, 20.80 MHz after extraction).
    * - R3
      - high
      - At tt the sinks drained into Y at a low VDS, where the kit's NMOS has a gds/ID near 0.22 per volt even at L = 10 um. The two stages gave 59 to 66 dB.
      - The summing stage is a folded cascode, so X and Y are both cascoded nodes.
-     - Row dc_gain in signoff. ``celdra size`` predicts the gain of each stage (gain1_db to Y, gain2_db) from the tables at each device's own VDS at every corner and crossing, and ``celdra compare`` holds both within 2 dB of ngspice (within 1.6 dB in the compare run).
+     - Row dc_gain in signoff. ``celdra size`` predicts the gain of each stage (gain1_db to Y, gain2_db) from the tables at each device's own VDS at every corner and crossing, and ``celdra compare`` holds both within 2 dB of ngspice (within 0.5 dB in the compare run).
    * - R4
      - high
      - With the op bench open, nearly every mismatch sample at tt railed. The supply_current_mismatch row then passed without seeing the Iq spread.
@@ -51,22 +51,22 @@ First review
      - medium
      - At mean plus 3 sigma at tt the budget left out the NMOS reference branch and the Mcmr replica and had no share for the Iq spread, which gave about 21 uA against 20 uA.
      - Every branch is budgeted (15.65 uA at tt) and the Iq spread has 2.5 uA at 3 sigma, which sets the class-AB loop devices at about four times the area of the ratio alone.
-     - Rows supply_current and supply_current_mismatch in signoff. ``celdra size`` predicts the Iq and supply spread at every corner (19.63 uA at mean plus 3 sigma at tt, against 19.51 uA over the first cut's 200 samples). ``celdra compare`` holds the predicted sigma of the supply current and of the offset to 50 mismatch samples of the op and offset benches at tt.
+     - Rows supply_current and supply_current_mismatch in signoff. ``celdra size`` predicts the Iq and supply spread at every corner (17.76 uA at mean plus 3 sigma at tt, against 17.89 uA over 50 samples after extraction). ``celdra compare`` holds the predicted sigma of the supply current and of the offset to 50 mismatch samples of the op and offset benches at tt.
    * - R8
      - medium
      - At ss, -40 C and 1.08 V the sink of the PMOS stack kept only 9 to 78 mV of VDS with Mabp in the shared n-well, so Iq no longer followed the reference.
      - Mabp and the lower PMOS of the stack are drawn in n-wells of their own.
-     - The crossing run (``make crossings``) runs every bench at ss, -40 C, 1.08 V (ss_cold_low), and its misses stand in signoff/pending. ``celdra size`` checks the headroom of every device at every corner and crossing, with tests just past each limit. At ss_cold_low it finds the sink of the PMOS stack (XMnstkp) 39.8 mV short of VDSsat + 50 mV, which stands in signoff/pending with the other shortfalls of the first cut.
+     - The crossing run (``make crossings``) runs every bench at ss, -40 C, 1.08 V (ss_cold_low), and its misses stand in signoff/pending. ``celdra size`` checks the headroom of every device at every corner and crossing, with tests just past each limit. At ss_cold_low it finds the sink of the PMOS stack (XMnstkp) 70.6 mV short of VDSsat + 50 mV in the adopted design (39.8 mV in the first cut), which stands in signoff/pending with the other shortfalls.
    * - R9
      - medium
      - Drawing only Moutp at the NMOS stack's ratio moved the supply to 12.9 uA, which passes the row, so the fault check would fail a correct design.
      - The patch draws both output devices of both halves twice as wide, so Iq doubles and the supply reaches about 23.6 uA.
-     - ``celdra size`` predicts the supply current at 1.2 V of the faulty design at every corner (24.6 to 30.2 uA, 26.3 uA at tt) in designs/opamp1/predicted.tsv. The [[fault]] entry is not written yet.
+     - ``celdra size`` predicts the supply current at 1.2 V of the faulty design at every corner (17.3 to 27.2 uA over the corners and crossings, 22.9 uA at tt and 25.6 uA at ss_hot, but 18.3 uA at ff_cold, so only tt and ss_hot would catch it) in designs/opamp1/predicted.tsv. The [[fault]] entry is not written yet.
    * - R10
      - medium
      - With Iab at 0.5 uA one output edge slews at only 2 to 5 V/us, and a 0.15 V step takes 30 to 75 ns of the 156 ns phase.
      - The slew budget takes the smaller of tail/Cc and 2 Iab/Cc, and the settling budget includes it. R22 of the revised plan replaced this formula, because the two halves slew at different rates (Iab/Cc and tail/(2 Cc)), and R22 stands.
-     - Row settling in signoff, measured by the settle bench at three corners. ``celdra size`` predicts the slew of each output as R22 gives it, and ``celdra compare`` holds it within 20 % of a slew deck with a differential input step. outn agrees within 1.7 %. outp misses by 25.5 % at ff_cold, where the CMFB adds tail current during the step (listed in signoff/pending).
+     - Row settling in signoff, measured by the settle bench at three corners. ``celdra size`` predicts the slew of each output as R22 gives it, and ``celdra compare`` holds it within 20 % of a slew deck with a differential input step. In the compare run outn agrees within 5.6 % and outp within 17.0 %. The first cut's outp missed by 25.5 % at ff_cold, where the CMFB added tail current during the step.
    * - R11
      - medium
      - With ss transistors, bcs passives and 85 C, Rz on rhigh fell to about 23 kOhm and settling to 0.1 % took 172 ns against 156 ns.
@@ -76,17 +76,17 @@ First review
      - low
      - Seven time constants at a 10 MHz crossover take 111 ns, not the 80 ns of the plan.
      - The budget starts from a 17.6 MHz crossover at the 20 MHz row (63 ns linear) and adds the slewing time.
-     - Row settling in signoff. tests/response.test holds the tool's slewing and linear settling to the closed form of a single pole within 1 %, and ``celdra compare`` holds the predicted settling within 20 % of the settle bench (224, 280 and 171 ns predicted against 241, 268 and 199 ns in the compare run).
+     - Row settling in signoff. tests/response.test holds the tool's slewing and linear settling to the closed form of a single pole within 1 %, and ``celdra compare`` holds the predicted settling within 20 % of the settle bench (115.2, 154.8 and 92.4 ns predicted against 106.5, 111.2 and 81.6 ns in the compare run, where ss_hot is a listed miss).
    * - R13
      - low
      - At ff_cold the rule p3 > 3 GBW with the one-node formula failed (87 MHz against 97 MHz) where the full expression passes.
      - The tool predicts the response by nodal analysis and judges the phase margin, not a pole rule.
-     - Row phase_margin in signoff, and ``celdra compare`` on pm_deg at every corner (58.0 degrees predicted at ff_cold against 57.1 degrees from ngspice in the compare run).
+     - Row phase_margin in signoff, and ``celdra compare`` on pm_deg at every corner (61.3 degrees predicted at ff_cold against 63.5 degrees from ngspice in the compare run).
    * - R14
      - low
      - With small sinks their flicker noise dominated, about 24 uV against the 20 uV stretch row.
      - The sinks are drawn with a large area, and the tool predicts the noise of each device.
-     - Stretch row input_noise in signoff, measured by the noise bench. ``celdra size`` predicts the noise with the share of each device (the input pair 76 %, the sinks 17 % and the sources 7 % at tt), and ``celdra compare`` holds it within 2 dB of the noise bench (within 0.17 dB in the compare run). tests/response.test holds the input pair's share to its closed form 2 (sid + sfl/f)/gm^2.
+     - Stretch row input_noise in signoff, measured by the noise bench. ``celdra size`` predicts the noise with the share of each device (the input pair 77 %, the sinks 17 % and the sources 6 % at tt), and ``celdra compare`` holds it within 2 dB of the noise bench (within 0.13 dB in the compare run). tests/response.test holds the input pair's share to its closed form 2 (sid + sfl/f)/gm^2.
 
 Second review
 -------------
@@ -113,7 +113,7 @@ A second review of the plan found two cases in the switched-capacitor CMFB.
 Review of the first cut
 -----------------------
 
-The first cut was run with the project's benches on its extracted netlist at the four crossings of the specification's ranges. The crossing run of this project, ``make crossings``, now repeats that run through signoff with signoff/opamp1_crossings.toml and writes reports/opamp1_crossings.md, and each miss at a crossing stands in signoff/pending as celdra:crossings:opamp1:CROSSING:ROW. The crossing table of "opamp1 first cut" gives the figures.
+The first cut was run with the project's benches on its extracted netlist at the four crossings of the specification's ranges. The crossing run of this project, ``make crossings``, now repeats that run through signoff with signoff/opamp1_crossings.toml and writes reports/opamp1_crossings.md, and each miss at a crossing stands in signoff/pending as celdra:crossings:opamp1:CROSSING:ROW. The crossing table of "opamp1 design" gives the figures of the adopted design.
 
 .. list-table::
    :header-rows: 1
@@ -133,17 +133,17 @@ The first cut was run with the project's benches on its extracted netlist at the
      - high
      - Settling takes 203 to 272 ns at every corner against 156 ns, because of slewing and the doublet near the 4.8 MHz zero.
      - The same as R15, with the slew of each half as R22 gives it.
-     - Row settling at the three corners in CI (listed miss opamp1:spec:settling) and at each crossing in the crossing run, one row a corner, so that a corner without a figure leaves the others' figures. Three compensations that met the row on the schematic or in the model were tried, and none is adopted yet (R26 to R30).
+     - Row settling at the three corners in CI (listed miss opamp1:spec:settling) and at each crossing in the crossing run, one row a corner, so that a corner without a figure leaves the others' figures. Three compensations were tried (R26 to R30). The adopted design settles in 82 to 112 ns on the schematic and 169 to 190 ns after extraction, where the clock coupling of R27 still moves the outputs (listed miss opamp1:spec:settling).
    * - R17
      - high
      - At ff, 85 C, 1.08 V node F falls to about 0.09 V. The sinks sit in triode, the unity-gain frequency falls to 8.9 MHz, the clocked common mode sits 65 mV under vcm and the settle bench prints no settling time.
      - The cascode bias follows the sinks' VDSsat with margin, and the tool refuses a sizing that breaks the headroom table.
-     - The crossing run at ff_hot_low, where gbw, cm_clocked, startup_cm, startup_cm_mismatch, supply_current_mismatch and settling are listed misses. The headroom check comes with part 1 of the sizing engine.
+     - The crossing run at ff_hot_low, where the first cut missed gbw, cm_clocked, startup_cm, startup_cm_mismatch, supply_current_mismatch and settling. The adopted design meets cm_clocked and startup_cm there, and the other four stay listed misses (R33). ``celdra size`` checks the headroom of every device at every corner and crossing and lists the shortfalls.
    * - R18
      - high
      - In a mismatch sample of the op bench at ss, -40 C, 1.08 V ngspice reported both outputs near 0 V, and op_balance passed because it reads only the difference.
      - The op bench prints the output common mode against vcm, and a row holds it in every sample. A start-up bench shows that the outputs reach vcm from an uncharged cell.
-     - Rows op_cm (three corners) and op_cm_mismatch (50 samples at tt) in CI, and the same row at every crossing in the crossing run. The -513 mV of sample 40 at ss_cold_low came from ngspice's transient operating point and was no state of the cell (R24). With the op bench of commit 1456960 every sample there converges directly and the row holds (see "opamp1 first cut", Crossings). The start-up rows are given under R23.
+     - Rows op_cm (three corners) and op_cm_mismatch (50 samples at tt) in CI, and the same row at every crossing in the crossing run. The -513 mV of sample 40 at ss_cold_low came from ngspice's transient operating point and was no state of the cell (R24). With the op bench of commit 1456960 every sample there converges directly and the row holds (see "opamp1 design", History, and the guide of commit d8369a7). The start-up rows are given under R23.
    * - R19
      - medium
      - signoff does not run the kit's antenna rules, so a gate on a long wire could pass sign-off.
@@ -166,12 +166,12 @@ Review of the revised plan
      - high
      - With Rz in each split branch the two branches of one output act as Cc in series with Rz/2, so the zero lands near 55 MHz instead of near the output pole, and the unity-gain frequency falls to about 16 MHz at ss_hot.
      - The zero is computed as 1/(2 pi Cc (Rz/2 - 1/gm2)) and lies within about 20 % of the output pole at 1 pF.
-     - tests/response.test shows that the short-circuit output current of the split branches vanishes at the tool's zero and not at the zero computed with Rz in place of Rz/2. ``celdra size`` writes the zero and the output pole at every corner (5.6 MHz and 17.3 MHz at tt for the first cut), and ``resistor rz -zero R`` places the zero by this formula.
+     - tests/response.test shows that the short-circuit output current of the split branches vanishes at the tool's zero and not at the zero computed with Rz in place of Rz/2. ``celdra size`` writes the zero and the output pole at every corner (9.37 MHz and 11.71 MHz at tt for the adopted design, 5.6 MHz and 17.3 MHz for the first cut), and ``resistor rz -zero R`` places the zero by this formula.
    * - R21
      - high
      - At the integrating-phase load the output pole falls below beta times GBW, so linear settling at ss_hot takes about 104 ns instead of 63 ns.
      - Settling is budgeted from the closed-loop poles at the integrating-phase load.
-     - The settle bench, which runs at that load, through the settling rows at every corner and crossing. ``celdra size`` predicts the open loop at the integrating-phase load (16.5 MHz and 78 degrees at tt) and the settling from the step response of the first integrator in its nodal model, which ``celdra compare`` holds within 20 % of the settle bench. tests/settle_model.test shows where that model falls short: with Cc cut to 300 fF per output it predicts 59.6 ns at tt against 217.1 ns from the settle bench (listed as celdra:test:settle-model-small-cc).
+     - The settle bench, which runs at that load, through the settling rows at every corner and crossing. ``celdra size`` predicts the open loop at the integrating-phase load (15.9 MHz and 64.0 degrees at tt) and the settling from the step response of the first integrator in its nodal model, which ``celdra compare`` holds within 20 % of the settle bench. tests/settle_model.test cuts Cc to 300 fF per output. With the bench that held the input common mode the model missed that case by 72.5 % (R26), and with the mended bench the case lies within the tolerance, so its listed row was removed.
    * - R22
      - medium
      - With the input pair fully steered one output slews at Iab/Cc and the other at tail/(2 Cc), so the output common mode jumps by 54 to 82 mV on each step.
@@ -181,7 +181,7 @@ Review of the revised plan
      - medium
      - A start-up bench with ibias on from t = 0 and every node at 0 V tries only the easiest start.
      - The start-up bench ramps vdd with the clocks running and ibias delayed behind it, starts from an uncharged cell, from vf held high and low and from both outputs held at 0 V and at vdd, and runs on the mismatch samples.
-     - benches/startup.sp with rows startup_cm and startup_diff (three corners) and startup_cm_mismatch and startup_diff_mismatch (50 samples at tt) in CI, and the sampled rows at every crossing in the crossing run. The planted patch tests/faults/startup_cmfb_latch.patch, which latches the CMFB mirror while the outputs sit low, failed startup_cm at all three corners in a scratch run on its extracted netlist (see "opamp1 first cut").
+     - benches/startup.sp with rows startup_cm and startup_diff (three corners) and startup_cm_mismatch and startup_diff_mismatch (50 samples at tt) in CI, and the sampled rows at every crossing in the crossing run. The planted patch tests/faults/startup_cmfb_latch.patch, which latches the CMFB mirror while the outputs sit low, failed startup_cm at all three corners in a scratch run on the first cut's extracted netlist (see "opamp1 design", Start-up, for its run on the adopted design).
 
 Review of the crossing run
 --------------------------
@@ -204,12 +204,12 @@ Review of the crossing run
      - medium
      - Every row of the crossing configuration moved into CI would take about 52 minutes of the 60 on two cores.
      - A crossing that is met becomes a corner of the CI configuration, and sampled rows run at tt and at a fixed list of crossings chosen from the last crossing run.
-     - No crossing is met by the first cut yet, so none is a corner of the CI configuration. The README gives the time of the whole .ci/run on two cores, measured again whenever a corner, a bench or a fault is added.
+     - ss_cold_low, where the first cut missed phase_margin and the adopted design meets it, is a corner of signoff/opamp1.toml. The other crossings still miss a row and stay in the crossing run. The README gives the time of the whole .ci/run on two cores, measured again whenever a corner, a bench or a fault is added.
 
 Review of the closure attempts
 ------------------------------
 
-R26 to R30 were found while the settling row was worked on (see "opamp1 first cut", Settling closure attempts). They are not part of the shared design review. R27 and R28 are open, and the first cut stays the signed-off sizing until they are fixed.
+R26 to R30 were found while the settling row was worked on with the attempts of "opamp1 design", History. They are not part of the shared design review. The review of the closure plan below (R31, R32) corrects the causes that R26 and R28 gave, and R27 stays open.
 
 .. list-table::
    :header-rows: 1
@@ -223,18 +223,18 @@ R26 to R30 were found while the settling row was worked on (see "opamp1 first cu
    * - R26
      - high
      - The settle bench holds the integrator's input common mode through 1 mS, so each output sees CI = 8 pF as common-mode load. With Cc near 300 fF and the first cut's CMFB mirror gain (attempt 2) the common-mode loop keeps only 19 to 31 degrees there, the output common mode rings for hundreds of ns after the step, and the settle bench gives 211 ns at tt where the model's differential step response gives 40 ns.
-     - ``celdra size`` predicts the common-mode loop at that load (cm_gbw_int_mhz and cm_pm_int_deg). A compensation with a smaller Cc needs a lower CMFB mirror gain, and the closure candidate, with half the gain, settled in 76 to 112 ns on the schematic at 33 to 46 degrees.
-     - ``celdra compare`` holds both figures to an ngspice deck with CI on the outputs (within 3.7 % and 1.7 degrees on the committed netlist), and tests/cmloop.test shows that the deck without CI misses the prediction by 20.8 % and 30.3 degrees. celdra:test:settle-model-small-cc keeps the case in which the differential model alone misses the settle bench.
+     - Corrected by R31. The load of CI to a held node was the bench's, not the integrator's, so the CMFB gain cut of attempts 3 chased an artefact of the bench. The settle bench now holds its input common mode only until the cycle of the step, and ``celdra size`` predicts the common-mode loop at the integrating network (cm_gbw_int_mhz and cm_pm_int_deg).
+     - ``celdra compare`` holds both figures to an ngspice deck of that network (within 7.4 % and 3.2 degrees in the compare run), and tests/cmloop.test shows that the old deck, with CI to held inputs, misses the prediction. With Cc cut to 300 fF per output the differential model now lies within the tolerance of the mended settle bench (tests/settle_model.test).
    * - R27
      - high
      - The closure candidate meets every row of the three corners on the schematic, but after extraction its phase margin at ff_cold falls from 59.1 to 53.0 degrees, and its settle_ns reads 280 ns at every corner. The wiring puts 33 fF on g1 and 18 fF on f1, and the clock lines couple 1.6 to 2.2 fF into g1 and g2 and 0.3 to 0.6 fF into the outputs, unequally between the halves. Each clock edge then moves the differential output by 2 to 4 mV, and the edge 291 ns after the step falls inside the bench's window for the final value.
-     - Open. Free tracks beside g1, g2, vf and the CMFB switch plates (designs/opamp1/study/attempt3_quiet_nets.patch) cut their coupling to the clocks to under 0.25 fF, and with the zero at 0.8 times the output pole the extracted phase margin at ff_cold came to 58.5 degrees. Each output still couples about 0.34 fF to the inverted clock of its own half, and settle_ns reads 169 to 176 ns. The clock inverters and their lines must load both outputs alike before a small-Cc compensation can be adopted.
+     - Open. Free tracks beside g1, g2, vf and the CMFB switch plates cut their coupling to the clocks to under 0.25 fF, and they are now part of layout/opamp1.tcl. With them the adopted design keeps 58.3 degrees at ff_cold after extraction. Each output still couples to the inverted clock of its own half, and settle_ns reads 169.1 to 189.5 ns after extraction against 82 to 112 ns on the schematic. The clock inverters and their lines must load both outputs alike (R35).
      - Rows phase_margin and settling in CI, on the extracted netlist.
    * - R28
      - high
      - In the closure candidate the sinks ask only 0.6 uA of the CMFB mirror at tt. Mismatch sample 42 at tt asks for less than none, and both outputs latch at 0 V (op_cm_mismatch -599 mV, and startup_cm_mismatch in 25 of 249 starts). Its clocked common mode after extraction lies 54 to 74 mV under vcm.
-     - Open. With the CMFB's share of the tail back at 1.1 uA and its loop gain lowered through the gm/ID of XMcm (12 at L = 4 um) instead of the mirror ratio (designs/opamp1/study/attempt3_cmfb_balanced.tcl), no sample latched and cm_clocked came to -21 to -36 mV after extraction, but the start-up common mode of the mismatch samples spread to -71 to 65 mV against the 50 mV row.
-     - Rows op_cm_mismatch, startup_cm_mismatch and cm_clocked in CI.
+     - Corrected by R32. With the CMFB's share of the tail back at 1.1 uA and its loop gain lowered through the gm/ID of XMcm (designs/opamp1/study/attempt3_cmfb_balanced.tcl) no sample latched, but the start-up spread widened to -71 to 65 mV. The spread comes from XMrefn and its feed, whose errors a lower gm/ID of XMcm turns into larger errors of vf, not from the CMFB gain. The adopted design keeps the CMFB share at about 1.3 uA, XMcm at a gm/ID of 21 and the long XMrefn and XMpn, and halves the loop gain with a divider on vf.
+     - Rows op_cm_mismatch, startup_cm_mismatch and cm_clocked in CI. The adopted design's 50 start-up samples at tt lie between -11.1 and 28.5 mV after extraction.
    * - R29
      - medium
      - The gm/ID tables started at a finger of 0.5 um, and a narrower finger took the 0.5 um table. With stack devices 0.19 to 0.3 um wide the predicted Iq lay 20 to 46 % above ngspice at ff_cold and ff_hot_low.
@@ -245,3 +245,64 @@ R26 to R30 were found while the settling row was worked on (see "opamp1 first cu
      - The closure candidate's supply current spread over 50 mismatch samples at tt was 1.40 uA against 0.77 uA predicted, so mean plus three sigma came to 20.3 uA at Iq 3.7 uA. Its class-AB loop devices were short (XMoutn at L = 0.5 um) and small.
      - The candidate took Iq 3.4 uA (19.2 uA at mean plus three sigma in 50 samples). The prediction of the spread from the fitted Pelgrom coefficients is not trusted for short devices.
      - ``celdra compare`` holds the predicted supply sigma within 25 % of the 50 samples, which the candidate missed (+82 %).
+
+Review of the closure plan
+--------------------------
+
+The shared review of the closure plan found R31 to R35. The first part of the closure mends the bench, the tool's model and the sizing for R31 and R32. R33 and R34 bear on the crossings and stay open as listed misses there, and R35 belongs to the layout's clock symmetry. R36 to R39 were found in this work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R31
+     - high
+     - The settle bench held the input common mode at 0.30 V through 1 mS, so each output carried CI = 8 pF as common-mode load, where the integrator's inputs float with CS to a held plate. Released for the step, the common-mode jump of the first cut about doubled, to 140, 129 and 140 mV at tt, ss_hot and ff_cold after extraction (129.5, 123.4 and 120.9 mV on the schematic), past the bench's 100 mV guard.
+     - The settle bench's hold falls from 1 mS to 1 nS at 6.4 us, before the step. ``celdra size`` models the integrating network for the common-mode loop and predicts the common-mode jump of both edges with a large-signal transient of the step. The adopted design balances the pull-up and pull-down of its output stages (R36), which brings the jump to 31 to 39 mV.
+     - Row settling (through the bench's guard) at every corner in CI. tests/follow.test holds the input common mode of the settle bench at tt to CI/(CI + CS + Cin) of the output common mode within 20 % (0.888 against 0.880), and a copy of the bench that keeps the hold misses (0.330). ``celdra compare`` holds cm_gbw_int_mhz and cm_pm_int_deg to the deck of the integrating network, and the jump to cm_ring_mv within 30 %, which the adopted design misses at tt and ff_cold (listed, see R36).
+   * - R32
+     - high
+     - Over 50 samples the third attempt's static common-mode error had a sigma of about 25 mV, so mean plus or minus three sigma reached -82 to 88 mV. One sigma of XMrefn's threshold alone moved it by 20 mV, against 3.6 and 3.5 mV for XMcm and XMcmr.
+     - XMrefn and XMpn are drawn long, at four times the unit's area, with their fingers widened to the unit's density (``-long`` of a mirror family), XMcm and XMcmr run at a gm/ID of 21 at L = 4 um, and a divider of 300 fF on vf halves the loop gain. ``celdra size`` predicts the static error and its sigma at every corner and refuses a sizing whose mean plus or minus three sigma lies more than 35 mV from zero unless it is listed.
+     - ``celdra compare`` holds the predicted sigma to the 50 supply samples at tt within 25 % (6.54 mV predicted against 7.03 mV simulated, mean 0.44 mV), and tests/cm_static.test shows that a halved or doubled prediction misses. A hand calculation of XMrefn's share (5.4 mV per sigma) agrees with the tool's 5.29 mV ("opamp1 design", Hand calculation).
+   * - R33
+     - high
+     - At fast, hot, 1.08 V the sink and its cascode need about 389 mV below Y, which sits near 294 mV, and the PMOS side lacks about 70 mV, so no cascode bias mends the summing stage there.
+     - Open. Mending it needs a change of architecture between the summing stage and the output gates, to be planned and reviewed first.
+     - The crossing run at ff_hot_low, whose misses of gbw, supply_current_mismatch, settling and startup_cm_mismatch stand in signoff/pending, and the headroom shortfalls listed by ``celdra size``.
+   * - R34
+     - medium
+     - A triode MOS in place of Rz spreads 3.7 times over the corners and moves by half over a 0.1 V step.
+     - Rz stays on rppd.
+     - The crossing run at ss_passives_bcs and ff_passives_wcs, where gbw (17.4 MHz) and the phase margin (53.0 degrees) of the adopted design are listed misses.
+   * - R35
+     - low
+     - A kick row over every clock edge fails by design at the phi2 rising edge, where Csw shares its charge with outputs that differ.
+     - Open. The kick row leaves out the phi2 rising edge.
+     - Not built yet. It belongs to the layout's clock symmetry.
+   * - R36
+     - high
+     - At the step each output is first pushed the wrong way through CI, and the Miller capacitors kick X and Y with it, so one output stage pulls up and the other pulls down. With Moutp at a gm/ID near 20 the PMOS pull-up was much the stronger, the outputs recovered unequally and the common mode jumped by 95 to 104 mV (third attempt's continuation on the schematic). Equal slew of the two halves (attempt 2b) left the jump at 92 to 125 mV.
+     - Moutp runs at a gm/ID of 14, which makes the two pulls about equal (jump 31 to 39 mV on the schematic, 31 to 35 mV after extraction). A wider Moutn shrinks the jump as well, but lowers Y until the NMOS cascode leaves saturation.
+     - The settle bench's guard at every corner in CI. The tool's transient predicts 27.9, 26.8 and 22.5 mV at tt, ss_hot and ff_cold against 38.6, 30.6 and 38.4 mV from the settle bench, so the misses at tt and ff_cold are listed in signoff/pending, because the model keeps its capacitances at the operating point and leaves out the clocked CMFB.
+   * - R37
+     - medium
+     - Drawing both mirror families in long units (10 um NMOS, 8 um PMOS) put about six times the gate area of the first cut on nref and four times on ibias, and at 0.25 uA nref still rose 6 us after the supply ramp. Every start of the start-up bench read the outputs near 0.14 V while they were still rising.
+     - Only XMrefn and XMpn are drawn long, which adds little to the capacitance of nref.
+     - Rows startup_cm and startup_cm_mismatch in CI (8.1 mV and -11.1 to 28.5 mV after extraction).
+   * - R38
+     - low
+     - The zero rule placed Rz with the output pole of the cell drawn with the placeholder Rz, whose shorter rppd chain put less substrate capacitance on X and Y, so the zero of the adopted sizing lay 4.3 % above the output pole that a rule of 1.0 asked for.
+     - The rule places Rz again with its own chain drawn until it moves by less than 0.1 %, and a Cc so small that no Rz settles reaches no unity-gain frequency in the search.
+     - tests/response.test (response-compensate-rules) holds the zero within 2 % of the output pole for a rule of 1.0.
+   * - R39
+     - low
+     - At the low-supply crossings the cmtransfer bench's coarse sweeps stopped unsolved with vf near vdd, where the outputs sit on the rail, so vf_gap_mv was not printed, and at ff_cold the cmclk bench started from ngspice's transient operating point.
+     - The cmtransfer bench allows 500 iterations at each point, and the cmclk bench allows 500 for its start and keeps the transient operating point off.
+     - Row cm_transfer at every corner and crossing, and the CI run, whose logs show no transient operating point in any bench.
+

@@ -1,7 +1,9 @@
-opamp1 first cut
-================
+opamp1 design
+=============
 
-opamp1 is the op-amp of the first integrator. It is a fully differential two-stage Miller op-amp with a PMOS input pair, a folded-cascode summing stage, a floating class-AB control and a push-pull output, and its output common mode is held by a switched-capacitor CMFB. This first cut was sized from the budgets and single-device runs. Its netlist, designs/opamp1/opamp1.spice, is now written by ``celdra size`` from designs/opamp1/intent.tcl, which holds the first cut's sizes as gm/ID and L. It equals the first cut's netlist except for Mstkp1, which is one 5 nm grid step narrower (0.935 um). The netlist gives every W, L, finger count and unit count, so the sizes are not repeated here. The guide "Sizing opamp1 with celdra size" describes the tool and its predictions.
+opamp1 is the op-amp of the first integrator. It is a fully differential two-stage Miller op-amp with a PMOS input pair, a folded-cascode summing stage, a floating class-AB control and a push-pull output, and its output common mode is held by a switched-capacitor CMFB. Its netlist, designs/opamp1/opamp1.spice, is written by ``celdra size`` from designs/opamp1/intent.tcl, and the layout script draws it from that netlist. The netlist gives every W, L, finger count and unit count, so the sizes are repeated here only where the design rests on them. The guide "Sizing opamp1 with celdra size" describes the tool and its predictions.
+
+This design replaced the first cut in the first part of the closure work. The first cut and the three attempts that led here are summarised under History at the end.
 
 Ports
 -----
@@ -45,22 +47,24 @@ Ports
 Circuit
 -------
 
-Every current comes from ibias through two mirror families built from unit fingers, because the kit's narrow-width effect spoils a mirror whose devices have different finger widths (in an early run a 1 um reference against a 5.5 um sink gave 14.7 times the current instead of 11 times). The PMOS family uses fingers of 2 um by 4 um at 0.25 uA each. XMref has two, the fixed tail XMtail has thirteen (3.25 uA), each summing source XMsrc has five (1.25 uA), and the feeds of the NMOS reference, the NMOS stack, the NMOS cascode bias and the CMFB replica have one each. The NMOS family uses fingers of 1 um by 4 um. XMrefn has one and each sink XMsink has fourteen (3.5 uA).
+Every current comes from ibias through two mirror families built from unit fingers, because the kit's narrow-width effect spoils a mirror whose devices have different finger widths. The PMOS family uses fingers of 2 um by 4 um at 0.25 uA each. XMref has two, the fixed tail XMtail has twelve (3.0 uA), each summing source XMsrc has five (1.25 uA), and the feeds of the NMOS stack, the NMOS cascode bias and the CMFB replica have one each. The NMOS family uses fingers of 1 um by 4 um, and each sink XMsink has fourteen (3.5 uA).
 
-The CMFB control XMcm drives the diode XMcmd, which XMtailcm mirrors four times into the tail. The loop sets the tail so that the sinks balance the sources, tail = 2 (Isink - Isrc) = 4.5 uA, which needs 1.25 uA from XMtailcm. XMcm then carries about the 0.25 uA of the replica XMcmr, so Vf sits near Vb and the clocked common mode near vcm.
+The NMOS reference XMrefn and its feed XMpn are drawn long, at 8 um with two fingers, so each has four times the area of a unit at the unit's W/L. Their threshold errors move both sinks at once, and the CMFB must then move the tail by twice the sinks' error, which makes them the largest part of the spread of the static output common mode (R32 of the design review). Because a longer channel alone changes the current at one W/L, the tool widens their fingers until they carry their units at the unit's gate voltage (0.775 um for XMrefn and 1.92 um for XMpn). Drawing the whole NMOS family long would give the same matching, but the gate capacitance on nref then grows with the 28 sink fingers, and a sizing with 10 um units brought nref up so slowly that the start-up bench read the outputs while they were still rising (see History).
 
-The cascode gates come from two-transistor stacks. The upper device of each stack is matched in current density to its cascode, and the lower device is wide, so the sink's VDS (node F) equals the Vgs of XMbcn2 and the source's VSD equals the Vsg of XMbcp2. XMbcp1 is drawn at a quarter of the cascode's current density, which lifts node G by about 40 mV.
+The CMFB control XMcm drives the diode XMcmd, which XMtailcm mirrors four times into the tail. The loop sets the tail so that the sinks balance the sources, tail = 2 (Isink - Isrc) = 4.5 uA, which needs about 1.3 uA from XMtailcm beside the fixed 3.0 uA. XMcm and the replica XMcmr run at a gm/ID of 21 at L = 4 um, as large as the CMFB current allows, because a lower gm/ID would turn every current error into a larger error of vf. A divider capacitor Cvf of 300 fF from vf to vss, drawn as two halves of 150 fF, one on each side of the axis, halves the common-mode loop gain instead. With it the common-mode loop keeps 59.3 degrees at the integrating-phase load at ff_cold on the schematic (67.3 and 71.6 degrees at tt and ss_hot, ``celdra compare`` at commit 6fc6229), where a scratch sizing without it kept 46 degrees. It leaves the static error Vf0 - Vb unchanged, because a capacitor carries no charge in the switched-capacitor steady state.
 
-The class-AB loops follow Vgs(XMstkn1) + Vgs(XMstkn2) = Vgs(XMabn) + Vgs(XMoutn) and the PMOS twin. The summing current is 1.25 uA a side, two and a half times the plan's 0.5 uA, because the gm of the cascodes sets the pole of node F, which the extracted wiring loads. The stack ratios were then set for a quiescent current Iq near 4.2 uA a side.
+The cascode gates come from two-transistor stacks. The upper device of each stack is matched in current density to its cascode, and the lower device is wide, so the sink's VDS (node F) equals the Vgs of XMbcn2 and the source's VSD equals the Vsg of XMbcp2.
+
+The class-AB loops follow Vgs(XMstkn1) + Vgs(XMstkn2) = Vgs(XMabn) + Vgs(XMoutn) and the PMOS twin, for a quiescent current Iq of 3.4 uA a side. The output devices are sized for the step of the integrator, not for their gain alone. At the step each output is first pushed the wrong way through CI, and the Miller capacitors kick X and Y with it, so one output stage pulls up through Moutp and the other pulls down through Moutn. Moutp runs at a gm/ID of 14 at L = 0.25 um (1.605 um wide) and Moutn at 15 at L = 0.5 um (1.095 um wide), which makes both pulls about equally strong, so the outputs recover alike and the output common mode jumps by 31 to 39 mV. With Moutp at the first cut's gm/ID near 20 the PMOS pull-up was much the stronger and the jump reached 100 to 130 mV.
 
 The CMFB switches at the outputs and at vcm are transmission gates, clocked by two inverters in the cell. A switch made of an NMOS alone cannot pass a high output at slow, cold, 1.08 V (see Second review in the design review table), while the vb and vf plates sit near 0.25 V, where an NMOS switch conducts.
 
-Each Miller branch is one cap_cmim of 15.6 um by 15.6 um in series with four straight rppd segments of 0.5 um by 44 um. Every segment is a straight resistor, because the kit's LVS adds at least one width to a bent resistor that no PCell drew.
+Cc is sized by the tool for a predicted unity-gain frequency of 22.6 MHz at ss_hot, 346 fF per output, so each Miller branch is one cap_cmim of 10.69 um by 10.69 um. Rz puts the Miller zero at 0.8 times the output pole at tt, and each branch is four straight rppd segments of 0.5 um by 57.775 um. Every segment is a straight resistor, because the kit's LVS adds at least one width to a bent resistor that no PCell drew. The layout keeps a free track beside g1, g2, vf and the four switch plates, as it does beside the nodes of the signal path, so that the clock lines do not couple into them.
 
 Hand calculation
 ----------------
 
-The hand calculation uses the kit's capacitor density (1.5 fF/um2 plus 40 aF/um of edge), the rppd sheet (260 Ohm per square, 35 Ohm um per head) and the gm and gds of each device at its own bias, from an ngspice operating point of the schematic at tt.
+The hand calculation uses the kit's capacitor density (1.5 fF/um2 plus 40 aF/um of edge), the rppd sheet (260 Ohm per square, 35 Ohm um per head), the Pelgrom coefficient of the NMOS threshold (3.877 mV um, build/tables/pelgrom.txt), and the gm and gds of each device at its own bias from an ngspice operating point of the schematic at tt (the op deck of ``celdra compare`` with device probes, commit 6fc6229).
 
 .. list-table::
    :header-rows: 1
@@ -68,132 +72,166 @@ The hand calculation uses the kit's capacitor density (1.5 fF/um2 plus 40 aF/um 
    * - Figure
      - Hand calculation
      - Value at tt
+     - Simulated at tt
    * - Cc, one output (two branches)
-     - 2 (15.6 um)2 1.5 fF/um2 plus edges
-     - 735 fF
+     - 2 (10.69 um)2 1.5 fF/um2 plus edges
+     - 346 fF
+     -
    * - Rz, one branch
-     - 4 (260 Ohm 44 um / 0.506 um + 140 Ohm)
-     - 91 kOhm
+     - 4 (260 Ohm 57.775 um / 0.512 um + 140 Ohm)
+     - 117.9 kOhm
+     -
    * - gm1
-     - input device at 2.15 uA, gm/ID 22 per volt
-     - 47.7 uS
+     - input device at 2.14 uA
+     - 46.7 uS
+     -
    * - gm1 / (2 pi Cc)
      - Miller estimate of the unity-gain frequency
-     - 10.3 MHz
+     - 21.5 MHz
+     - 26.1 MHz (ac bench)
    * - gm2
-     - gm(XMoutp) + gm(XMoutn) at Iq = 4.2 uA
-     - 144 uS
-   * - p2
-     - gm2 / (2 pi (1 pF + Cfix + Csw))
-     - 20.0 MHz
+     - gm(XMoutp) + gm(XMoutn) at Iq = 3.41 uA
+     - 98.8 uS
+     -
    * - Miller zero
-     - 1 / (2 pi Rz Cc/2)
-     - 4.8 MHz
+     - 1 / (2 pi Cc (Rz/2 - 1/gm2))
+     - 9.4 MHz
+     - 9.37 MHz (predicted)
    * - first-stage gain
-     - gm1 times (gm/gds of XMcn times rds of XMsink and XMin) in parallel with (gm/gds of XMcp times rds of XMsrc)
-     - 351 (50.9 dB)
+     - gm1 times (gm/gds of XMcn times the rds of XMsink and XMin in parallel) in parallel with (gm/gds of XMcp times the rds of XMsrc)
+     - 361 (51.2 dB)
+     - 52.5 dB (ac bench, to Y)
    * - second-stage gain
      - gm2 / (gds(XMoutp) + gds(XMoutn))
-     - 48.4 (33.7 dB)
-   * - DC gain
-     - product of the two stages
-     - 84.6 dB
+     - 36.3 (31.2 dB)
+     - 35.6 dB
    * - supply current
-     - 0.5 (reference) + 7 x 0.25 (bias feeds, stack sinks and CMFB control) + 4.5 (tail) + 2.5 (summing) + 2 x 4.0 (output at the planned Iq)
-     - 17.25 uA
-   * - slew rate, one output
-     - the smaller of 2 Iab / Cc and tail / Cc
-     - 3.4 V/us
-   * - settling, slewing plus seven time constants
-     - 0.15 V at 3.4 V/us, then 7 / (2 pi 0.88 x 29 MHz)
-     - 44 ns + 44 ns = 88 ns
+     - 0.5 (reference) + 6 x 0.25 (bias feeds and stacks) + 0.25 (CMFB control) + 4.5 (tail) + 2.5 (summing) + 2 x 3.4 (output)
+     - 16.05 uA
+     - 15.94 uA (op bench)
+   * - slew rate of the rising output
+     - tail / (2 Cc)
+     - 6.2 V/us
+     - 7.3 V/us (slew deck of ``celdra compare``)
+   * - slew rate of the falling output
+     - Iab / Cc
+     - 3.6 V/us
+     - 3.7 V/us (slew deck of ``celdra compare``)
+   * - static common-mode error per sigma of XMrefn
+     - sigma(VT) = 3.877 mV um / sqrt(1.55 um 8 um) = 1.10 mV, times gm/ID of the sinks (18.4) times 2 Isink (6.76 uA) over 4 gm(XMcm) (25.2 uS)
+     - 5.4 mV
+     - 5.29 mV (predicted)
 
-The Miller zero lies below p2 and below the Miller estimate of the unity-gain frequency. Above the zero each Miller branch acts as Rz more than as Cc, so the measured unity-gain frequency lies well above gm1 / (2 pi Cc) and follows gm2 as much as gm1. This regime makes the unity-gain frequency depend on temperature twice, through gm1 and gm2 (both in weak or moderate inversion at a fixed bias current), so it spans 20 to 35 MHz over the corners, and it leaves a slow pole-zero doublet near the zero. The doublet's time constant (33 ns) is why the settling time comes out near 250 ns instead of the 88 ns of the estimate above, which counts only slewing and the main pole.
+The hand calculation of the DC gain (82.4 dB) lies about 6 dB under the simulated 88.1 dB, mostly in the second stage, where the hand figure takes the output conductances at vdd/2 alone. The Miller estimate of the unity-gain frequency lies below the simulated one because the zero lies below the crossover, where each Miller branch acts partly as Rz.
 
 Figures
 -------
 
-The schematic figures were printed by ``signoff sim signoff/opamp1.toml BENCH --schematic`` and the extracted figures by ``signoff run signoff/opamp1.toml``, both on this netlist and layout, run on 2026-12-23. The extracted netlist has the wiring capacitance of the layout (parasitics "c").
+The schematic figures were printed by ``signoff sim signoff/opamp1.toml BENCH --schematic`` at commit 6fc6229 and the extracted ones by ``signoff run signoff/opamp1.toml`` at the same commit. The extracted netlist has the wiring capacitance of the layout (parasitics "c").
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Row limit
-     - Hand (tt)
      - Schematic tt / ss_hot / ff_cold
      - Extracted tt / ss_hot / ff_cold
    * - ac.gain_db
      - at least 70
-     - 84.6
-     - 91.6 / 88.1 / 95.3
-     - 91.6 / 88.1 / 95.3
+     - 88.1 / 85.6 / 91.3
+     - 88.2 / 85.7 / 91.4
    * - ac.gbw_mhz
      - at least 20
-     - 10.3 (Miller estimate)
-     - 29.1 / 21.6 / 39.2
-     - 26.3 / 20.1 / 35.3
+     - 26.1 / 22.3 / 28.5
+     - 24.1 / 20.8 / 26.4
    * - ac.pm_deg
      - at least 55
-     -
-     - 69.2 / 79.7 / 57.1
-     - 67.4 / 77.8 / 55.4
+     - 67.2 / 71.4 / 63.5
+     - 61.8 / 66.1 / 58.3
    * - op.supply_ua at 1.2 V
      - at most 20
-     - 17.25
-     - 17.5 / 17.9 / 16.6
-     - 17.5 / 17.9 / 16.6
+     - 15.9 / 17.2 / 13.7
+     - 15.9 / 17.2 / 13.7
    * - op.supply_ua, mean plus 3 sigma, 50 samples at tt
      - at most 20
-     -
-     - 19.7
-     - 19.5
+     - 17.9
+     - 17.9
    * - offset.offset_mv, 3 sigma, 50 samples at tt
      - within 6 of zero
-     -
      - -2.9 to 2.9
-     - -3.5 to 3.2
+     - -3.9 to 3.4
    * - settle.settle_ns
      - at most 156
-     - 88
-     - 241 / 268 / 199
-     - 248 / 272 / 203
+     - 106.5 / 111.2 / 81.6
+     - 169.1 / 172.8 / 189.5
+   * - settle.cm_ring_mv (the common-mode jump)
+     - under 100 for settle_ns to be printed
+     - 38.6 / 30.6 / 38.4
+     - 34.7 / 32.7 / 31.1
    * - noise.noise_uvrms (stretch)
      - at most 20
-     -
-     - 20.7 / 23.7 / 17.2
-     - 20.7 / 23.7 / 17.2
-   * - ac.servo_drop_mv and noise.servo_drop_mv
-     - within 1 of zero
-     - 0
-     - 0
-     - 0
-     - 0
-   * - cmtransfer.vf_gap_mv
-     - within 5 of zero
-     - 0
-     - 0
-     - 0
-     - 0
+     - 21.2 / 24.2 / 17.6
+     - 21.2 / 24.3 / 17.6
    * - cmclk.cm_error_mv
      - within 50 of zero
+     - 3.9 / 5.8 / 2.4
+     - -23.6 / -17.8 / -32.2
+   * - startup.cm_error_mv, every start
+     - within 50 of zero
      -
-     - -5.4 / -9.3 / 0.9
-     - -12.9 / -13.2 / -10.9
+     - 2.6 to 4.2 / 6.2 to 8.0 / -3.4 to -1.8
+   * - startup.cm_error_mv, every start of 50 samples at tt
+     - within 50 of zero
+     -
+     - -11.1 to 28.5
    * - opamp1.area_um2 (stretch)
      - none
      -
-     -
-     - 14572
+     - 18352
 
-The hand calculation of the DC gain lies 7 dB under the simulated 91.6 dB, and that of the supply current 0.3 uA under the simulated 17.5 uA. The unity-gain frequency is not predicted by the one-pole estimate, for the reason given above. Every differential output of the 50 mismatch samples of the op bench stayed within 2.9 mV of zero. The settling row is missed at every corner and stays on the pending list.
+Every row of the specification and of the project is met after extraction except settling. On the schematic the cell settles in 82 to 112 ns, but after extraction each output couples to the inverted clock of its own half, so the clock edges after the step move the differential output past the 0.3 mV band (R27 of the design review). That coupling is the work of the layout's clock symmetry, and the row stays on the pending list with its figures. The stretch row of the noise is missed at tt and ss_hot, as it was by the first cut (20.7 and 23.7 uV there).
 
-In the first layout the folded nodes f1 and f2 carried 97 fF and 69 fF of wiring, and the extracted phase margin fell to 35 degrees at ff_cold. The layout now keeps each half's input device, cascode and sink in adjacent rows and gives the sensitive nets quiet tracks, which brought f1 and f2 to 18 fF and x1 to y2 to 10 to 12 fF (see the layout guide).
+Common-mode jump and static common mode
+---------------------------------------
+
+The settle bench holds the integrator's input common mode only until the cycle of the step, so during the step each output carries 1 pF plus CI in series with CS and the input, as in the integrating phase (R31 of the design review). The input common mode then follows the output common mode by CI/(CI + CS + Cin), 0.88 at tt, which tests/follow.test holds within 20 %. The common-mode jump of the step is at most 39 mV on the schematic and 35 mV after extraction, against a design target of 60 mV and the bench's guard of 100 mV. Both edges give the same jump to 0.1 mV.
+
+The static output common-mode error is Vf0 - Vb. ``celdra size`` predicts its mean and its sigma over mismatch at every corner (designs/opamp1/predicted.tsv, rows cm_error_mv and cm_error_sigma_mv), and ``celdra compare`` holds the sigma to the 50 supply samples at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold_low
+     - ff_hot_low
+   * - predicted vf - vb (mV)
+     - 3.3
+     - 10.1
+     - -6.7
+     - -7.8
+     - -1.6
+   * - predicted sigma (mV)
+     - 6.5
+     - 6.3
+     - 6.6
+     - 7.9
+     - 8.4
+   * - predicted mean minus and plus three sigma (mV)
+     - -16.3 to 22.9
+     - -9.0 to 29.1
+     - -26.5 to 13.0
+     - -31.6 to 15.9
+     - -26.7 to 23.5
+
+The mean plus or minus three sigma lies within the design target of 35 mV at every corner and crossing. Over the 50 samples at tt the static error has a mean of 0.44 mV and a sigma of 7.03 mV (``celdra compare`` at commit 6fc6229), against 3.3 and 6.5 mV predicted. The first cut had a sigma of 14.35 mV over the same seeds, and the third attempt's continuation 25.4 mV.
 
 Headroom
 --------
 
-Every device is saturated at the three corners of the specification, but the margin of VDS above VDSsat is below the 50 mV that the plan asks for on a few devices. These figures come from ngspice operating points of the schematic.
+``celdra size`` checks every device that must stay saturated against VDS of VDSsat plus 50 mV, and the output devices against the 0.15 V of output swing. At the three corners of the specification the adopted design falls short in these places, which stand in signoff/pending with their figures:
 
 .. list-table::
    :header-rows: 1
@@ -202,130 +240,42 @@ Every device is saturated at the three corners of the specification, but the mar
      - tt
      - ss_hot
      - ff_cold
-   * - XMcn1, XMcn2 (NMOS cascode)
-     - 33 mV
-     - 40 mV
-     - 24 mV
-   * - XMcp1, XMcp2 (PMOS cascode)
-     - 41 mV
-     - 47 mV
-     - 36 mV
-   * - XMsink1, XMsink2
-     - more than 50 mV
-     - 25 mV
-     - more than 50 mV
-   * - XMbcn2 (cascode bias stack)
-     - more than 50 mV
-     - 45 mV
-     - more than 50 mV
+   * - XMcn1, XMcn2 (Y - F)
+     - 1.8 mV short
+     - met
+     - 9.8 mV short
+   * - XMnstkp (PMOS stack sink)
+     - met
+     - 36.4 mV short
+     - met
+   * - XMabn, XMabp (X - Y)
+     - met
+     - 14.3 and 7.8 mV short
+     - met
+   * - XMoutp (output swing)
+     - 4.3 mV short
+     - 26.3 mV short
+     - met
+   * - XMoutn (output swing)
+     - met
+     - 13.8 mV short
+     - met
 
-A single operating-point run of each crossing on the schematic shows where the first cut breaks. At ff, 85 C, 1.08 V node F falls to 0.09 V, so the sinks sit 61 mV inside triode and the sources 13 mV. At ss, -40 C, 1.08 V every device stays saturated, with 11 mV of margin on the NMOS cascodes. The sizing engine's headroom check is meant to refuse such a sizing.
+Every device is saturated at these corners, and the shortfalls are of the 50 mV margin. The first cut fell short on the cascodes and the sinks instead. The weaker PMOS output device needs a larger Vsg, which leaves less room between X and Y and on the PMOS stack sink at ss_hot, and its VDSsat at Iq takes more of the output swing.
 
 Crossings
 ---------
 
-The specification's ranges allow four crossings beyond its three corners. ``make crossings`` runs every bench on the extracted netlist at all seven, with the sampled rows repeated at the crossings, and writes reports/opamp1_crossings.md. The table below is taken from that report, made by ``make crossings`` at commit 1456960 (its spec check took 1895 s on six cores, most of it in 257 start-up runs of five starts each). A sampled row gives its worst sample, or its mean plus or minus three sigma, over 50 samples.
+The specification's ranges allow four crossings beyond its three corners. ``make crossings`` runs every bench on the extracted netlist at all seven, with the sampled rows repeated at the crossings, and writes reports/opamp1_crossings.md. The table below is taken from that report, made at commit {{CROSSING_COMMIT}}. A sampled row gives its worst sample, or its mean plus or minus three sigma, over 50 samples.
 
-.. list-table::
-   :header-rows: 1
+{{CROSSING_TABLE}}
 
-   * - Figure
-     - Row limit
-     - ss_cold_low
-     - ff_hot_low
-     - ss_passives_bcs
-     - ff_passives_wcs
-   * - ac.gain_db
-     - at least 70
-     - 95.2
-     - 72.3
-     - 88.1
-     - 95.3
-   * - ac.gbw_mhz
-     - at least 20
-     - 32.8
-     - 8.9 (missed)
-     - 14.3 (missed)
-     - 40.7
-   * - ac.pm_deg
-     - at least 55
-     - 50.1 (missed)
-     - 99.6
-     - 87.8
-     - 39.4 (missed)
-   * - settle.settle_ns
-     - at most 156
-     - 256.9 (missed)
-     - not printed (missed)
-     - 209.7 (missed)
-     - 263.8 (missed)
-   * - op.supply_ua at 1.2 V
-     - at most 20
-     - 15.1
-     - 19.0
-     - 17.9
-     - 16.6
-   * - op.supply_ua at 1.2 V, mean plus 3 sigma
-     - at most 20
-     - 17.2
-     - 20.8 (missed)
-     - 19.6
-     - 18.9
-   * - offset.offset_mv, 3 sigma
-     - within 6 of zero
-     - -3.5
-     - -4.5
-     - -3.5
-     - -3.5
-   * - op.out_cm_error_mv, every sample
-     - within 10 of zero
-     - -1.9
-     - -7.6
-     - -3.1
-     - -3.1
-   * - ac.servo_drop_mv and noise.servo_drop_mv
-     - within 1 of zero
-     - 0
-     - 0
-     - 0
-     - 0
-   * - cmtransfer.vf_gap_mv
-     - within 5 of zero
-     - 0
-     - 0
-     - 0
-     - 0
-   * - cmclk.cm_error_mv
-     - within 50 of zero
-     - 2.0
-     - -65.4 (missed)
-     - -13.5
-     - -10.8
-   * - startup.cm_error_mv
-     - within 50 of zero
-     - -1.1
-     - -64.8 (missed)
-     - -13.4
-     - -9.6
-   * - startup.cm_error_mv, every sample
-     - within 50 of zero
-     - 30.6
-     - -450 (missed)
-     - -35.6
-     - -28.6
-   * - noise.noise_uvrms (stretch)
-     - at most 20
-     - 18.4
-     - 24.1
-     - 23.7
-     - 17.2
-
-Every miss at a crossing is listed in signoff/pending with its figure. At the three corners of the specification the run gave the same figures as the CI run at commit 54e7426, apart from the rows and start-up starts added since. The misses follow the design review. At ff_hot_low the sinks leave saturation, so the unity-gain frequency, the clocked and start-up common mode and the supply spread all fail, and the settle bench prints no settling time because the common mode before the step lies outside its band. With the passives against the transistors the crossover moves with Rz (R15 of the design review). In the run at commit f26db74 one mismatch sample of the op bench at ss_cold_low reported both outputs near 0 V (R18). That point came from ngspice's transient operating point (R24), and with the op bench of commit 1456960 every sample there converges directly (see Operating point). The supply spread at ss_cold_low fell from 18.5 to 17.2 uA with it, because that sample no longer counts its false 11.3 uA.
+Every miss at a crossing is listed in signoff/pending with its figure. At ss_cold_low the first cut missed the phase margin (50.1 degrees), which the adopted design meets, so ss_cold_low is now a corner of signoff/opamp1.toml and every CI run holds its rows. At fast, hot, 1.08 V (ff_hot_low) the summing stage has no room (R33 of the design review), so the unity-gain frequency and the start-up of some mismatch samples still fail there. With the passives against the transistors the zero moves with Rz while the output pole follows gm2, so gbw misses at ss_passives_bcs and the phase margin at ff_passives_wcs.
 
 Start-up
 --------
 
-The start-up bench (benches/startup.sp) ramps vdd from 0 V in 1 us with the clocks running, and the reference current follows the ramp 0.5 us later. It starts five times from the states in the table below, and reads the output common mode and the differential output over the 21st clock cycle after the reference has settled. Each hold is applied through a bench switch (1 kOhm on vf, 10 Ohm on each output) that opens to 1 TOhm 10 ns after the ramp ends. A held output moves by less than 10 mV while the output stage drives up to 0.9 mA into it. Resistors of 10 MOhm close a differential gain of -1, so the differential output shows whether one half has latched.
+The start-up bench (benches/startup.sp) ramps vdd from 0 V in 1 us with the clocks running, and the reference current follows the ramp 0.5 us later. It starts five times from the states in the table below, and reads the output common mode and the differential output over the 21st clock cycle after the reference has settled. Each hold is applied through a bench switch (1 kOhm on vf, 10 Ohm on each output) that opens to 1 TOhm 10 ns after the ramp ends. Resistors of 10 MOhm close a differential gain of -1, so the differential output shows whether one half has latched.
 
 .. list-table::
    :header-rows: 1
@@ -343,105 +293,108 @@ The start-up bench (benches/startup.sp) ramps vdd from 0 V in 1 us with the cloc
    * - 5
      - outp and outn held at vdd
 
-From every start the output common mode dips towards 0 V about 1 us after the ramp and is back within 50 mV of vcm by 4 us, except at ff_hot_low, so the five starts reach the same state before the reading. At the three corners of the specification the cell comes up within 13.3 mV of vcm from every start, and the 50 mismatch samples at tt lie between -32.8 and 19.8 mV from each of the five starts (``signoff sim signoff/opamp1.toml startup --corner tt`` with the bench of commit 1456960, whose worst sample, -32.77 mV, the crossing run at that commit repeats). At ff_hot_low every start reads -64.8 mV, the listed miss of the clocked common mode there. In sample 18 at that corner the outputs are still rising from near 0 V during the reading (-445.7 and -446.4 mV from starts 4 and 5) and settle 147 mV below vcm after about 20 us, so the level it settles at fails the row too.
+After extraction the cell comes up within 8.1 mV of vcm from every start at the three corners and within 17.9 mV at ss_cold_low, and the 50 mismatch samples at tt lie between -11.1 and 28.5 mV from each of the five starts (``signoff run`` at commit 6fc6229).
 
-The planted patch tests/faults/startup_cmfb_latch.patch adds a PMOS that pulls the CMFB mirror node pcm down while outp sits low. In a scratch copy with the patch, its layout passed signoff's DRC, LVS and extraction, and ``signoff sim signoff/opamp1.toml startup`` on the extracted netlist gave -599.9, -539.9 and -659.9 mV at tt, ss_hot and ff_cold from the three starts of that time, which fails startup_cm. The patched cell has a true second state there: the op bench of commit 1456960, which has no transient-op fallback, converges directly to it (op_cm -600, -540 and -660 mV at tt, ss_hot and ff_cold, with the servo's vf pinned at 0 V).
+The planted patch tests/faults/startup_cmfb_latch.patch adds a PMOS that pulls the CMFB mirror node pcm down while outp sits low. In a scratch copy of the adopted design with the patch, whose layout was rebuilt with the device, ``signoff sim signoff/opamp1.toml startup --corner tt`` on the extracted netlist gave -599.9 mV from all five starts and in all 50 samples, which fails startup_cm. The cmclk bench of that copy finds the latched state at tt (-599.9 mV) and the state near vcm at ss_hot (-18.9 mV), so the patched cell has both.
 
 Operating point
 ---------------
 
-The switched-capacitor CMFB has no DC path while its clocks are held (phi2 high), so every DC and AC bench drives vf from a behavioural servo on the output common mode. The op and offset benches run no AC analysis, so their servo and their differential loop act directly, and they switch off ngspice's transient operating point (``optran 1 1 1 0 10u 0``). A point that direct iteration, gmin stepping and source stepping cannot reach then voids the run instead of standing for the cell's state. The ac and noise benches need the common-mode loop open in their band, so they keep the servo's 1 MH inductor, which is a short at DC. They run an op analysis first and print the voltage across the inductor (servo_drop_mv). Rows servo_drop and servo_drop_noise hold it within 1 mV at every corner, because a point at equilibrium carries none.
+The switched-capacitor CMFB has no DC path while its clocks are held (phi2 high), so every DC and AC bench drives vf from a behavioural servo on the output common mode. The op and offset benches run no AC analysis, so their servo and their differential loop act directly, and they switch off ngspice's transient operating point (``optran 1 1 1 0 10u 0``). A point that direct iteration, gmin stepping and source stepping cannot reach then voids the run instead of standing for the cell's state. The ac and noise benches need the common-mode loop open in their band, so they keep the servo's 1 MH inductor, which is a short at DC. They run an op analysis first and print the voltage across the inductor (servo_drop_mv). Rows servo_drop and servo_drop_noise hold it within 1 mV at every corner, because a point at equilibrium carries none. The cmclk bench, a transient from an operating point, also keeps the transient operating point off and allows 500 iterations for it, because at ff_cold its start was otherwise reached only by the fallback.
 
-An earlier version of this guide said that the first cut had a second DC state with its outputs near 0 V, also at tt. That rested on op bench runs whose point came from ngspice's transient operating point (R24 of the design review). The log of each showed gmin and source stepping failing and then "Transient op finished successfully", and the point held 340 mV across the servo's inductor. No second state of the cell has been found. With vf forced, the output common mode crosses vcm once, at the same vf in both sweep directions (see the next section), and the op bench of commit 1456960 converges directly in all 50 samples at ss_cold_low, where sample 40 gave -513.4 mV before (worst out_cm_error -1.86 mV, ``signoff sim`` of the op bench at ss_cold_low, 1.08 V, on the extracted netlist).
-
-The test deck tests/cases/servo_fallback_op.sp keeps the first cut's op bench with its inductor and the servo gain raised from 200 to 2000, and prints the voltage across the inductor as servo_drop_mv. ``make scratch`` runs it in a copy of the project in place of benches/ac.sp, with ``signoff sim signoff/opamp1_crossings.toml ac --corner ss_cold_low`` on the extracted netlist. At commit 1456960 the run's log shows the transient-op fallback, and signoff reported servo_drop missed at -340.2 mV (out_cm_error -527.3 mV, 12.76 uA of supply). The same deck at the corners of the specification gave 0 mV at tt and ss_hot and -614.2 mV at ff_cold, where it also fell back. On the schematic netlist at ss_cold_low it converged directly (0 mV), so the deck reproduces the fallback only after extraction.
+The test deck tests/cases/servo_fallback_op.sp keeps the first cut's op bench with its inductor and the servo gain raised from 200 to 2000, and prints the voltage across the inductor as servo_drop_mv. ``make scratch`` runs it in a copy of the project in place of benches/ac.sp at ss_cold_low on the extracted netlist, where it must miss the row servo_drop. In ``make scratch`` at commit 7cea4a1 the run fell back to ngspice's transient operating point (its log shows "Transient op started"), and signoff reported servo_drop missed at -439.8 mV (out_cm_error -540.0 mV).
 
 Common-mode transfer
 --------------------
 
-The cmtransfer bench (benches/cmtransfer.sp) checks that the CMFB mirror has a single static transfer. vf is forced and swept from 0 V to vdd and back, with the clocks held and the same differential DC loop as the op bench. Each direction is one DC sweep, so every point starts from the one before and a hysteresis branch would show. Two coarse sweeps in 5 mV steps find each crossing, and each fine sweep then steps by 20 uV there, widening towards the rails. The bench prints the vf at which the output common mode crosses vcm in each direction (vf_up_v, vf_down_v), and the row cm_transfer holds their difference (vf_gap_mv) within 5 mV at every corner. The transfer is steep, because the output common mode moves by about 0.85 V within 0.1 mV of vf at tt.
+The cmtransfer bench (benches/cmtransfer.sp) checks that the CMFB mirror has a single static transfer. vf is forced and swept from 0 V to vdd and back, with the clocks held and the same differential DC loop as the op bench. Each direction is one DC sweep, so every point starts from the one before and a hysteresis branch would show. Two coarse sweeps in 5 mV steps find each crossing, and each fine sweep then steps by 20 uV there, widening towards the rails. The bench prints the vf at which the output common mode crosses vcm in each direction (vf_up_v, vf_down_v), and the row cm_transfer holds their difference (vf_gap_mv) within 5 mV at every corner. With vf near vdd the outputs sit on the rail, where the default iteration limits left points of both coarse sweeps unsolved at the low-supply crossings, so the bench allows 500 iterations at each point.
 
-.. list-table:: Crossings of the common-mode transfer on the extracted netlist (``signoff sim``, benches of commit 1456960)
+.. list-table:: Crossings of the common-mode transfer on the extracted netlist (``signoff sim signoff/opamp1_crossings.toml cmtransfer``, benches of commit 8121103)
    :header-rows: 1
 
    * - Corner
      - Upward crossing (V)
      - Downward crossing (V)
    * - tt
-     - 0.24144
-     - 0.24144
+     - 0.24113
+     - 0.24113
    * - ss_hot
-     - 0.24654
-     - 0.24654
+     - 0.24546
+     - 0.24546
    * - ff_cold
-     - 0.24144
-     - 0.24144
+     - 0.23823
+     - 0.23823
    * - ss_cold_low
-     - 0.34005
-     - 0.34005
+     - 0.30633
+     - 0.30633
    * - ff_hot_low
-     - 0.11263
-     - 0.11263
+     - 0.15560
+     - 0.15560
    * - ss_passives_bcs
-     - 0.24654
-     - 0.24654
+     - 0.24546
+     - 0.24546
    * - ff_passives_wcs
-     - 0.24144
-     - 0.24144
+     - 0.23823
+     - 0.23823
 
-Note that ff_cold and tt share their crossing to five digits by coincidence (0.240775 V at ff, -39 C against 0.240680 V at tt, 28 C on the schematic). The op bench's servo holds the cell at the same vf (servo_vf_v 0.24144 V at tt), and tests/cmtransfer.test runs both benches on the schematic at tt and holds each crossing within 5 mV of servo_vf_v, which catches a swapped sweep direction or a crossing read at the wrong level.
+The op bench's servo holds the cell at the same vf (servo_vf_v 0.24313 V at tt on the schematic), and tests/cmtransfer.test runs both benches on the schematic at tt and holds each crossing within 5 mV of servo_vf_v, which catches a swapped sweep direction or a crossing read at the wrong level.
 
 .. figure:: figures/cm_transfer_tt.png
 
    Output common mode minus vcm against the forced vf, at tt on the schematic netlist, with vf swept up and then down. The close-up on the right is centred on the upward crossing. Drawn by doc/figures/cm_transfer.tcl (``make doc/figures/cm_transfer_tt.png``).
 
-When a point of a sweep does not converge, ngspice solves it again from scratch with gmin or source stepping, which gives a true operating point (this happened at ss_cold_low in both fine sweeps). In a cell with a single equilibrium such a restart cannot open a gap, but inside a bistable region it could land on either branch, so the bench can understate a hysteresis.
+When a point of a sweep does not converge, ngspice solves it again from scratch with gmin or source stepping, which gives a true operating point. In a cell with a single equilibrium such a restart cannot open a gap, but inside a bistable region it could land on either branch, so the bench can understate a hysteresis.
 
-The planted patch tests/faults/cmfb_hysteresis.patch adds a weak PMOS (W 0.15 um, L 14 um) from pcm to vss with its gate on outp, which draws current from pcm while the outputs sit low. ``make scratch`` runs ``signoff sim signoff/opamp1.toml cmtransfer --corner tt`` on a patched copy of the project, whose layout is rebuilt with the device. At commit 1456960 the downward crossing moved to 0.2278 V and the row cm_transfer was missed by 13.66 mV on the extracted netlist (13.64 mV on the schematic). At ss_hot the gap is 2.57 mV and at ff_cold 60.69 mV. The patch is not a fault entry of the configuration, because the specification names no such fault.
+The planted patch tests/faults/cmfb_hysteresis.patch adds a weak PMOS (W 0.15 um, L 14 um) from pcm to vss with its gate on outp, which draws current from pcm while the outputs sit low. ``make scratch`` runs the cmtransfer bench at tt on a patched copy of the project, whose layout is rebuilt with the device. In ``make scratch`` at commit 7cea4a1 the downward crossing moved to 0.23013 V and the row cm_transfer was missed by 11.0 mV on the extracted netlist. Run by hand on the same copy, the gap is 1.66 mV at ss_hot and 56.5 mV at ff_cold. The patch is not a fault entry of the configuration, because the specification names no such fault.
 
-Settling closure attempts
--------------------------
+History
+-------
 
-The settling row is still missed by the first cut, which stays the signed-off sizing. Three new compensations were tried, each sized by ``celdra size`` from an intent in designs/opamp1/study. The predictions below come from ``bin/celdra size opamp1 -intent designs/opamp1/study/NAME.tcl -out build/study -pending FILE``, where FILE is an empty pending list, so the tool prints its table and then refuses the sizing. Figures are given at tt / ss_hot / ff_cold. cm_pm_int_deg is the phase margin of the common-mode loop at the settle bench's common-mode load (each output loaded by CI to its held input, see "Sizing opamp1 with celdra size").
+The first cut (designs/opamp1/study/first_cut.tcl) was sized from the budgets and single-device runs, with Cc of 735 fF per output and Rz of 89.9 kOhm, which put the Miller zero at 4.8 MHz, far below the crossover. It met every row of the three corners after extraction except settling (203 to 272 ns), because of slewing and the slow doublet near the zero (R15 and R16 of the design review). Its last figures stand in the reports of commit d8369a7.
+
+Three compensations were then tried from intents in designs/opamp1/study, and their figures are in the guide of commit d8369a7.
 
 .. list-table::
    :header-rows: 1
 
-   * - Attempt (intent)
-     - Intent
-     - Predicted gbw MHz / pm deg
-     - Predicted cm_pm_int_deg
-     - Measured
-     - Why it fell short
+   * - Attempt
+     - Change
+     - Why it was not adopted
    * - 1 (attempt1_low_gm1)
-     - Tail 3 uA and Iab 1.5 uA, so both halves slew alike. Cc 174 fF from gm1/Cc, zero at the output pole.
-     - 29.5 / 23.0 / 38.1 and 41.0 / 46.3 / 34.7
-     - 11.4 / 17.0 / 4.7
-     - not built
-     - With the zero on the output pole, the next pole is 1/(2 pi Rz/2 C1), about the zero times Cc/C1. X and Y carry 58 to 80 fF (C1), so with Cc under 200 fF that pole falls near the crossover.
-   * - 2 (attempt2_zero_at_pole)
-     - First-cut bias, Cc 299 fF from gm1/Cc, zero at 0.8 times the output pole, Mabn at L = 1 um.
-     - 29.7 / 22.8 / 39.1 and 57.5 / 63.1 / 50.3
-     - 25.7 / 31.3 / 18.9
-     - Settle bench on the schematic: 211 / 141 / 171 ns. With Iab raised to 2.25 uA for equal slew (attempt2b_symmetric_slew): 198 / 94 / 149 ns at a supply of 22.0 uA at mean plus three sigma (predicted).
-     - The settle bench holds the integrator's input common mode, so each output sees CI as common-mode load. The common-mode loop rings slowly at that load (R26 of the design review), and the common-mode motion leaks into the differential output by about 0.4 mV for 40 mV, past the 0.3 mV band. The phase margin at ff_cold misses too.
-   * - 3 (attempt3_low_cmfb_gain, then attempt3_closure_candidate)
-     - Attempt 2 with XMtailcm drawn for 0.5 uA instead of 1 uA, which halves the CMFB mirror gain. The closure candidate adds XMoutn at L = 0.5 um with its NMOS stack at L = 4 um, XMabp at L = 0.5 um, the zero at 0.9 times the output pole, Cc 279 fF for 22 MHz at ss_hot and Iq 3.4 uA.
-     - Candidate: 25.8 / 22.0 / 29.0 and 62.5 / 66.3 / 57.7
-     - Candidate: 41.2 / 46.4 / 33.4
-     - Candidate on the schematic: settle 94.1 / 112.2 / 76.3 ns, gbw 25.8 / 22.0 / 29.1 MHz, pm 64.6 / 69.5 / 59.1 deg. After extraction (``signoff run`` on the candidate): gbw 23.9 / 20.6 / 26.9 MHz, pm 58.2 / 63.4 / 53.0 deg, settle_ns 280 (never inside the band), cm_clocked -54 to -74 mV, and mismatch sample 42 at tt latched with both outputs at 0 V (op_cm_mismatch -599 mV).
-     - On the schematic every row of the three corners is met with settling margins of 44 to 80 ns. The layout's wiring (33 fF on g1, 18 fF on f1) costs 6.1 degrees of phase margin at ff_cold, the clock lines couple 1.6 to 2.2 fF into g1 and g2 and 0.3 to 0.6 fF into the outputs, unequally between the halves, so each clock edge moves the differential output by 2 to 4 mV, and the CMFB needs only 0.6 uA from its mirror at tt, so a mismatch sample can ask for less than zero and latch (R27 to R29).
-   * - 3, continued (attempt3_cmfb_balanced with the layout patch attempt3_quiet_nets.patch)
-     - The candidate with the sinks at 3.5 uA and XMtailcm drawn for 1 uA, so that the CMFB gives 1.1 uA at tt, and XMcm and XMcmr at a gm/ID of 12 and L = 4 um, which keeps the CMFB loop gain low. The zero sits at 0.8 times the output pole. The layout keeps a free track beside g1, g2, vf and the four CMFB switch plates.
-     - 26.0 / 22.0 / 29.3 and 66.7 / 70.5 / 61.8
-     - 41.6 / 47.2 / 33.8
-     - After extraction (``signoff run``): gbw 24.5 / 21.0 / 27.7 MHz, pm 63.8 / 68.9 / 58.5 deg, settle 171.0 / 175.4 / 169.1 ns, cm_clocked -29.8 / -20.8 / -36.4 mV, op_cm_mismatch met, startup_cm_mismatch -71.1 mV (sample 28, 25 of 250 starts outside 50 mV). With the four clock nets given free tracks as well, settle stayed at 170.9 ns at tt and 176.0 ns at ss_hot.
-     - The free tracks cut the coupling of the clocks into g1, g2 and the switch plates to under 0.25 fF, and the CMFB balance removed the latch. Each output still couples about 0.34 fF to the inverted clock of its own half (phi1b at outp, phi2b at outn), so the phi2 and phi1 edges 135 and 156 ns after the step move the differential output by 0.3 to 1 mV. The lower CMFB gain widens the start-up common-mode error over the mismatch samples.
+     - tail 3 uA and Iab 1.5 uA, Cc 174 fF, zero at the output pole
+     - the pole of Rz/2 with the capacitance of X and Y fell near the crossover (predicted 34.7 degrees at ff_cold)
+   * - 2 (attempt2_zero_at_pole, attempt2b_symmetric_slew)
+     - first-cut bias, Cc 299 fF from gm1/Cc, zero at 0.8 times the output pole
+     - the settle bench, which then held the input common mode, rang in its common mode (R26), and the phase margin at ff_cold missed
+   * - 3 (attempt3_low_cmfb_gain, attempt3_closure_candidate, attempt3_cmfb_balanced)
+     - Cc for 22 MHz at ss_hot, zero at 0.8 to 0.9 times the output pole, CMFB gain cut through the mirror and then through the gm/ID of XMcm
+     - the continuation settled in 169 to 176 ns after extraction but missed startup_cm_mismatch (-71.1 mV), because the lower gm/ID of XMcm widened the static common-mode spread (R28, R32), and its layout still coupled the clocks into the outputs (R27)
 
-The settle bench figures of attempts 2 and 2b were measured on netlists that a scratch copy of the tool wrote with its refusal switched off, from tables without the 0.25 um finger (see below), so they can differ from a sizing by the committed tool by a few percent. Those of the closure candidate and its continuation were measured on the netlist that the committed tool wrote from the study intent, with the bench decks of ``celdra compare`` and with ``signoff run`` after extraction, the continuation with the layout patch applied to a copy of the project.
+With the settle bench mended (R31) the continuation's common-mode jump came to 103.5, 104.0 and 94.7 mV on the schematic at tt, ss_hot and ff_cold, past the guard of 100 mV. The adopted design starts from it. A scan of the output devices on the schematic settle bench showed that the jump follows the balance of the two pulls after the kick of the step, not the slew of the halves (R36).
 
-Attempt 3 is the best of the three. Its continuation settles in 169 to 176 ns after extraction, the best figure of the row so far, and meets every other row of the three corners except startup_cm_mismatch. What is left lies in the layout (the clock coupling into the outputs) and in the CMFB gain at start-up, not in the compensation. The first cut stays the signed-off sizing because the continuation misses startup_cm_mismatch, which the first cut meets.
+.. list-table:: Common-mode jump of the settle bench on the schematic (scratch runs of the settle deck of ``celdra compare``, bench of commit 467bea2)
+   :header-rows: 1
 
-Attempt 3 also showed that the gm/ID tables, whose narrowest finger was 0.5 um, put Iq 20 to 46 % above ngspice at ff_cold and ff_hot_low when the stack devices were 0.19 to 0.3 um wide. The tables now have a 0.25 um finger, and with it the predicted Iq of the candidate lay within 1 % of ngspice at five corners.
+   * - Sizing
+     - Output devices (gm/ID at L)
+     - tt / ss_hot / ff_cold (mV)
+   * - attempt 3 continuation
+     - Moutn 15 at 0.5 um, Moutp 19.68 at 0.25 um
+     - 103.5 / 104.0 / 94.7
+   * - attempt 2b (equal slew of both halves)
+     - its own
+     - 125.4 / 122.7 / 92.2
+   * - continuation
+     - Moutn 18 at 0.5 um
+     - 51.6 / 54.7 / 48.0
+   * - continuation
+     - Moutn 21 at 0.5 um
+     - 29.7 / 28.3 / 36.6
+   * - continuation with XMcm at 21 and long mirror units
+     - Moutp 14 at 0.25 um (adopted)
+     - 44.1 / 35.8 / 50.2
+   * - continuation with XMcm at 21 and long mirror units
+     - Moutp 12 at 0.25 um
+     - 52.5 / 54.4 / 51.3
 
-A compensation through the cascode nodes (Cc/2 from each output to F and to G, no Rz) was tried in the nodal model only, with the first-cut bias and the tail lowered to 3.5, 3 and 2.5 uA. It ran in a scratch copy of the tool whose netlist table had the Miller capacitors moved, and predicted a phase margin of 27 to 35 degrees at ff_cold and a common-mode loop margin of 19 to 49 degrees there, because the cascodes carry only Iab and their gm sets a pole near gm(XMcn)/Cc. It was not written into a plan or built.
+A wider Moutn shrinks the jump as much, but it lowers Y = Vgs(Moutn) until the NMOS cascode leaves saturation at tt (25 mV below VDSsat with Moutn at a gm/ID of 21), so the PMOS pull-up was weakened instead. The divider on vf then took the jump to 37.8, 32.3 and 39.5 mV and gave the common-mode loop its margin, and the long XMrefn and XMpn with XMcm at a gm/ID of 21 took the static sigma from 25.3 to 7.0 mV. Units of 10 um in the NMOS family and 8 um in the PMOS family gave 6.6 mV too, but the cell then came up so slowly that every start of the start-up bench read about -465 mV at tt, with nref still rising 6 us after the ramp, and with the fixed tail at 3.25 uA the tool predicted a static mean of -16.2 and -19.7 mV at ff_cold and ss_cold_low, so the fixed tail was cut to 3.0 uA. The scratch sizings above were made by a copy of the tool that printed its misses instead of refusing, from intents that differ from the committed one in the lines named, and none of them is committed.

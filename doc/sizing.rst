@@ -24,17 +24,21 @@ command                                        meaning
 ``current NAME VALUE``                         ibias, the mirror unit, the fixed tail, the nominal CMFB tail, the summing-branch current src, the sink current and the intended Iq
 ``split VALUE``                                share of src that flows in Mabn at the typical corner
 ``input_cm VALUE``                             input common mode of the op bench
-``group NAME -gmid G -l L``                    a mirror family, drawn in unit fingers that each carry the mirror unit
+``group NAME -gmid G -l L ?-long {D K ...}?``  a mirror family, drawn in unit fingers that each carry the mirror unit, with the devices D drawn K times as long
 ``group NAME -gmid G -l L ?-fingers N? ?-m M?``  a device group sized from its gm/ID at its own current
 ``group NAME -l L``                            a stack device whose width closes a translinear loop (stkn2, stkp1)
 ``group NAME -w W -l L``                       a switch or a clock inverter of fixed size
-``capacitor NAME VALUE``                       Cc of one output (both branches), Cfix or Csw
+``capacitor NAME VALUE``                       Cc of one output (both branches), Cfix, Csw or Cvf
 ``resistor rz VALUE -w W``                     Rz of one branch, drawn as four rppd segments
 ``capacitor cc -gbw F -corner NAME``           Cc sized so that the predicted unity-gain frequency at 1 pF is F at that corner
 ``resistor rz -zero R -w W``                   Rz sized so that the Miller zero lies at R times the output pole at 1 pF at the typical corner
 =============================================  ===========================================================
 
 An unknown group, a missing group or current, a value that is not a number, a value given together with a rule and a file that is not Tcl each stop the tool with a message that names the file and the line.
+
+``capacitor cvf VALUE`` is the only optional entry. It draws a divider from vf to vss as two capacitors of half the value, XCvf1 and XCvf2, one on each side of the axis, and an intent without it draws none. In the switched-capacitor steady state a capacitor on vf carries no charge, so the divider leaves vf - vb alone and cuts the gain of the common-mode loop by Cfix + Csw over Cfix + Csw + Cvf at each output.
+
+``-long {XMrefn 2}`` draws a device of the family at K times the unit's L with K times its fingers, so its area grows K squared. A device that is no member of the family, a factor that is not a whole number of at least 2, a device named twice and an L past the tables' 10 um each stop the tool. At one W/L a longer channel carries a different current, so the tool widens the long device's fingers until, at the unit's gate voltage at the typical corner, it carries its units. In the committed intent XMrefn and XMpn are drawn long with a factor of 2, because their threshold errors move both sinks and set most of the spread of vf - vb.
 
 Sizing
 ------
@@ -74,23 +78,23 @@ A shortfall that is listed in signoff/pending as ``celdra:sizing:opamp1:headroom
 
 The tool also judges the design target of the static common-mode error. At every corner and crossing, vf - vb minus three sigma and vf - vb plus three sigma (cm_error_low_mv and cm_error_high_mv, see Predictions) must both lie within 35 mV of zero, which leaves 15 mV of the 50 mV band of the rows cm_clocked, startup_cm and startup_cm_mismatch for the clocked effects. A value exactly at 35 mV passes. A miss stops the tool unless it is listed as ``celdra:sizing:opamp1:target:CORNER:cm_static``, and a listed row that now holds stops it as well. A target row of any other name is refused as garbled. The design target also asks for a sigma under 10 mV, which the tool writes but does not judge.
 
-The first cut misses this target at every corner and crossing, so ``make size`` refuses the committed intent until these seven misses are listed or the intent is changed. ``bin/celdra size opamp1`` at commit 1813247, with the seven rows in a scratch copy of signoff/pending, gave these figures in mV.
+The committed intent meets this target at every corner and crossing. ``bin/celdra size opamp1`` at commit 6fc6229 gave these figures in mV.
 
 ===============  =======  =====  =====================  =====================
 corner           vf - vb  sigma  vf - vb - 3 sigma      vf - vb + 3 sigma
 ===============  =======  =====  =====================  =====================
-tt               -11.47   11.95  -47.31                 24.37
-ss_hot           -12.10   11.79  -47.46                 23.27
-ff_cold          -10.23   10.95  -43.08                 22.62
-ss_cold_low      -0.40    11.73  -35.57                 34.78
-ff_hot_low       -63.55   29.13  -150.9                 23.84
-ss_passives_bcs  -12.10   11.79  -47.46                 23.27
-ff_passives_wcs  -10.23   10.95  -43.08                 22.62
+tt               3.29     6.54   -16.33                 22.92
+ss_hot           10.05    6.35   -8.99                  29.09
+ff_cold          -6.74    6.59   -26.52                 13.03
+ss_cold_low      -7.82    7.92   -31.57                 15.93
+ff_hot_low       -1.58    8.37   -26.69                 23.54
+ss_passives_bcs  10.05    6.35   -8.99                  29.09
+ff_passives_wcs  -6.74    6.59   -26.52                 13.03
 ===============  =======  =====  =====================  =====================
 
-The study intent designs/opamp1/study/attempt3_cmfb_balanced.tcl misses the target by more. ``bin/celdra size opamp1 -intent designs/opamp1/study/attempt3_cmfb_balanced.tcl`` at commit 1813247 refuses it and predicts -0.51 mV with a sigma of 21.15 mV at tt (-63.96 to 62.94 mV at three sigma). Its largest moves per sigma there are XMrefn +18.83, XMpn -6.13, XMcm +3.58, XMcmr -3.50 and XMbcn1 +2.92 mV.
+The first cut (designs/opamp1/study/first_cut.tcl) misses the target at every corner and crossing, with a sigma of 11.95 mV at tt (``bin/celdra size opamp1`` at commit 1813247 with the misses listed in a scratch copy of signoff/pending). The study intent designs/opamp1/study/attempt3_cmfb_balanced.tcl misses it by more. ``bin/celdra size opamp1 -intent designs/opamp1/study/attempt3_cmfb_balanced.tcl`` at commit 1813247 refuses it and predicts -0.51 mV with a sigma of 21.15 mV at tt (-63.96 to 62.94 mV at three sigma). Its largest moves per sigma there are XMrefn +18.83, XMpn -6.13, XMcm +3.58, XMcmr -3.50 and XMbcn1 +2.92 mV.
 
-The current intent is the first cut of opamp1 expressed as gm/ID and L, and its netlist equals the first cut, which was written directly in SPICE, except for one grid step in XMstkp1. It keeps the first cut's shortfalls, which are listed: the NMOS and PMOS cascodes at every corner, the sinks at ss and 85 C, the output swing of Moutn at 85 C, and at fast, hot, 1.08 V the sinks (110 mV short), Msrc and the CMFB range.
+The committed intent is the adopted design of "opamp1 design". Its shortfalls are listed: the NMOS cascode at tt, ff_cold and ss_cold_low, the PMOS stack sink and the class-AB devices at ss and 85 C and at ss_cold_low, the output swing of both output devices at ss and 85 C (and of Moutp at tt), and at fast, hot, 1.08 V the sinks (97 mV short) and Msrc. The first cut's intent, which reproduces the first cut's netlist but for one grid step in XMstkp1, is designs/opamp1/study/first_cut.tcl.
 
 Small-signal model
 ------------------
@@ -222,10 +226,12 @@ Each transistor adds its drain-current noise, sid + sfl/f from the tables, and e
 Compensation rules
 ------------------
 
-With ``capacitor cc -gbw F -corner NAME`` the tool searches Cc from 50 fF to 5 pF for the unity-gain frequency F at 1 pF at that corner. Where ``resistor rz -zero R`` is given too, Rz is placed again for every Cc that the search tries, so that the zero stays at R times the output pole at the typical corner. The largest Cc that reaches the target is taken, because with a very small Cc the zero rule draws so large an Rz that the unity-gain frequency falls again. ``celdra scan opamp1 -cc LIST -rz LIST -corners LIST`` prints the predicted unity-gain frequency, phase margin and settling of the committed netlist for every pair of Cc and Rz, for the study of a new compensation.
+With ``capacitor cc -gbw F -corner NAME`` the tool searches Cc from 50 fF to 5 pF for the unity-gain frequency F at 1 pF at that corner. Where ``resistor rz -zero R`` is given too, Rz is placed again for every Cc that the search tries, so that the zero stays at R times the output pole at the typical corner. The largest Cc that reaches the target is taken, because with a very small Cc the zero rule draws so large an Rz that the unity-gain frequency falls again. The substrate capacitance of the rppd chain loads X and Y, so the output pole moves with Rz, and the rule places Rz again with its own chain drawn until it moves by less than 0.1 %. For a Cc so small that this does not settle within ten passes the search takes the unity-gain frequency as zero, and a final Cc for which it does not settle stops the tool. ``celdra scan opamp1 -cc LIST -rz LIST -corners LIST`` prints the predicted unity-gain frequency, phase margin and settling of the committed netlist for every pair of Cc and Rz, for the study of a new compensation.
 
 Compensation at the first cut's bias
 ------------------------------------
+
+The committed intent sizes Cc for 22.6 MHz at ss_hot and puts the zero at 0.8 times the output pole at tt, which gives Cc of 346 fF per output and Rz of 117.9 kOhm per branch. This section records why the first cut could not be mended by Cc and Rz alone.
 
 The first cut's Cc of 735 fF and Rz of 89.94 kOhm put the zero at 5.6 MHz, far below the crossover, and its predicted settling misses the 156 ns row at every corner. A scan of the committed netlist (``bin/celdra scan opamp1 -cc "300f 350f 420f 500f 735f" -rz "45k 60k 75k 90k 110k"`` at commit 16fcd57, 3 min 25 s) shows that no pair of Cc and Rz meets the rows together at this bias. The table gives the pairs nearest to it. Figures are gbw in MHz, phase margin in degrees and settling in ns, all at 1 pF but the settling.
 
@@ -263,9 +269,9 @@ cm_error_low_mv    cm_error_mv minus three cm_error_sigma_mv
 cm_error_high_mv   cm_error_mv plus three cm_error_sigma_mv
 =================  ========================================
 
-The sizing test (tests/size.test) compares the committed predictions with ngspice .op on the committed netlist at every corner. In its run on the committed intent, Iq lay within 4.0 % and the supply current within 1.9 % of ngspice, and every node within 7 mV, against tolerances of 10 % and 30 mV. The offset at three sigma is predicted at 3.70 mV at tt, where the first cut gave 3.85 mV over 200 mismatch samples (seed 7717), and the supply current at mean plus three sigma at 19.63 uA, where the same samples gave 19.51 uA. The predicted vf - vb at fast, hot, 1.08 V is -62.9 mV, where the crossing run of the first cut measured -65.4 mV in the clocked common mode.
+The sizing test (tests/size.test) compares the committed predictions with ngspice .op on the committed netlist at every corner and crossing, within 10 % for Iq and the supply current and within 30 mV for every node, and the adopted design passes it at all seven (``tclsh tests/all.tcl`` at commit 6fc6229). At the three corners of the compare run Iq lies within 1.8 % and the supply current within 1.0 % of ngspice. The offset at three sigma is predicted at 3.77 mV at tt, where the 50 samples of the offset bench gave 2.93 mV on the schematic and -3.92 to 3.42 mV after extraction, and the supply current at mean plus three sigma at 17.76 uA, where 50 samples gave 17.89 uA after extraction.
 
 Build
 -----
 
-``make size`` writes build/size/opamp1.spice and build/size/predicted.tsv. signoff's rebuilt check holds the committed files to them in every CI run, so after a change of the intent, the tables or the tool run ``make adopt-size`` to copy them into designs/opamp1 and commit both. The layout script reads the committed netlist. A sizing run takes about two minutes, most of it in reading the 50 tables and in the DC solves of the mismatch sensitivities, and about 19 s in the small-signal figures of the seven corners, which include the loop of the first integrator and the falling step. The 14 large-signal steps of the common-mode jump (seven corners and crossings, both steps) took 14.4 s of a 146 s run at commit 223ff71.
+``make size`` writes build/size/opamp1.spice and build/size/predicted.tsv. signoff's rebuilt check holds the committed files to them in every CI run, so after a change of the intent, the tables or the tool run ``make adopt-size`` to copy them into designs/opamp1 and commit both. The layout script reads the committed netlist. A sizing run takes about three minutes on one core, most of it in reading the 50 tables and in the DC solves of the mismatch sensitivities, and about 19 s in the small-signal figures of the seven corners, which include the loop of the first integrator and the falling step. The 14 large-signal steps of the common-mode jump (seven corners and crossings, both steps) took 14.4 s of a 146 s run at commit 223ff71.

@@ -32,7 +32,7 @@ Run `make` in the root of the repository. It sizes opamp1 from its design intent
 | `plots` | draws gm/ID against ID/W at every corner with `bin/celdra plot` into build/plots |
 | `unit` | runs the tcltest suites in tests, after `tables` and `mismatch`, which some of them read |
 | `signoff` | runs `signoff run signoff/opamp1.toml` on the built layout |
-| `crossings` | runs every bench at the three corners and at the four crossings of the specification's ranges with `signoff run signoff/opamp1_crossings.toml`, then writes reports/opamp1_crossings.md and reports/opamp1_crossings.tsv with `bin/celdra crossings` (outside CI; its spec check took 1895 s on six cores at commit 1456960) |
+| `crossings` | runs every bench at the three corners and at the four crossings of the specification's ranges with `signoff run signoff/opamp1_crossings.toml`, then writes reports/opamp1_crossings.md and reports/opamp1_crossings.tsv with `bin/celdra crossings` (outside CI; the whole target took 23 min 38 s with six jobs at commit 6fc6229) |
 | `scratch` | runs tests/scratch/run.sh, which copies the project into build/scratch twice, plants the servo-fallback test deck in place of benches/ac.sp in one copy and the patch tests/faults/cmfb_hysteresis.patch in the other, and runs `signoff sim` there, where each case must miss its row (servo_drop at ss_cold_low, cm_transfer at tt); outside CI |
 | `test` | `unit`, `plots`, `size`, `netlist`, `compare`, `layout`, `antenna` and then `signoff` |
 | `clean` | removes build |
@@ -45,7 +45,7 @@ Run `make` in the root of the repository. It sizes opamp1 from its design intent
 
 ## Crossings
 
-The specification's ranges (1.08 V to 1.32 V, -40 C to 85 C, passives with or against the transistors) allow four crossings that the three corners of the specification do not cover. signoff/opamp1_crossings.toml includes signoff/opamp1.toml, adds the crossings as corners and repeats each sampled row there. `make crossings` runs it through signoff on the extracted netlist. signoff exits 1 because rows are missed, which the target accepts, but the report step fails when signoff's report.json or spec/values.csv cannot be read, when a row's verdict there disagrees with the values, or when a committed input of the run differs from the commit. Commit the benches and configuration before you run it, because the report names the commit. Every miss at a crossing stands in signoff/pending as celdra:crossings:opamp1:CROSSING:ROW with its figure, and a unit test holds that list to reports/opamp1_crossings.tsv.
+The specification's ranges (1.08 V to 1.32 V, -40 C to 85 C, passives with or against the transistors) allow four crossings that the three corners of the specification do not cover. A crossing at which a missed row has been mended becomes a corner of signoff/opamp1.toml, so that CI holds its rows, and ss_cold_low is one. signoff/opamp1_crossings.toml includes signoff/opamp1.toml, adds the other crossings as corners and repeats each sampled row at all four. `make crossings` runs it through signoff on the extracted netlist. signoff exits 1 because rows are missed, which the target accepts, but the report step fails when signoff's report.json or spec/values.csv cannot be read, when a row's verdict there disagrees with the values, or when a committed input of the run differs from the commit. Commit the benches and configuration before you run it, because the report names the commit. Every miss at a crossing stands in signoff/pending as celdra:crossings:opamp1:CROSSING:ROW with its figure, and a unit test holds that list to reports/opamp1_crossings.tsv.
 
 Everything that the build writes goes under build, which is never committed. signoff also leaves spec/table.md and spec/values.csv in the root.
 
@@ -99,7 +99,7 @@ An OPEN run is not signed off, so CI prints signoff/pending after every run. The
 |---|---|
 | bin | the `celdra` command (`bin/celdra help` lists its commands) |
 | celdra | the Tcl package of the tool |
-| designs/opamp1 | the design intent of opamp1 and the netlist and predictions that `celdra size` writes from it, and in study/ the intents of the settling closure attempts |
+| designs/opamp1 | the design intent of opamp1 and the netlist and predictions that `celdra size` writes from it, and in study/ the intents of the first cut and of the settling closure attempts |
 | benches | the ngspice benches that signoff runs, and loopgain.sp, which only `celdra compare` runs |
 | layout | the Magic layout script and the KLayout EXTBlock step |
 | lef | LEF views |

@@ -30,7 +30,7 @@ The rows follow the signal path from the bottom up. These are the rows:
 | Output PMOS loop | XMoutp1, XMoutp2 with XMstkp1 | Flipped, toward the class-AB PMOS loop |
 | Output NMOS loop | XMoutn1, XMoutn2 with XMstkn2 | |
 | Nulling resistors | One pair of Rz segments a row, d to a, y and x chains taking turns | The top row flipped, toward the capacitors |
-| Capacitors | XCcx, XCcy, XCfix, XCsw | |
+| Capacitors | XCcx, XCcy, XCfix, XCsw, and the halves XCvf1 and XCvf2 of the divider on vf | |
 
 A row whose plan starts with `{flip}` is drawn upside down. Its tap strip lies at the bottom, its gates face the channel below, and its sources and drains face those of the row above across one channel. The flipped first part of the sinks and the input pair row put every pin of f1 (or f2) into one channel. The flipped class-AB NMOS row and the class-AB PMOS row do the same for most pins of x1 and y1, and the flipped output PMOS row turns the gates of XMoutp1 and XMoutp2 toward the channel that holds the tap strips of the x1 and x2 wells. A flipped row of resistors or capacitors brings its pins up. The CMFB switches and clock inverters stay in the bottom row. Placed beside the output loops, they put a different clock phase beside y1 and beside y2, which couples into the two halves unequally.
 
@@ -56,7 +56,7 @@ All other PMOS devices share n-wells tied to vdd. Every group of transistors has
 
 Each terminal of a row is brought up to Metal2 by its generator. A Metal2 stub runs from the source and drain contacts into the channel they face, and from the gate contacts and tap strips into the channel on the other side. Every net has one horizontal Metal3 track in each channel that it uses. Where two stubs from opposite sides would meet, the track of the net from above is placed over that of the net from below. If such constraints cannot all be met in a channel, the channel is split into an upper and a lower part. A vertical Metal4 trunk joins the tracks of a net in different channels, and trunks keep clear of the capacitors.
 
-The quiet nets are listed after the floorplan in layout/opamp1.tcl. They are the nodes inside the signal path (f1, f2, x1, x2, y1, y2, cx1, cx2, cy1, cy2 and the joints of the Rz chains), the outputs and tail. A quiet track keeps the tracks above and below it free wherever another track would overlap it, and a quiet trunk keeps the neighbouring columns free over the channels it spans. Quiet trunks take their columns before the others. A channel is split to save tracks only when no quiet net has pins on both of its sides.
+The quiet nets are listed after the floorplan in layout/opamp1.tcl. They are the nodes inside the signal path (f1, f2, x1, x2, y1, y2, cx1, cx2, cy1, cy2 and the joints of the Rz chains), the outputs and tail, and the nets beside which the clock lines run: g1, g2, vf and the four plates of the CMFB switches (swb1, swb2, swt1, swt2). A quiet track keeps the tracks above and below it free wherever another track would overlap it, and a quiet trunk keeps the neighbouring columns free over the channels it spans. Quiet trunks take their columns before the others. A channel is split to save tracks only when no quiet net has pins on both of its sides.
 
 The ports vdd, vss, inp, inn, outp, outn, vcm, ibias, phi1 and phi2 are labelled on Metal3 in the top cell with port numbers in that order, and the inner net vf has a plain label.
 
