@@ -266,11 +266,223 @@ Every device is saturated at these corners, and the shortfalls are of the 50 mV 
 Crossings
 ---------
 
-The specification's ranges allow four crossings beyond its three corners. ``make crossings`` runs every bench on the extracted netlist at all seven, with the sampled rows repeated at the crossings, and writes reports/opamp1_crossings.md. The table below is taken from that report, made at commit {{CROSSING_COMMIT}}. A sampled row gives its worst sample, or its mean plus or minus three sigma, over 50 samples.
+The specification's ranges allow four crossings beyond its three corners. ``make crossings`` runs every bench on the extracted netlist at all seven, with the sampled rows repeated at the crossings, and writes reports/opamp1_crossings.md. The table below is taken from that report, made at commit b4093dc. A sampled row gives its worst sample, or its mean plus or minus three sigma, over 50 samples.
 
-{{CROSSING_TABLE}}
+.. list-table::
+   :header-rows: 1
 
-Every miss at a crossing is listed in signoff/pending with its figure. At ss_cold_low the first cut missed the phase margin (50.1 degrees), which the adopted design meets, so ss_cold_low is now a corner of signoff/opamp1.toml and every CI run holds its rows. At fast, hot, 1.08 V (ff_hot_low) the summing stage has no room (R33 of the design review), so the unity-gain frequency and the start-up of some mismatch samples still fail there. With the passives against the transistors the zero moves with Rz while the output pole follows gm2, so gbw misses at ss_passives_bcs and the phase margin at ff_passives_wcs.
+   * - Row
+     - Limit
+     - Unit
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold_low
+     - ff_hot_low
+     - ss_passives_bcs
+     - ff_passives_wcs
+   * - open-loop differential DC gain
+     - at least 70
+     - dB
+     - 88.19
+     - 85.74
+     - 91.43
+     - 91.63
+     - 70.54
+     - 85.74
+     - 91.43
+   * - open-loop unity-gain frequency
+     - at least 20
+     - MHz
+     - 24.14
+     - 20.8
+     - 26.4
+     - 22.52
+     - 14.73 (missed)
+     - 17.42 (missed)
+     - 31.15
+   * - open-loop phase margin
+     - at least 55
+     - deg
+     - 61.78
+     - 66.09
+     - 58.34
+     - 61.47
+     - 69.04
+     - 65.37
+     - 53 (missed)
+   * - quiescent supply current at 1.2 V, reference current included
+     - at most 20
+     - uA
+     - 15.88
+     - 17.17
+     - 13.7
+     - 12.63
+     - 17.97
+     - 17.17
+     - 13.7
+   * - quiescent supply current at 1.2 V, mean plus three sigma of mismatch
+     - at most 20
+     - uA
+     - 17.89
+     -  
+     -  
+     - 14.53
+     - 20.13 (missed)
+     - 19.07
+     - 15.74
+   * - input-referred offset, mean plus and minus three sigma of mismatch
+     - at least -6, at most 6
+     - mV
+     - -3.922
+     -  
+     -  
+     - -4.035
+     - -3.881
+     - -3.852
+     - -3.996
+   * - settling to 0.1 % in the first-integrator configuration
+     - at most 156
+     - ns
+     - 169.1 (missed)
+     - 172.8 (missed)
+     - 189.5 (missed)
+     - 172.8 (missed)
+     - 175.3 (missed)
+     - 197.4 (missed)
+     - 167.7 (missed)
+   * - input-referred noise integrated from 100 Hz to 10 kHz
+     - at most 20
+     - uV
+     - 21.17 (missed, stretch)
+     - 24.26 (missed, stretch)
+     - 17.65
+     - 19.12
+     - 23.84 (missed, stretch)
+     - 24.24 (missed, stretch)
+     - 17.67
+   * - differential output of every mismatch sample of the op bench, whose DC loop must hold it near zero
+     - at least -50, at most 50
+     - mV
+     - -2.506
+     -  
+     -  
+     - -2.65
+     - 2.743
+     - -2.45
+     - -2.568
+   * - voltage across the ac bench's servo inductor at its operating point, which is zero at an equilibrium
+     - at least -1, at most 1
+     - mV
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - voltage across the noise bench's servo inductor at its operating point, which is zero at an equilibrium
+     - at least -1, at most 1
+     - mV
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - vf at which the output common mode crosses vcm on the upward sweep minus that on the downward sweep, with vf forced
+     - at least -5, at most 5
+     - mV
+     - 0
+     - 0
+     - -0.0001
+     - 0
+     - 0.0001
+     - 0
+     - -0.0001
+   * - clocked output common mode minus vdd/2 at a 0.7 V differential output, no servo
+     - at least -50, at most 50
+     - mV
+     - -23.58
+     - -17.76
+     - -32.16
+     - -39.68
+     - -37
+     - -21.12
+     - -28.93
+   * - differential output reached in the cmclk bench, which shows that the forcing loop held
+     - at least 0.68, at most 0.72
+     - V
+     - 0.6999
+     - 0.6999
+     - 0.6999
+     - 0.6999
+     - 0.6997
+     - 0.6999
+     - 0.6999
+   * - output common mode minus vcm at the op bench's operating point, which the servo holds within about 6 mV
+     - at least -10, at most 10
+     - mV
+     - -2.866
+     - -2.807
+     - -2.906
+     - -2.043
+     - -4.228
+     - -2.807
+     - -2.906
+   * - output common mode minus vcm in every mismatch sample of the op bench, so that a false operating point fails
+     - at least -10, at most 10
+     - mV
+     - -3.211
+     -  
+     -  
+     - -2.539
+     - -5.501
+     - -3.15
+     - -3.275
+   * - output common mode minus vcm 20 clock cycles after the supply ramp, from an uncharged cell, from vf precharged high and low, and from both outputs held at 0 V and at vdd
+     - at least -50, at most 50
+     - mV
+     - 4.162
+     - 8.018
+     - -3.372
+     - -17.88
+     - -6.907
+     - 8.92
+     - -4.276
+   * - start-up common-mode error in every mismatch sample, from each of the five starting states
+     - at least -50, at most 50
+     - mV
+     - 28.54
+     -  
+     -  
+     - 51.99 (missed)
+     - -79.75 (missed)
+     - 35.23
+     - -30.56
+   * - differential output after start-up at a differential gain of -1 from a zero input
+     - at least -50, at most 50
+     - mV
+     - -0.7317
+     - 0.1601
+     - 0.8387
+     - -0.7697
+     - -0.6323
+     - 1.123
+     - -0.2408
+   * - differential output after start-up in every mismatch sample
+     - at least -50, at most 50
+     - mV
+     - 5.25
+     -  
+     -  
+     - -8.222
+     - 6.689
+     - -6.528
+     - -5.794
+
+Every miss at a crossing is listed in signoff/pending with its figure. At ss_cold_low the first cut missed the phase margin (50.1 degrees), which the adopted design meets, so ss_cold_low is now a corner of signoff/opamp1.toml and every CI run holds its rows. Settling misses at every corner and crossing, for the reason given under Figures. At fast, hot, 1.08 V (ff_hot_low) the summing stage has no room (R33 of the design review), so the unity-gain frequency, the supply current of the mismatch samples at 1.2 V (20.13 uA) and the start-up of 15 of 249 sampled starts still fail there. At ss_cold_low one sampled start of 250 ends 51.99 mV from vcm, where the class-AB stacks have the least room between X and Y. With the passives against the transistors the zero moves with Rz while the output pole follows gm2, so gbw misses at ss_passives_bcs and the phase margin at ff_passives_wcs.
 
 Start-up
 --------
@@ -293,7 +505,7 @@ The start-up bench (benches/startup.sp) ramps vdd from 0 V in 1 us with the cloc
    * - 5
      - outp and outn held at vdd
 
-After extraction the cell comes up within 8.1 mV of vcm from every start at the three corners and within 17.9 mV at ss_cold_low, and the 50 mismatch samples at tt lie between -11.1 and 28.5 mV from each of the five starts (``signoff run`` at commit 6fc6229).
+After extraction the cell comes up within 8.1 mV of vcm from every start at the three corners, and the 50 mismatch samples at tt lie between -11.1 and 28.5 mV from each of the five starts (``signoff run`` at commit 6fc6229). At ss_cold_low it comes up within 17.9 mV (``make crossings`` at commit b4093dc).
 
 The planted patch tests/faults/startup_cmfb_latch.patch adds a PMOS that pulls the CMFB mirror node pcm down while outp sits low. In a scratch copy of the adopted design with the patch, whose layout was rebuilt with the device, ``signoff sim signoff/opamp1.toml startup --corner tt`` on the extracted netlist gave -599.9 mV from all five starts and in all 50 samples, which fails startup_cm. The cmclk bench of that copy finds the latched state at tt (-599.9 mV) and the state near vcm at ss_hot (-18.9 mV), so the patched cell has both.
 
