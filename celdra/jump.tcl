@@ -12,6 +12,9 @@ namespace eval ::celdra::size {
     variable inputLeak 1e-9
     variable releasedHold 1e-9
 
+    # Saturated vds of the forward current under the first vds point of the tables
+    variable forwardVds 0.6
+
     # Time steps: fixed through the edge, then grown while the nodes move little
     variable edgeStep 0.1e-9
     variable longestStep 1e-9
@@ -24,38 +27,25 @@ namespace eval ::celdra::size {
     variable newtonLargest 0.3
     variable newtonLimit 40
 
-    # I-V surfaces by model, table corner, folder, L and finger width
+    # I-V and charge surfaces by model, table corner, folder, L and finger width
     variable Surfaces [dict create]
+    variable Charges [dict create]
 }
 
 # I-V surfaces
 
-# Drain current density of a device on the grid of its tables, blended over
-# L and finger width as ::celdra::tables::lookup blends them at a grid point.
-# Returns a list: first vgs, vgs step, vgs count, vds grid, vsb grid and the
-# logarithm of id_w at every grid point (vsb outermost, vgs fastest).
-proc ::celdra::size::surface {model corner l finger {folder ""}} {
-    variable Surfaces
-    set key [list $model $corner $folder $l $finger]
-    if {[dict exists $Surfaces $key]} {
-        lassign [dict get $Surfaces $key] stamps built
-        set fresh 1
-        foreach {path mtime} $stamps {
-            if {![file isfile $path] || [file mtime $path] != $mtime} {
-                set fresh 0
-            }
-        }
-        if {$fresh} {
-            return $built
-        }
-    }
+# Tables of a device around its finger width, as ::celdra::tables::lookup
+# takes them, with their stamps for the caches of the surfaces. Returns a
+# dict: stamps, parts ({table weight} by finger width), lengths (the L
+# bracket), vgs, vds and vsb grids, and first, step and count of vgs.
+proc ::celdra::size::Tables {model corner l finger folder} {
     foreach {name value} [list L $l "finger width" $finger] {
         if {![::celdra::finite $value] || $value <= 0} {
             Fail "$model: $name '$value' is not a positive number"
         }
     }
 
-    # Take the tables around the finger width, as lookup does
+    # Take the tables around the finger width
     set widths $::celdra::tables::widths
     set finger [expr {min(max($finger, [lindex $widths 0]), [lindex $widths end])}]
     set parts {}
@@ -76,9 +66,9 @@ proc ::celdra::size::surface {model corner l finger {folder ""}} {
         }
         lappend parts [list $table $weight]
     }
+
+    # Check the grids
     set vgsGrid [dict get $grid vgs]
-    set vdsGrid [dict get $grid vds]
-    set vsbGrid [dict get $grid vsb]
     set count [llength $vgsGrid]
     if {$count < 2} {
         Fail "$model at $corner: the table has fewer than two vgs points"
@@ -93,6 +83,40 @@ proc ::celdra::size::surface {model corner l finger {folder ""}} {
     if {[catch {::celdra::tables::Bracket [dict get $grid l] $l L log} lengths]} {
         Fail "$model at $corner: $lengths"
     }
+    return [dict create stamps $stamps parts $parts lengths $lengths vgs $vgsGrid vds [dict get $grid vds] \
+        vsb [dict get $grid vsb] first $first step $step count $count]
+}
+
+# Cached surface under a key, or an empty string where a table has changed
+proc ::celdra::size::Cached {cache key} {
+    if {![dict exists $cache $key]} {
+        return ""
+    }
+    lassign [dict get $cache $key] stamps built
+    foreach {path mtime} $stamps {
+        if {![file isfile $path] || [file mtime $path] != $mtime} {
+            return ""
+        }
+    }
+    return $built
+}
+
+# Drain current density of a device on the grid of its tables, blended over
+# L and finger width as ::celdra::tables::lookup blends them at a grid point.
+# Returns a list: first vgs, vgs step, vgs count, vds grid, vsb grid and the
+# logarithm of id_w at every grid point (vsb outermost, vgs fastest).
+proc ::celdra::size::surface {model corner l finger {folder ""}} {
+    variable Surfaces
+    set key [list $model $corner $folder $l $finger]
+    set built [Cached $Surfaces $key]
+    if {$built ne ""} {
+        return $built
+    }
+    set tables [Tables $model $corner $l $finger $folder]
+    dict with tables {}
+    set vgsGrid $vgs
+    set vdsGrid $vds
+    set vsbGrid $vsb
 
     # Blend L linearly in log L and the widths as logarithms, at every grid point
     set position [lsearch -exact [lrange [dict keys $::celdra::tables::columns] 4 end] id_w]
@@ -220,6 +244,41 @@ proc ::celdra::size::surfaceCurrent {surface width vgs vds vsb} {
         [expr {$width * ($scale * $dd * $byVds + $dscale * $current)}] [expr {$factor * $ds * $byVsb}]]
 }
 
+# Drain current of a device for vds >= 0 with its partial derivatives, as
+# surfaceCurrent gives it from the first vds point of the grid up. Under
+# that point the current is the table's current there, times the forward
+# current less the reverse current over the same at the first point:
+# I(vds) = I(v0) (F(vgs, vsb) - F(vgs - vds, vsb + vds)) / (F(vgs, vsb) -
+# F(vgs - v0, vsb + v0)), where F is the table current at the saturated
+# vds of forwardVds. This gives 1 - exp(-vds/Ut) in weak inversion and
+# vds (vov - n vds/2) in strong inversion, where the linear scaling of
+# surfaceCurrent falls short.
+proc ::celdra::size::channelCurrent {surface width vgs vds vsb} {
+    variable forwardVds
+    set low [lindex $surface 3 0]
+    if {$vds >= $low} {
+        return [surfaceCurrent $surface $width $vgs $vds $vsb]
+    }
+    set vds [expr {max($vds, 0.0)}]
+    lassign [surfaceCurrent $surface $width $vgs $low $vsb] i0 i0g - i0b
+    lassign [surfaceCurrent $surface $width $vgs $forwardVds $vsb] f0 f0g - f0b
+    lassign [surfaceCurrent $surface $width [expr {$vgs - $vds}] $forwardVds [expr {$vsb + $vds}]] f1 f1g - f1b
+    lassign [surfaceCurrent $surface $width [expr {$vgs - $low}] $forwardVds [expr {$vsb + $low}]] f2 f2g - f2b
+
+    # Fall back to the linear scaling where the forward current does not move
+    set span [expr {$f0 - $f2}]
+    if {!($span > 1e-9 * $f0)} {
+        lassign [surfaceCurrent $surface $width $vgs $vds $vsb] i g d b
+        return [list $i $g $d $b]
+    }
+    set ratio [expr {($f0 - $f1) / $span}]
+    set byVgs [expr {($f0g - $f1g - $ratio * ($f0g - $f2g)) / $span}]
+    set byVds [expr {($f1g - $f1b) / $span}]
+    set byVsb [expr {($f0b - $f1b - $ratio * ($f0b - $f2b)) / $span}]
+    return [list [expr {$i0 * $ratio}] [expr {$i0g * $ratio + $i0 * $byVgs}] [expr {$i0 * $byVds}] \
+        [expr {$i0b * $ratio + $i0 * $byVsb}]]
+}
+
 # Current from drain to source of a transistor at its node voltages, with
 # its derivatives by the drain, gate, source and bulk voltages. polarity is
 # 1 for an NMOS and -1 for a PMOS. Where vds is negative the drain and the
@@ -227,11 +286,265 @@ proc ::celdra::size::surfaceCurrent {surface width vgs vds vsb} {
 proc ::celdra::size::deviceCurrent {surface width polarity vd vg vs vb} {
     set vds [expr {$polarity * ($vd - $vs)}]
     if {$vds >= 0} {
-        lassign [surfaceCurrent $surface $width [expr {$polarity * ($vg - $vs)}] $vds [expr {$polarity * ($vs - $vb)}]] i fg fd fb
+        lassign [channelCurrent $surface $width [expr {$polarity * ($vg - $vs)}] $vds [expr {$polarity * ($vs - $vb)}]] i fg fd fb
         return [list [expr {$polarity * $i}] $fd $fg [expr {$fb - $fg - $fd}] [expr {-$fb}]]
     }
-    lassign [surfaceCurrent $surface $width [expr {$polarity * ($vg - $vd)}] [expr {-$vds}] [expr {$polarity * ($vd - $vb)}]] i fg fd fb
+    lassign [channelCurrent $surface $width [expr {$polarity * ($vg - $vd)}] [expr {-$vds}] [expr {$polarity * ($vd - $vb)}]] i fg fd fb
     return [list [expr {-$polarity * $i}] [expr {$fg + $fd - $fb}] [expr {-$fg}] [expr {-$fd}] $fb]
+}
+
+# Gate charges
+
+# Gate and drain charge densities of a device on the grid of its tables,
+# from cgg_w, cgd_w and cdd_w blended over L and finger width as the lookup
+# blends them. The vds grid gains a point at 0 V.
+#   gate   cgg integrated along vgs from vgs = 0, where the charge is the
+#          overlap charge that cgd gives along vds. Between 0 V and the first
+#          vds point it changes with the mean of cgd there and at 0 V.
+#   drain  at 0 V, minus the gate-drain capacitance of the symmetric channel
+#          (see Symmetric) integrated along vgs; above, the channel's part of
+#          cdd (cdd less its value at vgs = 0, where it holds the junction)
+#          integrated along vds, from its value at the first point down to 0 V.
+# The source takes the rest and the bulk nothing, as in the small-signal
+# cell. Returns a list: first vgs, vgs step, vgs count, vds grid with 0 V,
+# vsb grid, and at every grid point (vsb outermost, vgs fastest) the gate
+# charge, the drain charge and their slopes along vgs.
+proc ::celdra::size::chargeSurface {model corner l finger {folder ""}} {
+    variable Charges
+    set key [list $model $corner $folder $l $finger]
+    set built [Cached $Charges $key]
+    if {$built ne ""} {
+        return $built
+    }
+    set tables [Tables $model $corner $l $finger $folder]
+    dict with tables {}
+    if {[lindex $vds 0] <= 0} {
+        Fail "$model at $corner: the vds grid starts at [lindex $vds 0] V, not above 0 V"
+    }
+
+    # Blend the capacitances at every grid point
+    set names [lrange [dict keys $::celdra::tables::columns] 4 end]
+    set columns [lmap column {cgg_w cgd_w cdd_w} {lsearch -exact $names $column}]
+    set capacitances [dict create]
+    for {set isb 0} {$isb < [llength $vsb]} {incr isb} {
+        for {set ids 0} {$ids < [llength $vds]} {incr ids} {
+            set sums [lrepeat 3 [lrepeat $count 0.0]]
+            foreach part $parts {
+                lassign $part table weight
+                foreach {il wl} $lengths {
+                    set share [expr {$weight * $wl}]
+                    set k 0
+                    foreach row [dict get $table nodes "$il $isb $ids"] {
+                        foreach c {0 1 2} position $columns {
+                            lset sums $c $k [expr {[lindex $sums $c $k] + $share * [lindex $row $position]}]
+                        }
+                        incr k
+                    }
+                }
+            }
+            foreach value [concat {*}$sums] {
+                if {![::celdra::finite $value] || $value < 0} {
+                    Fail [format "%s at %s: a capacitance is '%s' at vds %g V, vsb %g V" \
+                        $model $corner $value [lindex $vds $ids] [lindex $vsb $isb]]
+                }
+            }
+            dict set capacitances "$isb $ids" $sums
+        }
+    }
+
+    set charges {}
+    set low [lindex $vds 0]
+    for {set isb 0} {$isb < [llength $vsb]} {incr isb} {
+        set symmetric [Symmetric $capacitances $vsb $isb $step]
+        set gate {}
+        set drain [list [Integral $symmetric $step -1.0]]
+        set slopes {}
+        set overlap 0.0
+        set before ""
+        for {set ids 0} {$ids < [llength $vds]} {incr ids} {
+            lassign [dict get $capacitances "$isb $ids"] cgg cgd cdd
+            set channel [lmap c $cdd {expr {$c - [lindex $cdd 0] + [lindex $cgd 0]}}]
+
+            # Add the overlap charge along vds, then cgg along vgs
+            if {$ids == 0} {
+                set overlap [expr {[lindex $cgd 0] * $low}]
+            } else {
+                set overlap [expr {$overlap + 0.5 * ([lindex $vds $ids] - [lindex $vds [expr {$ids - 1}]]) \
+                    * ([lindex $cgd 0] + [lindex $before 1])}]
+            }
+            set qg [lmap q [Integral $cgg $step 1.0] {expr {$q - $overlap}}]
+
+            # Take the row at 0 V from the first point, and the drain along vds
+            if {$ids == 0} {
+                lappend gate [lmap q $qg a $cgd b $symmetric {expr {$q + 0.5 * ($a + $b) * $low}}]
+                set span $low
+                set channelBefore $channel
+            } else {
+                set span [expr {[lindex $vds $ids] - [lindex $vds [expr {$ids - 1}]]}]
+                set channelBefore [lindex $before 0]
+            }
+            lappend drain [lmap q [lindex $drain end] a $channelBefore b $channel {expr {$q + 0.5 * $span * ($a + $b)}}]
+            lappend gate $qg
+            lappend slopes $cgg
+            set before [list $channel [lindex $cgd 0]]
+        }
+
+        # Take cgg as the gate's slope along vgs, and differences elsewhere
+        foreach qg $gate qd $drain row [concat [list ""] $slopes] {
+            set gateSlopes [expr {$row eq "" ? [Slopes $qg $step] : $row}]
+            foreach a $qg b $qd c $gateSlopes d [Slopes $qd $step] {
+                lappend charges $a $b $c $d
+            }
+        }
+    }
+    set built [list $first $step $count [concat 0.0 $vds] $vsb $charges]
+    dict set Charges $key [list $stamps $built]
+    return $built
+}
+
+# Running integral of values on an even grid from the first point, by the
+# trapezoidal rule, times a sign
+proc ::celdra::size::Integral {values step sign} {
+    set sum 0.0
+    set result {}
+    set before ""
+    foreach value $values {
+        if {$before ne ""} {
+            set sum [expr {$sum + $sign * 0.5 * $step * ($before + $value)}]
+        }
+        lappend result $sum
+        set before $value
+    }
+    return $result
+}
+
+# Gate-drain capacitance at vds = 0 along the vgs grid of one vsb row, where
+# the channel couples the gate to drain and source alike: (cgg - cgb)/2,
+# from the tables' cgg and cgd at their first vds point. cgb is the gate's
+# coupling to the bulk at vgs = 0, cgg less both overlaps, plus cgg's change
+# with vsb integrated along vgs, as dcgb/dvgs = dcgg/dvsb. The result lies
+# between cgd at the first vds point and cgg/2.
+proc ::celdra::size::Symmetric {capacitances vsbGrid isb step} {
+    set next [expr {$isb < [llength $vsbGrid] - 1 ? $isb + 1 : $isb - 1}]
+    set spanS [expr {[lindex $vsbGrid $next] - [lindex $vsbGrid $isb]}]
+    lassign [dict get $capacitances "$isb 0"] cgg cgd
+    set other [lindex [dict get $capacitances "$next 0"] 0]
+    set cgb [expr {[lindex $cgg 0] - 2.0 * [lindex $cgd 0]}]
+    set result {}
+    set before ""
+    foreach a $cgg b $other c $cgd {
+        set slope [expr {($b - $a) / $spanS}]
+        if {$before ne ""} {
+            set cgb [expr {$cgb + 0.5 * $step * ($slope + $before)}]
+        }
+        set before $slope
+        lappend result [expr {min(max(0.5 * ($a - $cgb), $c), 0.5 * $a)}]
+    }
+    return $result
+}
+
+# Slopes of values on an even grid: central differences inside, one-sided at the ends
+proc ::celdra::size::Slopes {values step} {
+    set count [llength $values]
+    set slopes {}
+    for {set k 0} {$k < $count} {incr k} {
+        set a [lindex $values [expr {max($k - 1, 0)}]]
+        set b [lindex $values [expr {min($k + 1, $count - 1)}]]
+        lappend slopes [expr {($b - $a) / ($step * (min($k + 1, $count - 1) - max($k - 1, 0)))}]
+    }
+    return $slopes
+}
+
+# Gate and drain charge of a device on its charge surface, with their
+# partial derivatives: {qg dqg/dvgs dqg/dvds dqg/dvsb qd dqd/dvgs dqd/dvds
+# dqd/dvsb}. Along vgs each charge is the cubic through its values and
+# slopes at the grid points, so its capacitance is continuous, and along vds
+# and vsb it is interpolated linearly. Outside the vgs and vds grids the
+# charges go on linearly with the slope at the edge, and vsb is clamped to
+# its grid.
+proc ::celdra::size::surfaceCharge {surface width vgs vds vsb} {
+    lassign $surface first step count vdsGrid vsbGrid charges
+
+    # Find the vgs interval, and the distance beyond the grid
+    set last [expr {$first + ($count - 1) * $step}]
+    set beyond 0.0
+    if {$vgs < $first} {
+        set beyond [expr {$vgs - $first}]
+        set vgs $first
+    } elseif {$vgs > $last} {
+        set beyond [expr {$vgs - $last}]
+        set vgs $last
+    }
+    set position [expr {($vgs - $first) / $step}]
+    set k [expr {min(int($position), $count - 2)}]
+    set t [expr {$position - $k}]
+
+    # Find the vds interval; beyond the grid its weight runs on linearly
+    set nds [llength $vdsGrid]
+    set j 0
+    while {$j < $nds - 2 && $vds > [lindex $vdsGrid [expr {$j + 1}]]} {
+        incr j
+    }
+    set d0 [lindex $vdsGrid $j]
+    set spanD [expr {[lindex $vdsGrid [expr {$j + 1}]] - $d0}]
+    set wd [expr {($vds - $d0) / $spanD}]
+
+    # Clamp vsb and find its interval
+    set ds 1.0
+    if {$vsb <= [lindex $vsbGrid 0]} {
+        set vsb [lindex $vsbGrid 0]
+        set ds 0.0
+    } elseif {$vsb >= [lindex $vsbGrid end]} {
+        set vsb [lindex $vsbGrid end]
+        set ds 0.0
+    }
+    set nsb [llength $vsbGrid]
+    set i 0
+    while {$i < $nsb - 2 && $vsb > [lindex $vsbGrid [expr {$i + 1}]]} {
+        incr i
+    }
+    set s0 [lindex $vsbGrid $i]
+    set spanS [expr {[lindex $vsbGrid [expr {$i + 1}]] - $s0}]
+    set ws [expr {($vsb - $s0) / $spanS}]
+
+    # Charges and capacitances at the four vds and vsb corners along vgs
+    set result {}
+    foreach offset {0 1} {
+        set corners {}
+        foreach base [list [expr {($i * $nds + $j) * $count + $k}] [expr {($i * $nds + $j + 1) * $count + $k}] \
+                [expr {(($i + 1) * $nds + $j) * $count + $k}] [expr {(($i + 1) * $nds + $j + 1) * $count + $k}]] {
+            set q0 [lindex $charges [expr {4 * $base + $offset}]]
+            set q1 [lindex $charges [expr {4 * ($base + 1) + $offset}]]
+            set c0 [lindex $charges [expr {4 * $base + 2 + $offset}]]
+            set c1 [lindex $charges [expr {4 * ($base + 1) + 2 + $offset}]]
+            set q [expr {(2.0 * $t - 3.0) * $t * $t * ($q0 - $q1) + $q0 \
+                + $step * $t * ((1.0 - $t) * (1.0 - $t) * $c0 - $t * (1.0 - $t) * $c1)}]
+            set c [expr {(6.0 * $t - 6.0) * $t * ($q0 - $q1) / $step + (1.0 - $t) * (1.0 - 3.0 * $t) * $c0 \
+                + $t * (3.0 * $t - 2.0) * $c1}]
+            lappend corners [expr {$q + $c * $beyond}] $c
+        }
+        lassign $corners q00 c00 q01 c01 q10 c10 q11 c11
+        set charge [expr {(1.0 - $ws) * ((1.0 - $wd) * $q00 + $wd * $q01) + $ws * ((1.0 - $wd) * $q10 + $wd * $q11)}]
+        set byVgs [expr {(1.0 - $ws) * ((1.0 - $wd) * $c00 + $wd * $c01) + $ws * ((1.0 - $wd) * $c10 + $wd * $c11)}]
+        set byVds [expr {((1.0 - $ws) * ($q01 - $q00) + $ws * ($q11 - $q10)) / $spanD}]
+        set byVsb [expr {$ds * ((1.0 - $wd) * ($q10 - $q00) + $wd * ($q11 - $q01)) / $spanS}]
+        lappend result [expr {$width * $charge}] [expr {$width * $byVgs}] [expr {$width * $byVds}] [expr {$width * $byVsb}]
+    }
+    return $result
+}
+
+# Gate, drain and source charge of a transistor at its node voltages, with
+# the derivatives of the gate and the drain charge by the drain, gate,
+# source and bulk voltages: {qg qd qs {dqg/dvd dvg dvs dvb} {dqd/dvd ...}}.
+# The charges keep the named drain and source in both senses of vds.
+proc ::celdra::size::deviceCharge {surface width polarity vd vg vs vb} {
+    lassign [surfaceCharge $surface $width [expr {$polarity * ($vg - $vs)}] [expr {$polarity * ($vd - $vs)}] \
+        [expr {$polarity * ($vs - $vb)}]] qg gg gd gb qd dg dd db
+    set qg [expr {$polarity * $qg}]
+    set qd [expr {$polarity * $qd}]
+    return [list $qg $qd [expr {-$qg - $qd}] \
+        [list $gd $gg [expr {$gb - $gg - $gd}] [expr {-$gb}]] \
+        [list $dd $dg [expr {$db - $dg - $dd}] [expr {-$db}]]]
 }
 
 # Transient of a nonlinear circuit
@@ -240,8 +553,9 @@ proc ::celdra::size::deviceCurrent {surface width polarity vd vg vs vb} {
 #   nodes     the unknown nodes
 #   start     node -> voltage at t = 0, for every unknown node and every held node
 #   held      node -> {t v t v ...}, a node driven by a piecewise-linear source
-#   elements  C, G, T and I elements as in ::celdra::linear, and transistors
-#             {M name d g s b surface width polarity}
+#   elements  C, G, T and I elements as in ::celdra::linear, transistors
+#             {M name d g s b surface width polarity} and the gate charges
+#             of transistors {Q name d g s b charges width polarity}
 # A net named 0 is the ground. Options: -stop (s), -equilibrium (1 cancels
 # the KCL residual of every node at t = 0 with a constant current), -fine
 # (time until which every step is -step long), -step, -longest, -change (V
@@ -388,16 +702,17 @@ proc ::celdra::size::TransientModel {circuit} {
     # Elements by index, the ground as -1
     set linear {}
     set devices {}
+    set charges {}
     set seen [dict create]
     foreach element [dict get $circuit elements] {
         set kind [lindex $element 0]
-        if {![dict exists {C 2 G 2 T 4 I 2 M 4} $kind]} {
+        if {![dict exists {C 2 G 2 T 4 I 2 M 4 Q 4} $kind]} {
             Fail "transient: element '$element' is of unknown kind $kind"
         }
-        set nets [dict get {C 2 G 2 T 4 I 2 M 4} $kind]
-        set length [expr {$kind eq "M" ? 9 : $nets + 3}]
+        set nets [dict get {C 2 G 2 T 4 I 2 M 4 Q 4} $kind]
+        set length [expr {$kind in {M Q} ? 9 : $nets + 3}]
         if {[llength $element] != $length} {
-            Fail "transient: element '$element' needs a name, $nets nets and [expr {$kind eq "M" ? "a surface, a width and a polarity" : "a value"}]"
+            Fail "transient: element '$element' needs a name, $nets nets and [expr {$kind in {M Q} ? "a surface, a width and a polarity" : "a value"}]"
         }
         set name [lindex $element 1]
         if {[dict exists $seen $name]} {
@@ -425,13 +740,25 @@ proc ::celdra::size::TransientModel {circuit} {
             lappend devices [list $name {*}$at $surface $width $polarity]
             continue
         }
+        if {$kind eq "Q"} {
+            lassign [lrange $element 6 8] surface width polarity
+            if {[catch {llength $surface} size] || $size != 6} {
+                Fail "transient: the gate charges of $name have no charge surface"
+            }
+            if {![::celdra::finite $width] || $width <= 0 || $polarity ni {1 -1}} {
+                Fail "transient: the gate charges of $name need a positive width and a polarity of 1 or -1"
+            }
+            lappend charges [list $name {*}$at $surface $width $polarity]
+            continue
+        }
         set value [lindex $element end]
         if {![::celdra::finite $value]} {
             Fail "transient: element $name has value '$value', which is not a number"
         }
         lappend linear [list $kind {*}$at [expr {double($value)}]]
     }
-    return [dict create names $names unknowns $unknowns start $start waves $waves linear $linear devices $devices]
+    return [dict create names $names unknowns $unknowns start $start waves $waves linear $linear devices $devices \
+        charges $charges]
 }
 
 # Voltage of each held node at a time
@@ -454,10 +781,11 @@ proc ::celdra::size::HeldVoltages {waves time} {
     return $values
 }
 
-# One step of the transient from time to next by Newton iterations.
-# previous is {time voltages} of the step before, or empty for a first
-# step, which is taken by backward Euler. Returns {ok voltages iterations},
-# or {fail reason}.
+# One step of the transient from time to next by Newton iterations. The
+# Jacobian is factored at the first iteration and again after an update
+# that shrank less than fourfold from the one before it. previous is {time voltages} of the step before, or empty for a
+# first step, which is taken by backward Euler. Returns {ok voltages
+# iterations}, or {fail reason}.
 proc ::celdra::size::Step {model voltages previous time next bias method} {
     variable newtonVoltage
     variable newtonRelative
@@ -483,14 +811,38 @@ proc ::celdra::size::Step {model voltages previous time next bias method} {
     }
     lassign $coefficients a0 a1 a2
     set history [lmap x $voltages y $older {expr {($a1 * $x + $a2 * $y) / $h}}]
+
+    # Add the history of the gate and drain charges of each transistor
+    set past {}
+    foreach device [dict get $model charges] {
+        lassign $device name d g s b surface width polarity
+        set sums {0.0 0.0}
+        foreach at [list $voltages $older] a [list $a1 $a2] {
+            if {$a == 0.0} {
+                continue
+            }
+            set values [lmap net [list $d $g $s $b] {expr {$net < 0 ? 0.0 : [lindex $at $net]}}]
+            lassign [deviceCharge $surface $width $polarity {*}$values] qg qd
+            set sums [list [expr {[lindex $sums 0] + $a * $qg / $h}] [expr {[lindex $sums 1] + $a * $qd / $h}]]
+        }
+        lappend past $sums
+    }
     set held [HeldVoltages [dict get $model waves] $next]
     set guess [concat [lrange $voltages 0 [expr {$unknowns - 1}]] $held]
     set rate [expr {$a0 / $h}]
 
+    set factors ""
+    set updates {}
     for {set count 1} {$count <= $newtonLimit} {incr count} {
-        lassign [Assemble $model $guess $history $rate $bias] residual jacobian
-        if {[catch {::celdra::linear::Factor $jacobian} factors]} {
-            return [list fail "the Jacobian is singular"]
+        lassign [Assemble $model $guess $history $rate $bias $past] residual jacobian
+
+        # Factor again where the updates no longer shrink fourfold
+        lassign [lrange $updates end-1 end] earlier last
+        if {$factors eq "" || ([llength $updates] > 1 && !($last < 0.25 * $earlier))} {
+            if {[catch {::celdra::linear::Factor $jacobian} factors]} {
+                return [list fail "the Jacobian is singular"]
+            }
+            set updates {}
         }
         set update [::celdra::linear::Substitute $factors [lmap value $residual {expr {-$value}}]]
 
@@ -502,6 +854,7 @@ proc ::celdra::size::Step {model voltages previous time next bias method} {
         if {!($largest == $largest) || $largest > 1e6} {
             return [list fail "the update is not finite"]
         }
+        lappend updates $largest
         set shrink [expr {$largest > $newtonLargest ? $newtonLargest / $largest : 1.0}]
         set done 1
         set moved {}
@@ -535,9 +888,11 @@ proc ::celdra::size::Step {model voltages previous time next bias method} {
 }
 
 # Residual of every unknown node (current leaving it) and the Jacobian at
-# node voltages, with the derivative rate x history for the capacitors.
-# An empty history leaves the capacitors out.
-proc ::celdra::size::Assemble {model voltages history rate bias} {
+# node voltages, with the derivative rate x history for the capacitors and
+# rate x charge + past for the gate charges, past holding the history of
+# the gate and the drain charge of each transistor. An empty history leaves
+# the capacitors and the charges out.
+proc ::celdra::size::Assemble {model voltages history rate bias {past {}}} {
     set unknowns [dict get $model unknowns]
     set residual $bias
     set row [lrepeat $unknowns 0.0]
@@ -591,6 +946,29 @@ proc ::celdra::size::Assemble {model voltages history rate bias} {
         }
     }
 
+    # Add the gate charges, each terminal's current the rate of its charge
+    if {$dynamic} {
+        foreach device [dict get $model charges] sums $past {
+            lassign $device name d g s b surface width polarity
+            set values [lmap net [list $d $g $s $b] {expr {$net < 0 ? 0.0 : [lindex $voltages $net]}}]
+            lassign [deviceCharge $surface $width $polarity {*}$values] qg qd qs byGate byDrain
+            set ig [expr {$rate * $qg + [lindex $sums 0]}]
+            set id [expr {$rate * $qd + [lindex $sums 1]}]
+            set bySource [lmap x $byGate y $byDrain {expr {-$x - $y}}]
+            foreach net [list $g $d $s] current [list $ig $id [expr {-$ig - $id}]] slopes [list $byGate $byDrain $bySource] {
+                if {$net < 0 || $net >= $unknowns} {
+                    continue
+                }
+                lset residual $net [expr {[lindex $residual $net] + $current}]
+                foreach other [list $d $g $s $b] slope $slopes {
+                    if {$other >= 0 && $other < $unknowns && $slope != 0.0} {
+                        lset jacobian $net $other [expr {[lindex $jacobian $net $other] + $rate * $slope}]
+                    }
+                }
+            }
+        }
+    }
+
     # Add the transistors, each a current from drain to source
     foreach device [dict get $model devices] {
         lassign $device name d g s b surface width polarity
@@ -617,14 +995,15 @@ proc ::celdra::size::Assemble {model voltages history rate bias} {
 # The step of the settle bench
 
 # The first integrator of the settle bench around the cell at its solved
-# state, for the large-signal step. Every transistor with a signal terminal
-# carries its table current at its own terminal voltages, the capacitances
-# and the lumped Miller resistors stay as the small-signal cell has them,
-# and bias nets stay at their solved voltages. CS runs from each plate to
-# its input, CI from each input to the opposite output, each output carries
-# 1 pF and each input 1 GOhm to the frozen DC loop and the released hold.
-# The plates ramp by the step height in opposite senses over the bench's
-# edge, sp up on the rising step (sign 1) and down on the falling one.
+# state, for the large-signal step. Every solved transistor carries its
+# table current and its gate charges at its own terminal voltages, the
+# junctions, the MIM capacitors and the lumped Miller resistors stay as the
+# small-signal cell has them, and the bias nets move with the cell. Only
+# vdd, vss and vcm are held. CS runs from each plate to its input, CI from
+# each input to the opposite output, each output carries 1 pF and each input
+# 1 GOhm to the frozen DC loop and the released hold. The plates ramp by the
+# step height in opposite senses over the bench's edge, sp up on the rising
+# step (sign 1) and down on the falling one.
 proc ::celdra::size::stepCircuit {cell state sign} {
     variable sizes
     variable table
@@ -638,6 +1017,7 @@ proc ::celdra::size::stepCircuit {cell state sign} {
     variable releasedHold
 
     set voltages [dict get $state nodes]
+    set op [dict get $state op]
     set unknown [dict get $cell nodes]
     foreach net {inp inn outp outn} {
         if {$net ni $unknown} {
@@ -645,35 +1025,59 @@ proc ::celdra::size::stepCircuit {cell state sign} {
         }
     }
 
-    # Linear elements of the cell: capacitances and lumped Miller resistors
+    # Linear elements of the cell, without the gate capacitances that the charges replace
     set elements {}
     foreach element [dict get $cell elements] {
         lassign $element kind name
+        if {$kind eq "C" && [regexp {\.(cgs|cgd)$} $name]} {
+            continue
+        }
         if {$kind eq "C" || ($kind eq "G" && ![string match *.gds $name])} {
             lappend elements $element
         }
     }
 
-    # Transistors with a signal terminal, on their I-V surfaces
-    set held [dict create]
-    dict for {name params} [dict get $cell params] {
-        if {![dict exists $params gm]} {
-            continue
+    # Free the bias nets of the solved transistors
+    set transistors {}
+    dict for {name device} $sizes {
+        if {[dict get $device model] in {sg13_lv_nmos sg13_lv_pmos} && [dict exists $op $name]} {
+            lappend transistors $name
+            foreach net [dict get $device nets] {
+                if {$net ni $unknown && $net ni {vdd vss vcm}} {
+                    lappend unknown $net
+                }
+            }
         }
+    }
+
+    # Add every solved transistor on its surfaces, with the junctions of those outside the cell
+    set held [dict create]
+    foreach name $transistors {
         set device [dict get $sizes $name]
         set model [dict get $device model]
         set nets [dict get $device nets]
         foreach net $nets {
-            if {$net ni $unknown && $net ne "0"} {
+            if {$net ni $unknown} {
                 if {![dict exists $voltages $net]} {
                     Fail "$name: net $net has no solved voltage"
                 }
                 dict set held $net [list 0.0 [dict get $voltages $net]]
             }
         }
+        if {![dict exists $cell params $name gm]} {
+            lassign $nets d g s b
+            set junctions [smallSignal $name [dict get $op $name]]
+            lappend elements [list C $name.cdb $d $b [dict get $junctions cdb]]
+            if {$b ne $s} {
+                lappend elements [list C $name.csb $s $b [dict get $junctions csb]]
+            }
+        }
         set polarity [dict get {sg13_lv_nmos 1 sg13_lv_pmos -1} $model]
-        set surface [surface $model $table [dict get $device l] [Finger $device] $folder]
-        lappend elements [list M $name {*}$nets $surface [expr {[dict get $device w] * [dict get $device m]}] $polarity]
+        set l [dict get $device l]
+        set finger [Finger $device]
+        set width [expr {[dict get $device w] * [dict get $device m]}]
+        lappend elements [list M $name {*}$nets [surface $model $table $l $finger $folder] $width $polarity] \
+            [list Q $name.q {*}$nets [chargeSurface $model $table $l $finger $folder] $width $polarity]
     }
 
     # Start from the solved state; a node behind a Miller resistor starts at the far end

@@ -257,6 +257,155 @@ test jump-derivatives {the derivatives by drain, gate, source and bulk agree wit
     }
 } -result {1 1 1}
 
+puts "jump: the channel under the first vds point"
+
+# Surface of a current that is exponential in vgs with a slope of 1/Ut and
+# does not change with vds or vsb, so its forward current is exact
+set thermal 0.025852
+set exponential [list 0.0 0.025 41 {0.05 0.1 0.6 1.0} {0.0 0.6} \
+    [concat {*}[lrepeat 8 [lmap k [lsearch -all [lrepeat 41 x] x] {expr {log(1e-9) + 0.025 * $k / $thermal}}]]]]
+set flat [lreplace $exponential end end [lrepeat 328 [expr {log(1e-6)}]]]
+
+test jump-triode-weak {under 0.05 V a current exponential in vgs follows (1 - exp(-vds/Ut)) / (1 - exp(-0.05/Ut)) times its value at 0.05 V within 1e-9, and is 0 at 0 V} -body {
+    set at [lindex [::celdra::size::channelCurrent $exponential 1.0 0.5 0.05 0.0] 0]
+    lmap vds {0.0 0.01 0.03 0.0499} {
+        set have [lindex [::celdra::size::channelCurrent $exponential 1.0 0.5 $vds 0.0] 0]
+        set want [expr {$at * (1.0 - exp(-$vds / $thermal)) / (1.0 - exp(-0.05 / $thermal))}]
+        expr {$vds == 0.0 ? $have == 0.0 : abs($have / $want - 1.0) < 1e-9}
+    }
+} -result {1 1 1 1}
+
+test jump-triode-flat {a forward current that does not move with vgs falls back to the linear scaling under 0.05 V} -body {
+    set have [lindex [::celdra::size::channelCurrent $flat 1.0 0.5 0.02 0.0] 0]
+    expr {abs($have / 0.4e-6 - 1.0) < 1e-9}
+} -result 1
+
+test jump-triode-continuous {the current under 0.05 V meets the surface's at 0.05 V, and at and above it the two are the same} -body {
+    set surface [::celdra::size::surface sg13_lv_nmos tt 0.5e-6 2e-6]
+    set below [lindex [::celdra::size::channelCurrent $surface 2e-6 0.45 [expr {0.05 - 1e-9}] 0.1] 0]
+    set at [lindex [::celdra::size::surfaceCurrent $surface 2e-6 0.45 0.05 0.1] 0]
+    set above [lindex [::celdra::size::channelCurrent $surface 2e-6 0.45 0.3 0.1] 0]
+    list [expr {abs($below / $at - 1.0) < 1e-6}] [expr {$above == [lindex [::celdra::size::surfaceCurrent $surface 2e-6 0.45 0.3 0.1] 0]}]
+} -result {1 1}
+
+puts "jump: gate charges"
+
+set charged [::celdra::size::chargeSurface sg13_lv_nmos tt 0.6e-6 2.2e-6]
+
+test jump-charge-grid {at grid points of vgs above the first vds point the gate charge's slope along vgs is the lookup's cgg within 1e-9, at L and finger widths between the tables} -body {
+    lmap {model corner l finger} $devices {
+        set surface [::celdra::size::chargeSurface $model $corner $l $finger]
+        set worst 0.0
+        foreach point $points {
+            lassign $point vgs vds vsb
+            set have [lindex [::celdra::size::surfaceCharge $surface 1.0 $vgs $vds $vsb] 1]
+            set want [::celdra::tables::lookup $model $corner $l $vds $vsb vgs $vgs cgg_w "" $finger]
+            set worst [expr {max($worst, abs($have / $want - 1.0))}]
+        }
+        expr {$worst < 1e-9}
+    }
+} -result {1 1 1 1}
+
+# Gate charge from vgs = 0 to vgs along the lookup's cgg, linear between its grid points
+proc gateIntegral {model corner l finger vds vgs} {
+    set sum 0.0
+    set count [expr {round($vgs / 0.001)}]
+    for {set i 0} {$i < $count} {incr i} {
+        set a [::celdra::tables::lookup $model $corner $l $vds 0.0 vgs [expr {$i * 0.001}] cgg_w "" $finger]
+        set b [::celdra::tables::lookup $model $corner $l $vds 0.0 vgs [expr {($i + 1) * 0.001}] cgg_w "" $finger]
+        set sum [expr {$sum + 0.0005 * ($a + $b)}]
+    }
+    return $sum
+}
+
+test jump-charge-integral {at a vds grid point the gate charge between vgs = 0 and 0.3, 0.5 and 0.8 V is the integral of the lookup's cgg within 1e-6} -body {
+    lmap vgs {0.3 0.5 0.8} {
+        set q0 [lindex [::celdra::size::surfaceCharge $charged 1.0 0.0 0.6 0.0] 0]
+        set q1 [lindex [::celdra::size::surfaceCharge $charged 1.0 $vgs 0.6 0.0] 0]
+        agrees [gateIntegral sg13_lv_nmos tt 0.6e-6 2.2e-6 0.6 $vgs] [expr {$q1 - $q0}] 1e-6
+    }
+} -result {ok ok ok}
+
+test jump-charge-sum {the source carries minus the gate and drain charges in both senses of vds} -body {
+    lmap voltages {{0.73 0.61 0.27 0.0} {0.27 0.61 0.73 0.0} {0.3 0.1 0.9 1.2}} polarity {1 1 -1} {
+        lassign [::celdra::size::deviceCharge $charged 2e-6 $polarity {*}$voltages] qg qd qs
+        expr {abs($qg + $qd + $qs) <= 1e-12 * (abs($qg) + abs($qd))}
+    }
+} -result {1 1 1}
+
+# Largest miss of the charge derivatives against central differences, as a
+# share of the largest derivative
+proc chargeMiss {surface polarity voltages} {
+    lassign [::celdra::size::deviceCharge $surface 2e-6 $polarity {*}$voltages] - - - byGate byDrain
+    set scale 0.0
+    foreach value [concat $byGate $byDrain] {
+        set scale [expr {max($scale, abs($value))}]
+    }
+    set worst 0.0
+    foreach index {0 1 2 3} gate $byGate drain $byDrain {
+        set up $voltages
+        set down $voltages
+        lset up $index [expr {[lindex $up $index] + 1e-6}]
+        lset down $index [expr {[lindex $down $index] - 1e-6}]
+        lassign [::celdra::size::deviceCharge $surface 2e-6 $polarity {*}$up] gu du
+        lassign [::celdra::size::deviceCharge $surface 2e-6 $polarity {*}$down] gd dd
+        set worst [expr {max($worst, abs(($gu - $gd) / 2e-6 - $gate) / $scale, abs(($du - $dd) / 2e-6 - $drain) / $scale)}]
+    }
+    return $worst
+}
+
+test jump-charge-derivatives {the charge derivatives by drain, gate, source and bulk agree with central differences in both senses of vds, under 0.05 V, beyond the vgs grid and for a PMOS} -body {
+    lmap voltages {{0.73 0.611 0.27 0.0} {0.27 0.611 0.73 0.0} {0.283 0.513 0.257 0.0} {0.62 1.45 0.05 0.0}
+            {0.62 -0.05 0.05 0.0} {0.35 0.1 0.9 1.2}} polarity {1 1 1 1 1 -1} {
+        expr {[chargeMiss $charged $polarity $voltages] < 1e-4}
+    }
+} -result {1 1 1 1 1 1}
+
+# Capacitances of two vsb rows for the symmetric channel, {cgg cgd cdd} each
+proc rows {first second} {
+    dict create "0 0" $first "1 0" $second
+}
+
+test jump-symmetric-channel {at vds = 0 the gate-drain capacitance is (cgg - cgb)/2, with cgb from cgg at vgs = 0 and its change with vsb, taken from the row above or, in the last row, below} -body {
+    set same {{1.0 2.0 3.0 4.0} {0.1 0.3 0.6 1.2} {0 0 0 0}}
+    set lower {{1.0 1.95 2.9 3.85} {0.1 0.3 0.6 1.2} {0 0 0 0}}
+    lmap result [list [::celdra::size::Symmetric [rows $same $same] {0.0 0.2} 0 0.1] \
+        [::celdra::size::Symmetric [rows $same $lower] {0.0 0.2} 0 0.1] \
+        [::celdra::size::Symmetric [rows $same $lower] {0.0 0.2} 1 0.1]] {
+        lmap value $result {format %.6f $value}
+    }
+} -result {{0.100000 0.600000 1.100000 1.600000} {0.100000 0.606250 1.125000 1.656250} {0.100000 0.581250 1.075000 1.581250}}
+
+test jump-symmetric-limits {the symmetric channel's capacitance stays between cgd at the first vds point and cgg/2, just past either limit} -body {
+    set low {{1.0 2.0} {0.1 0.601} {0 0}}
+    set high {{1.0 2.0} {0.499 0.3} {0 0}}
+    set over {{1.0 1.99} {0.499 0.3} {0 0}}
+    lmap result [list [::celdra::size::Symmetric [rows $low $low] {0.0 0.2} 0 0.1] \
+        [::celdra::size::Symmetric [rows $high $over] {0.0 0.2} 0 0.1]] {
+        lmap value $result {format %.6f $value}
+    }
+} -result {{0.100000 0.601000} {0.499000 1.000000}}
+
+test jump-gate-current {a constant 1 uA into the gate of an NMOS with its drain at 0.6 V, and out of that of a PMOS, reaches 0.3, 0.5 and 0.8 V at the times that the integral of the lookup's cgg gives within 0.2 %} -body {
+    set nmosCharges [::celdra::size::chargeSurface sg13_lv_nmos tt 1e-6 1e-6]
+    set pmosCharges [::celdra::size::chargeSurface sg13_lv_pmos tt 1e-6 1e-6]
+    set up [dict create nodes {g} start {g 0.0 d 0.6} held {d {0.0 0.6}} \
+        elements [list {I i1 0 g 1e-6} [list Q q1 d g 0 0 $nmosCharges 1e-6 1]]]
+    set down [dict create nodes {g} start {g 1.2 d 0.6 vdd 1.2} held {d {0.0 0.6} vdd {0.0 1.2}} \
+        elements [list {I i1 g 0 1e-6} [list Q q1 d g vdd vdd $pmosCharges 1e-6 -1]]]
+    set upRun [::celdra::size::transient $up -stop 20e-9 -step 0.01e-9 -longest 0.05e-9 -change 0.002]
+    set downRun [::celdra::size::transient $down -stop 20e-9 -step 0.01e-9 -longest 0.05e-9 -change 0.002]
+    set result {}
+    foreach level {0.3 0.5 0.8} {
+        set nmosTime [expr {1e-6 * [gateIntegral sg13_lv_nmos tt 1e-6 1e-6 0.6 $level] / 1e-6}]
+        set pmosTime [expr {1e-6 * [gateIntegral sg13_lv_pmos tt 1e-6 1e-6 0.6 $level] / 1e-6}]
+        lappend result [agrees $nmosTime [crossing $upRun g $level] 0.002] \
+            [agrees $pmosTime [crossing $downRun g [expr {1.2 - $level}]] 0.002]
+    }
+    puts [format "  0.8 V: NMOS %.3f ns, PMOS %.3f ns" [expr {1e9 * [crossing $upRun g 0.8]}] [expr {1e9 * [crossing $downRun g 0.4]}]]
+    set result
+} -result {ok ok ok ok ok ok}
+
 puts "jump: circuits that fail"
 
 test jump-no-convergence {a node without capacitance fed more current than its transistor can carry fails where Newton does not converge} -body {
@@ -309,6 +458,18 @@ test jump-bad-polarity {a transistor with a polarity other than 1 or -1 fails} -
     failure {::celdra::size::transient [dict replace $discharge elements [list {C c d 0 1e-12} [list M m1 d g 0 0 $nmos 2e-6 n]]] -stop 1e-9}
 } -result {transient: transistor m1 needs a positive width and a polarity of 1 or -1}
 
+test jump-no-charges {gate charges whose charge surface is garbled fail} -body {
+    failure {::celdra::size::transient [dict replace $discharge elements {{C c d 0 1e-12} {Q q1 d g 0 0 {1 2 3} 2e-6 1}}] -stop 1e-9}
+} -result {transient: the gate charges of q1 have no charge surface}
+
+test jump-charge-polarity {gate charges with a polarity other than 1 or -1 fail} -body {
+    failure {::celdra::size::transient [dict replace $discharge elements [list {C c d 0 1e-12} [list Q q1 d g 0 0 $charged 2e-6 0]]] -stop 1e-9}
+} -result {transient: the gate charges of q1 need a positive width and a polarity of 1 or -1}
+
+test jump-charge-width {gate charges without a width fail} -body {
+    failure {::celdra::size::transient [dict replace $discharge elements [list {C c d 0 1e-12} [list Q q1 d g 0 0 $charged 1]]] -stop 1e-9}
+} -match glob -result {transient: element 'Q q1 d g 0 0 *' needs a name, 4 nets and a surface, a width and a polarity}
+
 test jump-bad-stop {a stop time that is not a positive number fails} -body {
     failure {::celdra::size::transient $rc -stop -1e-9}
 } -result {transient: -stop '-1e-9' is not a positive number}
@@ -322,6 +483,24 @@ test jump-no-table {a device whose tables are missing fails with the table it lo
 test jump-length-outside {a device longer than the tables fails} -body {
     failure {::celdra::size::surface sg13_lv_nmos tt 20e-6 2e-6}
 } -result {sg13_lv_nmos at tt: L 20e-6 is outside the table's grid, 1.3e-07 to 1e-05}
+
+test jump-charge-length-outside {the charges of a device longer than the tables fail} -body {
+    failure {::celdra::size::chargeSurface sg13_lv_nmos tt 20e-6 2e-6}
+} -result {sg13_lv_nmos at tt: L 20e-6 is outside the table's grid, 1.3e-07 to 1e-05}
+
+test jump-charge-negative {a table with a negative cgg fails where the charges are built} -body {
+    set garbled [file join $work garbled]
+    file mkdir $garbled
+    set channel [open [file join $root build tables sg13_lv_nmos_tt.txt]]
+    set lines [split [read $channel] \n]
+    close $channel
+    set row [lsearch -not -glob $lines {#*}]
+    lset lines $row [lreplace [lindex $lines $row] 8 8 -1e-9]
+    set channel [open [file join $garbled sg13_lv_nmos_tt.txt] w]
+    puts -nonewline $channel [join $lines \n]
+    close $channel
+    failure {::celdra::size::chargeSurface sg13_lv_nmos tt 1.3e-7 2e-6 $garbled}
+} -match glob -result {sg13_lv_nmos at tt: a capacitance is '-1*' at vds 0.05 V, vsb 0 V}
 
 puts "jump: the committed netlist against the settle bench at tt"
 
@@ -356,6 +535,21 @@ test jump-cell-equilibrium {with the plates held the cell stays at its start wit
     expr {$worst < 1e-6 ? "ok" : "moves by $worst V"}
 } -result ok
 
+test jump-step-circuit {the step holds only vdd, vss and the plates, frees the bias nets, and gives every solved transistor its current and its charges in place of cgs and cgd} -body {
+    set circuit [::celdra::size::stepCircuit $cell $state 1]
+    set kinds [dict create]
+    set gates 0
+    foreach element [dict get $circuit elements] {
+        dict incr kinds [lindex $element 0]
+        if {[regexp {\.(cgs|cgd)$} [lindex $element 1]]} {
+            incr gates
+        }
+    }
+    list [lsort [dict keys [dict get $circuit held]]] \
+        [lmap net {vabn vabp vcn vcp nref ibias nbcn nbcp nstkn nstkp} {expr {$net in [dict get $circuit nodes]}}] \
+        [expr {[dict get $kinds M] == [dict size [dict get $state op]]}] [expr {[dict get $kinds Q] == [dict get $kinds M]}] $gates
+} -result {{sn sp vdd vss} {1 1 1 1 1 1 1 1 1 1} 1 1 0}
+
 test jump-symmetric {the model's jump is the same on the rising and the falling step} -body {
     agrees [dict get $rising jump] [dict get $falling jump] 1e-6
 } -result ok
@@ -366,8 +560,27 @@ foreach bench {settle settle_fall} {
     dict set folders $bench [::celdra::spice::prepare [file join $work $bench] \
         [::celdra::compare::deck $bench $netlist [dict merge $setting {name tt}]]]
 }
-puts "  running the settle bench on both steps at tt"
-set outcomes [::celdra::spice::runAll [dict values $folders] 2]
+
+# Devices at single points for PSP's own capacitances and currents: the input
+# pair's half at vsg = 0.45 V with vds = 0 and -0.2 V, and a cascode and the
+# input pair in triode at the points of the step
+set models [::celdra::spice::models]
+set deck [list "* PSP capacitances and triode currents at tt" ".lib [file join $models cornerMOSlv.lib] mos_tt" ".temp 27" \
+    "vg1 g1 0 -0.45" "vd1 d1 0 0" "vd2 d2 0 -0.2" \
+    "x1 d1 g1 0 0 sg13_lv_pmos w=7.52u l=1u ng=2 m=1" "x2 d2 g1 0 0 sg13_lv_pmos w=7.52u l=1u ng=2 m=1" \
+    "vd3 d3 0 0.128" "vg3 g3 0 0.474" "vs3 s3 0 0.108" "x3 d3 g3 s3 0 sg13_lv_nmos w=3.96u l=0.5u ng=1 m=1" \
+    "vd4 d4 0 0.415" "vg4 g4 0 -0.152" "vs4 s4 0 0.423" "x4 d4 g4 s4 s4 sg13_lv_pmos w=7.52u l=1u ng=2 m=2" \
+    .control "set num_threads=1" op]
+foreach device {x1 x2} {
+    foreach name {cgg cgsol cgdol cdg} {
+        lappend deck "print @n.$device.nsg13_lv_pmos\[$name\]"
+    }
+}
+lappend deck "print i(vd3) i(vd4)" .endc .end
+set pspFolder [::celdra::spice::prepare [file join $work psp] "[join $deck \n]\n"]
+
+puts "  running the settle bench on both steps at tt and the PSP points"
+set outcomes [::celdra::spice::runAll [concat [dict values $folders] [list $pspFolder]] 2]
 set simulated [dict create]
 dict for {bench folder} $folders {
     if {[dict get $outcomes $folder status] eq "ok"} {
@@ -399,6 +612,60 @@ test jump-bench-rising {the jump of the rising step lies within its compare tole
 test jump-bench-falling {the jump of the falling step lies within its compare tolerance of the settle bench at tt, and a doubled or a halved prediction misses} -body {
     verdicts settle_fall cm_jump_fall_mv [dict get $falling jump]
 } -result {ok miss miss}
+
+# Values that the PSP run printed, by name
+set psp [dict create]
+if {[dict get $outcomes $pspFolder status] eq "ok"} {
+    set channel [open [dict get $outcomes $pspFolder log]]
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^(\S+) = (\S+)$} [string trim $line] -> name value]} {
+            dict set psp $name $value
+        }
+    }
+    close $channel
+}
+
+# Value of a PSP operating-point variable of a device
+proc psp {device name} {
+    dict get $::psp "@n.$device.nsg13_lv_pmos\[$name\]"
+}
+
+test jump-charge-psp {the input pair's charges at vsg = 0.45 V give PSP's cgg within 15 % and its cdg within 15 % at vds = 0 and 25 % at 0.2 V, where the cgd of the small-signal cell misses by more than a factor of 2} -body {
+    if {[dict size $psp] == 0} {
+        return "the PSP run failed"
+    }
+    set surface [::celdra::size::chargeSurface sg13_lv_pmos tt 1e-6 3.76e-6]
+    lassign [::celdra::size::surfaceCharge $surface 7.52e-6 0.45 0.0 0.0] - cgg - - - cdg
+    lassign [::celdra::size::surfaceCharge $surface 7.52e-6 0.45 0.2 0.0] - - - - - saturated
+    set cgd [expr {7.52e-6 * [::celdra::tables::lookup sg13_lv_pmos tt 1e-6 0.2 0.0 vgs 0.45 cgd_w "" 3.76e-6]}]
+    set pspSaturated [expr {[psp x2 cdg] + [psp x2 cgdol]}]
+    puts [format "  cgg %.1f fF against %.1f fF, cdg %.1f fF against %.1f fF at 0 V and %.1f fF against %.1f fF at 0.2 V" \
+        [expr {1e15 * $cgg}] [expr {1e15 * ([psp x1 cgg] + [psp x1 cgsol] + [psp x1 cgdol])}] \
+        [expr {-1e15 * $cdg}] [expr {1e15 * ([psp x1 cdg] + [psp x1 cgdol])}] [expr {-1e15 * $saturated}] [expr {1e15 * $pspSaturated}]]
+    list [agrees [expr {[psp x1 cgg] + [psp x1 cgsol] + [psp x1 cgdol]}] $cgg 0.15] \
+        [agrees [expr {[psp x1 cdg] + [psp x1 cgdol]}] [expr {-$cdg}] 0.15] [agrees $pspSaturated [expr {-$saturated}] 0.25] \
+        [expr {$cgd < 0.5 * $pspSaturated}]
+} -result {ok ok ok 1}
+
+test jump-triode-psp {under 0.05 V a cascode and the input pair carry PSP's current within 5 %, where the linear scaling misses by more than 10 %} -body {
+    if {[dict size $psp] == 0} {
+        return "the PSP run failed"
+    }
+    set result {}
+    foreach {model l finger width vgs vds vsb name} {
+        sg13_lv_nmos 0.5e-6 3.96e-6 3.96e-6 0.366 0.020 0.108 i(vd3)
+        sg13_lv_pmos 1e-6 3.76e-6 15.04e-6 0.575 0.008 0.0 i(vd4)
+    } {
+        set surface [::celdra::size::surface $model tt $l $finger]
+        set want [expr {abs([dict get $psp $name])}]
+        set have [lindex [::celdra::size::channelCurrent $surface $width $vgs $vds $vsb] 0]
+        set linear [lindex [::celdra::size::surfaceCurrent $surface $width $vgs $vds $vsb] 0]
+        puts [format "  %s: %.3f uA against %.3f uA from PSP, %.3f uA scaled linearly" $model [expr {1e6 * $have}] \
+            [expr {1e6 * $want}] [expr {1e6 * $linear}]]
+        lappend result [agrees $want $have 0.05] [expr {abs($linear / $want - 1.0) > 0.1}]
+    }
+    set result
+} -result {ok 1 ok 1}
 
 puts "jump: the jump command"
 
