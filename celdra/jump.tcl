@@ -597,6 +597,7 @@ proc ::celdra::size::transient {circuit args} {
     }
 
     set rows [list [concat 0.0 [lrange $voltages 0 [expr {$unknowns - 1}]]]]
+    set charged [Charges $model $voltages]
     set previous ""
     set time 0.0
     set h ${-step}
@@ -611,14 +612,14 @@ proc ::celdra::size::transient {circuit args} {
         set next [expr {$time + $h}]
 
         # Take a step, halving it where Newton does not converge
-        set outcome [Step $model $voltages $previous $time $next $bias ${-method}]
+        set outcome [Step $model $voltages $previous $time $next $bias ${-method} $charged]
         while {[lindex $outcome 0] ne "ok"} {
             set h [expr {0.5 * $h}]
             if {$h < $shortestStep} {
                 Fail [format "transient: Newton did not converge at %.4g ns, %s" [expr {$time * 1e9}] [lindex $outcome 1]]
             }
             set next [expr {$time + $h}]
-            set outcome [Step $model $voltages $previous $time $next $bias ${-method}]
+            set outcome [Step $model $voltages $previous $time $next $bias ${-method} $charged]
         }
         lassign $outcome - reached count
         incr iterations $count
@@ -628,8 +629,9 @@ proc ::celdra::size::transient {circuit args} {
         foreach a [lrange $voltages 0 [expr {$unknowns - 1}]] b [lrange $reached 0 [expr {$unknowns - 1}]] {
             set change [expr {max($change, abs($b - $a))}]
         }
-        set previous [list $time $voltages]
+        set previous [list $time $voltages $charged]
         set voltages $reached
+        set charged [Charges $model $voltages]
         set time $next
         incr total
         lappend rows [concat $time [lrange $voltages 0 [expr {$unknowns - 1}]]]
@@ -783,10 +785,11 @@ proc ::celdra::size::HeldVoltages {waves time} {
 
 # One step of the transient from time to next by Newton iterations. The
 # Jacobian is factored at the first iteration and again after an update
-# that shrank less than fourfold from the one before it. previous is {time voltages} of the step before, or empty for a
-# first step, which is taken by backward Euler. Returns {ok voltages
-# iterations}, or {fail reason}.
-proc ::celdra::size::Step {model voltages previous time next bias method} {
+# that shrank less than fourfold from the one before it. previous is {time
+# voltages charges} of the step before, or empty for a first step, which is
+# taken by backward Euler, and charged holds the gate and drain charges at
+# voltages. Returns {ok voltages iterations}, or {fail reason}.
+proc ::celdra::size::Step {model voltages previous time next bias method charged} {
     variable newtonVoltage
     variable newtonRelative
     variable newtonLargest
@@ -813,20 +816,12 @@ proc ::celdra::size::Step {model voltages previous time next bias method} {
     set history [lmap x $voltages y $older {expr {($a1 * $x + $a2 * $y) / $h}}]
 
     # Add the history of the gate and drain charges of each transistor
-    set past {}
-    foreach device [dict get $model charges] {
-        lassign $device name d g s b surface width polarity
-        set sums {0.0 0.0}
-        foreach at [list $voltages $older] a [list $a1 $a2] {
-            if {$a == 0.0} {
-                continue
-            }
-            set values [lmap net [list $d $g $s $b] {expr {$net < 0 ? 0.0 : [lindex $at $net]}}]
-            lassign [deviceCharge $surface $width $polarity {*}$values] qg qd
-            set sums [list [expr {[lindex $sums 0] + $a * $qg / $h}] [expr {[lindex $sums 1] + $a * $qd / $h}]]
-        }
-        lappend past $sums
-    }
+    set earlier [expr {$a2 == 0.0 ? $charged : [lindex $previous 2]}]
+    set past [lmap now $charged before $earlier {
+        lassign $now qg qd
+        lassign $before pg pd
+        list [expr {($a1 * $qg + $a2 * $pg) / $h}] [expr {($a1 * $qd + $a2 * $pd) / $h}]
+    }]
     set held [HeldVoltages [dict get $model waves] $next]
     set guess [concat [lrange $voltages 0 [expr {$unknowns - 1}]] $held]
     set rate [expr {$a0 / $h}]
@@ -885,6 +880,15 @@ proc ::celdra::size::Step {model voltages previous time next bias method} {
     }
     return [list fail [format "node %s still moves by %.3g V after %d iterations" \
         [lindex [dict get $model names] $worst] $size $newtonLimit]]
+}
+
+# Gate and drain charge of every transistor at node voltages, {qg qd} each
+proc ::celdra::size::Charges {model voltages} {
+    lmap device [dict get $model charges] {
+        lassign $device name d g s b surface width polarity
+        set values [lmap net [list $d $g $s $b] {expr {$net < 0 ? 0.0 : [lindex $voltages $net]}}]
+        lrange [deviceCharge $surface $width $polarity {*}$values] 0 1
+    }
 }
 
 # Residual of every unknown node (current leaving it) and the Jacobian at
