@@ -507,12 +507,16 @@ proc ::celdra::size::surfaceCharge {surface width vgs vds vsb} {
     set spanS [expr {[lindex $vsbGrid [expr {$i + 1}]] - $s0}]
     set ws [expr {($vsb - $s0) / $spanS}]
 
-    # Charges and capacitances at the four vds and vsb corners along vgs
+    # Charges and capacitances at the four vds and vsb corners along vgs, two where vsb is clamped
+    set row [expr {$ds == 0.0 && $ws > 0.5 ? $i + 1 : $i}]
+    set bases [list [expr {($row * $nds + $j) * $count + $k}] [expr {($row * $nds + $j + 1) * $count + $k}]]
+    if {$ds != 0.0} {
+        lappend bases [expr {(($i + 1) * $nds + $j) * $count + $k}] [expr {(($i + 1) * $nds + $j + 1) * $count + $k}]
+    }
     set result {}
     foreach offset {0 1} {
         set corners {}
-        foreach base [list [expr {($i * $nds + $j) * $count + $k}] [expr {($i * $nds + $j + 1) * $count + $k}] \
-                [expr {(($i + 1) * $nds + $j) * $count + $k}] [expr {(($i + 1) * $nds + $j + 1) * $count + $k}]] {
+        foreach base $bases {
             set q0 [lindex $charges [expr {4 * $base + $offset}]]
             set q1 [lindex $charges [expr {4 * ($base + 1) + $offset}]]
             set c0 [lindex $charges [expr {4 * $base + 2 + $offset}]]
@@ -522,6 +526,9 @@ proc ::celdra::size::surfaceCharge {surface width vgs vds vsb} {
             set c [expr {(6.0 * $t - 6.0) * $t * ($q0 - $q1) / $step + (1.0 - $t) * (1.0 - 3.0 * $t) * $c0 \
                 + $t * (3.0 * $t - 2.0) * $c1}]
             lappend corners [expr {$q + $c * $beyond}] $c
+        }
+        if {$ds == 0.0} {
+            lappend corners {*}$corners
         }
         lassign $corners q00 c00 q01 c01 q10 c10 q11 c11
         set charge [expr {(1.0 - $ws) * ((1.0 - $wd) * $q00 + $wd * $q01) + $ws * ((1.0 - $wd) * $q10 + $wd * $q11)}]

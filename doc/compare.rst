@@ -47,7 +47,7 @@ Settling on both steps
 
 The settle run is benches/settle.sp with lines added before ``.endc``. The first four print the peak excursion of (outp + outn)/2 above and below its mean before the step, cm_above_mv = 1000 (cm_high - cm_before) and cm_below_mv = 1000 (cm_low - cm_before), from the bench's own measurements. The others print the excursion of the input common mode (inp + inn)/2 from its mean before the step at the times of those two peaks, as cmi_above_mv and cmi_below_mv (see "Input common mode during the step"). They take their windows from the bench's own ``meas`` lines of cm_before, cm_high and cm_low, and the deck fails when the bench does not hold exactly one of each. The bench file itself is not changed, so the runs of signoff print what they printed before. The settle_fall run swaps the waveforms of vsp and vsn, so that sp falls from 1.2 V to 0 and sn rises from 0 to 1.2 V at the same instant. Both plates sit behind capacitors, so the operating point is the same and only the step is reversed: inp falls and the differential output steps down by 0.3 V. The run fails when the bench does not hold exactly one vsp and one vsn line, when one of them has no waveform, and when both have the same waveform. A rising run whose step_v is not positive and a falling run whose step_v is not negative fail too, so a reversal that did not take is caught.
 
-The common-mode jump of a run (cm_jump_mv, cm_jump_fall_mv) is the larger of the two excursions with its sign, positive where the common mode rises, and the one above on a tie. Its size must equal the bench's own cm_ring_mv within 0.01 %, or the run fails. Each jump is judged against the jump of the large-signal step of ``celdra size`` (see "Sizing opamp1 with celdra size", Slew and settling), so a jump of the wrong sign misses. settle_fall_ns is judged as settle_ns. In the run of tests/jump.test at commit 223ff71 the committed netlist gave +129.50 mV on both steps at tt, against +137.98 mV predicted (-6.1 %). Since the input common mode floats during the step (commit 467bea2), the common mode of the committed netlist rings by more than 100 mV at tt, ss_hot and ff_cold (129.5, 123.4 and 120.9 mV on the rising step), so the bench prints no settle_ns there, and settle_ns and settle_fall_ns are reported as not printed.
+The common-mode jump of a run (cm_jump_mv, cm_jump_fall_mv) is the larger of the two excursions with its sign, positive where the common mode rises, and the one above on a tie. Its size must equal the bench's own cm_ring_mv within 0.01 %, or the run fails. Each jump is judged against the jump of the large-signal step of ``celdra size`` (see "Sizing opamp1 with celdra size", Slew and settling), so a jump of the wrong sign misses. settle_fall_ns is judged as settle_ns. In the run of tests/jump.test at commit f0e653f the committed netlist gave +39.23 mV on both steps at tt, against +37.12 mV predicted (+5.7 %). Since the input common mode floats during the step (commit 467bea2), the common mode of the first cut rings by more than 100 mV at tt, ss_hot and ff_cold (129.5, 123.1 and 121.9 mV on the rising step), so the bench prints no settle_ns for it, and its settle_ns and settle_fall_ns are reported as not printed.
 
 Common-mode loop at the integrating-phase load
 ----------------------------------------------
@@ -204,7 +204,7 @@ cm_error_mv          mV    supply samples    shown beside the mean of cm_static_
 
 The standard error of a sigma estimated from n samples is about 1/sqrt(2 (n - 1)) of the sigma, which is 10 % for n = 50. The tolerance of 25 % for the three mismatch figures is therefore about 2.5 standard errors, wide enough for the spread of the estimate and narrow enough to catch a prediction that is off by a third.
 
-A common-mode jump that is off by a factor of 2 gives an error of -50 % or +100 %, so the tolerance of 30 % catches it, which tests/jump.test holds for the committed netlist at tt. The model of the step leaves out the clocked CMFB, whose own excursion in the settle bench with the plates held is +2.4 to +10.9 mV, and it keeps the capacitances at their operating points. Over the seven sizings of the accuracy table in "Sizing opamp1 with celdra size" (Slew and settling), the error stays within 30 % at tt, ss_hot and ff_cold wherever the bench's jump exceeds 80 mV, and in 16 of the 21 cases. It misses for the two sizings with outn at a gm/ID of 18 at ff_cold and for the sizing with outn at a gm/ID of 21 at every corner, whose jumps of 28 to 48 mV hold the clocked excursion as a large share.
+A common-mode jump that is off by a factor of 2 gives an error of -50 % or +100 %, so the tolerance of 30 % catches it, which tests/jump.test holds for the committed netlist at tt. The model of the step carries the gate charges of every transistor and frees the bias nets, but it leaves out the clocked CMFB. Its ripple over the clock cycle puts the common mode at the step 1.3 to 6.6 mV above the bench's mean before the step in the runs of the accuracy table, most at ff_cold. Over the eight sizings of that table in "Sizing opamp1 with celdra size" (Slew and settling, Common-mode jump) the error stays within 30 % in 22 of the 24 cases, and within 12 % wherever the bench's jump exceeds 80 mV. It misses at ff_cold for the committed design (+35.3 %) and for the sizing with outn at a gm/ID of 21 (+53.5 %), whose jumps of 35 to 40 mV hold the ripple as a large share and where the model also falls short of the step's own share.
 
 The predictions file starts with a comment line, followed by the tab-separated header ``figure unit CORNER ...`` and one row a figure. A missing row or corner, a short row, a row given twice, a value that is not a number and another unit each stop the command before any run starts. Rows that are not compared are not read.
 

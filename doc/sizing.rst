@@ -153,21 +153,24 @@ Note that the model leaves out what is not linear about the real step. The settl
 Common-mode jump
 ~~~~~~~~~~~~~~~~
 
-Within the 1 ns plate edge of the settle bench, CS carries the plate step onto the inputs (about +0.57 V on inp and -0.56 V on inn with the first cut at tt), and each output follows its opposite input through CI the wrong way, outn to about 1.1 V and outp to about 0.1 V. The Miller capacitors take X and Y of each half with them, so the output stages pull the outputs back hard. In the first cut the PMOS pull-up (Moutp, 6 um by 0.25 um) is much stronger than the NMOS pull-down (Moutn, 2.2 um by 1 um), so outp recovers within about 8 ns and outn more slowly. The output common mode therefore peaks about 8 ns after the step and then decays with the common-mode loop. Slewing does not describe this, so the tool predicts the jump with a large-signal transient of its own model of the cell, which gives cm_jump_mv on the rising step and cm_jump_fall_mv on the falling one.
+Within the 1 ns plate edge of the settle bench, CS carries the plate step onto the inputs (about +0.58 V on inp and -0.57 V on inn at tt), and each output follows its opposite input through CI the wrong way, outn to about 1.1 V and outp to about 0.1 V. The Miller capacitors take X and Y of each half with them, so the output stages pull the outputs back hard. In the first cut the PMOS pull-up (Moutp, 6 um by 0.25 um) is much stronger than the NMOS pull-down (Moutn, 2.2 um by 1 um), so outp recovers within about 8 ns and outn more slowly, and the output common mode peaks about 8 ns after the step. In the committed design the two output devices pull alike, so the common mode first dips by about 15 mV and then rises to a peak 25 to 35 ns after the step, while F of the steered half stays high and its NMOS cascode off. The common mode then decays with the common-mode loop. Slewing does not describe this, so the tool predicts the jump with a large-signal transient of its own model of the cell, which gives cm_jump_mv on the rising step and cm_jump_fall_mv on the falling one.
 
 The transient runs the first integrator of the settle bench around the cell at the solved state of each corner.
 
 ==============  ======================================================================================
 part            in the transient
 ==============  ======================================================================================
-nodes           the signal nets of the small-signal model, with the plates sp and sn driven
-bias nets       held at their solved voltages
-transistors     every device with a signal terminal, with its drain current from the gm/ID tables at
+nodes           the signal nets of the small-signal model and every other net of a solved transistor
+                but vdd and vss, with the plates sp and sn driven
+held nets       vdd and vss at their solved voltages
+transistors     every transistor of the solved state, with its drain current from the gm/ID tables at
                 its own terminal voltages as the DC solver takes it (L, finger width, W and m of the
-                device, vds under 0.05 V scaled linearly, vgs and vsb clamped to the table), drain and
-                source swapped where vds is negative
-capacitances    cgs, cgd, cdb and csb of each transistor at its operating point, the MIM capacitors,
-                the lumped rppd chains and the CMFB capacitors as phi2 holds them
+                device, vgs and vsb clamped to the table), drain and source swapped where vds is
+                negative, and the triode current below under 0.05 V
+gate charges    the gate and drain charge of every transistor from cgg, cgd and cdd of the tables, with
+                the source taking the rest
+capacitances    the junction capacitances cdb and csb of each transistor at its operating point, the MIM
+                capacitors, the lumped rppd chains and the CMFB capacitors as phi2 holds them
 bench           CS = 1 pF from each plate to its input, CI = 8 pF from each input to the opposite
                 output, 1 pF on each output, 1 GOhm from each input to AC ground and the released
                 1 nS common-mode hold
@@ -175,44 +178,56 @@ step            sp rises from 0 to 1.2 V and sn falls from 1.2 V to 0 in 1 ns, a
                 on the falling step
 ==============  ======================================================================================
 
-The solved state is not an exact equilibrium of the whole cell, so a constant current at each node cancels its residual at the start. With the plates held, the cell then stays within 1 uV of its start (tests/jump.test). Each time step is solved by Newton iterations, whose updates are limited to 0.3 V and which end when no node moves by more than 1 uV plus 1e-4 of its voltage. The first step is backward Euler and every later one a second-order backward difference. The steps are 0.1 ns long through the edge. After it a step doubles, up to 1 ns, while no node moves by more than 10 mV in it, and it is halved where a node moves by more than 20 mV. A step in which Newton does not converge within 40 iterations is halved down to 0.1 ps, and then the tool stops with the time and the node that still moves. At commit 223ff71, steps of half the length and half the change (``-step 0.05e-9 -change 0.01 -longest 0.5e-9``) left the jump of the committed netlist at tt at +138.0 mV, while backward Euler throughout (``-method euler``) gave +132.4 mV.
+The bias nets (vabn, vabp, vcn, vcp, nref, ibias and the nets inside their stacks) are free, because the gates of the class-AB devices and the cascodes kick them during the step. They hang on diode-connected devices at the unit current of 0.25 uA, so in the settle bench vabn falls by 80 mV within 5 ns of the step at tt with the committed design, which takes the current of Mabn1 from 5.0 uA to 3.3 uA, and vcn rises by 30 mV during the edge.
+
+Each transistor carries a gate charge and a drain charge that are functions of vgs, vds and vsb, and its source carries minus their sum, so charge is conserved and the capacitances follow the region of the device. The bulk carries no charge, as in the small-signal cell, which adds cgb to cgs.
+
+* The gate charge is cgg integrated along vgs from vgs = 0, where it is the overlap charge that cgd gives integrated along vds.
+* The drain charge at vds = 0 is minus the gate-drain capacitance of the channel integrated along vgs. At vds = 0 the channel couples the gate to drain and source alike, so this capacitance is (cgg - cgb)/2. cgb is cgg less both overlaps at vgs = 0, plus the change of cgg with vsb integrated along vgs, because dcgb/dvgs = dcgg/dvsb. It is held between cgd at 0.05 V and cgg/2.
+* Above vds = 0 the drain charge is the channel's part of cdd (cdd less its value at vgs = 0, which holds the junction) integrated along vds. The drain of a saturated device therefore takes part of the gate's change (cdg), where cgd is little more than the overlap.
+* The tables start at vds = 0.05 V. Between 0 and 0.05 V both charges change linearly, the gate charge with the mean of cgd at 0.05 V and of the channel's capacitance at 0 V, and the drain charge with the channel's cdd at 0.05 V.
+
+Along vgs each charge is the cubic through its values and slopes at the grid points, and along vds and vsb it is interpolated linearly. Outside the vgs and vds grids the charges go on with the slope at the edge. In the input pair at tt the gate capacitance per width thereby grows from 5.9 nF/m at the operating point to about 12 nF/m in the steered device, which the edge drives into strong inversion, while in the other device it falls to 3.1 nF/m. tests/jump.test holds the gate charge's slope to the lookup's cgg within 1e-9 at grid points and the gate charge to the integral of cgg within 1e-6. It holds the derivatives of both charges to central differences, and a constant 1 uA into the gate of an NMOS and out of that of a PMOS to the times that the integral of cgg gives within 0.2 %. Against PSP at one point (half of the input pair, 7.52 um by 1 um, vsg = 0.45 V at tt) the charges give cgg = 77.6 fF against 76.3 fF, and cdg = 32.2 fF against 35.4 fF at vds = 0 and 15.7 fF against 19.8 fF at vds = 0.2 V, where the small-signal cell's cgd is under 5 fF (the run of tests/jump.test at commit f0e653f).
+
+Under 0.05 V the drain current is the forward current less the reverse current of the channel, scaled to the table at 0.05 V, so I(vds) = I(0.05 V) (F(vgs, vsb) - F(vgs - vds, vsb + vds)) / (F(vgs, vsb) - F(vgs - 0.05 V, vsb + 0.05 V)), where F is the table current at vds = 0.6 V. This gives 1 - exp(-vds/Ut) in weak inversion and vds (vov - n vds/2) in strong inversion. A current that does not move with vgs keeps the linear scaling. The DC solver keeps the linear scaling, and no device of the committed design or of the first cut sits under 0.065 V at any corner or crossing. In the run of tests/jump.test at commit f0e653f, XMcn1 at vgs = 0.366 V and vds = 0.020 V gave 3.102 uA against 3.242 uA from PSP (2.626 uA scaled linearly), and the input pair at vsg = 0.575 V and vds = 0.008 V gave 2.523 uA against 2.478 uA (2.179 uA).
+
+The solved state is not an exact equilibrium of the whole cell, so a constant current at each node cancels its residual at the start, which also stands for the reference current into ibias. With the plates held, the cell then stays within 1 uV of its start (tests/jump.test). Each time step is solved by Newton iterations, whose updates are limited to 0.3 V and which end when no node moves by more than 1 uV plus 1e-4 of its voltage. The Jacobian is factored at the first iteration of a step and again after an update that shrank less than fourfold from the one before. The first step is backward Euler and every later one a second-order backward difference. The steps are 0.1 ns long through the edge. After it a step doubles, up to 1 ns, while no node moves by more than 10 mV in it, and it is halved where a node moves by more than 20 mV. A step in which Newton does not converge within 40 iterations is halved down to 0.1 ps, and then the tool stops with the time and the node that still moves. At commit 712accd, steps of half the length and half the change (``-step 0.05e-9 -change 0.01 -longest 0.5e-9``) gave +37.38 mV for the committed netlist at tt against +37.12 mV, and backward Euler throughout (``-method euler``) gave +36.45 mV.
 
 The jump is the larger excursion of (outp + outn)/2 from its value at the start within 182.75 ns, the window of the bench's ring measurement, with its sign. It is positive where the common mode rises, and on a tie the excursion above is taken, as in ``celdra compare``.
 
-Each transistor reads its current from an I-V surface, which is built once for each device and corner on the grid of its tables (vgs in 25 mV steps and the vds and vsb points). At a grid point the surface holds id_w blended over L and finger width as the lookup blends it there, linearly in log L and as a logarithm over the finger widths. Between grid points the logarithm is interpolated along vgs and the value along vds and vsb, and the Jacobian takes the partial derivatives of that interpolation. tests/jump.test holds the surface to the lookup within 1e-9 at grid points and within 0.1 % between them. It also holds the engine to closed forms. An RC network of 10 ns behind a 1 ns ramp follows its exponential within 1 mV of the 1 V step, an NMOS at a constant gate discharges 1 pF and a PMOS charges it at the times that the integral of their table currents gives within 0.1 %, and the NMOS with its drain and source named the other way round gives the same waveform.
+Each transistor reads its current from an I-V surface, which is built once for each device and corner on the grid of its tables (vgs in 25 mV steps and the vds and vsb points). At a grid point the surface holds id_w blended over L and finger width as the lookup blends it there, linearly in log L and as a logarithm over the finger widths. Between grid points the logarithm is interpolated along vgs and the value along vds and vsb, and the Jacobian takes the partial derivatives of that interpolation. tests/jump.test holds the surface to the lookup within 1e-9 at grid points and within 0.1 % between them. It also holds the engine to closed forms. An RC network of 10 ns behind a 1 ns ramp follows its exponential within 1 mV of the 1 V step, an NMOS at a constant gate discharges 1 pF and a PMOS charges it at the times that the integral of their table currents gives within 0.1 %, the NMOS with its drain and source named the other way round gives the same waveform, and under 0.05 V a current exponential in vgs follows 1 - exp(-vds/Ut) within 1e-9.
 
 ``bin/celdra jump opamp1 -netlist FILE -intent FILE -corners LIST`` prints the jump of both steps of a netlist with the time of each peak. The compensation scan leaves the jump out.
 
-The table compares the prediction with the settle bench, the deck of ``celdra compare`` at commit 467bea2. The predictions were printed by ``bin/celdra jump opamp1`` at commit 223ff71 with the netlist and the intent of each sizing. The first cut is the committed netlist. The attempts are sized from their intents in designs/opamp1/study, and the last four from the intent of attempt 3 with the line of the group outn changed as given. Each cell gives the prediction, the bench and the error of ``celdra compare``, simulated less predicted over predicted. The model is symmetric, and on the falling step the bench gave the same jump to 0.3 mV for every sizing and corner, so the table gives the rising step.
+The table compares the prediction with the settle bench, the deck of ``celdra compare``. The predictions were printed by ``bin/celdra jump opamp1`` at commit f0e653f with the netlist and the intent of each sizing, the benches were run with the deck of ``celdra compare`` at commit 892a4f8, which this change leaves as it was, and the bench of the committed design at tt is that of tests/jump.test. The committed design is designs/opamp1/opamp1.spice at commit 892a4f8, and the first cut is the netlist committed at d8369a7. The attempts are sized from their intents in designs/opamp1/study, and the last four from the intent of attempt 3 with the line of the group outn changed as given. Each cell gives the prediction, the bench and the error of ``celdra compare``, simulated less predicted over predicted. The model is symmetric, and on the falling step the bench gave the same jump to 0.3 mV for every sizing and corner, so the table gives the rising step.
 
 ==============================  ======================================  ======================================  ======================================
 sizing                          tt (mV), predicted / bench / error      ss_hot (mV), predicted / bench / error  ff_cold (mV), predicted / bench / error
 ==============================  ======================================  ======================================  ======================================
-first cut                       +138.0 / +129.5 / -6.2 %                +129.1 / +123.4 / -4.4 %                +134.4 / +120.9 / -10.0 %
-attempt 3 (balanced CMFB)       +94.7 / +103.5 / +9.3 %                 +99.4 / +104.0 / +4.6 %                 +81.7 / +94.7 / +15.8 %
-attempt 2b (symmetric slew)     +98.2 / +125.3 / +27.6 %                +105.3 / +122.7 / +16.5 %               +82.5 / +92.2 / +11.7 %
-outn -gmid 15 -l 0.25u          +82.2 / +87.8 / +6.8 %                  +81.6 / +84.9 / +4.1 %                  +74.1 / +82.3 / +11.1 %
-outn -gmid 18 -l 0.5u           +45.0 / +51.6 / +14.6 %                 +50.8 / +54.7 / +7.7 %                  +34.8 / +48.0 / +37.7 %
-outn -gmid 18 -l 0.25u          +34.2 / +43.6 / +27.7 %                 +36.2 / +43.1 / +19.2 %                 +28.6 / +46.0 / +61.1 %
-outn -gmid 21 -l 0.5u           +19.4 / +29.7 / +53.1 %                 +20.8 / +28.3 / +36.0 %                 -25.9 / +36.6 / -241.5 %
+committed design                +37.12 / +39.23 / +5.7 %                +32.48 / +30.83 / -5.1 %                +28.94 / +39.17 / +35.3 %
+first cut                       +133.2 / +129.5 / -2.8 %                +122.8 / +123.1 / +0.3 %                +130.9 / +121.9 / -6.9 %
+attempt 3 (balanced CMFB)       +100.6 / +102.4 / +1.8 %                +101.6 / +103.4 / +1.8 %                +90.0 / +92.7 / +3.1 %
+attempt 2b (symmetric slew)     +122.0 / +125.5 / +2.9 %                +118.3 / +121.6 / +2.8 %                +112.5 / +99.6 / -11.4 %
+outn -gmid 15 -l 0.25u          +85.6 / +86.8 / +1.4 %                  +83.2 / +84.4 / +1.5 %                  +81.5 / +80.4 / -1.3 %
+outn -gmid 18 -l 0.5u           +48.7 / +50.5 / +3.8 %                  +53.1 / +54.1 / +1.8 %                  +38.6 / +46.2 / +19.6 %
+outn -gmid 18 -l 0.25u          +40.2 / +42.6 / +6.1 %                  +41.8 / +42.6 / +1.8 %                  +34.4 / +44.0 / +28.0 %
+outn -gmid 21 -l 0.5u           +23.4 / +28.6 / +22.3 %                 +26.9 / +27.7 / +2.9 %                  +22.9 / +35.1 / +53.5 %
 ==============================  ======================================  ======================================  ======================================
 
-The model leaves out the clocked CMFB. The step falls on a phi2 edge, and the bench measures its excursion from the mean common mode over 6.1 us to 6.4 us, in the phases before. With the plates held at their levels the settle bench still gives an excursion of +2.4 to +10.9 mV, largest at ff_cold, and the model predicts none. The common mode of the step's run less that of the run with the plates held isolates the step (step share), and the model is nearer to that share. The table gives runs of the same deck with vsp and vsn held, at commit 223ff71, where the deck is that of commit 467bea2.
+Before the gate charges and the free bias nets (commit 892a4f8, the same netlists and benches) the errors were +38.6, +13.7 and +72.9 % for the committed design and -6.2, -4.6 and -9.3 % for the first cut at tt, ss_hot and ff_cold, and the prediction for outn at a gm/ID of 21 at ff_cold had the wrong sign (-25.9 mV). No cell of the table is worse now.
 
-==========================  =======  ==========  ===========  ============  =========
-sizing                      corner   bench (mV)  plates held  step share    predicted
-==========================  =======  ==========  ===========  ============  =========
-first cut                   tt       +129.5      +4.5         +125.3        +138.0
-first cut                   ss_hot   +123.4      +2.5         +121.0        +129.1
-first cut                   ff_cold  +120.9      +6.1         +115.1        +134.4
-outn -gmid 18 -l 0.5u       ff_cold  +48.0       +10.8        +37.3         +34.8
-outn -gmid 18 -l 0.25u      ff_cold  +46.0       +9.3         +37.9         +28.6
-outn -gmid 21 -l 0.5u       tt       +29.7       +5.4         +24.9         +19.4
-outn -gmid 21 -l 0.5u       ss_hot   +28.3       +2.4         +26.0         +20.8
-outn -gmid 21 -l 0.5u       ff_cold  +36.6       +10.9        +28.1         -25.9
-==========================  =======  ==========  ===========  ============  =========
+The model leaves out the clocked CMFB. The step falls on a phi2 edge, and the bench measures its excursion from the mean common mode over 6.1 us to 6.4 us, in the phases before. With the plates held the common mode at the step already lies above that mean, because it ripples over each clock cycle as Csw is switched between its two plates, and it goes on rising for about 15 ns. When phi2 rises 20 ns before the step instead, the offset at the step stays (+3.11 mV against +2.72 mV at tt), and the jump changes from +39.23 to +39.03 mV, so the offset is the ripple of the whole cycle and not the charge of the phi2 edge at the step. The model starts from the DC state with phi2 held and has no ripple. The table gives runs of the deck of ``celdra compare`` at commit 712accd with vsp and vsn held, where the offset is the common mode at the step less the mean before.
 
-The model also keeps every capacitance at its operating point. In the bench the gate capacitances of the input pair change as the pair steers, and during the edge the tail falls to about 0.39 V and F of the steered half rises only to about 0.31 V, where the model holds the tail near 0.59 V and takes F to 0.58 V (the sizing with outn at a gm/ID of 21 at tt). For the sizings with a balanced output stage the jump is a dip of the common mode in the first 5 ns followed by a slower rise that peaks 10 to 30 ns after the step. With outn at a gm/ID of 21 the model gives the dip within 1.7 mV (-13.7, -9.9 and -25.9 mV against -14.2, -11.6 and -27.0 mV at tt, ss_hot and ff_cold) and the rise 20 to 28 % below the step's share. With outn at a gm/ID of 18 and L of 0.25 um at ff_cold it gives -9.3 mV against -16.8 mV and the rise 25 % low. In the bench F of the steered half stays high for longer (0.555 V against 0.510 V in the model 15 ns after the step, outn at a gm/ID of 21 at tt), so its NMOS cascode stays off for longer. With outn at a gm/ID of 21 at ff_cold the step's dip (-27.0 mV) and rise (+28.1 mV) are nearly equal in the bench, and the model's dip of -25.9 mV exceeds its rise of +20.3 mV, so the predicted jump has the wrong sign. For the first cut, whose jump is one large peak, the model lies 7 to 17 % above the step's share.
+==========================  =======  ==========  ============  ==============  =========
+sizing                      corner   bench (mV)  plates held   offset at step  predicted
+==========================  =======  ==========  ============  ==============  =========
+committed design            tt       +39.23      +3.36         +2.72           +37.12
+committed design            ss_hot   +30.83      -1.75         +1.27           +32.48
+committed design            ff_cold  +39.17      +6.33         +5.32           +28.94
+first cut                   ff_cold  +121.9      +7.04         +6.61           +130.9
+==========================  =======  ==========  ============  ==============  =========
+
+The miss at ff_cold has two parts of about equal size. The ripple adds about 6 mV to the bench's excursion at its peak, and the model falls about 4 mV short of the step's own share, because F of the steered half leaves its high level too early (0.52 V against 0.58 V in the bench 15 ns after the step). The tables hold no vds point under 0.05 V and neither cdg nor cgb, so cdg of the input pair is 9 to 21 % under PSP's (see above), and ngspice .op runs of single devices at the bench's node voltages (scratch runs at commit f0e653f, not part of the repository) put the model's currents of the cascodes 1 to 6 % from PSP's in triode and at vsb between grid points. At ff_cold the balanced output stage makes the peak a small difference of large currents, so these errors weigh most there. The prediction of the committed design at the seven corners and crossings is +37.12, +32.48, +28.94, -34.41, +12.13, +34.06 and +25.35 mV at tt, ss_hot, ff_cold, ss_cold_low, ff_hot_low, ss_passives_bcs and ff_passives_wcs (``bin/celdra jump opamp1 -corners`` with all seven at commit f0e653f).
 
 Noise
 -----
@@ -268,4 +283,4 @@ The sizing test (tests/size.test) compares the committed predictions with ngspic
 Build
 -----
 
-``make size`` writes build/size/opamp1.spice and build/size/predicted.tsv. signoff's rebuilt check holds the committed files to them in every CI run, so after a change of the intent, the tables or the tool run ``make adopt-size`` to copy them into designs/opamp1 and commit both. The layout script reads the committed netlist. A sizing run takes about two minutes, most of it in reading the 50 tables and in the DC solves of the mismatch sensitivities, and about 19 s in the small-signal figures of the seven corners, which include the loop of the first integrator and the falling step. The 14 large-signal steps of the common-mode jump (seven corners and crossings, both steps) took 14.4 s of a 146 s run at commit 223ff71.
+``make size`` writes build/size/opamp1.spice and build/size/predicted.tsv. signoff's rebuilt check holds the committed files to them in every CI run, so after a change of the intent, the tables or the tool run ``make adopt-size`` to copy them into designs/opamp1 and commit both. The layout script reads the committed netlist. A sizing run takes about two minutes, most of it in reading the 50 tables and in the DC solves of the mismatch sensitivities, and about 19 s in the small-signal figures of the seven corners, which include the loop of the first integrator and the falling step. The 14 large-signal steps of the common-mode jump (seven corners and crossings, both steps) took 14.4 s of a 146 s run at commit 223ff71. With the gate charges and the free bias nets a sizing run took TIMING
