@@ -206,7 +206,7 @@ cm_error_mv          mV    supply samples    shown beside the mean of cm_static_
 
 The standard error of a sigma estimated from n samples is about 1/sqrt(2 (n - 1)) of the sigma, which is 10 % for n = 50. The tolerance of 25 % for the three mismatch figures is therefore about 2.5 standard errors, wide enough for the spread of the estimate and narrow enough to catch a prediction that is off by a third.
 
-A common-mode jump that is off by a factor of 2 gives an error of -50 % or +100 %, so the tolerance of 30 % catches it, which tests/jump.test holds for the committed netlist at tt. The model of the step carries the gate charges of every transistor and frees the bias nets, but it leaves out the clocked CMFB. Its ripple over the clock cycle puts the common mode at the step 1.3 to 6.6 mV above the bench's mean before the step in the runs of the accuracy table, most at ff_cold. Over the eight sizings of that table in "Sizing opamp1 with celdra size" (Slew and settling, Common-mode jump) the error stays within 30 % in 22 of the 24 cases, and within 12 % wherever the bench's jump exceeds 80 mV. It misses at ff_cold for the committed design (+35.3 %) and for the sizing with outn at a gm/ID of 21 (+53.5 %), whose jumps of 35 to 40 mV hold the ripple as a large share and where the model also falls short of the step's own share.
+A common-mode jump that is off by a factor of 2 gives an error of -50 % or +100 %, so the tolerance of 30 % catches it, which tests/jump.test holds for the committed netlist at tt. The model of the step carries the gate charges of every transistor and frees the bias nets, but it leaves out the clocked CMFB. Its ripple over the clock cycle puts the common mode at the step 1.3 to 6.6 mV above the bench's mean before the step in the runs of the accuracy table, most at ff_cold. Over the eight sizings of that table in "Sizing opamp1 with celdra size" (Slew and settling, Common-mode jump) the error stays within 30 % in 22 of the 24 cases, and within 12 % wherever the bench's jump exceeds 80 mV. It misses at ff_cold for the design adopted at commit 892a4f8 (+35.3 %) and for the sizing with outn at a gm/ID of 21 (+53.5 %), whose jumps of 35 to 40 mV hold the ripple as a large share and where the model also falls short of the step's own share.
 
 The predictions file starts with a comment line, followed by the tab-separated header ``figure unit CORNER ...`` and one row a figure. A missing row or corner, a short row, a row given twice, a value that is not a number and another unit each stop the command before any run starts. Rows that are not compared are not read.
 

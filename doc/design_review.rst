@@ -289,7 +289,7 @@ The shared review of the closure plan found R31 to R35. The first part of the cl
      - high
      - At the step each output is first pushed the wrong way through CI, and the Miller capacitors kick X and Y with it, so one output stage pulls up and the other pulls down. With Moutp at a gm/ID near 20 the PMOS pull-up was much the stronger, the outputs recovered unequally and the common mode jumped by 95 to 104 mV (third attempt's continuation on the schematic). Equal slew of the two halves (attempt 2b) left the jump at 92 to 125 mV.
      - Moutp runs at a gm/ID of 14, which makes the two pulls about equal (jump 31 to 39 mV on the schematic, 31 to 35 mV after extraction). A wider Moutn shrinks the jump as well, but lowers Y until the NMOS cascode leaves saturation.
-     - The settle bench's guard at every corner in CI. The tool's transient predicts 27.9, 26.8 and 22.5 mV at tt, ss_hot and ff_cold against 38.6, 30.6 and 38.4 mV from the settle bench, so the misses at tt and ff_cold are listed in signoff/pending, because the model keeps its capacitances at the operating point and leaves out the clocked CMFB.
+     - The settle bench's guard at every corner in CI. The tool's transient, with gate charges and free bias nets since commit 0dd7034, predicts 36.7, 32.3 and 28.6 mV at tt, ss_hot and ff_cold against 38.6, 30.6 and 38.4 mV from the settle bench (``celdra compare`` at commit da9326d). The miss at ff_cold (+34.3 %) is listed in signoff/pending, because the model leaves out the ripple of the clocked CMFB.
    * - R37
      - medium
      - Drawing both mirror families in long units (10 um NMOS, 8 um PMOS) put about six times the gate area of the first cut on nref and four times on ibias, and at 0.25 uA nref still rose 6 us after the supply ramp. Every start of the start-up bench read the outputs near 0.14 V while they were still rising.

@@ -182,7 +182,7 @@ step            sp rises from 0 to 1.2 V and sn falls from 1.2 V to 0 in 1 ns, a
                 on the falling step
 ==============  ======================================================================================
 
-The bias nets (vabn, vabp, vcn, vcp, nref, ibias and the nets inside their stacks) are free, because the gates of the class-AB devices and the cascodes kick them during the step. They hang on diode-connected devices at the unit current of 0.25 uA, so in the settle bench vabn falls by 80 mV within 5 ns of the step at tt with the committed design, which takes the current of Mabn1 from 5.0 uA to 3.3 uA, and vcn rises by 30 mV during the edge.
+The bias nets (vabn, vabp, vcn, vcp, nref, ibias and the nets inside their stacks) are free, because the gates of the class-AB devices and the cascodes kick them during the step. They hang on diode-connected devices at the unit current of 0.25 uA, so in the settle bench vabn falls by 80 mV within 5 ns of the step at tt with the design adopted at commit 892a4f8, which takes the current of Mabn1 from 5.0 uA to 3.3 uA, and vcn rises by 30 mV during the edge.
 
 Each transistor carries a gate charge and a drain charge that are functions of vgs, vds and vsb, and its source carries minus their sum, so charge is conserved and the capacitances follow the region of the device. The bulk carries no charge, as in the small-signal cell, which adds cgb to cgs.
 
@@ -193,7 +193,7 @@ Each transistor carries a gate charge and a drain charge that are functions of v
 
 Along vgs each charge is the cubic through its values and slopes at the grid points, and along vds and vsb it is interpolated linearly. Outside the vgs and vds grids the charges go on with the slope at the edge. In the input pair at tt the gate capacitance per width thereby grows from 5.9 nF/m at the operating point to about 12 nF/m in the steered device, which the edge drives into strong inversion, while in the other device it falls to 3.1 nF/m. tests/jump.test holds the gate charge's slope to the lookup's cgg within 1e-9 at grid points and the gate charge to the integral of cgg within 1e-6. It holds the derivatives of both charges to central differences, and a constant 1 uA into the gate of an NMOS and out of that of a PMOS to the times that the integral of cgg gives within 0.2 %. Against PSP at one point (half of the input pair, 7.52 um by 1 um, vsg = 0.45 V at tt) the charges give cgg = 77.6 fF against 76.3 fF, and cdg = 32.2 fF against 35.4 fF at vds = 0 and 15.7 fF against 19.8 fF at vds = 0.2 V, where the small-signal cell's cgd is under 5 fF (the run of tests/jump.test at commit f0e653f).
 
-Under 0.05 V the drain current is the forward current less the reverse current of the channel, scaled to the table at 0.05 V, so I(vds) = I(0.05 V) (F(vgs, vsb) - F(vgs - vds, vsb + vds)) / (F(vgs, vsb) - F(vgs - 0.05 V, vsb + 0.05 V)), where F is the table current at vds = 0.6 V. This gives 1 - exp(-vds/Ut) in weak inversion and vds (vov - n vds/2) in strong inversion. A current that does not move with vgs keeps the linear scaling. The DC solver keeps the linear scaling, and no device of the committed design or of the first cut sits under 0.065 V at any corner or crossing. In the run of tests/jump.test at commit f0e653f, XMcn1 at vgs = 0.366 V and vds = 0.020 V gave 3.102 uA against 3.242 uA from PSP (2.626 uA scaled linearly), and the input pair at vsg = 0.575 V and vds = 0.008 V gave 2.523 uA against 2.478 uA (2.179 uA).
+Under 0.05 V the drain current is the forward current less the reverse current of the channel, scaled to the table at 0.05 V, so I(vds) = I(0.05 V) (F(vgs, vsb) - F(vgs - vds, vsb + vds)) / (F(vgs, vsb) - F(vgs - 0.05 V, vsb + 0.05 V)), where F is the table current at vds = 0.6 V. This gives 1 - exp(-vds/Ut) in weak inversion and vds (vov - n vds/2) in strong inversion. A current that does not move with vgs keeps the linear scaling. The DC solver keeps the linear scaling, and no device of the design adopted at commit 892a4f8 or of the first cut sits under 0.065 V at any corner or crossing. In the run of tests/jump.test at commit f0e653f, XMcn1 at vgs = 0.366 V and vds = 0.020 V gave 3.102 uA against 3.242 uA from PSP (2.626 uA scaled linearly), and the input pair at vsg = 0.575 V and vds = 0.008 V gave 2.523 uA against 2.478 uA (2.179 uA).
 
 The solved state is not an exact equilibrium of the whole cell, so a constant current at each node cancels its residual at the start, which also stands for the reference current into ibias. With the plates held, the cell then stays within 1 uV of its start (tests/jump.test). Each time step is solved by Newton iterations, whose updates are limited to 0.3 V and which end when no node moves by more than 1 uV plus 1e-4 of its voltage. The Jacobian is factored at the first iteration of a step and again after an update that shrank less than fourfold from the one before. The first step is backward Euler and every later one a second-order backward difference. The steps are 0.1 ns long through the edge. After it a step doubles, up to 1 ns, while no node moves by more than 10 mV in it, and it is halved where a node moves by more than 20 mV. A step in which Newton does not converge within 40 iterations is halved down to 0.1 ps, and then the tool stops with the time and the node that still moves. At commit 712accd, steps of half the length and half the change (``-step 0.05e-9 -change 0.01 -longest 0.5e-9``) gave +37.38 mV for the committed netlist at tt against +37.12 mV, and backward Euler throughout (``-method euler``) gave +36.45 mV.
 
@@ -203,12 +203,12 @@ Each transistor reads its current from an I-V surface, which is built once for e
 
 ``bin/celdra jump opamp1 -netlist FILE -intent FILE -corners LIST`` prints the jump of both steps of a netlist with the time of each peak. The compensation scan leaves the jump out.
 
-The table compares the prediction with the settle bench, the deck of ``celdra compare``. The predictions were printed by ``bin/celdra jump opamp1`` at commit f0e653f with the netlist and the intent of each sizing, the benches were run with the deck of ``celdra compare`` at commit 892a4f8, which this change leaves as it was, and the bench of the committed design at tt is that of tests/jump.test. The committed design is designs/opamp1/opamp1.spice at commit 892a4f8, and the first cut is the netlist committed at d8369a7. The attempts are sized from their intents in designs/opamp1/study, and the last four from the intent of attempt 3 with the line of the group outn changed as given. Each cell gives the prediction, the bench and the error of ``celdra compare``, simulated less predicted over predicted. The model is symmetric, and on the falling step the bench gave the same jump to 0.3 mV for every sizing and corner, so the table gives the rising step.
+The table compares the prediction with the settle bench, the deck of ``celdra compare``. The predictions were printed by ``bin/celdra jump opamp1`` at commit f0e653f with the netlist and the intent of each sizing, the benches were run with the deck of ``celdra compare`` at commit 892a4f8, which this change leaves as it was, and the bench of the design adopted at commit 892a4f8 at tt is that of tests/jump.test. The design adopted at 892a4f8 is designs/opamp1/opamp1.spice at commit 892a4f8, and the first cut is the netlist committed at d8369a7. The attempts are sized from their intents in designs/opamp1/study, and the last four from the intent of attempt 3 with the line of the group outn changed as given. Each cell gives the prediction, the bench and the error of ``celdra compare``, simulated less predicted over predicted. The model is symmetric, and on the falling step the bench gave the same jump to 0.3 mV for every sizing and corner, so the table gives the rising step.
 
 ==============================  ======================================  ======================================  ======================================
 sizing                          tt (mV), predicted / bench / error      ss_hot (mV), predicted / bench / error  ff_cold (mV), predicted / bench / error
 ==============================  ======================================  ======================================  ======================================
-committed design                +37.12 / +39.23 / +5.7 %                +32.48 / +30.83 / -5.1 %                +28.94 / +39.17 / +35.3 %
+adopted, 892a4f8                +37.12 / +39.23 / +5.7 %                +32.48 / +30.83 / -5.1 %                +28.94 / +39.17 / +35.3 %
 first cut                       +133.2 / +129.5 / -2.8 %                +122.8 / +123.1 / +0.3 %                +130.9 / +121.9 / -6.9 %
 attempt 3 (balanced CMFB)       +100.6 / +102.4 / +1.8 %                +101.6 / +103.4 / +1.8 %                +90.0 / +92.7 / +3.1 %
 attempt 2b (symmetric slew)     +122.0 / +125.5 / +2.9 %                +118.3 / +121.6 / +2.8 %                +112.5 / +99.6 / -11.4 %
@@ -218,20 +218,20 @@ outn -gmid 18 -l 0.25u          +40.2 / +42.6 / +6.1 %                  +41.8 / 
 outn -gmid 21 -l 0.5u           +23.4 / +28.6 / +22.3 %                 +26.9 / +27.7 / +2.9 %                  +22.9 / +35.1 / +53.5 %
 ==============================  ======================================  ======================================  ======================================
 
-Before the gate charges and the free bias nets (commit 892a4f8, the same netlists and benches) the errors were +38.6, +13.7 and +72.9 % for the committed design and -6.2, -4.6 and -9.3 % for the first cut at tt, ss_hot and ff_cold, and the prediction for outn at a gm/ID of 21 at ff_cold had the wrong sign (-25.9 mV). No cell of the table is worse now.
+Before the gate charges and the free bias nets (commit 892a4f8, the same netlists and benches) the errors were +38.6, +13.7 and +72.9 % for the design adopted at commit 892a4f8 and -6.2, -4.6 and -9.3 % for the first cut at tt, ss_hot and ff_cold, and the prediction for outn at a gm/ID of 21 at ff_cold had the wrong sign (-25.9 mV). No cell of the table is worse now.
 
 The model leaves out the clocked CMFB. The step falls on a phi2 edge, and the bench measures its excursion from the mean common mode over 6.1 us to 6.4 us, in the phases before. With the plates held the common mode at the step already lies above that mean, because it ripples over each clock cycle as Csw is switched between its two plates, and it goes on rising for about 15 ns. When phi2 rises 20 ns before the step instead, the offset at the step stays (+3.11 mV against +2.72 mV at tt), and the jump changes from +39.23 to +39.03 mV, so the offset is the ripple of the whole cycle and not the charge of the phi2 edge at the step. The model starts from the DC state with phi2 held and has no ripple. The table gives runs of the deck of ``celdra compare`` at commit 712accd with vsp and vsn held, where the offset is the common mode at the step less the mean before.
 
 ==========================  =======  ==========  ============  ==============  =========
 sizing                      corner   bench (mV)  plates held   offset at step  predicted
 ==========================  =======  ==========  ============  ==============  =========
-committed design            tt       +39.23      +3.36         +2.72           +37.12
-committed design            ss_hot   +30.83      -1.75         +1.27           +32.48
-committed design            ff_cold  +39.17      +6.33         +5.32           +28.94
+adopted, 892a4f8            tt       +39.23      +3.36         +2.72           +37.12
+adopted, 892a4f8            ss_hot   +30.83      -1.75         +1.27           +32.48
+adopted, 892a4f8            ff_cold  +39.17      +6.33         +5.32           +28.94
 first cut                   ff_cold  +121.9      +7.04         +6.61           +130.9
 ==========================  =======  ==========  ============  ==============  =========
 
-The miss at ff_cold has two parts of about equal size. The ripple adds about 6 mV to the bench's excursion at its peak, and the model falls about 4 mV short of the step's own share, because F of the steered half leaves its high level too early (0.52 V against 0.58 V in the bench 15 ns after the step). The tables hold no vds point under 0.05 V and neither cdg nor cgb, so cdg of the input pair is 9 to 21 % under PSP's (see above), and ngspice .op runs of single devices at the bench's node voltages (scratch runs at commit f0e653f, not part of the repository) put the model's currents of the cascodes 1 to 6 % from PSP's in triode and at vsb between grid points. At ff_cold the balanced output stage makes the peak a small difference of large currents, so these errors weigh most there. The prediction of the committed design at the seven corners and crossings is +37.12, +32.48, +28.94, -34.41, +12.13, +34.06 and +25.35 mV at tt, ss_hot, ff_cold, ss_cold_low, ff_hot_low, ss_passives_bcs and ff_passives_wcs (``bin/celdra jump opamp1 -corners`` with all seven at commit f0e653f).
+The miss at ff_cold has two parts of about equal size. The ripple adds about 6 mV to the bench's excursion at its peak, and the model falls about 4 mV short of the step's own share, because F of the steered half leaves its high level too early (0.52 V against 0.58 V in the bench 15 ns after the step). The tables hold no vds point under 0.05 V and neither cdg nor cgb, so cdg of the input pair is 9 to 21 % under PSP's (see above), and ngspice .op runs of single devices at the bench's node voltages (scratch runs at commit f0e653f, not part of the repository) put the model's currents of the cascodes 1 to 6 % from PSP's in triode and at vsb between grid points. At ff_cold the balanced output stage makes the peak a small difference of large currents, so these errors weigh most there. For the design adopted later, whose Rz was placed again with its own rppd chain (commit 6fc6229), ``bin/celdra jump opamp1`` with all seven corners at commit da9326d predicts +36.68, +32.27, +28.62, -34.47, +11.89, +33.76 and +25.03 mV at tt, ss_hot, ff_cold, ss_cold_low, ff_hot_low, ss_passives_bcs and ff_passives_wcs.
 
 Noise
 -----
@@ -289,4 +289,4 @@ The sizing test (tests/size.test) compares the committed predictions with ngspic
 Build
 -----
 
-``make size`` writes build/size/opamp1.spice and build/size/predicted.tsv. signoff's rebuilt check holds the committed files to them in every CI run, so after a change of the intent, the tables or the tool run ``make adopt-size`` to copy them into designs/opamp1 and commit both. The layout script reads the committed netlist. A sizing run takes about three minutes on one core, most of it in reading the 50 tables and in the DC solves of the mismatch sensitivities, and about 19 s in the small-signal figures of the seven corners, which include the loop of the first integrator and the falling step. The 14 large-signal steps of the common-mode jump (seven corners and crossings, both steps) took 14.4 s of a 146 s run at commit 223ff71. With the gate charges and the free bias nets a sizing run took TIMING
+``make size`` writes build/size/opamp1.spice and build/size/predicted.tsv. signoff's rebuilt check holds the committed files to them in every CI run, so after a change of the intent, the tables or the tool run ``make adopt-size`` to copy them into designs/opamp1 and commit both. The layout script reads the committed netlist. A sizing run takes about three minutes on one core, most of it in reading the 50 tables and in the DC solves of the mismatch sensitivities, and about 19 s in the small-signal figures of the seven corners, which include the loop of the first integrator and the falling step. The 14 large-signal steps of the common-mode jump (seven corners and crossings, both steps) took 14.4 s of a 146 s run at commit 223ff71. With the gate charges and the free bias nets a sizing run took 164 s on one core at commit da9326d, and ``bin/celdra jump opamp1`` with all seven corners took 34.8 s of steps at the same commit.
