@@ -49,7 +49,7 @@ Settling on both steps
 
 The settle run is benches/settle.sp with lines added before ``.endc``. The first four print the peak excursion of (outp + outn)/2 above and below its mean before the step, cm_above_mv = 1000 (cm_high - cm_before) and cm_below_mv = 1000 (cm_low - cm_before), from the bench's own measurements. The others print the excursion of the input common mode (inp + inn)/2 from its mean before the step at the times of those two peaks, as cmi_above_mv and cmi_below_mv (see "Input common mode during the step"). They take their windows from the bench's own ``meas`` lines of cm_before, cm_high and cm_low, and the deck fails when the bench does not hold exactly one of each. The bench file itself is not changed, so the runs of signoff print what they printed before. The settle_fall run swaps the waveforms of vsp and vsn, so that sp falls from 1.2 V to 0 and sn rises from 0 to 1.2 V at the same instant. Both plates sit behind capacitors, so the operating point is the same and only the step is reversed: inp falls and the differential output steps down by 0.3 V. The run fails when the bench does not hold exactly one vsp and one vsn line, when one of them has no waveform, and when both have the same waveform. A rising run whose step_v is not positive and a falling run whose step_v is not negative fail too, so a reversal that did not take is caught.
 
-The common-mode jump of a run (cm_jump_mv, cm_jump_fall_mv) is the larger of the two excursions with its sign, positive where the common mode rises, and the one above on a tie. Its size must equal the bench's own cm_ring_mv within 0.01 %, or the run fails. Each jump is judged against the jump of the large-signal step of ``celdra size`` (see "Sizing opamp1 with celdra size", Slew and settling), so a jump of the wrong sign misses. settle_fall_ns is judged as settle_ns. In the run of tests/jump.test at commit f0e653f the committed netlist gave +39.23 mV on both steps at tt, against +37.12 mV predicted (+5.7 %). Since the input common mode floats during the step (commit 467bea2), the common mode of the first cut rings by more than 100 mV at tt, ss_hot and ff_cold (129.5, 123.1 and 121.9 mV on the rising step), so the bench prints no settle_ns for it, and its settle_ns and settle_fall_ns are reported as not printed.
+The common-mode jump of a run (cm_jump_mv, cm_jump_fall_mv) is the larger of the two excursions with its sign, positive where the common mode rises, and the one above on a tie. Its size must equal the bench's own cm_ring_mv within 0.01 %, or the run fails. Each jump is judged against the jump of the large-signal step of ``celdra size`` (see "Sizing opamp1 with celdra size", Slew and settling), so a jump of the wrong sign misses. settle_fall_ns is judged as settle_ns. In the run of tests/jump.test at commit 21b4fa7 the committed netlist gave +38.61 mV on both steps at tt, against +36.68 mV predicted (+5.2 %). Since the input common mode floats during the step (commit 467bea2), the common mode of the first cut rings by more than 100 mV at tt, ss_hot and ff_cold (129.5, 123.1 and 121.9 mV on the rising step), so the bench prints no settle_ns for it, and its settle_ns and settle_fall_ns are reported as not printed.
 
 Common-mode loop at the integrating-phase load
 ----------------------------------------------
