@@ -156,6 +156,33 @@ proc ::celdra::size::surface {model corner l finger {folder ""}} {
     return $built
 }
 
+# A value clamped to the ends of a rising grid, as {value slope}: the slope
+# is 1 inside the grid and 0 at or past either end.
+proc ::celdra::size::ClampToGrid {grid value} {
+    if {$value <= [lindex $grid 0]} {
+        return [list [lindex $grid 0] 0.0]
+    }
+    if {$value >= [lindex $grid end]} {
+        return [list [lindex $grid end] 0.0]
+    }
+    return [list $value 1.0]
+}
+
+# The interval of a rising grid that holds value, as {index weight span}:
+# the index of its lower point, the weight of value between its two points
+# and its width. Beyond either end the end interval is taken and the weight
+# runs on past 0 or 1.
+proc ::celdra::size::Interval {grid value} {
+    set count [llength $grid]
+    set index 0
+    while {$index < $count - 2 && $value > [lindex $grid [expr {$index + 1}]]} {
+        incr index
+    }
+    set low [lindex $grid $index]
+    set span [expr {[lindex $grid [expr {$index + 1}]] - $low}]
+    return [list $index [expr {($value - $low) / $span}] $span]
+}
+
 # Drain current of a device on its surface, as ::celdra::size::Id gives it
 # for vds >= 0, with its partial derivatives: {id d/dvgs d/dvds d/dvsb}.
 # Along vgs the logarithm is interpolated, along vds and vsb the value. A
@@ -193,31 +220,11 @@ proc ::celdra::size::surfaceCurrent {surface width vgs vds vsb} {
         set dd 0.0
     }
     set nds [llength $vdsGrid]
-    set j 0
-    while {$j < $nds - 2 && $vds > [lindex $vdsGrid [expr {$j + 1}]]} {
-        incr j
-    }
-    set d0 [lindex $vdsGrid $j]
-    set spanD [expr {[lindex $vdsGrid [expr {$j + 1}]] - $d0}]
-    set wd [expr {($vds - $d0) / $spanD}]
+    lassign [Interval $vdsGrid $vds] j wd spanD
 
     # Clamp vsb and find its interval
-    set ds 1.0
-    if {$vsb <= [lindex $vsbGrid 0]} {
-        set vsb [lindex $vsbGrid 0]
-        set ds 0.0
-    } elseif {$vsb >= [lindex $vsbGrid end]} {
-        set vsb [lindex $vsbGrid end]
-        set ds 0.0
-    }
-    set nsb [llength $vsbGrid]
-    set i 0
-    while {$i < $nsb - 2 && $vsb > [lindex $vsbGrid [expr {$i + 1}]]} {
-        incr i
-    }
-    set s0 [lindex $vsbGrid $i]
-    set spanS [expr {[lindex $vsbGrid [expr {$i + 1}]] - $s0}]
-    set ws [expr {($vsb - $s0) / $spanS}]
+    lassign [ClampToGrid $vsbGrid $vsb] vsb ds
+    lassign [Interval $vsbGrid $vsb] i ws spanS
 
     # Interpolate at the four vds and vsb corners along vgs
     set base00 [expr {($i * $nds + $j) * $count + $k}]
@@ -481,31 +488,11 @@ proc ::celdra::size::surfaceCharge {surface width vgs vds vsb} {
 
     # Find the vds interval; beyond the grid its weight runs on linearly
     set nds [llength $vdsGrid]
-    set j 0
-    while {$j < $nds - 2 && $vds > [lindex $vdsGrid [expr {$j + 1}]]} {
-        incr j
-    }
-    set d0 [lindex $vdsGrid $j]
-    set spanD [expr {[lindex $vdsGrid [expr {$j + 1}]] - $d0}]
-    set wd [expr {($vds - $d0) / $spanD}]
+    lassign [Interval $vdsGrid $vds] j wd spanD
 
     # Clamp vsb and find its interval
-    set ds 1.0
-    if {$vsb <= [lindex $vsbGrid 0]} {
-        set vsb [lindex $vsbGrid 0]
-        set ds 0.0
-    } elseif {$vsb >= [lindex $vsbGrid end]} {
-        set vsb [lindex $vsbGrid end]
-        set ds 0.0
-    }
-    set nsb [llength $vsbGrid]
-    set i 0
-    while {$i < $nsb - 2 && $vsb > [lindex $vsbGrid [expr {$i + 1}]]} {
-        incr i
-    }
-    set s0 [lindex $vsbGrid $i]
-    set spanS [expr {[lindex $vsbGrid [expr {$i + 1}]] - $s0}]
-    set ws [expr {($vsb - $s0) / $spanS}]
+    lassign [ClampToGrid $vsbGrid $vsb] vsb ds
+    lassign [Interval $vsbGrid $vsb] i ws spanS
 
     # Charges and capacitances at the four vds and vsb corners along vgs, two where vsb is clamped
     set row [expr {$ds == 0.0 && $ws > 0.5 ? $i + 1 : $i}]
