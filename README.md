@@ -32,7 +32,7 @@ Run `make` in the root of the repository. It sizes opamp1 from its design intent
 | `plots` | draws gm/ID against ID/W at every corner with `bin/celdra plot` into build/plots |
 | `unit` | runs the tcltest suites in tests, after `tables` and `mismatch`, which some of them read |
 | `signoff` | runs `signoff run signoff/opamp1.toml` on the built layout |
-| `crossings` | runs every bench at the three corners and at the four crossings of the specification's ranges with `signoff run signoff/opamp1_crossings.toml`, then writes reports/opamp1_crossings.md and reports/opamp1_crossings.tsv with `bin/celdra crossings` (outside CI; the whole target took 23 min 38 s with six jobs at commit 6fc6229) |
+| `crossings` | runs every bench at the three corners and at the four crossings of the specification's ranges with `signoff run signoff/opamp1_crossings.toml`, then writes reports/opamp1_crossings.md and reports/opamp1_crossings.tsv with `bin/celdra crossings` (outside CI; the whole target took 27 min 26 s with six jobs at commit b4093dc) |
 | `scratch` | runs tests/scratch/run.sh, which copies the project into build/scratch twice, plants the servo-fallback test deck in place of benches/ac.sp in one copy and the patch tests/faults/cmfb_hysteresis.patch in the other, and runs `signoff sim` there, where each case must miss its row (servo_drop at ss_cold_low, cm_transfer at tt); outside CI |
 | `test` | `unit`, `plots`, `size`, `netlist`, `compare`, `layout`, `antenna` and then `signoff` |
 | `clean` | removes build |
@@ -49,7 +49,7 @@ The specification's ranges (1.08 V to 1.32 V, -40 C to 85 C, passives with or ag
 
 Everything that the build writes goes under build, which is never committed. signoff also leaves spec/table.md and spec/values.csv in the root.
 
-CI runs `bash .ci/run`. The script installs make, tcl, tcllib, rsync, patch and gnuplot-nox from Debian, checks that every other tool is on PATH, runs `make test` and prints signoff/pending at the end under the heading "Open items (signoff/pending)". On two cores with an empty HOME the whole script took 29 min 35 s at commit 295f823, of which signoff's spec check took 1054 s; the time is measured again whenever a corner, a bench or a fault is added.
+CI runs `bash .ci/run`. The script installs make, tcl, tcllib, rsync, patch and gnuplot-nox from Debian, checks that every other tool is on PATH, runs `make test` and prints signoff/pending at the end under the heading "Open items (signoff/pending)". On two cores with an empty HOME the whole script took 34 min 38 s at commit 575a3de, with the run bound to two cores, of which signoff's spec check took 1164 s at its four corners; the time is measured again whenever a corner, a bench or a fault is added.
 
 ## Tools
 
