@@ -289,4 +289,4 @@ The sizing test (tests/size.test) compares the committed predictions with ngspic
 Build
 -----
 
-``make size`` writes build/size/opamp1.spice and build/size/predicted.tsv. signoff's rebuilt check holds the committed files to them in every CI run, so after a change of the intent, the tables or the tool run ``make adopt-size`` to copy them into designs/opamp1 and commit both. The layout script reads the committed netlist. A sizing run takes about three minutes on one core, most of it in reading the 50 tables and in the DC solves of the mismatch sensitivities, and about 19 s in the small-signal figures of the seven corners, which include the loop of the first integrator and the falling step. The 14 large-signal steps of the common-mode jump (seven corners and crossings, both steps) took 14.4 s of a 146 s run at commit 223ff71. With the gate charges and the free bias nets a sizing run took 164 s on one core at commit da9326d, and ``bin/celdra jump opamp1`` with all seven corners took 34.8 s of steps at the same commit.
+``make size`` writes build/size/opamp1.spice and build/size/predicted.tsv. signoff's rebuilt check holds the committed files to them in every CI run, so after a change of the intent, the tables or the tool run ``make adopt-size`` to copy them into designs/opamp1 and commit both. The layout script reads the committed netlist. A sizing run takes about three minutes on one core, most of it in reading the 50 tables and in the DC solves of the mismatch sensitivities, and about 19 s in the small-signal figures of the seven corners, which include the loop of the first integrator and the falling step. The 14 large-signal steps of the common-mode jump (seven corners and crossings, both steps) took 14.4 s of a 146 s run at commit 223ff71. With the gate charges and the free bias nets a sizing run took 164 s on one core at commit da9326d, and ``bin/celdra jump opamp1`` with all seven corners took 35.0 s of steps at the same commit.
