@@ -557,7 +557,7 @@ The op bench's servo holds the cell at the same vf (servo_vf_v 0.24313 V at tt o
 
 When a point of a sweep does not converge, ngspice solves it again from scratch with gmin or source stepping, which gives a true operating point. In a cell with a single equilibrium such a restart cannot open a gap, but inside a bistable region it could land on either branch, so the bench can understate a hysteresis.
 
-The planted patch tests/faults/cmfb_hysteresis.patch adds a weak PMOS (W 0.15 um, L 14 um) from pcm to vss with its gate on outp, which draws current from pcm while the outputs sit low. ``make scratch`` runs the cmtransfer bench at tt on a patched copy of the project, whose layout is rebuilt with the device. In ``make scratch`` at commit 7cea4a1 the downward crossing moved to 0.23013 V and the row cm_transfer was missed by 11.0 mV on the extracted netlist. Run by hand on the same copy, the gap is 1.66 mV at ss_hot and 56.5 mV at ff_cold. The patch is not a fault entry of the configuration, because the specification names no such fault.
+The planted patch tests/faults/cmfb_hysteresis.patch adds a weak PMOS (W 0.15 um, L 14 um) from pcm to vss with its gate on outp, which draws current from pcm while the outputs sit low. ``make scratch`` runs the cmtransfer bench at tt on a patched copy of the project, whose layout is rebuilt with the device. In ``make scratch`` at commit 7cea4a1 the downward crossing moved to 0.23013 V and the row cm_transfer was missed by 11.0 mV on the extracted netlist. In separate runs of the cmtransfer bench on the same copy, outside ``make scratch``, the gap is 1.66 mV at ss_hot and 56.5 mV at ff_cold. The patch is not a fault entry of the configuration, because the specification names no such fault.
 
 History
 -------

@@ -848,6 +848,37 @@ test response-compensate-corner {a rule at an unknown corner fails} -body {
         $corners [dict create tt $state] 0}
 } -match glob -result {capacitor cc: unknown corner slow (known: tt, *)}
 
+# The zero rule of the committed intent, one pass of it by the closed form:
+# 2 (1/(2 pi Cc zero) + 1/gm2) with the zero at 0.8 of the output pole of the
+# cell drawn with the given Rz
+set zeroIntent {values {rz {zero 0.8 w 0.5e-6}}}
+proc zeroPass {cc rz} {
+    set ::celdra::size::sizes [::celdra::size::drawCompensation $::sized $cc $rz]
+    set ::celdra::size::table tt
+    set found [::celdra::size::poles [::celdra::size::cellCircuit $::state $::setting] 1e-12]
+    set zero [expr {0.8 * [dict get $found p2]}]
+    return [expr {2.0 * (1.0 / (2.0 * $::pi * [dict get $found cc] * $zero) + 1.0 / [dict get $found gm2])}]
+}
+
+test response-zero-rule-settled {at the committed Cc the zero rule returns an Rz that one more pass with its own chain drawn moves by at most 0.1 %} -body {
+    set rz [::celdra::size::ZeroRule $sized $zeroIntent $corners [dict create tt $state] 346.1e-15]
+    set next [zeroPass 346.1e-15 $rz]
+    list [agrees $rz $next 1e-3] [agrees 117.92e3 $rz 1e-3]
+} -result {ok ok}
+
+test response-zero-rule-unsettled {a Cc of 100 fF, for which the zero rule runs away, stops it with its errorcode and the Cc} -body {
+    list [catch {::celdra::size::ZeroRule $sized $zeroIntent $corners [dict create tt $state] 100e-15} message options] \
+        [dict get $options -errorcode] [string match "the zero rule does not settle on an Rz for Cc 100.0 fF (last *" $message]
+} -result {1 {CELDRA SIZE UNSETTLED} 1}
+
+test response-compensated-gbw-unsettled {the Cc search takes a Cc whose zero rule does not settle as reaching no unity-gain frequency} -body {
+    ::celdra::size::CompensatedGbw $sized $zeroIntent $corners [dict create tt $state] tt 100e-15 0 1
+} -result 0.0
+
+test response-compensated-gbw-settled {a Cc whose zero rule settles keeps its unity-gain frequency, above 1 MHz} -body {
+    expr {[::celdra::size::CompensatedGbw $sized $zeroIntent $corners [dict create tt $state] tt 346.1e-15 0 1] > 1e6}
+} -result 1
+
 # Write the committed intent with whole lines replaced, into the work folder.
 # Returns {file line}, the line of the first replacement.
 proc variantIntent {name args} {

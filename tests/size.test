@@ -85,7 +85,6 @@ test size-mirror-sink {the sink mirrors the NMOS reference by its width ratio} -
     dict get $state figures sink
 } -match close -result $sink
 
-
 test size-node-nref {the NMOS reference node sits at s ln(I / (W I0))} -body {
     dict get $state nodes nref
 } -match close -result [expr {$slope * log($pn / ([width XMrefn] * $i0))}]
@@ -691,5 +690,40 @@ dict for {corner setting} $corners {
         }
     } -result ok
 }
+
+# Each predicted miss of the specification listed in signoff/pending must begin
+# with the committed prediction, so that a row's figure cannot go stale
+test size-pending-figures "every celdra:sizing:opamp1:spec row of signoff/pending begins with the committed prediction" -body {
+    set figureOf {gbw gbw_mhz phase_margin pm_deg supply_current_mismatch supply_3sigma_ua settling settle_ns}
+    set channel [open [file join $root designs opamp1 predicted.tsv] r]
+    set lines [lrange [split [string trim [read $channel]] \n] 1 end]
+    close $channel
+    set columns [lrange [split [lindex $lines 0] \t] 2 end]
+    set predicted [dict create]
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line \t]
+        foreach corner $columns value [lrange $fields 2 end] {
+            dict set predicted [lindex $fields 0] $corner $value
+        }
+    }
+    set channel [open [file join $root signoff pending] r]
+    set rows [split [read $channel] \n]
+    close $channel
+    set problems {}
+    set count 0
+    foreach line $rows {
+        if {![regexp {^celdra:sizing:opamp1:spec:([^:\s]+):(\S+)\s+predicted (\S+) } $line -> corner row figure]} {
+            continue
+        }
+        incr count
+        if {![dict exists $figureOf $row] || ![dict exists $predicted [dict get $figureOf $row] $corner]} {
+            lappend problems "$row at $corner has no committed prediction"
+        } elseif {![string is double -strict $figure]
+                || $figure != [dict get $predicted [dict get $figureOf $row] $corner]} {
+            lappend problems "$row at $corner lists $figure against [dict get $predicted [dict get $figureOf $row] $corner] predicted"
+        }
+    }
+    expr {$count > 0 ? $problems : "no sizing rows found"}
+} -result {}
 
 cleanupTests
