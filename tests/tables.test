@@ -200,7 +200,7 @@ set limits [file join $root signoff opamp1.limits.toml]
 
 test corners-read {the specification's corners come first, then the crossings} -body {
     dict keys [::celdra::corners::read $limits]
-} -result {tt ss_hot ff_cold ss_cold_low ff_hot_low ss_passives_bcs ff_passives_wcs}
+} -result {tt ss_hot ff_cold ss_cold_low ff_hot_low ss_passives_bcs ff_passives_wcs ff_hot_mid ff_hot_high ff_hot_low_wcs ff_hot_mid_wcs ff_hot_high_wcs}
 
 test corners-setting {a corner's setting is read from the limits file} -body {
     dict get [::celdra::corners::read $limits] ss_hot

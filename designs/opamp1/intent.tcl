@@ -1,9 +1,12 @@
 # opamp1 design intent
 
 # Reference, mirror unit and current split
+# The CMFB sets the tail to twice the sinks' excess over the sources. The fixed
+# tail of 13 units leaves XMtailcm the share that keeps vf - vb near zero with
+# the sinks saturated.
 current ibias  0.5u
 current unit   0.25u
-current tail   3.0u
+current tail   3.25u
 current tailcm 1.0u
 current src    1.25u
 current sink   3.5u
@@ -19,8 +22,12 @@ group nmirror -gmid 18.207 -l 4u -long {XMrefn 2}
 group cmd     -gmid 15.366 -l 2u
 
 # Cascode gate biases
+# The Vgs of XMbcn2 sets node F, the sinks' VDS, which shares the room under
+# Y = Vgs(XMoutn) with the NMOS cascode. At a gm/ID of 24 F sits near 0.17 V at
+# fast and hot, where Y is near 0.29 V at every supply, and near 0.36 V at slow,
+# cold, 1.08 V, where Y is near 0.42 V (ngspice operating points of the schematic).
 group bcn1 -gmid 20 -l 0.5u
-group bcn2 -gmid 29.181 -l 4u -fingers 2
+group bcn2 -gmid 24 -l 4u -fingers 2
 group bcp1 -gmid 28.13 -l 0.5u
 group bcp2 -gmid 29.2185 -l 2u -fingers 2
 
