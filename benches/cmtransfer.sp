@@ -21,9 +21,11 @@ einn inn 0 value={0.30 + 0.5*(v(outp)-v(outn))}
 * forced CMFB node
 * vf is vcentre + 2 mV * sinh(vsweep). A sweep of vcentre with vsweep at 0 steps vf evenly. A sweep
 * of vsweep in even steps of 0.01, with vcentre on a crossing found by the even sweep, steps vf by
-* 20 uV there and by about 10 mV near 0 V and vdd, so one sweep covers 0 V to vdd in about 1200 points.
+* 20 uV there and by about 10 mV near 0 V and vdd.
 * ngspice solves the first point of each dc command from scratch and every later point from the one
-* before, so each fine sweep runs the whole range to keep the state of its own direction.
+* before, so each fine sweep starts at its own rail to keep the state of its own direction. It stops
+* 50 mV past its crossing, because the points beyond bear on neither crossing, and near the far rail
+* a 10 mV step left ngspice without a solution at ss_cold_low.
 vcentre centre 0 0
 vsweep sweep 0 0
 bvf xdut.vf 0 v=v(centre) + 2m*sinh(v(sweep))
@@ -55,10 +57,12 @@ setplot const
 let centre_up = {$coarse_up}.coarse_up_v
 let centre_down = {$coarse_down}.coarse_down_v
 let up_from = -ln(centre_up/width + sqrt((centre_up/width)^2 + 1))
-let up_to = ln((top - centre_up)/width + sqrt(((top - centre_up)/width)^2 + 1))
+let past = 0.5*(50m + (top - centre_up) - abs(50m - (top - centre_up)))
+let up_to = ln(past/width + sqrt((past/width)^2 + 1))
 let up_step = (up_to - up_from)/ceil((up_to - up_from)/grain)
 let down_from = ln((top - centre_down)/width + sqrt(((top - centre_down)/width)^2 + 1))
-let down_to = -ln(centre_down/width + sqrt((centre_down/width)^2 + 1))
+let past = 0.5*(50m + centre_down - abs(50m - centre_down))
+let down_to = -ln(past/width + sqrt((past/width)^2 + 1))
 let down_step = (down_to - down_from)/ceil((down_from - down_to)/grain)
 
 * sweep up from 0 V
