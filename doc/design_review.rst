@@ -269,7 +269,7 @@ The shared review of the closure plan found R31 to R35. The first part of the cl
      - high
      - Over 50 samples the third attempt's static common-mode error had a sigma of about 25 mV, so mean plus or minus three sigma reached -82 to 88 mV. One sigma of XMrefn's threshold alone moved it by 20 mV, against 3.6 and 3.5 mV for XMcm and XMcmr.
      - XMrefn and XMpn are drawn long, at four times the unit's area, with their fingers widened to the unit's density (``-long`` of a mirror family), XMcm and XMcmr run at a gm/ID of 21 at L = 4 um, and a divider of 300 fF on vf halves the loop gain. ``celdra size`` predicts the static error and its sigma at every corner and refuses a sizing whose mean plus or minus three sigma lies more than 35 mV from zero unless it is listed.
-     - ``celdra compare`` holds the predicted sigma to the 50 supply samples at tt within 25 % (6.54 mV predicted against 7.03 mV simulated, mean 0.44 mV), and tests/cm_static.test shows that a halved or doubled prediction misses. A hand calculation of XMrefn's share (5.4 mV per sigma) agrees with the tool's 5.29 mV ("opamp1 design", Hand calculation).
+     - ``celdra compare`` holds the predicted sigma to the 50 supply samples at tt within 25 % (6.54 mV predicted against 7.03 mV simulated, mean 0.44 mV), and tests/cm_static.test shows that a halved or doubled prediction misses. A hand calculation of XMrefn's share at commit 18dc1b8 (5.56 mV per sigma) agrees with the 5.43 mV of ``celdra size`` ("opamp1 design", Hand calculation).
    * - R33
      - high
      - At fast, hot, 1.08 V the sink and its cascode need about 389 mV below Y, which sits near 294 mV, and the PMOS side lacks about 70 mV, so no cascode bias mends the summing stage there.

@@ -64,7 +64,7 @@ Cc is sized by the tool for a predicted unity-gain frequency of 22.6 MHz at ss_h
 Hand calculation
 ----------------
 
-The hand calculation uses the kit's capacitor density (1.5 fF/um2 plus 40 aF/um of edge), the rppd sheet (260 Ohm per square, 35 Ohm um per head), the Pelgrom coefficient of the NMOS threshold (3.877 mV um, build/tables/pelgrom.txt), and the gm and gds of each device at its own bias from an ngspice operating point of the schematic at tt (the op deck of ``celdra compare`` with device probes, commit 6fc6229).
+The hand calculation uses the kit's capacitor density (1.5 fF/um2 plus 40 aF/um of edge), the rppd sheet (260 Ohm per square, 35 Ohm um per head), the Pelgrom coefficient of the NMOS threshold (3.877 mV um, build/tables/pelgrom.txt), and the gm and gds of each device at its own bias from an ngspice operating point of the schematic at tt at commit 18dc1b8. That operating point came from a scratch deck, not committed, which holds the circuit of the op bench with device probes. The simulated figures come from scratch ngspice runs of the ac bench and of the slew deck of ``celdra compare`` on the schematic at tt at the same commit. The predicted figures come from the committed predictions and from ``celdra size opamp1`` at that commit.
 
 .. list-table::
    :header-rows: 1
@@ -74,55 +74,55 @@ The hand calculation uses the kit's capacitor density (1.5 fF/um2 plus 40 aF/um 
      - Value at tt
      - Simulated at tt
    * - Cc, one output (two branches)
-     - 2 (10.69 um)2 1.5 fF/um2 plus edges
-     - 346 fF
+     - 2 (11.02 um)2 1.5 fF/um2 plus edges
+     - 368 fF
      -
    * - Rz, one branch
-     - 4 (260 Ohm 57.775 um / 0.512 um + 140 Ohm)
-     - 117.9 kOhm
+     - 4 (260 Ohm 54.57 um / 0.512 um + 140 Ohm)
+     - 111.4 kOhm
      -
    * - gm1
-     - input device at 2.14 uA
-     - 46.7 uS
+     - input device at 2.27 uA
+     - 49.6 uS
      -
    * - gm1 / (2 pi Cc)
      - Miller estimate of the unity-gain frequency
-     - 21.5 MHz
-     - 26.1 MHz (ac bench)
+     - 21.4 MHz
+     - 26.0 MHz (ac bench)
    * - gm2
      - gm(XMoutp) + gm(XMoutn) at Iq = 3.41 uA
      - 98.8 uS
      -
    * - Miller zero
      - 1 / (2 pi Cc (Rz/2 - 1/gm2))
-     - 9.4 MHz
-     - 9.37 MHz (predicted)
+     - 9.5 MHz
+     - 9.45 MHz (predicted)
    * - first-stage gain
      - gm1 times (gm/gds of XMcn times the rds of XMsink and XMin in parallel) in parallel with (gm/gds of XMcp times the rds of XMsrc)
-     - 361 (51.2 dB)
-     - 52.5 dB (ac bench, to Y)
+     - 254 (48.1 dB)
+     - 49.7 dB (ac bench, to Y)
    * - second-stage gain
      - gm2 / (gds(XMoutp) + gds(XMoutn))
      - 36.3 (31.2 dB)
      - 35.6 dB
    * - supply current
-     - 0.5 (reference) + 6 x 0.25 (bias feeds and stacks) + 0.25 (CMFB control) + 4.5 (tail) + 2.5 (summing) + 2 x 3.4 (output)
-     - 16.05 uA
-     - 15.94 uA (op bench)
+     - 0.5 (reference) + 6 x 0.25 (bias feeds and stacks) + 0.32 (CMFB control) + 4.54 (tail) + 2 x 1.24 (summing) + 2 x 3.41 (output)
+     - 16.16 uA
+     - 16.19 uA (op bench)
    * - slew rate of the rising output
      - tail / (2 Cc)
      - 6.2 V/us
-     - 7.3 V/us (slew deck of ``celdra compare``)
+     - 7.0 V/us (slew deck of ``celdra compare``)
    * - slew rate of the falling output
-     - Iab / Cc
-     - 3.6 V/us
-     - 3.7 V/us (slew deck of ``celdra compare``)
+     - Iab / Cc, with Iab the current of XMsrc (1.24 uA)
+     - 3.4 V/us
+     - 3.5 V/us (slew deck of ``celdra compare``)
    * - static common-mode error per sigma of XMrefn
-     - sigma(VT) = 3.877 mV um / sqrt(1.55 um 8 um) = 1.10 mV, times gm/ID of the sinks (18.4) times 2 Isink (6.76 uA) over 4 gm(XMcm) (25.2 uS)
-     - 5.4 mV
-     - 5.29 mV (predicted)
+     - sigma(VT) = 3.877 mV um / sqrt(1.55 um 8 um) = 1.101 mV, times gm/ID of the sinks (18.20) times 2 Isink (7.012 uA) over 4 gm(XMcm) (25.28 uS)
+     - 5.56 mV
+     - 5.43 mV (predicted)
 
-The hand calculation of the DC gain (82.4 dB) lies about 6 dB under the simulated 88.1 dB, mostly in the second stage, where the hand figure takes the output conductances at vdd/2 alone. The Miller estimate of the unity-gain frequency lies below the simulated one because the zero lies below the crossover, where each Miller branch acts partly as Rz.
+The tail current in the supply sum is the total that the CMFB sets (3.26 uA from XMtail and 1.28 uA from XMtailcm), which equals 2 (Isink - Isrc) at the operating point. The hand calculation of the DC gain (79.3 dB) lies 6.0 dB under the simulated 85.3 dB, and 4.4 dB of that lies in the second stage. Its formula assumes that X and Y move alike, but in the ac run X moves 7.5 dB more than Y at 1 Hz (57.2 against 49.7 dB), so the gate of XMoutp moves 2.37 times as far as the gate of XMoutn. Weighting gm(XMoutp) by that ratio raises the second stage by 4.4 dB to the simulated 35.6 dB. The Miller estimate of the unity-gain frequency lies below the simulated one because the zero lies below the crossover, where each Miller branch acts partly as Rz.
 
 Figures
 -------
