@@ -138,7 +138,7 @@ The first cut was run with the project's benches on its extracted netlist at the
      - high
      - At ff, 85 C, 1.08 V node F falls to about 0.09 V. The sinks sit in triode, the unity-gain frequency falls to 8.9 MHz, the clocked common mode sits 65 mV under vcm and the settle bench prints no settling time.
      - The cascode bias follows the sinks' VDSsat with margin, and the tool refuses a sizing that breaks the headroom table.
-     - The crossing run at ff_hot_low, where the first cut missed gbw, cm_clocked, startup_cm, startup_cm_mismatch, supply_current_mismatch and settling. The adopted design meets cm_clocked and startup_cm there, and the other four stay listed misses (R33). ``celdra size`` checks the headroom of every device at every corner and crossing and lists the shortfalls.
+     - The crossing run at ff_hot_low, where the first cut missed gbw, cm_clocked, startup_cm, startup_cm_mismatch, supply_current_mismatch and settling. The adopted design meets cm_clocked, startup_cm, gbw and startup_cm_mismatch there, and supply_current_mismatch and settling stay listed misses. ``celdra size`` checks the headroom of every device at every corner and crossing and lists the shortfalls.
    * - R18
      - high
      - In a mismatch sample of the op bench at ss, -40 C, 1.08 V ngspice reported both outputs near 0 V, and op_balance passed because it reads only the difference.
@@ -239,7 +239,7 @@ R26 to R30 were found while the settling row was worked on with the attempts of 
      - medium
      - The gm/ID tables started at a finger of 0.5 um, and a narrower finger took the 0.5 um table. With stack devices 0.19 to 0.3 um wide the predicted Iq lay 20 to 46 % above ngspice at ff_cold and ff_hot_low.
      - The tables have a 0.25 um finger as well.
-     - tests/size.test holds the predicted Iq of the committed netlist within 10 % of ngspice .op at all seven corners and crossings. With the 0.25 um table the closure candidate's Iq lay within 1 % of ngspice at five of them.
+     - tests/size.test holds the predicted Iq of the committed netlist within 10 % of ngspice .op at all twelve corners and crossings. With the 0.25 um table the closure candidate's Iq lay within 1 % of ngspice at five of them.
    * - R30
      - medium
      - The closure candidate's supply current spread over 50 mismatch samples at tt was 1.40 uA against 0.77 uA predicted, so mean plus three sigma came to 20.3 uA at Iq 3.7 uA. Its class-AB loop devices were short (XMoutn at L = 0.5 um) and small.
@@ -249,7 +249,7 @@ R26 to R30 were found while the settling row was worked on with the attempts of 
 Review of the closure plan
 --------------------------
 
-The shared review of the closure plan found R31 to R35. The first part of the closure mends the bench, the tool's model and the sizing for R31 and R32. R33 and R34 bear on the crossings and stay open as listed misses there, and R35 belongs to the layout's clock symmetry. R36 to R39 were found in this work.
+The shared review of the closure plan found R31 to R35. The first part of the closure mends the bench, the tool's model and the sizing for R31 and R32. R33 is mended by the placement of node F. R34 bears on the crossings and stays open as listed misses there, and R35 belongs to the layout's clock symmetry. R36 to R39 were found in this work.
 
 .. list-table::
    :header-rows: 1
@@ -264,22 +264,22 @@ The shared review of the closure plan found R31 to R35. The first part of the cl
      - high
      - The settle bench held the input common mode at 0.30 V through 1 mS, so each output carried CI = 8 pF as common-mode load, where the integrator's inputs float with CS to a held plate. Released for the step, the common-mode jump of the first cut about doubled, to 140, 129 and 140 mV at tt, ss_hot and ff_cold after extraction (129.5, 123.4 and 120.9 mV on the schematic), past the bench's 100 mV guard.
      - The settle bench's hold falls from 1 mS to 1 nS at 6.4 us, before the step. ``celdra size`` models the integrating network for the common-mode loop and predicts the common-mode jump of both edges with a large-signal transient of the step. The adopted design balances the pull-up and pull-down of its output stages (R36), which brings the jump to 31 to 39 mV.
-     - Row settling (through the bench's guard) at every corner in CI. tests/follow.test holds the input common mode of the settle bench at tt to CI/(CI + CS + Cin) of the output common mode within 20 % (0.888 against 0.880), and a copy of the bench that keeps the hold misses (0.330). ``celdra compare`` holds cm_gbw_int_mhz and cm_pm_int_deg to the deck of the integrating network, and the jump to cm_ring_mv within 30 %, which the adopted design misses at tt and ff_cold (listed, see R36).
+     - Row settling (through the bench's guard) at every corner in CI. tests/follow.test holds the input common mode of the settle bench at tt to CI/(CI + CS + Cin) of the output common mode within 20 % (0.888 against 0.880), and a copy of the bench that keeps the hold misses (0.330). ``celdra compare`` holds cm_gbw_int_mhz and cm_pm_int_deg to the deck of the integrating network, and the jump to cm_ring_mv within 30 %, which the adopted design meets at the three corners (``celdra compare`` at commit 9830803).
    * - R32
      - high
      - Over 50 samples the third attempt's static common-mode error had a sigma of about 25 mV, so mean plus or minus three sigma reached -82 to 88 mV. One sigma of XMrefn's threshold alone moved it by 20 mV, against 3.6 and 3.5 mV for XMcm and XMcmr.
      - XMrefn and XMpn are drawn long, at four times the unit's area, with their fingers widened to the unit's density (``-long`` of a mirror family), XMcm and XMcmr run at a gm/ID of 21 at L = 4 um, and a divider of 300 fF on vf halves the loop gain. ``celdra size`` predicts the static error and its sigma at every corner and refuses a sizing whose mean plus or minus three sigma lies more than 35 mV from zero unless it is listed.
-     - ``celdra compare`` holds the predicted sigma to the 50 supply samples at tt within 25 % (6.54 mV predicted against 7.03 mV simulated, mean 0.44 mV), and tests/cm_static.test shows that a halved or doubled prediction misses. A hand calculation of XMrefn's share at commit 18dc1b8 (5.56 mV per sigma) agrees with the 5.43 mV of ``celdra size`` ("opamp1 design", Hand calculation).
+     - ``celdra compare`` holds the predicted sigma to the 50 supply samples at tt within 25 % (6.64 mV predicted against 7.05 mV simulated, mean 0.70 mV, ``celdra compare`` at commit 9830803), and tests/cm_static.test shows that a halved or doubled prediction misses. A hand calculation of XMrefn's share at commit 18dc1b8 (5.56 mV per sigma) agrees with the 5.43 mV of ``celdra size`` ("opamp1 design", Hand calculation).
    * - R33
      - high
-     - At fast, hot, 1.08 V the sink and its cascode need about 389 mV below Y, which sits near 294 mV, and the PMOS side lacks about 70 mV, so no cascode bias mends the summing stage there.
-     - Open. Mending it needs a change of architecture between the summing stage and the output gates, to be planned and reviewed first.
-     - The crossing run at ff_hot_low, whose misses of gbw, supply_current_mismatch, settling and startup_cm_mismatch stand in signoff/pending, and the headroom shortfalls listed by ``celdra size``.
+     - At fast and hot F sat at 0.1 V at every supply, the sinks left saturation and gbw fell to 14.7 MHz.
+     - XMbcn2 at a gm/ID of 24 holds F near 0.17 V.
+     - gbw at the six fast and hot crossings.
    * - R34
      - medium
      - A triode MOS in place of Rz spreads 3.7 times over the corners and moves by half over a 0.1 V step.
      - Rz stays on rppd.
-     - The crossing run at ss_passives_bcs and ff_passives_wcs, where gbw (17.4 MHz) and the phase margin (53.0 degrees) of the adopted design are listed misses.
+     - The crossing run at ss_passives_bcs and ff_passives_wcs, where gbw (17.4 MHz) and the phase margin (54.65 degrees, ``make crossings`` at commit 9830803) of the adopted design are listed misses.
    * - R35
      - low
      - A kick row over every clock edge fails by design at the phi2 rising edge, where Csw shares its charge with outputs that differ.
@@ -288,13 +288,13 @@ The shared review of the closure plan found R31 to R35. The first part of the cl
    * - R36
      - high
      - At the step each output is first pushed the wrong way through CI, and the Miller capacitors kick X and Y with it, so one output stage pulls up and the other pulls down. With Moutp at a gm/ID near 20 the PMOS pull-up was much the stronger, the outputs recovered unequally and the common mode jumped by 95 to 104 mV (third attempt's continuation on the schematic). Equal slew of the two halves (attempt 2b) left the jump at 92 to 125 mV.
-     - Moutp runs at a gm/ID of 14, which makes the two pulls about equal (jump 31 to 39 mV on the schematic, 31 to 35 mV after extraction). A wider Moutn shrinks the jump as well, but lowers Y until the NMOS cascode leaves saturation.
-     - The settle bench's guard at every corner in CI. The tool's transient, with gate charges and free bias nets since commit 0dd7034, predicts 36.7, 32.3 and 28.6 mV at tt, ss_hot and ff_cold against 38.6, 30.6 and 38.4 mV from the settle bench (``celdra compare`` at commit da9326d). The miss at ff_cold (+34.3 %) is listed in signoff/pending, because the model leaves out the ripple of the clocked CMFB.
+     - Moutp runs at a gm/ID of 14, which makes the two pulls about equal (jump 31 to 40 mV on the schematic, 35 to 41 mV after extraction). A wider Moutn shrinks the jump as well, but lowers Y until the NMOS cascode leaves saturation.
+     - The settle bench's guard at every corner in CI. The tool's transient, with gate charges and free bias nets since commit 0dd7034, predicts 36.6, 29.9 and 30.7 mV at tt, ss_hot and ff_cold against 39.5, 30.5 and 39.9 mV from the settle bench (``celdra compare`` at commit 9830803). The error at ff_cold (+29.9 %) lies just inside the 30 % tolerance, because the model leaves out the ripple of the clocked CMFB.
    * - R37
      - medium
      - Drawing both mirror families in long units (10 um NMOS, 8 um PMOS) put about six times the gate area of the first cut on nref and four times on ibias, and at 0.25 uA nref still rose 6 us after the supply ramp. Every start of the start-up bench read the outputs near 0.14 V while they were still rising.
      - Only XMrefn and XMpn are drawn long, which adds little to the capacitance of nref.
-     - Rows startup_cm and startup_cm_mismatch in CI (8.1 mV and -11.1 to 28.5 mV after extraction).
+     - Rows startup_cm and startup_cm_mismatch in CI (8.8 mV and -19.9 to 26.0 mV after extraction, ``make crossings`` at commit 9830803).
    * - R38
      - low
      - The zero rule placed Rz with the output pole of the cell drawn with the placeholder Rz, whose shorter rppd chain put less substrate capacitance on X and Y, so the zero of the adopted sizing lay 4.3 % above the output pole that a rule of 1.0 asked for.

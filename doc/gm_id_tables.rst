@@ -94,6 +94,36 @@ The corners are read from the ``[[corner]]`` tables of the specification, and th
      - 1.32
      - wcs
      - ff_cold
+   * - ff_hot_mid
+     - ff
+     - 85
+     - 1.20
+     - bcs
+     - ff_hot_low
+   * - ff_hot_high
+     - ff
+     - 85
+     - 1.32
+     - bcs
+     - ff_hot_low
+   * - ff_hot_low_wcs
+     - ff
+     - 85
+     - 1.08
+     - wcs
+     - ff_hot_low
+   * - ff_hot_mid_wcs
+     - ff
+     - 85
+     - 1.20
+     - wcs
+     - ff_hot_low
+   * - ff_hot_high_wcs
+     - ff
+     - 85
+     - 1.32
+     - wcs
+     - ff_hot_low
 
 Grid
 ----

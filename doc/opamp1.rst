@@ -47,19 +47,19 @@ Ports
 Circuit
 -------
 
-Every current comes from ibias through two mirror families built from unit fingers, because the kit's narrow-width effect spoils a mirror whose devices have different finger widths. The PMOS family uses fingers of 2 um by 4 um at 0.25 uA each. XMref has two, the fixed tail XMtail has twelve (3.0 uA), each summing source XMsrc has five (1.25 uA), and the feeds of the NMOS stack, the NMOS cascode bias and the CMFB replica have one each. The NMOS family uses fingers of 1 um by 4 um, and each sink XMsink has fourteen (3.5 uA).
+Every current comes from ibias through two mirror families built from unit fingers, because the kit's narrow-width effect spoils a mirror whose devices have different finger widths. The PMOS family uses fingers of 2 um by 4 um at 0.25 uA each. XMref has two, the fixed tail XMtail has thirteen (3.25 uA), each summing source XMsrc has five (1.25 uA), and the feeds of the NMOS stack, the NMOS cascode bias and the CMFB replica have one each. The NMOS family uses fingers of 1 um by 4 um, and each sink XMsink has fourteen (3.5 uA).
 
 The NMOS reference XMrefn and its feed XMpn are drawn long, at 8 um with two fingers, so each has four times the area of a unit at the unit's W/L. Their threshold errors move both sinks at once, and the CMFB must then move the tail by twice the sinks' error, which makes them the largest part of the spread of the static output common mode (R32 of the design review). Because a longer channel alone changes the current at one W/L, the tool widens their fingers until they carry their units at the unit's gate voltage (0.775 um for XMrefn and 1.92 um for XMpn). Drawing the whole NMOS family long would give the same matching, but the gate capacitance on nref then grows with the 28 sink fingers, and a sizing with 10 um units brought nref up so slowly that the start-up bench read the outputs while they were still rising (see History).
 
-The CMFB control XMcm drives the diode XMcmd, which XMtailcm mirrors four times into the tail. The loop sets the tail so that the sinks balance the sources, tail = 2 (Isink - Isrc) = 4.5 uA, which needs about 1.3 uA from XMtailcm beside the fixed 3.0 uA. XMcm and the replica XMcmr run at a gm/ID of 21 at L = 4 um, as large as the CMFB current allows, because a lower gm/ID would turn every current error into a larger error of vf. A divider capacitor Cvf of 300 fF from vf to vss, drawn as two halves of 150 fF, one on each side of the axis, halves the common-mode loop gain instead. With it the common-mode loop keeps 59.3 degrees at the integrating-phase load at ff_cold on the schematic (67.3 and 71.6 degrees at tt and ss_hot, ``celdra compare`` at commit 6fc6229), where a scratch sizing without it kept 46 degrees. It leaves the static error Vf0 - Vb unchanged, because a capacitor carries no charge in the switched-capacitor steady state.
+The CMFB control XMcm drives the diode XMcmd, which XMtailcm mirrors four times into the tail. The loop sets the tail so that the sinks balance the sources, tail = 2 (Isink - Isrc) = 4.5 uA, which takes 1.28 uA from XMtailcm beside the fixed 3.26 uA at tt (an ngspice operating point of the schematic at commit 18dc1b8). The fixed tail has the thirteenth unit because the sinks, held in saturation at every corner, need that much more tail than the nominal currents say, and twelve units would leave the mean of vf - vb at fast and hot 16 mV higher. XMcm and the replica XMcmr run at a gm/ID of 21 at L = 4 um, as large as the CMFB current allows, because a lower gm/ID would turn every current error into a larger error of vf. A divider capacitor Cvf of 300 fF from vf to vss, drawn as two halves of 150 fF, one on each side of the axis, halves the common-mode loop gain instead. With it the common-mode loop keeps 60.7 degrees at the integrating-phase load at ff_cold on the schematic (68.2 and 72.2 degrees at tt and ss_hot, ``celdra compare`` at commit 9830803), where a scratch sizing of an earlier design without it kept 46 degrees. It leaves the static error Vf0 - Vb unchanged, because a capacitor carries no charge in the switched-capacitor steady state.
 
-The cascode gates come from two-transistor stacks. The upper device of each stack is matched in current density to its cascode, and the lower device is wide, so the sink's VDS (node F) equals the Vgs of XMbcn2 and the source's VSD equals the Vsg of XMbcp2.
+The cascode gates come from two-transistor stacks. The upper device of each stack is matched in current density to its cascode, so the sink's VDS (node F) follows the Vgs of XMbcn2 and the source's VSD the Vsg of XMbcp2. Node F shares the room below Y = Vgs(XMoutn) with the NMOS cascode, and Y does not rise with the supply. At fast and hot Y falls to 0.29 V at every supply, while the sink needs a VDSsat of 0.154 V and the cascode 0.135 V, so no bias saturates both there (R33 of the design review). XMbcn2 runs at a gm/ID of 24 (3.07 um by 4 um in two fingers), which puts F at 0.171 V at fast, hot, 1.08 V and gives the sink 17 mV above its VDSsat, the cascode being 14 mV under its own. At the other corners F sits at 0.244 to 0.363 V and the cascode runs 10 to 35 mV under the VDSsat that the model reports, so its output resistance is partly lost, but the DC gain stays above 81 dB at every corner and crossing (operating points and ac runs of the schematic at commit 18dc1b8). A wider XMbcn2, whose Vgs falls faster with temperature, would let F drop to 0.1 V at fast and hot, where the sinks in triode cost a third of gbw.
 
-The class-AB loops follow Vgs(XMstkn1) + Vgs(XMstkn2) = Vgs(XMabn) + Vgs(XMoutn) and the PMOS twin, for a quiescent current Iq of 3.4 uA a side. The output devices are sized for the step of the integrator, not for their gain alone. At the step each output is first pushed the wrong way through CI, and the Miller capacitors kick X and Y with it, so one output stage pulls up through Moutp and the other pulls down through Moutn. Moutp runs at a gm/ID of 14 at L = 0.25 um (1.605 um wide) and Moutn at 15 at L = 0.5 um (1.095 um wide), which makes both pulls about equally strong, so the outputs recover alike and the output common mode jumps by 31 to 39 mV. With Moutp at the first cut's gm/ID near 20 the PMOS pull-up was much the stronger and the jump reached 100 to 130 mV.
+The class-AB loops follow Vgs(XMstkn1) + Vgs(XMstkn2) = Vgs(XMabn) + Vgs(XMoutn) and the PMOS twin, for a quiescent current Iq of 3.4 uA a side. The output devices are sized for the step of the integrator, not for their gain alone. At the step each output is first pushed the wrong way through CI, and the Miller capacitors kick X and Y with it, so one output stage pulls up through Moutp and the other pulls down through Moutn. Moutp runs at a gm/ID of 14 at L = 0.25 um (1.605 um wide) and Moutn at 15 at L = 0.5 um (1.095 um wide), which makes both pulls about equally strong, so the outputs recover alike and the output common mode jumps by 31 to 40 mV. With Moutp at the first cut's gm/ID near 20 the PMOS pull-up was much the stronger and the jump reached 100 to 130 mV.
 
 The CMFB switches at the outputs and at vcm are transmission gates, clocked by two inverters in the cell. A switch made of an NMOS alone cannot pass a high output at slow, cold, 1.08 V (see Second review in the design review table), while the vb and vf plates sit near 0.25 V, where an NMOS switch conducts.
 
-Cc is sized by the tool for a predicted unity-gain frequency of 22.6 MHz at ss_hot, 346 fF per output, so each Miller branch is one cap_cmim of 10.69 um by 10.69 um. Rz puts the Miller zero at 0.8 times the output pole at tt, and each branch is four straight rppd segments of 0.5 um by 57.775 um. Every segment is a straight resistor, because the kit's LVS adds at least one width to a bent resistor that no PCell drew. The layout keeps a free track beside g1, g2, vf and the four switch plates, as it does beside the nodes of the signal path, so that the clock lines do not couple into them.
+Cc is sized by the tool for a predicted unity-gain frequency of 22.6 MHz at ss_hot, 367.9 fF per output, so each Miller branch is one cap_cmim of 11.02 um by 11.02 um. Rz puts the Miller zero at 0.8 times the output pole at tt (111.4 kOhm), and each branch is four straight rppd segments of 0.5 um by 54.57 um. Every segment is a straight resistor, because the kit's LVS adds at least one width to a bent resistor that no PCell drew. The layout keeps a free track beside g1, g2, vf and the four switch plates, as it does beside the nodes of the signal path, so that the clock lines do not couple into them.
 
 Hand calculation
 ----------------
@@ -127,7 +127,7 @@ The tail current in the supply sum is the total that the CMFB sets (3.26 uA from
 Figures
 -------
 
-The schematic figures were printed by ``signoff sim signoff/opamp1.toml BENCH --schematic`` at commit 6fc6229 and the extracted ones by ``signoff run signoff/opamp1.toml`` at the same commit. The extracted netlist has the wiring capacitance of the layout (parasitics "c").
+The schematic figures were printed by ``signoff sim signoff/opamp1.toml BENCH --schematic`` at commit 9830803 and the extracted ones by ``make crossings`` at the same commit, whose netlist and layout are those of commit 18dc1b8. The extracted netlist has the wiring capacitance of the layout (parasitics "c").
 
 .. list-table::
    :header-rows: 1
@@ -138,63 +138,63 @@ The schematic figures were printed by ``signoff sim signoff/opamp1.toml BENCH --
      - Extracted tt / ss_hot / ff_cold
    * - ac.gain_db
      - at least 70
-     - 88.1 / 85.6 / 91.3
-     - 88.2 / 85.7 / 91.4
+     - 85.3 / 82.5 / 89.0
+     - 85.4 / 82.7 / 89.1
    * - ac.gbw_mhz
      - at least 20
-     - 26.1 / 22.3 / 28.5
-     - 24.1 / 20.8 / 26.4
+     - 26.0 / 22.3 / 28.4
+     - 24.0 / 20.8 / 26.3
    * - ac.pm_deg
      - at least 55
-     - 67.2 / 71.4 / 63.5
-     - 61.8 / 66.1 / 58.3
+     - 67.8 / 71.9 / 64.1
+     - 63.1 / 67.2 / 59.6
    * - op.supply_ua at 1.2 V
      - at most 20
-     - 15.9 / 17.2 / 13.7
-     - 15.9 / 17.2 / 13.7
+     - 16.2 / 17.5 / 14.0
+     - 16.1 / 17.5 / 13.9
    * - op.supply_ua, mean plus 3 sigma, 50 samples at tt
      - at most 20
-     - 17.9
-     - 17.9
+     - 18.2
+     - 18.1
    * - offset.offset_mv, 3 sigma, 50 samples at tt
      - within 6 of zero
-     - -2.9 to 2.9
-     - -3.9 to 3.4
+     - -2.8 to 2.8
+     - -4.2 to 3.8
    * - settle.settle_ns
      - at most 156
-     - 106.5 / 111.2 / 81.6
-     - 169.1 / 172.8 / 189.5
+     - 107.3 / 110.2 / 83.3
+     - 191.6 / 196.1 / 191.2
    * - settle.cm_ring_mv (the common-mode jump)
      - under 100 for settle_ns to be printed
-     - 38.6 / 30.6 / 38.4
-     - 34.7 / 32.7 / 31.1
+     - 39.5 / 30.5 / 39.9
+     - 40.4 / 35.2 / 41.1
    * - noise.noise_uvrms (stretch)
      - at most 20
-     - 21.2 / 24.2 / 17.6
-     - 21.2 / 24.3 / 17.6
+     - 20.4 / 23.3 / 17.0
+     - 20.4 / 23.3 / 17.0
    * - cmclk.cm_error_mv
      - within 50 of zero
-     - 3.9 / 5.8 / 2.4
-     - -23.6 / -17.8 / -32.2
+     - 4.1 / 7.1 / 1.5
+     - -29.3 / -21.4 / -39.4
    * - startup.cm_error_mv, every start
      - within 50 of zero
      -
-     - 2.6 to 4.2 / 6.2 to 8.0 / -3.4 to -1.8
+     - 1.8 to 3.4 / 6.7 to 8.8 / -5.4 to -3.8
    * - startup.cm_error_mv, every start of 50 samples at tt
      - within 50 of zero
      -
-     - -11.1 to 28.5
+     - -19.9 to 26.0
    * - opamp1.area_um2 (stretch)
      - none
      -
-     - 18352
+     - 17383
 
-Every row of the specification and of the project is met after extraction except settling. On the schematic the cell settles in 82 to 112 ns, but after extraction each output couples to the inverted clock of its own half, so the clock edges after the step move the differential output past the 0.3 mV band (R27 of the design review). That coupling is the work of the layout's clock symmetry, and the row stays on the pending list with its figures. The stretch row of the noise is missed at tt and ss_hot, as it was by the first cut (20.7 and 23.7 uV there).
+Every row of the specification and of the project is met after extraction except settling. On the schematic the cell settles in 83 to 110 ns, but after extraction each output couples to the inverted clock of its own half, so the clock edges after the step move the differential output past the 0.3 mV band (R27 of the design review). That coupling is the work of the layout's clock symmetry, and the row stays on the pending list with its figures. The stretch row of the noise is missed at tt and ss_hot, as it was by the first cut (20.7 and 23.7 uV there).
 
 Common-mode jump and static common mode
 ---------------------------------------
 
-The settle bench holds the integrator's input common mode only until the cycle of the step, so during the step each output carries 1 pF plus CI in series with CS and the input, as in the integrating phase (R31 of the design review). The input common mode then follows the output common mode by CI/(CI + CS + Cin), 0.88 at tt, which tests/follow.test holds within 20 %. The common-mode jump of the step is at most 39 mV on the schematic and 35 mV after extraction, against a design target of 60 mV and the bench's guard of 100 mV. Both edges give the same jump to 0.1 mV.
+The settle bench holds the integrator's input common mode only until the cycle of the step, so during the step each output carries 1 pF plus CI in series with CS and the input, as in the integrating phase (R31 of the design review). The input common mode then follows the output common mode by CI/(CI + CS + Cin), 0.88 at tt, which tests/follow.test holds within 20 %. The common-mode jump of the step is at most 40 mV on the schematic and 41 mV after extraction, against a design target of 60 mV and the bench's guard of 100 mV. Both edges give the same jump to 0.1 mV.
 
 The static output common-mode error is Vf0 - Vb. ``celdra size`` predicts its mean and its sigma over mismatch at every corner (designs/opamp1/predicted.tsv, rows cm_error_mv and cm_error_sigma_mv), and ``celdra compare`` holds the sigma to the 50 supply samples at tt.
 
@@ -208,25 +208,25 @@ The static output common-mode error is Vf0 - Vb. ``celdra size`` predicts its me
      - ss_cold_low
      - ff_hot_low
    * - predicted vf - vb (mV)
-     - 3.3
-     - 10.1
-     - -6.7
-     - -7.8
-     - -1.6
+     - 3.4
+     - 11.5
+     - -7.9
+     - -9.1
+     - 16.3
    * - predicted sigma (mV)
-     - 6.5
-     - 6.3
      - 6.6
-     - 7.9
-     - 8.4
+     - 6.4
+     - 6.9
+     - 8.3
+     - 6.0
    * - predicted mean minus and plus three sigma (mV)
-     - -16.3 to 22.9
-     - -9.0 to 29.1
-     - -26.5 to 13.0
-     - -31.6 to 15.9
-     - -26.7 to 23.5
+     - -16.5 to 23.4
+     - -7.7 to 30.8
+     - -28.5 to 12.8
+     - -34.0 to 15.8
+     - -1.8 to 34.5
 
-The mean plus or minus three sigma lies within the design target of 35 mV at every corner and crossing. Over the 50 samples at tt the static error has a mean of 0.44 mV and a sigma of 7.03 mV (``celdra compare`` at commit 6fc6229), against 3.3 and 6.5 mV predicted. The first cut had a sigma of 14.35 mV over the same seeds, and the third attempt's continuation 25.4 mV.
+The mean plus or minus three sigma lies within the design target of 35 mV at every corner and crossing. Over the 50 samples at tt the static error has a mean of 0.70 mV and a sigma of 7.05 mV (``celdra compare`` at commit 9830803), against 3.4 and 6.6 mV predicted. The first cut had a sigma of 14.35 mV over the same seeds, and the third attempt's continuation 25.4 mV.
 
 Headroom
 --------
@@ -241,9 +241,9 @@ Headroom
      - ss_hot
      - ff_cold
    * - XMcn1, XMcn2 (Y - F)
-     - 1.8 mV short
-     - met
-     - 9.8 mV short
+     - 73.8 mV short
+     - 81.2 mV short
+     - 67.1 mV short
    * - XMnstkp (PMOS stack sink)
      - met
      - 36.4 mV short
@@ -261,228 +261,58 @@ Headroom
      - 13.8 mV short
      - met
 
-Every device is saturated at these corners, and the shortfalls are of the 50 mV margin. The first cut fell short on the cascodes and the sinks instead. The weaker PMOS output device needs a larger Vsg, which leaves less room between X and Y and on the PMOS stack sink at ss_hot, and its VDSsat at Iq takes more of the output swing.
+The NMOS cascode runs 17 to 31 mV under its VDSsat in the tool's model at these corners (10 to 31 mV under the VDSsat that ngspice reports, operating points of the schematic at commit 18dc1b8), because node F is placed for the sinks at fast and hot (see Circuit). Every other device is saturated, and its shortfall is of the 50 mV margin. The weaker PMOS output device needs a larger Vsg, which leaves less room between X and Y and on the PMOS stack sink at ss_hot, and its VDSsat at Iq takes more of the output swing.
 
 Crossings
 ---------
 
-The specification's ranges allow four crossings beyond its three corners. ``make crossings`` runs every bench on the extracted netlist at all seven, with the sampled rows repeated at the crossings, and writes reports/opamp1_crossings.md. The table below is taken from that report, made at commit b4093dc. A sampled row gives its worst sample, or its mean plus or minus three sigma, over 50 samples.
+The specification's ranges allow crossings beyond its three corners, and ``make crossings`` runs every bench on the extracted netlist at nine of them, with the sampled rows repeated at each crossing. The crossings are slow and cold at 1.08 V (ss_cold_low), fast and hot at 1.08 V, 1.2 V and 1.32 V with bcs passives (ff_hot_low, ff_hot_mid, ff_hot_high) and with wcs passives (ff_hot_low_wcs, ff_hot_mid_wcs, ff_hot_high_wcs), and the passives against the transistors at slow and hot (ss_passives_bcs) and at fast and cold (ff_passives_wcs). The run writes reports/opamp1_crossings.md with the worst figure of every row at every place. The figures below come from ``make crossings`` at commit 9830803, which took 45 min 33 s with eight jobs.
 
 .. list-table::
    :header-rows: 1
 
-   * - Row
-     - Limit
-     - Unit
-     - tt
-     - ss_hot
-     - ff_cold
-     - ss_cold_low
-     - ff_hot_low
-     - ss_passives_bcs
-     - ff_passives_wcs
-   * - open-loop differential DC gain
-     - at least 70
-     - dB
-     - 88.19
-     - 85.74
-     - 91.43
-     - 91.63
-     - 70.54
-     - 85.74
-     - 91.43
-   * - open-loop unity-gain frequency
-     - at least 20
-     - MHz
-     - 24.14
-     - 20.8
-     - 26.4
-     - 22.52
-     - 14.73 (missed)
-     - 17.42 (missed)
-     - 31.15
-   * - open-loop phase margin
-     - at least 55
-     - deg
-     - 61.78
-     - 66.09
-     - 58.34
-     - 61.47
-     - 69.04
-     - 65.37
-     - 53 (missed)
-   * - quiescent supply current at 1.2 V, reference current included
-     - at most 20
-     - uA
-     - 15.88
-     - 17.17
-     - 13.7
-     - 12.63
-     - 17.97
-     - 17.17
-     - 13.7
-   * - quiescent supply current at 1.2 V, mean plus three sigma of mismatch
-     - at most 20
-     - uA
-     - 17.89
-     -  
-     -  
-     - 14.53
-     - 20.13 (missed)
-     - 19.07
-     - 15.74
-   * - input-referred offset, mean plus and minus three sigma of mismatch
-     - at least -6, at most 6
-     - mV
-     - -3.922
-     -  
-     -  
-     - -4.035
-     - -3.881
-     - -3.852
-     - -3.996
-   * - settling to 0.1 % in the first-integrator configuration
-     - at most 156
-     - ns
-     - 169.1 (missed)
-     - 172.8 (missed)
-     - 189.5 (missed)
-     - 172.8 (missed)
-     - 175.3 (missed)
-     - 197.4 (missed)
-     - 167.7 (missed)
-   * - input-referred noise integrated from 100 Hz to 10 kHz
-     - at most 20
-     - uV
-     - 21.17 (missed, stretch)
-     - 24.26 (missed, stretch)
-     - 17.65
-     - 19.12
-     - 23.84 (missed, stretch)
-     - 24.24 (missed, stretch)
-     - 17.67
-   * - differential output of every mismatch sample of the op bench, whose DC loop must hold it near zero
-     - at least -50, at most 50
-     - mV
-     - -2.506
-     -  
-     -  
-     - -2.65
-     - 2.743
-     - -2.45
-     - -2.568
-   * - voltage across the ac bench's servo inductor at its operating point, which is zero at an equilibrium
-     - at least -1, at most 1
-     - mV
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-   * - voltage across the noise bench's servo inductor at its operating point, which is zero at an equilibrium
-     - at least -1, at most 1
-     - mV
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-   * - vf at which the output common mode crosses vcm on the upward sweep minus that on the downward sweep, with vf forced
-     - at least -5, at most 5
-     - mV
-     - 0
-     - 0
-     - -0.0001
-     - 0
-     - 0.0001
-     - 0
-     - -0.0001
-   * - clocked output common mode minus vdd/2 at a 0.7 V differential output, no servo
-     - at least -50, at most 50
-     - mV
-     - -23.58
-     - -17.76
-     - -32.16
-     - -39.68
-     - -37
-     - -21.12
-     - -28.93
-   * - differential output reached in the cmclk bench, which shows that the forcing loop held
-     - at least 0.68, at most 0.72
-     - V
-     - 0.6999
-     - 0.6999
-     - 0.6999
-     - 0.6999
-     - 0.6997
-     - 0.6999
-     - 0.6999
-   * - output common mode minus vcm at the op bench's operating point, which the servo holds within about 6 mV
-     - at least -10, at most 10
-     - mV
-     - -2.866
-     - -2.807
-     - -2.906
-     - -2.043
-     - -4.228
-     - -2.807
-     - -2.906
-   * - output common mode minus vcm in every mismatch sample of the op bench, so that a false operating point fails
-     - at least -10, at most 10
-     - mV
-     - -3.211
-     -  
-     -  
-     - -2.539
-     - -5.501
-     - -3.15
-     - -3.275
-   * - output common mode minus vcm 20 clock cycles after the supply ramp, from an uncharged cell, from vf precharged high and low, and from both outputs held at 0 V and at vdd
-     - at least -50, at most 50
-     - mV
-     - 4.162
-     - 8.018
-     - -3.372
-     - -17.88
-     - -6.907
-     - 8.92
-     - -4.276
-   * - start-up common-mode error in every mismatch sample, from each of the five starting states
-     - at least -50, at most 50
-     - mV
-     - 28.54
-     -  
-     -  
-     - 51.99 (missed)
-     - -79.75 (missed)
-     - 35.23
-     - -30.56
-   * - differential output after start-up at a differential gain of -1 from a zero input
-     - at least -50, at most 50
-     - mV
-     - -0.7317
-     - 0.1601
-     - 0.8387
-     - -0.7697
-     - -0.6323
-     - 1.123
-     - -0.2408
-   * - differential output after start-up in every mismatch sample
-     - at least -50, at most 50
-     - mV
-     - 5.25
-     -  
-     -  
-     - -8.222
-     - 6.689
-     - -6.528
-     - -5.794
+   * - Crossing
+     - DC gain (dB)
+     - gbw (MHz)
+     - Phase margin (deg)
+   * - ss_cold_low
+     - 83.74
+     - 22.28
+     - 62.26
+   * - ff_hot_low
+     - 81.7
+     - 20.33
+     - 64.36
+   * - ff_hot_mid
+     - 82.57
+     - 21.64
+     - 64.2
+   * - ff_hot_high
+     - 83.35
+     - 22.87
+     - 63.89
+   * - ff_hot_low_wcs
+     - 81.7
+     - 24.41
+     - 61.83
+   * - ff_hot_mid_wcs
+     - 82.57
+     - 26.06
+     - 60.13
+   * - ff_hot_high_wcs
+     - 83.35
+     - 27.59
+     - 58.52
+   * - ss_passives_bcs
+     - 82.65
+     - 17.4 (missed)
+     - 65.98
+   * - ff_passives_wcs
+     - 89.08
+     - 31.13
+     - 54.65 (missed)
 
-Every miss at a crossing is listed in signoff/pending with its figure. At ss_cold_low the first cut missed the phase margin (50.1 degrees), which the adopted design meets, so ss_cold_low is now a corner of signoff/opamp1.toml and every CI run holds its rows. Settling misses at every corner and crossing, for the reason given under Figures. At fast, hot, 1.08 V (ff_hot_low) the summing stage has no room (R33 of the design review), so the unity-gain frequency, the supply current of the mismatch samples at 1.2 V (20.13 uA) and the start-up of 15 of 249 sampled starts still fail there. At ss_cold_low one sampled start of 250 ends 51.99 mV from vcm, where the class-AB stacks have the least room between X and Y. With the passives against the transistors the zero moves with Rz while the output pole follows gm2, so gbw misses at ss_passives_bcs and the phase margin at ff_passives_wcs.
+Every miss at a crossing is listed in signoff/pending with its figure. With node F placed for the sinks (see Circuit), gbw holds at every fast and hot crossing, though with only 0.33 MHz to spare at ff_hot_low. The supply current of the mismatch samples at 1.2 V is 20.88 uA at fast and hot, because the class-AB loops raise Iq to about 4.5 uA a side there. Every sampled start comes up within 46.7 mV of vcm at every crossing, and the clocked common mode at ss_cold_low lies 46.9 mV below vdd/2, within 3.1 mV of its limit, because the NMOS cascode has the least room there. With the passives against the transistors the zero moves with Rz while the output pole follows gm2, so gbw misses at ss_passives_bcs and the phase margin at ff_passives_wcs (R34 of the design review). Settling misses at every corner and crossing, for the reason given under Figures.
 
 Start-up
 --------
@@ -505,7 +335,7 @@ The start-up bench (benches/startup.sp) ramps vdd from 0 V in 1 us with the cloc
    * - 5
      - outp and outn held at vdd
 
-After extraction the cell comes up within 8.1 mV of vcm from every start at the three corners, and the 50 mismatch samples at tt lie between -11.1 and 28.5 mV from each of the five starts (``signoff run`` at commit 6fc6229). At ss_cold_low it comes up within 17.9 mV (``make crossings`` at commit b4093dc).
+After extraction the cell comes up within 8.9 mV of vcm from every start at the three corners, and the 50 mismatch samples at tt lie between -19.9 and 26.0 mV from each of the five starts (``signoff run`` at commit 18dc1b8). At ss_cold_low it comes up within 20.3 mV (``make crossings`` at commit 9830803).
 
 The planted patch tests/faults/startup_cmfb_latch.patch adds a PMOS that pulls the CMFB mirror node pcm down while outp sits low. In a scratch copy of the adopted design with the patch, whose layout was rebuilt with the device, ``signoff sim signoff/opamp1.toml startup --corner tt`` on the extracted netlist gave -599.9 mV from all five starts and in all 50 samples, which fails startup_cm. The cmclk bench of that copy finds the latched state at tt (-599.9 mV) and the state near vcm at ss_hot (-18.9 mV), so the patched cell has both.
 

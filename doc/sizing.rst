@@ -7,7 +7,7 @@ Sizing opamp1 with celdra size
 input                               contents
 ==================================  ====================================================================
 designs/opamp1/intent.tcl           gm/ID and L of each device group, the currents, the class-AB split, Cc, Rz and the CMFB capacitors
-signoff/opamp1.limits.toml          the corners of the specification; the four crossings are added by the tool
+signoff/opamp1.limits.toml          the corners of the specification; the nine crossings are added by the tool
 build/tables                        the gm/ID tables at six finger widths and the Pelgrom coefficients
 ==================================  ====================================================================
 
@@ -78,23 +78,28 @@ A shortfall that is listed in signoff/pending as ``celdra:sizing:opamp1:headroom
 
 The tool also judges the design target of the static common-mode error. At every corner and crossing, vf - vb minus three sigma and vf - vb plus three sigma (cm_error_low_mv and cm_error_high_mv, see Predictions) must both lie within 35 mV of zero, which leaves 15 mV of the 50 mV band of the rows cm_clocked, startup_cm and startup_cm_mismatch for the clocked effects. A value exactly at 35 mV passes. A miss stops the tool unless it is listed as ``celdra:sizing:opamp1:target:CORNER:cm_static``, and a listed row that now holds stops it as well. A target row of any other name is refused as garbled. The design target also asks for a sigma under 10 mV, which the tool writes but does not judge.
 
-The committed intent meets this target at every corner and crossing. ``bin/celdra size opamp1`` at commit 6fc6229 gave these figures in mV.
+The committed intent meets this target at every corner and crossing. ``bin/celdra size opamp1`` at commit 18dc1b8 gave these figures in mV.
 
 ===============  =======  =====  =====================  =====================
 corner           vf - vb  sigma  vf - vb - 3 sigma      vf - vb + 3 sigma
 ===============  =======  =====  =====================  =====================
-tt               3.29     6.54   -16.33                 22.92
-ss_hot           10.05    6.35   -8.99                  29.09
-ff_cold          -6.74    6.59   -26.52                 13.03
-ss_cold_low      -7.82    7.92   -31.57                 15.93
-ff_hot_low       -1.58    8.37   -26.69                 23.54
-ss_passives_bcs  10.05    6.35   -8.99                  29.09
-ff_passives_wcs  -6.74    6.59   -26.52                 13.03
+tt               3.44     6.64   -16.48                 23.36
+ss_hot           11.54    6.42   -7.722                 30.8
+ff_cold          -7.865   6.87   -28.48                 12.75
+ss_cold_low      -9.143   8.297  -34.03                 15.75
+ff_hot_low       16.33    6.042  -1.794                 34.46
+ss_passives_bcs  11.54    6.42   -7.722                 30.8
+ff_passives_wcs  -7.865   6.87   -28.48                 12.75
+ff_hot_mid       13.2     6.042  -4.924                 31.33
+ff_hot_high      10.54    6.042  -7.583                 28.67
+ff_hot_low_wcs   16.33    6.042  -1.794                 34.46
+ff_hot_mid_wcs   13.2     6.042  -4.924                 31.33
+ff_hot_high_wcs  10.54    6.042  -7.583                 28.67
 ===============  =======  =====  =====================  =====================
 
 The first cut (designs/opamp1/study/first_cut.tcl) misses the target at every corner and crossing, with a sigma of 11.95 mV at tt (``bin/celdra size opamp1`` at commit 1813247 with the misses listed in a scratch copy of signoff/pending). The study intent designs/opamp1/study/attempt3_cmfb_balanced.tcl misses it by more. ``bin/celdra size opamp1 -intent designs/opamp1/study/attempt3_cmfb_balanced.tcl`` at commit 1813247 refuses it and predicts -0.51 mV with a sigma of 21.15 mV at tt (-63.96 to 62.94 mV at three sigma). Its largest moves per sigma there are XMrefn +18.83, XMpn -6.13, XMcm +3.58, XMcmr -3.50 and XMbcn1 +2.92 mV.
 
-The committed intent is the adopted design of "opamp1 design". Its shortfalls are listed: the NMOS cascode at tt, ff_cold and ss_cold_low, the PMOS stack sink and the class-AB devices at ss and 85 C and at ss_cold_low, the output swing of both output devices at ss and 85 C (and of Moutp at tt), and at fast, hot, 1.08 V the sinks (97 mV short) and Msrc. The first cut's intent, which reproduces the first cut's netlist but for one grid step in XMstkp1, is designs/opamp1/study/first_cut.tcl.
+The committed intent is the adopted design of "opamp1 design". Its shortfalls are listed: the NMOS cascode at every corner and crossing (64 to 84 mV short), the PMOS stack sink and the class-AB devices at ss and 85 C and at ss_cold_low, the output swing of both output devices at ss and 85 C and at fast and hot (and of Moutp at tt), and at fast and hot the sinks (21 to 26 mV short) and Msrc. The first cut's intent, which reproduces the first cut's netlist but for one grid step in XMstkp1, is designs/opamp1/study/first_cut.tcl.
 
 Small-signal model
 ------------------
@@ -231,7 +236,7 @@ adopted, 892a4f8            ff_cold  +39.17      +6.33         +5.32           +
 first cut                   ff_cold  +121.9      +7.04         +6.61           +130.9
 ==========================  =======  ==========  ============  ==============  =========
 
-The miss at ff_cold has two parts of about equal size. The ripple adds about 6 mV to the bench's excursion at its peak, and the model falls about 4 mV short of the step's own share, because F of the steered half leaves its high level too early (0.52 V against 0.58 V in the bench 15 ns after the step). The tables hold no vds point under 0.05 V and neither cdg nor cgb, so cdg of the input pair is 9 to 21 % under PSP's (see above), and ngspice .op runs of single devices at the bench's node voltages (scratch runs at commit f0e653f, not part of the repository) put the model's currents of the cascodes 1 to 6 % from PSP's in triode and at vsb between grid points. At ff_cold the balanced output stage makes the peak a small difference of large currents, so these errors weigh most there. For the design adopted later, whose Rz was placed again with its own rppd chain (commit 6fc6229), ``bin/celdra jump opamp1`` with all seven corners at commit da9326d predicts +36.68, +32.27, +28.62, -34.47, +11.89, +33.76 and +25.03 mV at tt, ss_hot, ff_cold, ss_cold_low, ff_hot_low, ss_passives_bcs and ff_passives_wcs.
+The miss at ff_cold has two parts of about equal size. The ripple adds about 6 mV to the bench's excursion at its peak, and the model falls about 4 mV short of the step's own share, because F of the steered half leaves its high level too early (0.52 V against 0.58 V in the bench 15 ns after the step). The tables hold no vds point under 0.05 V and neither cdg nor cgb, so cdg of the input pair is 9 to 21 % under PSP's (see above), and ngspice .op runs of single devices at the bench's node voltages (scratch runs at commit f0e653f, not part of the repository) put the model's currents of the cascodes 1 to 6 % from PSP's in triode and at vsb between grid points. At ff_cold the balanced output stage makes the peak a small difference of large currents, so these errors weigh most there. For the design adopted at commit 18dc1b8 ``celdra size`` predicts +36.63, +29.89, +30.69, -38.96, +37.59, +30.5 and -28.07 mV at tt, ss_hot, ff_cold, ss_cold_low, ff_hot_low, ss_passives_bcs and ff_passives_wcs, and +40.9 to +42.83 mV at the other five fast and hot crossings (row cm_jump_mv of designs/opamp1/predicted.tsv).
 
 Noise
 -----
@@ -284,9 +289,9 @@ cm_error_low_mv    cm_error_mv minus three cm_error_sigma_mv
 cm_error_high_mv   cm_error_mv plus three cm_error_sigma_mv
 =================  ========================================
 
-The sizing test (tests/size.test) compares the committed predictions with ngspice .op on the committed netlist at every corner and crossing, within 10 % for Iq and the supply current and within 30 mV for every node, and the adopted design passes it at all seven (``tclsh tests/all.tcl`` at commit 6fc6229). At the three corners of the compare run Iq lies within 1.8 % and the supply current within 1.0 % of ngspice. The offset at three sigma is predicted at 3.77 mV at tt, where the 50 samples of the offset bench gave 2.93 mV on the schematic and -3.92 to 3.42 mV after extraction, and the supply current at mean plus three sigma at 17.76 uA, where 50 samples gave 17.89 uA after extraction.
+The sizing test (tests/size.test) compares the committed predictions with ngspice .op on the committed netlist at every corner and crossing, within 10 % for Iq and the supply current and within 30 mV for every node, and the adopted design passes it at all twelve (``tclsh tests/all.tcl`` on the working tree of commit 9830803 with the pending list of this change). At the three corners of the compare run Iq lies within 1.8 % and the supply current within 1.0 % of ngspice (``celdra compare`` at commit 9830803). The offset at three sigma is predicted at 3.64 mV at tt, where the 50 samples of the offset bench gave -2.80 to 2.84 mV on the schematic and -4.20 to 3.77 mV after extraction, and the supply current at mean plus three sigma at 18.03 uA, where 50 samples gave 18.12 uA after extraction (``make crossings`` at commit 9830803).
 
 Build
 -----
 
-``make size`` writes build/size/opamp1.spice and build/size/predicted.tsv. signoff's rebuilt check holds the committed files to them in every CI run, so after a change of the intent, the tables or the tool run ``make adopt-size`` to copy them into designs/opamp1 and commit both. The layout script reads the committed netlist. A sizing run takes about three minutes on one core, most of it in reading the 50 tables and in the DC solves of the mismatch sensitivities, and about 19 s in the small-signal figures of the seven corners, which include the loop of the first integrator and the falling step. The 14 large-signal steps of the common-mode jump (seven corners and crossings, both steps) took 14.4 s of a 146 s run at commit 223ff71. With the gate charges and the free bias nets a sizing run took 164 s on one core at commit da9326d, and ``bin/celdra jump opamp1`` with all seven corners took 35.0 s of steps at the same commit.
+``make size`` writes build/size/opamp1.spice and build/size/predicted.tsv. signoff's rebuilt check holds the committed files to them in every CI run, so after a change of the intent, the tables or the tool run ``make adopt-size`` to copy them into designs/opamp1 and commit both. The layout script reads the committed netlist. A sizing run takes about four minutes on one core, most of it in reading the 50 tables and in the DC solves of the mismatch sensitivities. With the three corners and nine crossings ``make adopt-size`` took 218 s on one core at commit 18dc1b8.

@@ -861,9 +861,9 @@ proc zeroPass {cc rz} {
 }
 
 test response-zero-rule-settled {at the committed Cc the zero rule returns an Rz that one more pass with its own chain drawn moves by at most 0.1 %} -body {
-    set rz [::celdra::size::ZeroRule $sized $zeroIntent $corners [dict create tt $state] 346.1e-15]
-    set next [zeroPass 346.1e-15 $rz]
-    list [agrees $rz $next 1e-3] [agrees 117.92e3 $rz 1e-3]
+    set rz [::celdra::size::ZeroRule $sized $zeroIntent $corners [dict create tt $state] 367.9e-15]
+    set next [zeroPass 367.9e-15 $rz]
+    list [agrees $rz $next 1e-3] [agrees 111.40e3 $rz 1e-3]
 } -result {ok ok}
 
 test response-zero-rule-unsettled {a Cc of 100 fF, for which the zero rule runs away, stops it with its errorcode and the Cc} -body {
@@ -876,7 +876,7 @@ test response-compensated-gbw-unsettled {the Cc search takes a Cc whose zero rul
 } -result 0.0
 
 test response-compensated-gbw-settled {a Cc whose zero rule settles keeps its unity-gain frequency, above 1 MHz} -body {
-    expr {[::celdra::size::CompensatedGbw $sized $zeroIntent $corners [dict create tt $state] tt 346.1e-15 0 1] > 1e6}
+    expr {[::celdra::size::CompensatedGbw $sized $zeroIntent $corners [dict create tt $state] tt 367.9e-15 0 1] > 1e6}
 } -result 1
 
 # Write the committed intent with whole lines replaced, into the work folder.
