@@ -1,10 +1,12 @@
 * opamp1 ac bench: open-loop differential gain, unity-gain frequency and phase margin
 * A differential DC loop with a pole far below 1 Hz sets the operating point and is open at every
-* measured frequency, and the servo on xdut.vf holds the output common mode (phi2 high). The servo
+* measured frequency, and the servo on xdut.vf holds the output common mode. The servo
 * drives vf through an inductor, a short at DC, so that the common-mode loop is open in the
 * measured band. A point that ngspice's transient operating point left before the inductor's current
 * settled holds a voltage across it, so the bench prints that voltage as servo_drop_mv, which a row
 * holds within 1 mV (R24 of the design review). The op analysis runs first to read it.
+* The clocks hold phi2 high, or phi1 high with phi1_high = 1, which takes Csw off the outputs as in
+* the integrator's other phase.
 
 xdut vdd vss inp inn outp outn vcm ibias phi1 phi2 opamp1
 
@@ -13,8 +15,9 @@ vsup vdd 0 {vdd}
 vgnd vss 0 0
 vvcm vcm 0 {vdd/2}
 iref ibias 0 0.5u
-vphi1 phi1 0 0
-vphi2 phi2 0 {vdd}
+vphi1 phi1 0 {vdd*phi1_high}
+vphi2 phi2 0 {vdd*(1 - phi1_high)}
+.param phi1_high=0
 
 * loads
 cloadp outp 0 1p
