@@ -49,7 +49,7 @@ The specification's ranges (1.08 V to 1.32 V, -40 C to 85 C, passives with or ag
 
 Everything that the build writes goes under build, which is never committed. signoff also leaves spec/table.md and spec/values.csv in the root.
 
-CI runs `bash .ci/run`. The script installs make, tcl, tcllib, rsync, patch and gnuplot-nox from Debian, checks that every other tool is on PATH, runs `make test` and prints signoff/pending at the end under the heading "Open items (signoff/pending)". On two cores with an empty HOME the whole script took 34 min 38 s at commit 575a3de, with the run bound to two cores, of which signoff's spec check took 1164 s at its four corners; the time is measured again whenever a corner, a bench or a fault is added.
+CI runs `bash .ci/run`. The script installs make, tcl, tcllib, rsync, patch and gnuplot-nox from Debian, checks that every other tool is on PATH, runs `make test` and prints signoff/pending at the end under the heading "Open items (signoff/pending)". On two cores with an empty HOME the whole script took 37 min 56 s at commit d4de8e2, with the run bound to two cores, of which signoff's spec check took 1170 s at its four corners; the time is measured again whenever a corner, a bench or a fault is added.
 
 ## Tools
 
