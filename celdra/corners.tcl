@@ -16,6 +16,11 @@ namespace eval ::celdra::corners {
         ff_hot_low_wcs  {process ff temp 85  vdd 1.08 res wcs cap wcs}
         ff_hot_mid_wcs  {process ff temp 85  vdd 1.2  res wcs cap wcs}
         ff_hot_high_wcs {process ff temp 85  vdd 1.32 res wcs cap wcs}
+        ss_passives_bcs_room {process ss temp 27  vdd 1.08 res bcs cap bcs}
+        ss_passives_bcs_cold {process ss temp -40 vdd 1.08 res bcs cap bcs}
+        ss_passives_bcs_mid  {process ss temp 85  vdd 1.2  res bcs cap bcs}
+        ff_passives_wcs_room {process ff temp 27  vdd 1.32 res wcs cap wcs}
+        ff_passives_wcs_mid  {process ff temp -40 vdd 1.2  res wcs cap wcs}
     }
 
     # Kit corners that a corner may name
