@@ -21,6 +21,11 @@ vphi2 phi2 0 pulse(0 {vdd} 166.25n 1n 1n 134.25n 312.5n)
 einp inp 0 value={0.30 + 0.5*(vdiff - (v(outp)-v(outn)))}
 einn inn 0 value={0.30 - 0.5*(vdiff - (v(outp)-v(outn)))}
 
+* first guess of the outputs at vcm plus and minus vdiff/2, where the bench sources force them
+* Without it, direct iteration, gmin and source stepping all failed at ss, 1.08 V, 27 C, bcs.
+* A nodeset only starts the iteration, so the start found is still an equilibrium.
+.nodeset v(outp)={vdd/2 + vdiff/2} v(outn)={vdd/2 - vdiff/2}
+
 .control
 * Keep ngspice's transient operating point off, so that a start that direct iteration, gmin and
 * source stepping cannot reach voids the run, and allow 500 iterations for the start at ff_cold.

@@ -27,6 +27,11 @@ einn inn 0 value={0.30 + 0.5*(v(outp)-v(outn))}
 * common-mode servo on the CMFB node
 eservo xdut.vf 0 value={0.5 + 0.5*tanh(200*(0.5*(v(outp)+v(outn)) - v(vcm)))}
 
+* first guess of the outputs at vcm, which the servo and the differential loop hold them at
+* Without it, direct iteration, gmin and source stepping all failed at ss, -40 C, bcs, 1.2 V in one
+* mismatch sample. A nodeset only starts the iteration, so the point found is still an equilibrium.
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2}
+
 .control
 optran 1 1 1 0 10u 0
 op
