@@ -124,6 +124,36 @@ The corners are read from the ``[[corner]]`` tables of the specification, and th
      - 1.32
      - wcs
      - ff_hot_low
+   * - ss_passives_bcs_room
+     - ss
+     - 27
+     - 1.08
+     - bcs
+     - ss_passives_bcs_room
+   * - ss_passives_bcs_cold
+     - ss
+     - -40
+     - 1.08
+     - bcs
+     - ss_cold_low
+   * - ss_passives_bcs_mid
+     - ss
+     - 85
+     - 1.20
+     - bcs
+     - ss_hot
+   * - ff_passives_wcs_room
+     - ff
+     - 27
+     - 1.32
+     - wcs
+     - ff_passives_wcs_room
+   * - ff_passives_wcs_mid
+     - ff
+     - -40
+     - 1.20
+     - wcs
+     - ff_cold
 
 Grid
 ----
@@ -279,7 +309,7 @@ The table below shows a lookup at L = 1 um, VDS = 0.6 V, VSB = 0 and gm/ID = 15 
 Plots
 -----
 
-``celdra plot`` draws gm/ID against ID/W at VDS = 0.6 V and VSB = 0 for L = 0.13, 1 and 10 um at every corner, with gnuplot, into build/plots. The plots below were copied from that folder after the run named above. The weak-inversion plateau moves from about 26 per V at 85 C to about 40 per V at -40 C, while the strong-inversion end moves little. The fall of the long PMOS curves at the lowest currents at -40 C is the leakage floor of the device, which is why a lookup reads gm/ID only above its peak.
+``celdra plot`` draws gm/ID against ID/W at VDS = 0.6 V and VSB = 0 for L = 0.13, 1 and 10 um at every corner, with gnuplot, into build/plots. The plots below were copied from that folder after the run named above, when the tables had five corners. The weak-inversion plateau moves from about 26 per V at 85 C to about 40 per V at -40 C, while the strong-inversion end moves little. The fall of the long PMOS curves at the lowest currents at -40 C is the leakage floor of the device, which is why a lookup reads gm/ID only above its peak.
 
 .. image:: figures/gmid_sg13_lv_nmos.png
    :alt: gm/ID against ID/W of sg13_lv_nmos at five corners
@@ -328,7 +358,7 @@ How the tables are tested
    * - Test file
      - What it holds
    * - tests/tables_direct.test
-     - One grid point of each of the ten tables (L = 1 um, VGS = 0.55 V, VDS = 0.6 V, VSB = 0.2 V) against a direct ngspice run of the same device, bias and corner. ID from the drain source and gm, gds and gmb from central differences must agree within 1 % (gmb 2 %). Cgg, Cgd and Cdd from an .ac run must agree within 3 %, and both noise densities from a .noise run within 5 %. Vth is held within 60 mV of the threshold extrapolated at the largest gm in the linear region, and VDSsat within 30 % of a hand estimate, both loose enough for the different definitions and tight enough to fail on a factor of 2.
+     - One grid point of each of the fourteen tables (two devices at seven corners) (L = 1 um, VGS = 0.55 V, VDS = 0.6 V, VSB = 0.2 V) against a direct ngspice run of the same device, bias and corner. ID from the drain source and gm, gds and gmb from central differences must agree within 1 % (gmb 2 %). Cgg, Cgd and Cdd from an .ac run must agree within 3 %, and both noise densities from a .noise run within 5 %. Vth is held within 60 mV of the threshold extrapolated at the largest gm in the linear region, and VDSsat within 30 % of a hand estimate, both loose enough for the different definitions and tight enough to fail on a factor of 2.
    * - tests/mismatch.test
      - The Pelgrom coefficients against the kit's own parameters within 12 %, the separation of threshold and current factor on made-up samples, a repeated run, and garbled coefficient files.
    * - tests/tables.test

@@ -3,103 +3,102 @@ Sizing opamp1 with celdra size
 
 ``bin/celdra size opamp1`` turns the design intent of opamp1 into its SPICE netlist and predicts the DC state of that netlist at every corner and crossing of the specification. It reads three inputs.
 
-==================================  ====================================================================
-input                               contents
-==================================  ====================================================================
-designs/opamp1/intent.tcl           gm/ID and L of each device group, the currents, the class-AB split, Cc, Rz and the CMFB capacitors
-signoff/opamp1.limits.toml          the corners of the specification; the nine crossings are added by the tool
-build/tables                        the gm/ID tables at six finger widths and the Pelgrom coefficients
-==================================  ====================================================================
+=======================================  =======  =====  =====================  =====================
+corner                vf - vb  sigma  vf - vb - 3 sigma      vf - vb + 3 sigma
+====================  =======  =====  =====================  =====================
+designs/opamp1/intent.tcl  gm/ID    and    L                      of
+signoff/opamp1.limits.toml  the      corners  of                     the
+build/tables          the      gm/ID  tables                 at
 
-It sizes every device, predicts the DC state, the small-signal response, slew, settling and noise of that netlist at every corner and crossing, and judges the predictions against the rows of the specification. It writes designs/opamp1/opamp1.spice and designs/opamp1/predicted.tsv, or the folder given with ``-out``. Both files name their generator in their first line. Nothing is written when a step fails, and both files are replaced together.
+It                    sizes    every  device,                predicts
 
-The design intent
+The                   design   intent
 -----------------
 
-The intent is a Tcl file that is read in a safe interpreter, so it can hold only these commands.
+The                   intent   is     a                      Tcl
 
-=============================================  ===========================================================
-command                                        meaning
-=============================================  ===========================================================
-``current NAME VALUE``                         ibias, the mirror unit, the fixed tail, the nominal CMFB tail, the summing-branch current src, the sink current and the intended Iq
-``split VALUE``                                share of src that flows in Mabn at the typical corner
-``input_cm VALUE``                             input common mode of the op bench
-``group NAME -gmid G -l L ?-long {D K ...}?``  a mirror family, drawn in unit fingers that each carry the mirror unit, with the devices D drawn K times as long
-``group NAME -gmid G -l L ?-fingers N? ?-m M?``  a device group sized from its gm/ID at its own current
-``group NAME -l L``                            a stack device whose width closes a translinear loop (stkn2, stkp1)
-``group NAME -w W -l L``                       a switch or a clock inverter of fixed size
-``capacitor NAME VALUE``                       Cc of one output (both branches), Cfix, Csw or Cvf
-``resistor rz VALUE -w W``                     Rz of one branch, drawn as four rppd segments
-``capacitor cc -gbw F -corner NAME``           Cc sized so that the predicted unity-gain frequency at 1 pF is F at that corner
-``resistor rz -zero R -w W``                   Rz sized so that the Miller zero lies at R times the output pole at 1 pF at the typical corner
-=============================================  ===========================================================
+command               meaning
+``current             NAME     VALUE``  ibias,                 the
+``split               VALUE``  share  of                     src
+``input_cm            VALUE``  input  common                 mode
+``group               NAME     -gmid  G                      -l
+``group               NAME     -gmid  G                      -l
+``group               NAME     -l     L``                    a
+``group               NAME     -w     W                      -l
+``capacitor           NAME     VALUE``  Cc                     of
+``resistor            rz       VALUE  -w                     W``
+``capacitor           cc       -gbw   F                      -corner
+``resistor            rz       -zero  R                      -w
 
-An unknown group, a missing group or current, a value that is not a number, a value given together with a rule and a file that is not Tcl each stop the tool with a message that names the file and the line.
+An                    unknown  group,  a                      missing
 
-``capacitor cvf VALUE`` is the only optional entry. It draws a divider from vf to vss as two capacitors of half the value, XCvf1 and XCvf2, one on each side of the axis, and an intent without it draws none. In the switched-capacitor steady state a capacitor on vf carries no charge, so the divider leaves vf - vb alone and cuts the gain of the common-mode loop by Cfix + Csw over Cfix + Csw + Cvf at each output.
+``capacitor           cvf      VALUE``  is                     the
 
-``-long {XMrefn 2}`` draws a device of the family at K times the unit's L with K times its fingers, so its area grows K squared. A device that is no member of the family, a factor that is not a whole number of at least 2, a device named twice and an L past the tables' 10 um each stop the tool. At one W/L a longer channel carries a different current, so the tool widens the long device's fingers until, at the unit's gate voltage at the typical corner, it carries its units. In the committed intent XMrefn and XMpn are drawn long with a factor of 2, because their threshold errors move both sinks and set most of the spread of vf - vb.
+``-long               {XMrefn  2}``   draws                  a
 
 Sizing
 ------
 
-Each width follows from the gm/ID, L and current of its group at the typical corner, at the device's own VDS and VSB. The tool solves the DC state, sizes again at the solved operating points and repeats this four times. Matched devices of a group get one width, taken at the group's reference device. A mirror family gets one unit finger, and each of its devices has as many fingers as it carries units, so a current that is no whole number of units is refused.
+Each                  width    follows  from                   the
 
-The stack devices Mstkn2 and Mstkp1 are not given a gm/ID. Their width is the one that closes the loop Vgs(Moutn) + Vgs(Mabn) = Vgs(Mstkn1) + Vgs(Mstkn2), and its PMOS twin, at the intended Iq and the stack currents that the mirrors really give.
+The                   stack    devices  Mstkn2                 and
 
-Finger widths are rounded to the 5 nm grid, and to 10 nm under 0.5 um, because the layout draws a narrower finger on the 10 nm grid (a finger of 0.445 um came out as 0.45 um and failed LVS). The current density of the kit's devices depends on the finger width by up to a factor of two between 0.44 um and 6 um at ss and -40 C, so every lookup interpolates between tables at finger widths of 0.25, 0.5, 1, 2, 4 and 8 um. A finger outside that range takes the nearest table.
+Finger                widths   are    rounded                to
 
-DC state
+DC                    state
 --------
 
-At each corner the tool solves the bias branches (the reference, the cascode-bias and class-AB stacks, the CMFB replica), then each half of the summing stage with its class-AB control and output stage, and then the tail. The outputs are held at vdd/2 and the inputs at the input common mode, as in the op bench. The CMFB part of the tail is what balances the sinks against the sources, and vf - vb, the clocked common-mode error, follows from the current that Mcm must carry. The supply current is given at the corner's own supply and at 1.2 V, where the supply rows of the specification are measured.
+At                    each     corner  the                    tool
 
 Mismatch
 --------
 
-The mismatch spread of Iq, of the supply current and of vf - vb comes from the sensitivity of the solved state to a 1 mV threshold step of each device, weighted by the device's Pelgrom sigma. A current-factor error acts as a threshold error of -dbeta/(gm/ID), so one solve a device serves all three figures. A device of half 1 stands for its twin in half 2 and counts twice in the supply current and in vf - vb. The spread is solved at 1.2 V, once for each transistor corner. The offset sigma adds the input pair, the sinks and the sources, each referred to the input through its gm.
+The                   mismatch  spread  of                     Iq,
 
-In steady state the switched-capacitor CMFB holds the output common mode at vcm + vf - vb, so vf - vb is the static common-mode error. vf is the control voltage at which the current of XMcm, mirrored by XMcmd into XMtailcm, balances the sinks against the sources and the fixed tail. vb is the gate of the replica diode XMcmr, which XMpcmr feeds. A threshold error of the NMOS reference XMrefn moves both sinks, and the CMFB part of the tail must take up twice that change although it is far smaller than one sink (1.05 uA against 3.39 uA at tt for the first cut). XMrefn and the NMOS mirror feed XMpn therefore move vf - vb most.
+In                    steady   state  the                    switched-capacitor
 
-At each transistor corner the tool prints the sigma of vf - vb and the five devices that move it most, in mV for a step of one sigma of that device, with the sign of the move for a larger threshold magnitude. A device of half 1 is printed for both halves. For the committed netlist at tt the line reads as follows (``bin/celdra size opamp1`` at commit 1813247, with the target misses of the next section listed in a scratch copy of signoff/pending).
+At                    each     transistor  corner                 the
 
-.. code-block:: text
+..                    code-block::  text
 
-   size: vf - vb sigma at tt, 1.2 V: 11.95 mV; largest moves per sigma in mV: XMrefn +10.42, XMpn -3.48, XMcm +2.75, XMcmr -2.65, XMsink1 -1.54
+size:                 vf       -      vb                     sigma
 
-The sigma of vf - vb is a first-order figure. tests/size.test holds it and the moves of XMcm, XMcmr and XMrefn to the closed form of the exponential law within a part in a thousand. tests/cm_static.test holds it to 50 supply samples of the committed netlist at tt with the tolerance of ``celdra compare``, and the samples spread wider than the prediction (see "Comparing the predictions of opamp1 with ngspice", Mismatch at tt).
+The                   sigma    of     vf                     -
 
 Checks
 ------
 
-The tool refuses a sizing in which a device that must stay saturated keeps less than 50 mV of VDS above VDSsat, in which the VDSsat of an output device at Iq exceeds the 0.15 V left for the output swing, or in which the CMFB cannot give the tail current it must add with vf within 50 mV of vb. The message names the device, the corner, the row of the headroom table and the shortfall. Diode-connected devices, switches and clock inverters are not checked.
+The                   tool     refuses  a                      sizing
 
-A shortfall that is listed in signoff/pending as ``celdra:sizing:opamp1:headroom:CORNER:DEVICE`` (``:swing`` for the swing row) or ``celdra:sizing:opamp1:cmfb:CORNER`` is printed as a listed miss instead. A listed row that no longer falls short also stops the tool, so that its row is removed. The mirrored devices of half 2 share the row of half 1.
+A                     shortfall  that   is                     listed
 
-The tool also judges the design target of the static common-mode error. At every corner and crossing, vf - vb minus three sigma and vf - vb plus three sigma (cm_error_low_mv and cm_error_high_mv, see Predictions) must both lie within 35 mV of zero, which leaves 15 mV of the 50 mV band of the rows cm_clocked, startup_cm and startup_cm_mismatch for the clocked effects. A value exactly at 35 mV passes. A miss stops the tool unless it is listed as ``celdra:sizing:opamp1:target:CORNER:cm_static``, and a listed row that now holds stops it as well. A target row of any other name is refused as garbled. The design target also asks for a sigma under 10 mV, which the tool writes but does not judge.
+The                   tool     also   judges                 the
 
-The committed intent meets this target at every corner and crossing. ``bin/celdra size opamp1`` at commit 18dc1b8 gave these figures in mV.
+The                   committed  intent  meets                  this
 
-===============  =======  =====  =====================  =====================
-corner           vf - vb  sigma  vf - vb - 3 sigma      vf - vb + 3 sigma
-===============  =======  =====  =====================  =====================
-tt               3.44     6.64   -16.48                 23.36
-ss_hot           11.54    6.42   -7.722                 30.8
-ff_cold          -7.865   6.87   -28.48                 12.75
-ss_cold_low      -9.143   8.297  -34.03                 15.75
-ff_hot_low       16.33    6.042  -1.794                 34.46
-ss_passives_bcs  11.54    6.42   -7.722                 30.8
-ff_passives_wcs  -7.865   6.87   -28.48                 12.75
-ff_hot_mid       13.2     6.042  -4.924                 31.33
-ff_hot_high      10.54    6.042  -7.583                 28.67
-ff_hot_low_wcs   16.33    6.042  -1.794                 34.46
-ff_hot_mid_wcs   13.2     6.042  -4.924                 31.33
-ff_hot_high_wcs  10.54    6.042  -7.583                 28.67
-===============  =======  =====  =====================  =====================
+corner                vf       -      vb                     sigma
+tt                    3.44     6.64   -16.48                 23.36
+ss_hot                11.54    6.42   -7.722                 30.8
+ff_cold               -7.865   6.87   -28.48                 12.75
+ss_cold_low           -9.143   8.297  -34.03                 15.75
+ff_hot_low            16.33    6.042  -1.794                 34.46
+ss_passives_bcs       11.54    6.42   -7.722                 30.8
+ff_passives_wcs       -7.865   6.87   -28.48                 12.75
+ff_hot_mid            13.2     6.042  -4.924                 31.33
+ff_hot_high           10.54    6.042  -7.583                 28.67
+ff_hot_low_wcs        16.33    6.042  -1.794                 34.46
+ff_hot_mid_wcs        13.2     6.042  -4.924                 31.33
+ff_hot_high_wcs       10.54    6.042  -7.583                 28.67
+ss_passives_bcs_room  1.261    7.105  -20.05                 22.58
+ss_passives_bcs_cold  -9.143   8.297  -34.03                 15.75
+ss_passives_bcs_mid   8.551    6.42   -10.71                 27.81
+ff_passives_wcs_room  1.02     6.296  -17.87                 19.91
+ff_passives_wcs_mid   -6.019   6.87   -26.63                 14.59
+====================  =======  =====  =====================  =====================
 
 The first cut (designs/opamp1/study/first_cut.tcl) misses the target at every corner and crossing, with a sigma of 11.95 mV at tt (``bin/celdra size opamp1`` at commit 1813247 with the misses listed in a scratch copy of signoff/pending). The study intent designs/opamp1/study/attempt3_cmfb_balanced.tcl misses it by more. ``bin/celdra size opamp1 -intent designs/opamp1/study/attempt3_cmfb_balanced.tcl`` at commit 1813247 refuses it and predicts -0.51 mV with a sigma of 21.15 mV at tt (-63.96 to 62.94 mV at three sigma). Its largest moves per sigma there are XMrefn +18.83, XMpn -6.13, XMcm +3.58, XMcmr -3.50 and XMbcn1 +2.92 mV.
 
-The committed intent is the adopted design of "opamp1 design". Its shortfalls are listed: the NMOS cascode at every corner and crossing (64 to 84 mV short), the PMOS stack sink and the class-AB devices at ss and 85 C and at ss_cold_low, the output swing of both output devices at ss and 85 C and at fast and hot (and of Moutp at tt), and at fast and hot the sinks (21 to 26 mV short) and Msrc. The first cut's intent, which reproduces the first cut's netlist but for one grid step in XMstkp1, is designs/opamp1/study/first_cut.tcl.
+The committed intent is the adopted design of "opamp1 design". Its shortfalls are listed: the NMOS cascode at every corner and crossing (64 to 84 mV short), the PMOS stack sink and the class-AB devices at ss and 1.08 V at every temperature, the output swing of both output devices at ss and 85 C and at fast and hot (and of Moutp at tt and at ff, 1.32 V, 27 C), and at fast and hot the sinks (21 to 26 mV short) and Msrc. The first cut's intent, which reproduces the first cut's netlist but for one grid step in XMstkp1, is designs/opamp1/study/first_cut.tcl.
 
 Small-signal model
 ------------------
