@@ -6,8 +6,10 @@
 * loop through a 1e9 s low-pass sets the balanced operating point and stays frozen during the
 * transient. The final value is the mean over the last 25 ns before the next phi2, and settle_ns is
 * the last time within 280 ns of the step at which the output lies outside 0.1 % of the step from it.
-* settle_ns is printed only while the clocked output common mode stays within 50 mV of vcm before the
-* step and rings by less than 100 mV during it.
+* end_error_pct is the differential output's error from the final value 134 ns after the step, just
+* before phi2 falls, in percent of the step. settle_ns and end_error_pct are printed only while the
+* clocked output common mode stays within 50 mV of vcm before the step and rings by less than 100 mV
+* during it.
 
 xdut vdd vss inp inn outp outn vcm ibias phi1 phi2 opamp1
 
@@ -60,6 +62,7 @@ meas tran cm_high max cm from=6.42725u to=6.61u
 meas tran cm_low min cm from=6.42725u to=6.61u
 meas tran vd_before avg vdo from=6.1u to=6.4u
 meas tran vd_final avg vdo from=6.70725u to=6.73225u
+meas tran vd_end find vdo at=6.56125u
 let cm_error_mv = (cm_before - v(vcm)[0])*1000
 let cm_ring_mv = 1000*max(abs(cm_high - cm_before), abs(cm_low - cm_before))
 let step_v = vd_final - vd_before
@@ -67,11 +70,13 @@ let band = 0.001*abs(step_v)
 let err = abs(vdo - vd_final)
 let late = time*(err gt band)*(time ge 6.42725u)*(time le 6.70725u)
 let settle_time_ns = (vecmax(late) - 6.42725u)*1e9
+let end_error_pct = 100*(vd_end - vd_final)/step_v
 echo "cm_error_mv = $&cm_error_mv"
 echo "cm_ring_mv = $&cm_ring_mv"
 echo "step_v = $&step_v"
 if abs(cm_error_mv) < 50 and cm_ring_mv < 100
   echo "settle_ns = $&settle_time_ns"
+  echo "end_error_pct = $&end_error_pct"
 else
   echo "clocked output common mode out of its band, settling not reported"
 end
