@@ -4,12 +4,14 @@
 * pass before the step. A common-mode current source holds the input common mode until the cycle of
 * the step and then lets it float, as the inputs of the integrator float while it integrates. A DC
 * loop through a 1e9 s low-pass sets the balanced operating point and stays frozen during the
-* transient. The final value is the mean over the last 25 ns before the next phi2, and settle_ns is
-* the last time within 280 ns of the step at which the output lies outside 0.1 % of the step from it.
-* end_error_pct is the differential output's error from the final value 134 ns after the step, just
-* before phi2 falls, in percent of the step. settle_ns and end_error_pct are printed only while the
-* clocked output common mode stays within 50 mV of vcm before the step and rings by less than 100 mV
-* during it.
+* transient. The step comes at the phi2 rising edge of cycle 20, and the clocks then stop with phi2
+* high and phi1 low, so that the whole bench window lies in the integrating phase. The final value is
+* the mean over the 25 ns that end 2 us after the step, and settle_ns is the last time before that
+* window at which the output lies outside 0.1 % of the step from it.
+* end_error_pct is the differential output's error from the final value 134 ns after the step, where
+* phi2 falls in the running clock, in percent of the step. settle_ns and end_error_pct are printed
+* only while the clocked output common mode stays within 50 mV of vcm before the step and rings by
+* less than 100 mV during it.
 
 xdut vdd vss inp inn outp outn vcm ibias phi1 phi2 opamp1
 
@@ -22,8 +24,12 @@ cloadp outp 0 1p
 cloadn outn 0 1p
 
 * non-overlapping clocks, 3.2 MHz, with phi2 high at the operating point as in the DC benches
-vphi1 phi1 0 pulse(0 {vdd} 21n 1n 1n 134.25n 312.5n)
-vphi2 phi2 0 pulse({vdd} 0 0 1n 1n 176.25n 312.5n)
+* From 6.5 us, where phi1 is low and phi2 high in the running clocks, the clocks hold those levels.
+* (ngspice's pulse with a count of pulses stopped the run at its end time with "timestep too small".)
+vclk1 clk1 0 pulse(0 {vdd} 21n 1n 1n 134.25n 312.5n)
+vclk2 clk2 0 pulse({vdd} 0 0 1n 1n 176.25n 312.5n)
+bphi1 phi1 0 v = time < 6.5u ? v(clk1) : 0
+bphi2 phi2 0 v = time < 6.5u ? v(clk2) : vdd
 
 * integrator capacitors and a 1.2 V step on each sampling plate at the phi2 edge of cycle 20
 csp inp sp 1p
@@ -54,21 +60,21 @@ gcmn 0 inn value={1m*v(hold)*(0.30 - 0.5*(v(inp)+v(inn)))}
 .option reltol=1e-4
 
 .control
-tran 0.2n 6.75u
+tran 0.2n 8.43u
 let cm = (v(outp)+v(outn))/2
 let vdo = v(outp)-v(outn)
 meas tran cm_before avg cm from=6.1u to=6.4u
 meas tran cm_high max cm from=6.42725u to=6.61u
 meas tran cm_low min cm from=6.42725u to=6.61u
 meas tran vd_before avg vdo from=6.1u to=6.4u
-meas tran vd_final avg vdo from=6.70725u to=6.73225u
+meas tran vd_final avg vdo from=8.40225u to=8.42725u
 meas tran vd_end find vdo at=6.56125u
 let cm_error_mv = (cm_before - v(vcm)[0])*1000
 let cm_ring_mv = 1000*max(abs(cm_high - cm_before), abs(cm_low - cm_before))
 let step_v = vd_final - vd_before
 let band = 0.001*abs(step_v)
 let err = abs(vdo - vd_final)
-let late = time*(err gt band)*(time ge 6.42725u)*(time le 6.70725u)
+let late = time*(err gt band)*(time ge 6.42725u)*(time le 8.40225u)
 let settle_time_ns = (vecmax(late) - 6.42725u)*1e9
 let end_error_pct = 100*(vd_end - vd_final)/step_v
 echo "cm_error_mv = $&cm_error_mv"
