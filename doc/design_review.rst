@@ -278,7 +278,7 @@ The shared review of the closure plan found R31 to R35. The first part of the cl
    * - R34
      - medium
      - A triode MOS Rz does not track gm2, and Rz on rppd misses at the passive crossings in both phases.
-     - Open. Rz stays on rppd; no Cc, Rz or Iq tried meets both rows.
+     - Open: no Cc, Rz or Iq tried meets both rows.
      - Both phases' rows at 14 crossings, listed.
    * - R35
      - low
