@@ -3,80 +3,86 @@ Sizing opamp1 with celdra size
 
 ``bin/celdra size opamp1`` turns the design intent of opamp1 into its SPICE netlist and predicts the DC state of that netlist at every corner and crossing of the specification. It reads three inputs.
 
-=======================================  =======  =====  =====================  =====================
-corner                vf - vb  sigma  vf - vb - 3 sigma      vf - vb + 3 sigma
-====================  =======  =====  =====================  =====================
-designs/opamp1/intent.tcl  gm/ID    and    L                      of
-signoff/opamp1.limits.toml  the      corners  of                     the
-build/tables          the      gm/ID  tables                 at
+==================================  ====================================================================
+input                               contents
+==================================  ====================================================================
+designs/opamp1/intent.tcl           gm/ID and L of each device group, the currents, the class-AB split, Cc, Rz and the CMFB capacitors
+signoff/opamp1.limits.toml          the corners of the specification; the 14 crossings are added by the tool
+build/tables                        the gm/ID tables at six finger widths and the Pelgrom coefficients
+==================================  ====================================================================
 
-It                    sizes    every  device,                predicts
+It sizes every device, predicts the DC state, the small-signal response, slew, settling and noise of that netlist at every corner and crossing, and judges the predictions against the rows of the specification. It writes designs/opamp1/opamp1.spice and designs/opamp1/predicted.tsv, or the folder given with ``-out``. Both files name their generator in their first line. Nothing is written when a step fails, and both files are replaced together.
 
-The                   design   intent
+The design intent
 -----------------
 
-The                   intent   is     a                      Tcl
+The intent is a Tcl file that is read in a safe interpreter, so it can hold only these commands.
 
-command               meaning
-``current             NAME     VALUE``  ibias,                 the
-``split               VALUE``  share  of                     src
-``input_cm            VALUE``  input  common                 mode
-``group               NAME     -gmid  G                      -l
-``group               NAME     -gmid  G                      -l
-``group               NAME     -l     L``                    a
-``group               NAME     -w     W                      -l
-``capacitor           NAME     VALUE``  Cc                     of
-``resistor            rz       VALUE  -w                     W``
-``capacitor           cc       -gbw   F                      -corner
-``resistor            rz       -zero  R                      -w
+=================================================  ===========================================================
+command                                            meaning
+=================================================  ===========================================================
+``current NAME VALUE``                             ibias, the mirror unit, the fixed tail, the nominal CMFB tail, the summing-branch current src, the sink current and the intended Iq
+``split VALUE``                                    share of src that flows in Mabn at the typical corner
+``input_cm VALUE``                                 input common mode of the op bench
+``group NAME -gmid G -l L ?-long {D K ...}?``      a mirror family, drawn in unit fingers that each carry the mirror unit, with the devices D drawn K times as long
+``group NAME -gmid G -l L ?-fingers N? ?-m M?``    a device group sized from its gm/ID at its own current
+``group NAME -l L``                                a stack device whose width closes a translinear loop (stkn2, stkp1)
+``group NAME -w W -l L``                           a switch or a clock inverter of fixed size
+``capacitor NAME VALUE``                           Cc of one output (both branches), Cfix, Csw or Cvf
+``resistor rz VALUE -w W``                         Rz of one branch, drawn as four rppd segments
+``capacitor cc -gbw F -corner NAME``               Cc sized so that the predicted unity-gain frequency at 1 pF is F at that corner
+``resistor rz -zero R -w W``                       Rz sized so that the Miller zero lies at R times the output pole at 1 pF at the typical corner
+=================================================  ===========================================================
 
-An                    unknown  group,  a                      missing
+An unknown group, a missing group or current, a value that is not a number, a value given together with a rule and a file that is not Tcl each stop the tool with a message that names the file and the line.
 
-``capacitor           cvf      VALUE``  is                     the
+``capacitor cvf VALUE`` is the only optional entry. It draws a divider from vf to vss as two capacitors of half the value, XCvf1 and XCvf2, one on each side of the axis, and an intent without it draws none. In the switched-capacitor steady state a capacitor on vf carries no charge, so the divider leaves vf - vb alone and cuts the gain of the common-mode loop by Cfix + Csw over Cfix + Csw + Cvf at each output.
 
-``-long               {XMrefn  2}``   draws                  a
+``-long {XMrefn 2}`` draws a device of the family at K times the unit's L with K times its fingers, so its area grows K squared. A device that is no member of the family, a factor that is not a whole number of at least 2, a device named twice and an L past the tables' 10 um each stop the tool. At one W/L a longer channel carries a different current, so the tool widens the long device's fingers until, at the unit's gate voltage at the typical corner, it carries its units. In the committed intent XMrefn and XMpn are drawn long with a factor of 2, because their threshold errors move both sinks and set most of the spread of vf - vb.
 
 Sizing
 ------
 
-Each                  width    follows  from                   the
+Each width follows from the gm/ID, L and current of its group at the typical corner, at the device's own VDS and VSB. The tool solves the DC state, sizes again at the solved operating points and repeats this four times. Matched devices of a group get one width, taken at the group's reference device. A mirror family gets one unit finger, and each of its devices has as many fingers as it carries units, so a current that is no whole number of units is refused.
 
-The                   stack    devices  Mstkn2                 and
+The stack devices Mstkn2 and Mstkp1 are not given a gm/ID. Their width is the one that closes the loop Vgs(Moutn) + Vgs(Mabn) = Vgs(Mstkn1) + Vgs(Mstkn2), and its PMOS twin, at the intended Iq and the stack currents that the mirrors really give.
 
-Finger                widths   are    rounded                to
+Finger widths are rounded to the 5 nm grid, and to 10 nm under 0.5 um, because the layout draws a narrower finger on the 10 nm grid (a finger of 0.445 um came out as 0.45 um and failed LVS). The current density of the kit's devices depends on the finger width by up to a factor of two between 0.44 um and 6 um at ss and -40 C, so every lookup interpolates between tables at finger widths of 0.25, 0.5, 1, 2, 4 and 8 um. A finger outside that range takes the nearest table.
 
-DC                    state
+DC state
 --------
 
-At                    each     corner  the                    tool
+At each corner the tool solves the bias branches (the reference, the cascode-bias and class-AB stacks, the CMFB replica), then each half of the summing stage with its class-AB control and output stage, and then the tail. The outputs are held at vdd/2 and the inputs at the input common mode, as in the op bench. The CMFB part of the tail is what balances the sinks against the sources, and vf - vb, the clocked common-mode error, follows from the current that Mcm must carry. The supply current is given at the corner's own supply and at 1.2 V, where the supply rows of the specification are measured.
 
 Mismatch
 --------
 
-The                   mismatch  spread  of                     Iq,
+The mismatch spread of Iq, of the supply current and of vf - vb comes from the sensitivity of the solved state to a 1 mV threshold step of each device, weighted by the device's Pelgrom sigma. A current-factor error acts as a threshold error of -dbeta/(gm/ID), so one solve a device serves all three figures. A device of half 1 stands for its twin in half 2 and counts twice in the supply current and in vf - vb. The spread is solved at 1.2 V, once for each transistor corner. The offset sigma adds the input pair, the sinks and the sources, each referred to the input through its gm.
 
-In                    steady   state  the                    switched-capacitor
+In steady state the switched-capacitor CMFB holds the output common mode at vcm + vf - vb, so vf - vb is the static common-mode error. vf is the control voltage at which the current of XMcm, mirrored by XMcmd into XMtailcm, balances the sinks against the sources and the fixed tail. vb is the gate of the replica diode XMcmr, which XMpcmr feeds. A threshold error of the NMOS reference XMrefn moves both sinks, and the CMFB part of the tail must take up twice that change although it is far smaller than one sink (1.05 uA against 3.39 uA at tt for the first cut). XMrefn and the NMOS mirror feed XMpn therefore move vf - vb most.
 
-At                    each     transistor  corner                 the
+At each transistor corner the tool prints the sigma of vf - vb and the five devices that move it most, in mV for a step of one sigma of that device, with the sign of the move for a larger threshold magnitude. A device of half 1 is printed for both halves. For the committed netlist at tt the line reads as follows (``bin/celdra size opamp1`` at commit 1813247, with the target misses of the next section listed in a scratch copy of signoff/pending).
 
-..                    code-block::  text
+.. code-block:: text
 
-size:                 vf       -      vb                     sigma
+   size: vf - vb sigma at tt, 1.2 V: 11.95 mV; largest moves per sigma in mV: XMrefn +10.42, XMpn -3.48, XMcm +2.75, XMcmr -2.65, XMsink1 -1.54
 
-The                   sigma    of     vf                     -
+The sigma of vf - vb is a first-order figure. tests/size.test holds it and the moves of XMcm, XMcmr and XMrefn to the closed form of the exponential law within a part in a thousand. tests/cm_static.test holds it to 50 supply samples of the committed netlist at tt with the tolerance of ``celdra compare``, and the samples spread wider than the prediction (see "Comparing the predictions of opamp1 with ngspice", Mismatch at tt).
 
 Checks
 ------
 
-The                   tool     refuses  a                      sizing
+The tool refuses a sizing in which a device that must stay saturated keeps less than 50 mV of VDS above VDSsat, in which the VDSsat of an output device at Iq exceeds the 0.15 V left for the output swing, or in which the CMFB cannot give the tail current it must add with vf within 50 mV of vb. The message names the device, the corner, the row of the headroom table and the shortfall. Diode-connected devices, switches and clock inverters are not checked.
 
-A                     shortfall  that   is                     listed
+A shortfall that is listed in signoff/pending as ``celdra:sizing:opamp1:headroom:CORNER:DEVICE`` (``:swing`` for the swing row) or ``celdra:sizing:opamp1:cmfb:CORNER`` is printed as a listed miss instead. A listed row that no longer falls short also stops the tool, so that its row is removed. The mirrored devices of half 2 share the row of half 1.
 
-The                   tool     also   judges                 the
+The tool also judges the design target of the static common-mode error. At every corner and crossing, vf - vb minus three sigma and vf - vb plus three sigma (cm_error_low_mv and cm_error_high_mv, see Predictions) must both lie within 35 mV of zero, which leaves 15 mV of the 50 mV band of the rows cm_clocked, startup_cm and startup_cm_mismatch for the clocked effects. A value exactly at 35 mV passes. A miss stops the tool unless it is listed as ``celdra:sizing:opamp1:target:CORNER:cm_static``, and a listed row that now holds stops it as well. A target row of any other name is refused as garbled. The design target also asks for a sigma under 10 mV, which the tool writes but does not judge.
 
-The                   committed  intent  meets                  this
+The committed intent meets this target at every corner and crossing. ``bin/celdra size opamp1`` at commit de072a0, whose netlist is that of commit 18dc1b8, gave these figures in mV.
 
-corner                vf       -      vb                     sigma
+====================  =======  =====  =====================  =====================
+corner                vf - vb  sigma  vf - vb - 3 sigma      vf - vb + 3 sigma
+====================  =======  =====  =====================  =====================
 tt                    3.44     6.64   -16.48                 23.36
 ss_hot                11.54    6.42   -7.722                 30.8
 ff_cold               -7.865   6.87   -28.48                 12.75
