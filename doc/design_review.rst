@@ -277,9 +277,9 @@ The shared review of the closure plan found R31 to R35. The first part of the cl
      - gbw at the six fast and hot crossings.
    * - R34
      - medium
-     - A triode MOS Rz does not track gm2, and Rz on rppd misses at the passive crossings in both phases.
+     - Rz on rppd misses at the passive crossings in both phases; a MOS Rz biased like gm2 slows the step.
      - Open: no Cc, Rz or Iq tried meets both rows.
-     - Both phases' rows at 14 crossings, listed.
+     - gbw and phase margin, both phases, 14 crossings.
    * - R35
      - low
      - A kick row over every clock edge fails by design at the phi2 rising edge, where Csw shares its charge with outputs that differ.

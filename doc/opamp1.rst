@@ -201,7 +201,7 @@ The schematic figures were printed by ``signoff sim signoff/opamp1.toml BENCH --
      -
      - 17383
 
-Every row of the specification and of the project is met after extraction at the three corners. The settle bench holds phi2 high from the step to the end of its window, as the integrating phase does, and reads the final value 2 us after the step, so settle_ns is the step response within that phase. After extraction the cell settles in 87.6 to 110.9 ns at the three corners. The row settle_end_error reads the error 134 ns after the step, where phi2 falls in the running clock, and it lies within 0.025 % there.
+Every binding row of the specification and every row of the project is met after extraction at the three corners; the stretch row of the noise is not (below). The settle bench holds phi2 high from the step to the end of its window, as the integrating phase does, and reads the final value 2 us after the step, so settle_ns is the step response within that phase. After extraction the cell settles in 87.6 to 110.9 ns at the three corners. The row settle_end_error reads the error 134 ns after the step, where phi2 falls in the running clock, and it lies within 0.025 % there.
 
 After extraction each output couples to the inverted clock of its own half, so the clock edges after the integrating phase still move the differential output (R27 of the design review). In a scratch run at tt of the settle bench as it was before commit 41f14ce, whose clocks kept running (the same deck with its transient lengthened to 8.45 us), the phi2 falling edge moved the output by 0.12 mV and the phi1 rising edge, 156 ns after the step, by up to 0.99 mV (0.33 % of the step, 15 ns after the edge). The output came back within 0.1 % of the value of the following phi1 phase 35 ns after that edge, and the edges left it 0.10 mV (0.03 % of the step) from where it stood 134 ns after the step. This is a shift of the held output in the next phase, not part of the step's settling. The stretch row of the noise is missed at tt and ss_hot, as it was by the first cut (20.7 and 23.7 uV there).
 
