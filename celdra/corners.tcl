@@ -21,6 +21,8 @@ namespace eval ::celdra::corners {
         ss_passives_bcs_mid  {process ss temp 85  vdd 1.2  res bcs cap bcs}
         ff_passives_wcs_room {process ff temp 27  vdd 1.32 res wcs cap wcs}
         ff_passives_wcs_mid  {process ff temp -40 vdd 1.2  res wcs cap wcs}
+        tt_hot               {process tt temp 85  vdd 1.2  res typ cap typ}
+        ss_passives_bcs_room_mid {process ss temp 27 vdd 1.2 res bcs cap bcs}
     }
 
     # Kit corners that a corner may name

@@ -277,7 +277,7 @@ test crossings-config-corners "the configuration's crossings are the tool's" -bo
         }
     }
     set found
-} -result {ss_cold_low ff_hot_low ss_passives_bcs ff_passives_wcs ff_hot_mid ff_hot_high ff_hot_low_wcs ff_hot_mid_wcs ff_hot_high_wcs ss_passives_bcs_room ss_passives_bcs_cold ss_passives_bcs_mid ff_passives_wcs_room ff_passives_wcs_mid}
+} -result {ss_cold_low ff_hot_low ss_passives_bcs ff_passives_wcs ff_hot_mid ff_hot_high ff_hot_low_wcs ff_hot_mid_wcs ff_hot_high_wcs ss_passives_bcs_room ss_passives_bcs_cold ss_passives_bcs_mid ff_passives_wcs_room ff_passives_wcs_mid tt_hot ss_passives_bcs_room_mid}
 
 test crossings-config-repeats "each repeated row equals its base row but for its corners" -body {
     set rows [dict create]
@@ -311,7 +311,7 @@ test crossings-config-repeats "each repeated row equals its base row but for its
         }
     }
     list [lsort $repeated] $differences
-} -result {{offset op_balance op_cm_mismatch settling settling settling settling settling settling settling settling settling settling settling settling settling settling settling settling settling startup_cm_mismatch startup_diff_mismatch supply_current_mismatch} {}}
+} -result {{offset op_balance op_cm_mismatch settling settling settling settling settling settling settling settling settling settling settling settling settling settling settling settling settling settling settling startup_cm_mismatch startup_diff_mismatch supply_current_mismatch} {}}
 
 test crossings-base-name "a repeated row is read as its base row, and one that repeats nothing fails" -body {
     set names {settling settling_time offset}

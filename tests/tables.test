@@ -200,7 +200,7 @@ set limits [file join $root signoff opamp1.limits.toml]
 
 test corners-read {the specification's corners come first, then the crossings} -body {
     dict keys [::celdra::corners::read $limits]
-} -result {tt ss_hot ff_cold ss_cold_low ff_hot_low ss_passives_bcs ff_passives_wcs ff_hot_mid ff_hot_high ff_hot_low_wcs ff_hot_mid_wcs ff_hot_high_wcs ss_passives_bcs_room ss_passives_bcs_cold ss_passives_bcs_mid ff_passives_wcs_room ff_passives_wcs_mid}
+} -result {tt ss_hot ff_cold ss_cold_low ff_hot_low ss_passives_bcs ff_passives_wcs ff_hot_mid ff_hot_high ff_hot_low_wcs ff_hot_mid_wcs ff_hot_high_wcs ss_passives_bcs_room ss_passives_bcs_cold ss_passives_bcs_mid ff_passives_wcs_room ff_passives_wcs_mid tt_hot ss_passives_bcs_room_mid}
 
 test corners-setting {a corner's setting is read from the limits file} -body {
     dict get [::celdra::corners::read $limits] ss_hot
@@ -210,9 +210,9 @@ test corners-default-passives {a corner without passives is typical} -body {
     dict get [::celdra::corners::read $limits] tt
 } -result {process tt temp 27 vdd 1.2 res typ cap typ}
 
-test corners-transistor {seven corners differ in the transistors} -body {
+test corners-transistor {eight corners differ in the transistors} -body {
     ::celdra::corners::transistor [::celdra::corners::read $limits]
-} -result {tt ss_hot ff_cold ss_cold_low ff_hot_low ss_passives_bcs_room ff_passives_wcs_room}
+} -result {tt ss_hot ff_cold ss_cold_low ff_hot_low ss_passives_bcs_room ff_passives_wcs_room tt_hot}
 
 test corners-table-passive-crossings {the passive crossings take the tables of ss_hot and ff_cold} -body {
     set corners [::celdra::corners::read $limits]

@@ -468,10 +468,10 @@ puts "tables direct: corners"
 
 set corners {}
 set names {}
-test tables-direct-corners {the limits file and the crossings give the seven table corners} -body {
+test tables-direct-corners {the limits file and the crossings give the eight table corners} -body {
     set corners [::celdra::corners::read $limits]
     set names [::celdra::corners::transistor $corners]
-} -result {tt ss_hot ff_cold ss_cold_low ff_hot_low ss_passives_bcs_room ff_passives_wcs_room}
+} -result {tt ss_hot ff_cold ss_cold_low ff_hot_low ss_passives_bcs_room ff_passives_wcs_room tt_hot}
 
 test tables-direct-present {every table is built} -body {
     set missing {}
