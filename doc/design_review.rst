@@ -1,7 +1,7 @@
 opamp1 design review findings
 =============================
 
-The tables below follow the findings R1 to R25 of *Design review of the opamp1 plan*, in its four parts: the review of the plan, the review of the first cut, the review of the revised plan and the review of the crossing run. R26 to R30 and R36 to R39 come from this project's own closure work, and R31 to R35 from the shared review of the closure plan. Each row gives the case in which the plan failed, the fix made, and the test or run of this project that covers the fix now.
+The tables below follow the findings R1 to R25 of *Design review of the opamp1 plan*, in its four parts: the review of the plan, the review of the first cut, the review of the revised plan and the review of the crossing run. R26 to R30 and R36 to R40 come from this project's own closure work, and R31 to R35 from the shared review of the closure plan. Each row gives the case in which the plan failed, the fix made, and the test or run of this project that covers the fix now.
 
 ``signoff`` runs the ac bench at tt, ss_hot and ff_cold on the extracted netlist and judges the rows dc_gain, gbw and phase_margin from it. ``celdra size`` predicts those figures with a nodal model of the cell, and ``celdra compare`` holds every prediction to ngspice runs of the project's benches on the schematic netlist at the three corners in every CI run. The figures of the compare run are in reports/opamp1_compare.md, whose first line names the run. Figures of the compare run below are those of the adopted design, at commit 6fc6229, unless a row names another design.
 
@@ -249,7 +249,7 @@ R26 to R30 were found while the settling row was worked on with the attempts of 
 Review of the closure plan
 --------------------------
 
-The shared review of the closure plan found R31 to R35. The first part of the closure mends the bench, the tool's model and the sizing for R31 and R32. R33 is mended by the placement of node F. R34 bears on the crossings and stays open as listed misses there, and R35 belongs to the layout's clock symmetry. R36 to R39 were found in this work.
+The shared review of the closure plan found R31 to R35. The first part of the closure mends the bench, the tool's model and the sizing for R31 and R32. R33 is mended by the placement of node F. R34 bears on the crossings and stays open as listed misses there, and R35 belongs to the layout's clock symmetry. R36 to R40 were found in this work.
 
 .. list-table::
    :header-rows: 1
@@ -279,7 +279,7 @@ The shared review of the closure plan found R31 to R35. The first part of the cl
      - medium
      - Rz on rppd misses at the passive crossings in both phases; a MOS Rz biased like gm2 slows the step.
      - Open: no Cc, Rz or Iq tried meets both rows.
-     - gbw and phase margin, both phases, 14 crossings.
+     - gbw and phase margin, both phases, 16 crossings.
    * - R35
      - low
      - A kick row over every clock edge fails by design at the phi2 rising edge, where Csw shares its charge with outputs that differ.
@@ -305,4 +305,8 @@ The shared review of the closure plan found R31 to R35. The first part of the cl
      - At the low-supply crossings the cmtransfer bench's coarse sweeps stopped unsolved with vf near vdd, where the outputs sit on the rail, so vf_gap_mv was not printed, and at ff_cold the cmclk bench started from ngspice's transient operating point.
      - The cmtransfer bench allows 500 iterations at each point, and the cmclk bench allows 500 for its start and keeps the transient operating point off.
      - Row cm_transfer at every corner and crossing, and the CI run at commit 575a3de, whose sign-off logs (build/signoff/opamp1) show no transient operating point in any bench.
-
+   * - R40
+     - low
+     - With F raised the saturated sinks carry 3.60 uA at tt, 85 C, so supply under mismatch reaches 20.31 uA.
+     - Open: cutting a sink unit costs phase margin after extraction.
+     - Row at tt_hot, listed.

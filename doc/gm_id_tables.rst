@@ -154,6 +154,18 @@ The corners are read from the ``[[corner]]`` tables of the specification, and th
      - 1.20
      - wcs
      - ff_cold
+   * - tt_hot
+     - tt
+     - 85
+     - 1.20
+     - typ
+     - tt_hot
+   * - ss_passives_bcs_room_mid
+     - ss
+     - 27
+     - 1.20
+     - bcs
+     - ss_passives_bcs_room
 
 Grid
 ----
@@ -358,7 +370,7 @@ How the tables are tested
    * - Test file
      - What it holds
    * - tests/tables_direct.test
-     - One grid point of each of the fourteen tables (two devices at seven corners) (L = 1 um, VGS = 0.55 V, VDS = 0.6 V, VSB = 0.2 V) against a direct ngspice run of the same device, bias and corner. ID from the drain source and gm, gds and gmb from central differences must agree within 1 % (gmb 2 %). Cgg, Cgd and Cdd from an .ac run must agree within 3 %, and both noise densities from a .noise run within 5 %. Vth is held within 60 mV of the threshold extrapolated at the largest gm in the linear region, and VDSsat within 30 % of a hand estimate, both loose enough for the different definitions and tight enough to fail on a factor of 2.
+     - One grid point of each of the sixteen tables (two devices at eight corners) (L = 1 um, VGS = 0.55 V, VDS = 0.6 V, VSB = 0.2 V) against a direct ngspice run of the same device, bias and corner. ID from the drain source and gm, gds and gmb from central differences must agree within 1 % (gmb 2 %). Cgg, Cgd and Cdd from an .ac run must agree within 3 %, and both noise densities from a .noise run within 5 %. Vth is held within 60 mV of the threshold extrapolated at the largest gm in the linear region, and VDSsat within 30 % of a hand estimate, both loose enough for the different definitions and tight enough to fail on a factor of 2.
    * - tests/mismatch.test
      - The Pelgrom coefficients against the kit's own parameters within 12 %, the separation of threshold and current factor on made-up samples, a repeated run, and garbled coefficient files.
    * - tests/tables.test

@@ -280,7 +280,7 @@ The NMOS cascode runs 17 to 31 mV under its VDSsat in the tool's model at these 
 Crossings
 ---------
 
-The specification's ranges allow crossings beyond its three corners, and ``make crossings`` runs every bench on the extracted netlist at 14 of them, with the sampled rows repeated at each crossing. The crossings are slow and cold at 1.08 V (ss_cold_low), fast and hot at 1.08 V, 1.2 V and 1.32 V with bcs passives (ff_hot_low, ff_hot_mid, ff_hot_high) and with wcs passives (ff_hot_low_wcs, ff_hot_mid_wcs, ff_hot_high_wcs), and the passives against the transistors: slow transistors with bcs passives at 1.08 V and 85 C, 27 C and -40 C and at 1.2 V and 85 C (ss_passives_bcs, ss_passives_bcs_room, ss_passives_bcs_cold, ss_passives_bcs_mid), and fast transistors with wcs passives at 1.32 V and -40 C and 27 C and at 1.2 V and -40 C (ff_passives_wcs, ff_passives_wcs_room, ff_passives_wcs_mid). The ac bench runs once with phi2 high, where Csw loads the outputs, and once with phi1 high, where it does not, as in the integrator's other phase. The run writes reports/opamp1_crossings.md with the worst figure of every row at every place. The figures below come from ``make crossings`` at commit 41f14ce, which took 66 min 29 s for the spec check with eight jobs.
+The specification's ranges allow crossings beyond its three corners, and ``make crossings`` runs every bench on the extracted netlist at 16 of them, with the sampled rows repeated at each crossing. The crossings are slow and cold at 1.08 V (ss_cold_low), typical and hot at 1.2 V with typical passives (tt_hot), fast and hot at 1.08 V, 1.2 V and 1.32 V with bcs passives (ff_hot_low, ff_hot_mid, ff_hot_high) and with wcs passives (ff_hot_low_wcs, ff_hot_mid_wcs, ff_hot_high_wcs), and the passives against the transistors: slow transistors with bcs passives at 1.08 V and 85 C, 27 C and -40 C and at 1.2 V and 85 C and 27 C (ss_passives_bcs, ss_passives_bcs_room, ss_passives_bcs_cold, ss_passives_bcs_mid, ss_passives_bcs_room_mid), and fast transistors with wcs passives at 1.32 V and -40 C and 27 C and at 1.2 V and -40 C (ff_passives_wcs, ff_passives_wcs_room, ff_passives_wcs_mid). The ac bench runs once with phi2 high, where Csw loads the outputs, and once with phi1 high, where it does not, as in the integrator's other phase. The run writes reports/opamp1_crossings.md with the worst figure of every row at every place. The figures below come from ``make crossings`` at commit 4adf339, which took 124 min 35 s with eight jobs, with the unit tests and scratch simulations running beside it for part of that time.
 
 .. list-table::
    :header-rows: 1
@@ -405,10 +405,26 @@ The specification's ranges allow crossings beyond its three corners, and ``make 
      - 54.74 (missed)
      - 136.2
      - -0.1126 (missed)
+   * - tt_hot
+     - 83.94
+     - 22.51
+     - 64.91
+     - 23.87
+     - 63.3
+     - 111.1
+     - -0.0203
+   * - ss_passives_bcs_room_mid
+     - 84.62
+     - 19.98 (missed)
+     - 64.68
+     - 20.97
+     - 63.42
+     - 114.3
+     - -0.0097
 
-Every miss at a crossing is listed in signoff/pending with its figure. With the passives against the transistors the zero moves with Rz on rppd while the output pole follows gm2 (R34 of the design review). gbw misses at the four slow crossings with bcs passives in both phases (17.40 to 19.71 MHz), and the phase margin at the three fast crossings with wcs passives, worst with phi1 high (52.26 deg at ff_passives_wcs). Cc and Rz trade the one row against the other, a wider output stage costs supply current that the supply rows do not have, and a MOS in place of Rz slows the large step, so the misses stay listed.
+Every miss at a crossing is listed in signoff/pending with its figure. With the passives against the transistors the zero moves with Rz on rppd while the output pole follows gm2 (R34 of the design review). gbw misses at the four slow crossings with bcs passives in both phases (17.40 to 19.71 MHz) and at ss_passives_bcs_room_mid with phi2 high (19.98 MHz, 20.97 MHz with phi1 high), and the phase margin at the three fast crossings with wcs passives, worst with phi1 high (52.26 deg at ff_passives_wcs). Cc and Rz trade the one row against the other, a wider output stage costs supply current that the supply rows do not have, and a MOS in place of Rz slows the large step, so the misses stay listed.
 
-Settling holds at every corner and crossing (87.6 to 155.3 ns), with 0.7 ns to spare at ff_hot_high_wcs. Where settle_ns exceeds the 134 ns of the integrating phase, at the slow crossings with bcs passives but ss_passives_bcs_mid and at the fast crossings with wcs passives, the output is 0.11 to 0.25 % from its final value when phi2 would fall, so the row settle_end_error misses there and is listed. With node F placed for the sinks (see Circuit), gbw holds at every fast and hot crossing, though with only 0.33 MHz to spare at ff_hot_low. The supply current of the mismatch samples at 1.2 V is 20.88 uA at fast and hot, because the class-AB loops raise Iq to about 4.5 uA a side there. Every sampled start comes up within 50 mV of vcm at every crossing, the nearest to the limit at ss_passives_bcs_cold (-49.57 mV in sample 25). The clocked common mode lies 46.9 mV below vdd/2 at ss_cold_low and 53.1 mV below it at ss_passives_bcs_cold, where it misses its row, because the NMOS cascode has the least room at slow, cold and 1.08 V.
+Settling holds at every corner and crossing (87.6 to 155.3 ns), with 0.7 ns to spare at ff_hot_high_wcs. Where settle_ns exceeds the 134 ns of the integrating phase, at the slow, 1.08 V crossings with bcs passives and at the fast crossings with wcs passives, the output is 0.11 to 0.25 % from its final value when phi2 would fall, so the row settle_end_error misses there and is listed. With node F placed for the sinks (see Circuit), gbw holds at every fast and hot crossing, though with only 0.33 MHz to spare at ff_hot_low. The supply current of the mismatch samples at 1.2 V misses at 85 C at typical as well as fast transistors, with 20.31 uA at tt_hot and 20.88 uA at fast and hot. At 85 C the class-AB loops raise Iq to 4.4 uA a side at tt and about 4.5 uA at fast, and the sinks, whose VDS at node F now lies near that of XMrefn, carry 3.60 uA each at tt, so the CMFB sets the tail to 4.74 uA. A sink unit less lowers the figure at tt_hot under 20 uA but costs phase margin after extraction, so the misses stay listed (R40 of the design review). Every sampled start comes up within 50 mV of vcm at every crossing, the nearest to the limit at ss_passives_bcs_cold (-49.57 mV in sample 25). The cmclk bench finds no operating point at ss_passives_bcs_room_mid, where direct iteration, gmin and source stepping all fail, so signoff gives the rows cm_clocked and cm_clocked_swing no figure in this run, and every crossing's cm_clocked row stands in signoff/pending as not printed. The other runs of the bench place the clocked common mode 46.9 mV below vdd/2 at ss_cold_low and 53.1 mV below it at ss_passives_bcs_cold, a miss, because the NMOS cascode has the least room at slow, cold and 1.08 V.
 
 Start-up
 --------

@@ -7,7 +7,7 @@ Sizing opamp1 with celdra size
 input                               contents
 ==================================  ====================================================================
 designs/opamp1/intent.tcl           gm/ID and L of each device group, the currents, the class-AB split, Cc, Rz and the CMFB capacitors
-signoff/opamp1.limits.toml          the corners of the specification; the 14 crossings are added by the tool
+signoff/opamp1.limits.toml          the corners of the specification; the 16 crossings are added by the tool
 build/tables                        the gm/ID tables at six finger widths and the Pelgrom coefficients
 ==================================  ====================================================================
 
@@ -78,33 +78,35 @@ A shortfall that is listed in signoff/pending as ``celdra:sizing:opamp1:headroom
 
 The tool also judges the design target of the static common-mode error. At every corner and crossing, vf - vb minus three sigma and vf - vb plus three sigma (cm_error_low_mv and cm_error_high_mv, see Predictions) must both lie within 35 mV of zero, which leaves 15 mV of the 50 mV band of the rows cm_clocked, startup_cm and startup_cm_mismatch for the clocked effects. A value exactly at 35 mV passes. A miss stops the tool unless it is listed as ``celdra:sizing:opamp1:target:CORNER:cm_static``, and a listed row that now holds stops it as well. A target row of any other name is refused as garbled. The design target also asks for a sigma under 10 mV, which the tool writes but does not judge.
 
-The committed intent meets this target at every corner and crossing. ``bin/celdra size opamp1`` at commit de072a0, whose netlist is that of commit 18dc1b8, gave these figures in mV.
+The committed intent meets this target at every corner and crossing. ``bin/celdra size opamp1`` at commit de072a0, whose netlist is that of commit 18dc1b8, gave these figures in mV, and at commit 4adf339 the same figures and those of tt_hot and ss_passives_bcs_room_mid.
 
-====================  =======  =====  =====================  =====================
-corner                vf - vb  sigma  vf - vb - 3 sigma      vf - vb + 3 sigma
-====================  =======  =====  =====================  =====================
-tt                    3.44     6.64   -16.48                 23.36
-ss_hot                11.54    6.42   -7.722                 30.8
-ff_cold               -7.865   6.87   -28.48                 12.75
-ss_cold_low           -9.143   8.297  -34.03                 15.75
-ff_hot_low            16.33    6.042  -1.794                 34.46
-ss_passives_bcs       11.54    6.42   -7.722                 30.8
-ff_passives_wcs       -7.865   6.87   -28.48                 12.75
-ff_hot_mid            13.2     6.042  -4.924                 31.33
-ff_hot_high           10.54    6.042  -7.583                 28.67
-ff_hot_low_wcs        16.33    6.042  -1.794                 34.46
-ff_hot_mid_wcs        13.2     6.042  -4.924                 31.33
-ff_hot_high_wcs       10.54    6.042  -7.583                 28.67
-ss_passives_bcs_room  1.261    7.105  -20.05                 22.58
-ss_passives_bcs_cold  -9.143   8.297  -34.03                 15.75
-ss_passives_bcs_mid   8.551    6.42   -10.71                 27.81
-ff_passives_wcs_room  1.02     6.296  -17.87                 19.91
-ff_passives_wcs_mid   -6.019   6.87   -26.63                 14.59
-====================  =======  =====  =====================  =====================
+========================  =======  =====  =====================  =====================
+corner                    vf - vb  sigma  vf - vb - 3 sigma      vf - vb + 3 sigma
+========================  =======  =====  =====================  =====================
+tt                        3.44     6.64   -16.48                 23.36
+ss_hot                    11.54    6.42   -7.722                 30.8
+ff_cold                   -7.865   6.87   -28.48                 12.75
+ss_cold_low               -9.143   8.297  -34.03                 15.75
+ff_hot_low                16.33    6.042  -1.794                 34.46
+ss_passives_bcs           11.54    6.42   -7.722                 30.8
+ff_passives_wcs           -7.865   6.87   -28.48                 12.75
+ff_hot_mid                13.2     6.042  -4.924                 31.33
+ff_hot_high               10.54    6.042  -7.583                 28.67
+ff_hot_low_wcs            16.33    6.042  -1.794                 34.46
+ff_hot_mid_wcs            13.2     6.042  -4.924                 31.33
+ff_hot_high_wcs           10.54    6.042  -7.583                 28.67
+ss_passives_bcs_room      1.261    7.105  -20.05                 22.58
+ss_passives_bcs_cold      -9.143   8.297  -34.03                 15.75
+ss_passives_bcs_mid       8.551    6.42   -10.71                 27.81
+ff_passives_wcs_room      1.02     6.296  -17.87                 19.91
+ff_passives_wcs_mid       -6.019   6.87   -26.63                 14.59
+tt_hot                    11.06    6.227  -7.621                 29.74
+ss_passives_bcs_room_mid  -1.607   7.105  -22.92                 19.71
+========================  =======  =====  =====================  =====================
 
 The first cut (designs/opamp1/study/first_cut.tcl) misses the target at every corner and crossing, with a sigma of 11.95 mV at tt (``bin/celdra size opamp1`` at commit 1813247 with the misses listed in a scratch copy of signoff/pending). The study intent designs/opamp1/study/attempt3_cmfb_balanced.tcl misses it by more. ``bin/celdra size opamp1 -intent designs/opamp1/study/attempt3_cmfb_balanced.tcl`` at commit 1813247 refuses it and predicts -0.51 mV with a sigma of 21.15 mV at tt (-63.96 to 62.94 mV at three sigma). Its largest moves per sigma there are XMrefn +18.83, XMpn -6.13, XMcm +3.58, XMcmr -3.50 and XMbcn1 +2.92 mV.
 
-The committed intent is the adopted design of "opamp1 design". Its shortfalls are listed: the NMOS cascode at every corner and crossing (64 to 84 mV short), the PMOS stack sink and the class-AB devices at ss and 1.08 V at every temperature, the output swing of both output devices at ss and 85 C and at fast and hot (and of Moutp at tt and at ff, 1.32 V, 27 C), and at fast and hot the sinks (21 to 26 mV short) and Msrc. The first cut's intent, which reproduces the first cut's netlist but for one grid step in XMstkp1, is designs/opamp1/study/first_cut.tcl.
+The committed intent is the adopted design of "opamp1 design". Its shortfalls are listed: the NMOS cascode at every corner and crossing (64 to 84 mV short), the PMOS stack sink and the class-AB devices at ss and 1.08 V at every temperature, the output swing of both output devices at 85 C at every process (and of Moutp at tt, at ff, 1.32 V, 27 C and at ss, 1.2 V, 27 C with bcs passives), the sinks at fast and hot (21 to 26 mV short), and Msrc at fast and hot and at tt, 85 C. The first cut's intent, which reproduces the first cut's netlist but for one grid step in XMstkp1, is designs/opamp1/study/first_cut.tcl.
 
 Small-signal model
 ------------------

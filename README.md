@@ -32,14 +32,14 @@ Run `make` in the root of the repository. It sizes opamp1 from its design intent
 | `plots` | draws gm/ID against ID/W at every corner with `bin/celdra plot` into build/plots |
 | `unit` | runs the tcltest suites in tests, after `tables` and `mismatch`, which some of them read |
 | `signoff` | runs `signoff run signoff/opamp1.toml` on the built layout |
-| `crossings` | runs every bench at the three corners and at the 14 crossings of the specification's ranges with `signoff run signoff/opamp1_crossings.toml`, then writes reports/opamp1_crossings.md and reports/opamp1_crossings.tsv with `bin/celdra crossings` (outside CI; the whole target took 45 min 33 s with eight jobs at commit 9830803, with the unit tests running beside it) |
+| `crossings` | runs every bench at the three corners and at the 16 crossings of the specification's ranges with `signoff run signoff/opamp1_crossings.toml`, then writes reports/opamp1_crossings.md and reports/opamp1_crossings.tsv with `bin/celdra crossings` (outside CI; the whole target took 124 min 35 s with eight jobs at commit 4adf339, with the unit tests and scratch simulations running beside it for part of that time) |
 | `scratch` | runs tests/scratch/run.sh, which copies the project into build/scratch twice, plants the servo-fallback test deck in place of benches/ac.sp in one copy and the patch tests/faults/cmfb_hysteresis.patch in the other, and runs `signoff sim` there, where each case must miss its row (servo_drop at ss_cold_low, cm_transfer at tt); outside CI |
 | `test` | `unit`, `plots`, `size`, `netlist`, `compare`, `layout`, `antenna` and then `signoff` |
 | `clean` | removes build |
 
 `JOBS` sets how many ngspice runs `tables`, `mismatch` and `compare` start at a time (default: the number of cores), each with one thread. The tables, their grid, the lookup and the mismatch coefficients are described in "gm/ID tables and mismatch coefficients" (doc/gm_id_tables.rst).
 
-`celdra size` sizes every device from its gm/ID, L and current, solves the DC state at the three corners and the 14 crossings, predicts Iq from both translinear loops, the supply current, the CMFB range, the offset and Iq spread, the static common-mode error vf - vb with its spread and the supply current of the two planted faults, and refuses a sizing that breaks the headroom table unless the shortfall is listed in signoff/pending as celdra:sizing:opamp1:headroom:CORNER:DEVICE or celdra:sizing:opamp1:cmfb:CORNER. It also refuses a sizing whose vf - vb at plus or minus three sigma lies more than 35 mV from zero at a corner, unless the miss is listed as celdra:sizing:opamp1:target:CORNER:cm_static. A nodal model of the cell then gives the open-loop response at 1 pF and at the integrating-phase load, the gain of each stage, the common-mode loop, the loop of the first integrator, the slew of each output and the settling in the first integrator on the rising and the falling step, and the input-referred noise with the share of each device. A large-signal transient of the same cell on its table currents and gate charges, with its bias nets free, gives the common-mode jump of the settle bench's step on both edges. Cc and Rz can be given as values or sized by rules of the intent. Every binding row of the specification is judged on the predictions, and a predicted miss stops the tool unless it is listed as celdra:sizing:opamp1:spec:CORNER:ROW. `celdra scan opamp1` predicts the unity-gain frequency, phase margin and settling for every pair of a list of Cc and a list of Rz. `celdra jump opamp1` predicts the common-mode jump of both steps for a netlist. The guide "Sizing opamp1 with celdra size" (doc/sizing.rst) describes the intent file, the checks and the accuracy against ngspice.
+`celdra size` sizes every device from its gm/ID, L and current, solves the DC state at the three corners and the 16 crossings, predicts Iq from both translinear loops, the supply current, the CMFB range, the offset and Iq spread, the static common-mode error vf - vb with its spread and the supply current of the two planted faults, and refuses a sizing that breaks the headroom table unless the shortfall is listed in signoff/pending as celdra:sizing:opamp1:headroom:CORNER:DEVICE or celdra:sizing:opamp1:cmfb:CORNER. It also refuses a sizing whose vf - vb at plus or minus three sigma lies more than 35 mV from zero at a corner, unless the miss is listed as celdra:sizing:opamp1:target:CORNER:cm_static. A nodal model of the cell then gives the open-loop response at 1 pF and at the integrating-phase load, the gain of each stage, the common-mode loop, the loop of the first integrator, the slew of each output and the settling in the first integrator on the rising and the falling step, and the input-referred noise with the share of each device. A large-signal transient of the same cell on its table currents and gate charges, with its bias nets free, gives the common-mode jump of the settle bench's step on both edges. Cc and Rz can be given as values or sized by rules of the intent. Every binding row of the specification is judged on the predictions, and a predicted miss stops the tool unless it is listed as celdra:sizing:opamp1:spec:CORNER:ROW. `celdra scan opamp1` predicts the unity-gain frequency, phase margin and settling for every pair of a list of Cc and a list of Rz. `celdra jump opamp1` predicts the common-mode jump of both steps for a netlist. The guide "Sizing opamp1 with celdra size" (doc/sizing.rst) describes the intent file, the checks and the accuracy against ngspice.
 
 `celdra compare` checks those predictions and the AC, noise and settling figures against ngspice at each corner. It runs every bench at every corner in one pool of ngspice runs, reads the DC gain, both stage gains, the unity-gain frequency and the phase margin of the differential and common-mode loops and the crossover and phase margin of the first integrator's loop from the responses, runs the settle and slew benches on the rising and the falling step, and judges each figure against its row of predicted.tsv. A miss is excused by a row celdra:compare:opamp1:FIGURE or celdra:compare:opamp1:FIGURE:CORNER in signoff/pending, and a row under which nothing misses fails. The report is written before the command fails. The guide "Comparing the predictions of opamp1 with ngspice" gives the benches, the tolerances and the report.
 
