@@ -28,9 +28,10 @@ einn inn 0 value={0.30 - 0.5*(vdiff - (v(outp)-v(outn)))}
 
 .control
 * Keep ngspice's transient operating point off, so that a start that direct iteration, gmin and
-* source stepping cannot reach voids the run, and allow 500 iterations for the start at ff_cold.
+* source stepping cannot reach voids the run. Allow 5000 iterations for the start, because at ss,
+* 1.2 V, 27 C, bcs dynamic gmin stepping completes only with more than 500.
 optran 1 1 1 0 10u 0
-option itl1=500
+option itl1=5000
 tran 1n 12.5u
 let cm = (v(outp)+v(outn))/2
 let vdo = v(outp)-v(outn)

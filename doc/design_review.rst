@@ -303,7 +303,7 @@ The shared review of the closure plan found R31 to R35. The first part of the cl
    * - R39
      - low
      - At the low-supply crossings the cmtransfer bench's coarse sweeps stopped unsolved with vf near vdd, where the outputs sit on the rail, so vf_gap_mv was not printed, and at ff_cold the cmclk bench started from ngspice's transient operating point.
-     - The cmtransfer bench allows 500 iterations at each point, and the cmclk bench allows 500 for its start and keeps the transient operating point off.
+     - The cmtransfer bench allows 500 iterations at each point, and the cmclk bench allows 5000 for its start and keeps the transient operating point off.
      - Row cm_transfer at every corner and crossing, and the CI run at commit 575a3de, whose sign-off logs (build/signoff/opamp1) show no transient operating point in any bench.
    * - R40
      - low

@@ -424,7 +424,7 @@ The specification's ranges allow crossings beyond its three corners, and ``make 
 
 Every miss at a crossing is listed in signoff/pending with its figure. With the passives against the transistors the zero moves with Rz on rppd while the output pole follows gm2 (R34 of the design review). gbw misses at the four slow crossings with bcs passives in both phases (17.40 to 19.71 MHz) and at ss_passives_bcs_room_mid with phi2 high (19.98 MHz, 20.97 MHz with phi1 high), and the phase margin at the three fast crossings with wcs passives, worst with phi1 high (52.26 deg at ff_passives_wcs). Cc and Rz trade the one row against the other, a wider output stage costs supply current that the supply rows do not have, and a MOS in place of Rz slows the large step, so the misses stay listed.
 
-Settling holds at every corner and crossing (87.6 to 155.3 ns), with 0.7 ns to spare at ff_hot_high_wcs. Where settle_ns exceeds the 134 ns of the integrating phase, at the slow, 1.08 V crossings with bcs passives and at the fast crossings with wcs passives, the output is 0.11 to 0.25 % from its final value when phi2 would fall, so the row settle_end_error misses there and is listed. With node F placed for the sinks (see Circuit), gbw holds at every fast and hot crossing, though with only 0.33 MHz to spare at ff_hot_low. The supply current of the mismatch samples at 1.2 V misses at 85 C at typical as well as fast transistors, with 20.31 uA at tt_hot and 20.88 uA at fast and hot. At 85 C the class-AB loops raise Iq to 4.4 uA a side at tt and about 4.5 uA at fast, and the sinks, whose VDS at node F now lies near that of XMrefn, carry 3.60 uA each at tt, so the CMFB sets the tail to 4.74 uA. A sink unit less lowers the figure at tt_hot under 20 uA but costs phase margin after extraction, so the misses stay listed (R40 of the design review). Every sampled start comes up within 50 mV of vcm at every crossing, the nearest to the limit at ss_passives_bcs_cold (-49.57 mV in sample 25). The cmclk bench finds no operating point at ss_passives_bcs_room_mid, where direct iteration, gmin and source stepping all fail, so signoff gives the rows cm_clocked and cm_clocked_swing no figure in this run, and every crossing's cm_clocked row stands in signoff/pending as not printed. The other runs of the bench place the clocked common mode 46.9 mV below vdd/2 at ss_cold_low and 53.1 mV below it at ss_passives_bcs_cold, a miss, because the NMOS cascode has the least room at slow, cold and 1.08 V.
+Settling holds at every corner and crossing (87.6 to 155.3 ns), with 0.7 ns to spare at ff_hot_high_wcs. Where settle_ns exceeds the 134 ns of the integrating phase, at the slow, 1.08 V crossings with bcs passives and at the fast crossings with wcs passives, the output is 0.11 to 0.25 % from its final value when phi2 would fall, so the row settle_end_error misses there and is listed. With node F placed for the sinks (see Circuit), gbw holds at every fast and hot crossing, though with only 0.33 MHz to spare at ff_hot_low. The supply current of the mismatch samples at 1.2 V misses at 85 C at typical as well as fast transistors, with 20.31 uA at tt_hot and 20.88 uA at fast and hot. At 85 C the class-AB loops raise Iq to 4.4 uA a side at tt and about 4.5 uA at fast, and the sinks, whose VDS at node F now lies near that of XMrefn, carry 3.60 uA each at tt, so the CMFB sets the tail to 4.74 uA. A sink unit less lowers the figure at tt_hot under 20 uA but costs phase margin after extraction, so the misses stay listed (R40 of the design review). Every sampled start comes up within 50 mV of vcm at every crossing, the nearest to the limit at ss_passives_bcs_cold (-49.57 mV in sample 25). In this run the cmclk bench found no operating point at ss_passives_bcs_room_mid with 500 iterations for its start, so signoff gave the rows cm_clocked and cm_clocked_swing no figure, and every crossing's cm_clocked row stands in signoff/pending as not printed. The bench now allows 5000 iterations, with which ``signoff sim`` on the extracted netlist gives -41.3 mV there, and the crossing run has not been repeated with it. The other runs of the bench place the clocked common mode 46.9 mV below vdd/2 at ss_cold_low and 53.1 mV below it at ss_passives_bcs_cold, a miss, because the NMOS cascode has the least room at slow, cold and 1.08 V.
 
 Start-up
 --------
@@ -454,7 +454,7 @@ The planted patch tests/faults/startup_cmfb_latch.patch adds a PMOS that pulls t
 Operating point
 ---------------
 
-The switched-capacitor CMFB has no DC path while its clocks are held (phi2 high), so every DC and AC bench drives vf from a behavioural servo on the output common mode. The op and offset benches run no AC analysis, so their servo and their differential loop act directly, and they switch off ngspice's transient operating point (``optran 1 1 1 0 10u 0``). A point that direct iteration, gmin stepping and source stepping cannot reach then voids the run instead of standing for the cell's state. The ac and noise benches need the common-mode loop open in their band, so they keep the servo's 1 MH inductor, which is a short at DC. They run an op analysis first and print the voltage across the inductor (servo_drop_mv). Rows servo_drop and servo_drop_noise hold it within 1 mV at every corner, because a point at equilibrium carries none. The cmclk bench, a transient from an operating point, also keeps the transient operating point off and allows 500 iterations for it, because at ff_cold its start was otherwise reached only by the fallback. The op bench starts its iteration from a nodeset of the outputs at vcm, and the cmclk bench from one at vcm plus and minus vdiff/2, where its sources force them. Without them direct iteration, gmin and source stepping all failed in one mismatch sample of the op bench at ss, -40 C, 1.2 V with bcs passives and in the cmclk bench at ss, 1.08 V, 27 C with bcs passives. A nodeset only starts the iteration, so the point found is still an equilibrium, and at tt and ff_cold the runs give the same figures with and without it.
+The switched-capacitor CMFB has no DC path while its clocks are held (phi2 high), so every DC and AC bench drives vf from a behavioural servo on the output common mode. The op and offset benches run no AC analysis, so their servo and their differential loop act directly, and they switch off ngspice's transient operating point (``optran 1 1 1 0 10u 0``). A point that direct iteration, gmin stepping and source stepping cannot reach then voids the run instead of standing for the cell's state. The ac and noise benches need the common-mode loop open in their band, so they keep the servo's 1 MH inductor, which is a short at DC. They run an op analysis first and print the voltage across the inductor (servo_drop_mv). Rows servo_drop and servo_drop_noise hold it within 1 mV at every corner, because a point at equilibrium carries none. The cmclk bench, a transient from an operating point, also keeps the transient operating point off and allows 5000 iterations for it, because at ff_cold its start was otherwise reached only by the fallback and at ss_passives_bcs_room_mid gmin stepping completes only with more than 500. The op bench starts its iteration from a nodeset of the outputs at vcm, and the cmclk bench from one at vcm plus and minus vdiff/2, where its sources force them. Without them direct iteration, gmin and source stepping all failed in one mismatch sample of the op bench at ss, -40 C, 1.2 V with bcs passives and in the cmclk bench at ss, 1.08 V, 27 C with bcs passives. A nodeset only starts the iteration, so the point found is still an equilibrium, and at tt and ff_cold the runs give the same figures with and without it.
 
 The test deck tests/cases/servo_fallback_op.sp keeps the first cut's op bench with its inductor and the servo gain raised from 200 to 2000, and prints the voltage across the inductor as servo_drop_mv. ``make scratch`` runs it in a copy of the project in place of benches/ac.sp at ss_cold_low on the extracted netlist, where it must miss the row servo_drop. In ``make scratch`` at commit 7cea4a1 the run fell back to ngspice's transient operating point (its log shows "Transient op started"), and signoff reported servo_drop missed at -439.8 mV (out_cm_error -540.0 mV).
 
